@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+TCLSH ?= tclsh
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF ?= signoff
+
+SIZES = designs/zcd/sizes.tcl
+PACKAGE = $(wildcard lib/bitsiz/*.tcl)
+STAGES = zcd_stage1
+
+VIEWS = $(foreach cell,$(STAGES),build/views/zcd/$(cell).sch build/views/zcd/$(cell).sym)
+NETLISTS = $(foreach cell,$(STAGES),build/netlist/$(cell).spice)
+LAYOUTS = $(foreach cell,$(STAGES),build/gds/$(cell).gds)
+
+.PHONY: all views layout test unit signoff designs clean
+
+all: views layout
+
+views: $(VIEWS) $(NETLISTS)
+
+$(VIEWS) $(NETLISTS) &: $(SIZES) $(PACKAGE) bin/bitsiz
+	$(TCLSH) bin/bitsiz views --sizes $(SIZES)
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: $(SIZES) $(PACKAGE) layout/zcd_stage.tcl
+	$(MAGIC) layout/zcd_stage.tcl < /dev/null
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+# the second run goes ahead when the first fails, so both verdicts are printed
+signoff: all
+	@status=0; \
+	for config in signoff/zcd.toml signoff/strongarm.toml; do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
+
+test: unit signoff
+
+# refresh the committed copies of the generated views
+designs: views
+	cp $(VIEWS) designs/zcd/
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+# hand-derived sizes from doc/stage1.rst, until bitsiz size writes this file
+zcd_stage1 {
+    pair       {model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4}
+    tail       {model nfet_01v8_lvt w_um 1 l_um 1 fingers 4}
+    load       {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 4}
+    cmfb_load  {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 1}
+    cmfb_sense {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
+    cmfb_ref   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
+    cmfb_tail  {model nfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+}
+bias {
+    diode      {model nfet_01v8_lvt w_um 1 l_um 1 fingers 2}
+    current_na 630
+}

@@ -1,0 +1,124 @@
+Stage 1 of the ZCD preamplifier
+===============================
+
+Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. Its sizes in ``designs/zcd/sizes.tcl`` were derived by hand as set out below, and stand until the sizer writes that file. The later stages are scaled copies, so the same derivation applies to them with their own load.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - drain, gate, source, bulk
+     - W x L (um), fingers
+   * - M1, M2
+     - input pair
+     - OUTN, INP, TAIL, VSS and OUTP, INN, TAIL, VSS
+     - 7 x 0.18, 4 each
+   * - M3
+     - tail
+     - TAIL, BIAS, VSS, VSS
+     - 1 x 1, 4
+   * - M4, M5
+     - current-source loads
+     - OUTN or OUTP, VP, VDD, VDD
+     - 1 x 1.5, 4 each
+   * - M6
+     - CMFB load, diode
+     - VP, VP, VDD, VDD
+     - 1 x 1.5, 1
+   * - M7, M8
+     - CMFB sense pair
+     - VDD, OUTP or OUTN, CTAIL, VSS
+     - 1 x 0.5, 1 each
+   * - M9
+     - CMFB reference side
+     - VP, VCM, CTAIL, VSS
+     - 1 x 0.5, 2
+   * - M10
+     - CMFB tail
+     - CTAIL, BIAS, VSS, VSS
+     - 1 x 1, 1
+
+M1, M2 and M9 are ``nfet_01v8_lvt``, M4 to M6 ``pfet_01v8_lvt``, and the mirrors ``nfet_01v8_lvt``. The bias line is the gate of the bias DAC's NMOS diode, two units of 1 x 1 um. At the top code the DAC sinks 63 units of 10 nA, 630 nA, into that diode. The tail is four units and the CMFB tail one, a quarter of the main tail.
+
+The CMFB compares the mean of OUTP and OUTN with VCM. M7 and M8 share one side of a pair whose other side is M9, so the current of M9 falls as the output common mode rises. M6 turns that current into VP, the gate voltage of the loads, which are four times M6. A rise of the output common mode raises VP and lowers the load current, which pulls the outputs back. Balanced, each CMFB side carries an eighth of the main tail, and each load half of it. No load is diode-connected, because VDD minus VCM (0.30 V at ss, 0.95 V) is smaller than a PMOS VSG at the slow cold corner.
+
+The outputs see only the pair's and the loads' own output conductance. Both scale with the tail current in weak and moderate inversion, so the gain holds at every bias code and the bandwidth follows the current. No fixed conductance is placed on an output.
+
+Operating point
+---------------
+
+The small-signal figures of each device are read from an ngspice operating point of the schematic netlist. These figures stand in for the gm/ID tables, which are not built yet. The decks are ``doc/stage1/tt.sp``, ``doc/stage1/ss_cold.sp`` and ``doc/stage1/tt_unloaded.sp``, run as ``ngspice -b doc/stage1/tt.sp`` after ``make views``. Each carries the bias diode and the 630 nA reference of the top code, and holds both inputs at vcm_v = 0.65 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 27 C, 1.0 V
+     - ss, -40 C, 0.95 V
+   * - bias line
+     - 0.499 V
+     - 0.571 V
+   * - tail current (M3)
+     - 1.136 uA
+     - 1.020 uA
+   * - CMFB tail current (M10)
+     - 0.280 uA
+     - 0.252 uA
+   * - pair ID, each side
+     - 568 nA
+     - 510 nA
+   * - pair gm, gm/ID
+     - 14.6 uS, 25.7 per V
+     - 16.9 uS, 33.2 per V
+   * - pair gds
+     - 0.660 uS
+     - 0.645 uS
+   * - load gm, gm/ID
+     - 7.55 uS, 13.3 per V
+     - 8.39 uS, 16.5 per V
+   * - load gds
+     - 0.202 uS
+     - 0.228 uS
+   * - stage supply current, reference excluded
+     - 1.42 uA
+     - 1.27 uA
+
+The mirror gives 1.80 rather than 2 times the reference, because the diode sits at 0.50 V of VDS and the tail at 0.21 V. The gm/ID of 25.7 per volt at tt puts the pair in weak inversion, where its VGS (0.44 V) is well under its threshold (0.60 V).
+
+Gain
+----
+
+The differential gain is the pair's gm over the output conductance, the sum of the pair's and the load's gds:
+
+    A = gm1 / (gds1 + gds4) = 14.6 / (0.660 + 0.202) = 16.9, or 24.6 dB, at tt
+
+and 16.9 / (0.645 + 0.228) = 19.4, or 25.7 dB, at ss, -40 C. Three stages of this kind give about 74 dB, above the 60 dB of the gain row. The 80 dB stretch row needs 26.7 dB a stage, which this stage misses by about 2 dB. Longer channels would raise the gain and lower the bandwidth in the same ratio, because the gain-bandwidth product gm / (2 pi C) is fixed by the current.
+
+Load and bandwidth
+------------------
+
+Each output is loaded by the input capacitance of one side of stage 2's pair. Stage 2's pair is taken as a quarter of stage 1's (7 um in all, L of 0.18 um), since its offset is divided by stage 1's gain and it needs no large area. From stage 1's own pair at tt, Cgs plus Cgb is 16.5 fF, so a quarter is 4.1 fF. Cgd is 0.20 fF, so a quarter is 0.05 fF, and Miller multiplication by stage 2's gain (about 17) adds 0.9 fF. The load is therefore 5.0 fF a side, and the benches place 5 fF on each output.
+
+The stage's own capacitance at each output, C_self, comes from the unloaded run: its -3 dB frequency of 5.91 MHz with 0.862 uS of output conductance gives C_self = 0.862 uS / (2 pi x 5.91 MHz) = 23.2 fF. Most of it is the drain junction of the 28 um wide pair. With the load,
+
+    BW = (gds1 + gds4) / (2 pi (C_self + C_load)) = 0.862 uS / (2 pi x 28.2 fF) = 4.86 MHz
+
+at tt, against the 3.5 MHz row. The loaded schematic run gives 4.86 MHz, as it must, since C_self was taken from the same netlist. Layout adds wiring and its own junction shapes, so the measured bandwidth after extraction is lower. The schematic's slowest corners are ss at 85 C (4.26 MHz) and fs (4.29 MHz), where the pair's gm/ID falls with temperature or the NMOS is slow.
+
+Offset
+------
+
+The kit models mismatch as a threshold shift of sigma A_VT / sqrt(W L m), with A_VT of 5.456 mV um for ``nfet_01v8_lvt`` and 10.89 mV um for ``pfet_01v8_lvt`` (``sw_mm_vth0`` in the kit's ``models_global.spice``). It has no current-factor term. For the pair, sqrt(7 x 0.18 x 4) = 2.245 um, so sigma VT is 2.43 mV. For a load, sqrt(1 x 1.5 x 4) = 2.449 um, so sigma VT is 4.45 mV. Referred to the input, a load's shift is scaled by gm4 / gm1 = 0.517. The two sides add:
+
+    sigma VOS = sqrt(2) x sqrt(2.43^2 + (0.517 x 4.45)^2) = 4.73 mV
+
+against the 8 mV limit of the block. The CMFB and the mirrors do not move the differential trip point to first order.
+
+Headroom at ss, -40 C, 0.95 V
+-----------------------------
+
+With both inputs at 0.65 V the pair's source sits at 114 mV, so the tail keeps 114 mV of VDS against the 110 mV that four thermal voltages (4 x 20.1 mV) plus 30 mV call for. At 6 um fingers the source fell to 109 mV, which set the finger width at 7 um. The loads keep 0.95 - 0.632 = 0.32 V of VSD with 0.68 V of VSG and 0.62 V of threshold, so they sit 0.06 V above threshold and stay saturated. The CMFB reference device M9 keeps 172 mV and the CMFB tail 102 mV, both above four thermal voltages. At the 0.8 V stretch supply the loads keep only 0.15 V.

@@ -1,0 +1,6 @@
+zcd stage 1 schematic at tt, 27 C, 1.0 V, load 5f
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/netlist/zcd_stage1.spice
+.param vdd=1.0 cload=5f
+.temp 27
+.include common.sp

@@ -1,0 +1,96 @@
+namespace eval ::bitsiz::cells {
+    variable models {nfet_01v8_lvt pfet_01v8_lvt nfet_01v8 pfet_01v8}
+
+    variable ports {
+        zcd_stage1 {
+            VDD inout VSS inout INP input INN input
+            OUTP output OUTN output VCM input BIAS input
+        }
+    }
+
+    # instance, role, drain, gate, source, bulk
+    variable netlists {
+        zcd_stage1 {
+            M1  pair       OUTN INP  TAIL  VSS
+            M2  pair       OUTP INN  TAIL  VSS
+            M3  tail       TAIL BIAS VSS   VSS
+            M4  load       OUTN VP   VDD   VDD
+            M5  load       OUTP VP   VDD   VDD
+            M6  cmfb_load  VP   VP   VDD   VDD
+            M7  cmfb_sense VDD  OUTP CTAIL VSS
+            M8  cmfb_sense VDD  OUTN CTAIL VSS
+            M9  cmfb_ref   VP   VCM  CTAIL VSS
+            M10 cmfb_tail  CTAIL BIAS VSS  VSS
+        }
+    }
+}
+
+proc ::bitsiz::cells::names {} {
+    variable netlists
+    return [dict keys $netlists]
+}
+
+proc ::bitsiz::cells::ports {cell} {
+    variable ports
+    if {![dict exists $ports $cell]} {
+        error "unknown cell $cell"
+    }
+    return [dict get $ports $cell]
+}
+
+# Check one device entry of a sizes dict and return it with numbers normalised.
+proc ::bitsiz::cells::device_size {cell role sizes} {
+    variable models
+    if {![dict exists $sizes $cell $role]} {
+        error "$cell: sizes have no device '$role'"
+    }
+    set entry [dict get $sizes $cell $role]
+    if {[catch {dict size $entry}]} {
+        error "$cell $role: entry is not a dict"
+    }
+    foreach key {model w_um l_um fingers} {
+        if {![dict exists $entry $key]} {
+            error "$cell $role: missing key '$key'"
+        }
+    }
+    set model [dict get $entry model]
+    if {$model ni $models} {
+        error "$cell $role: model '$model' is not one of $models"
+    }
+    foreach key {w_um l_um} {
+        set value [dict get $entry $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$cell $role: $key '$value' is not a positive number"
+        }
+    }
+    set fingers [dict get $entry fingers]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "$cell $role: fingers '$fingers' is not a positive integer"
+    }
+
+    # the kit has no model below these sizes
+    set w [dict get $entry w_um]
+    set l [dict get $entry l_um]
+    if {$w < 0.42} {
+        error "$cell $role: w_um $w is under the 0.42 um minimum"
+    }
+    set lmin [expr {[string match pfet_01v8_lvt $model] ? 0.35 : 0.15}]
+    if {$l < $lmin} {
+        error "$cell $role: l_um $l is under the $lmin um minimum of $model"
+    }
+    return [dict create model $model w_um $w l_um $l fingers $fingers]
+}
+
+# Devices of a cell as a list of dicts: name role model d g s b w_um l_um fingers.
+proc ::bitsiz::cells::devices {cell sizes} {
+    variable netlists
+    if {![dict exists $netlists $cell]} {
+        error "unknown cell $cell"
+    }
+    set devices {}
+    foreach {name role d g s b} [dict get $netlists $cell] {
+        set size [device_size $cell $role $sizes]
+        lappend devices [dict merge [dict create name $name role $role d $d g $g s $s b $b] $size]
+    }
+    return $devices
+}

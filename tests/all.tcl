@@ -1,0 +1,124 @@
+set folder [file dirname [file normalize [info script]]]
+set missfile ""
+foreach {option value} $argv {
+    switch -- $option {
+        -dir {set folder [file normalize $value]}
+        -misses {set missfile [file normalize $value]}
+        default {
+            puts stderr "usage: tclsh all.tcl ?-dir FOLDER? ?-misses FILE?"
+            exit 2
+        }
+    }
+}
+if {$missfile eq ""} {
+    set missfile [file join $folder misses]
+}
+
+set passed 0
+set failed 0
+set missed 0
+set misses {}
+set found {}
+
+# listed misses
+if {[file exists $missfile]} {
+    set channel [open $missfile r]
+    set number 0
+    foreach line [split [read $channel] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+\.test)\s+(\S+)\s+(\S.*)$} $line -> file case reason]} {
+            puts "$missfile:$number: cannot parse '$line', expected FILE CASE REASON"
+            incr failed
+            continue
+        }
+        dict set misses "$file $case" $reason
+    }
+    close $channel
+}
+
+# run each file in its own tclsh so that an error or exit in one spares the rest
+set wrapper {
+    package require tcltest
+    tcltest::configure -verbose {body pass skip error}
+    set argv {}
+    set argv0 $::env(BITSIZ_TEST_FILE)
+    source $argv0
+}
+foreach path [lsort [glob -nocomplain -directory $folder *.test]] {
+    set file [file tail $path]
+    set env(BITSIZ_TEST_FILE) $path
+    set status [catch {exec [info nameofexecutable] << $wrapper 2>@1} output]
+
+    # failure reports of listed misses are kept quiet
+    set results {}
+    set current ""
+    foreach line [split $output \n] {
+        if {$current ne ""} {
+            lappend report $line
+            if {$line eq "==== $current FAILED"} {
+                dict set results $current failed
+                if {![dict exists $misses "$file $current"]} {
+                    puts [join $report \n]
+                }
+                set current ""
+            }
+        } elseif {[regexp {^==== (\S+) .*FAILED$} $line -> case]} {
+            set current $case
+            set report [list $line]
+        } elseif {[regexp {^\+\+\+\+ (\S+) (PASSED|SKIPPED)} $line -> case result]} {
+            dict set results $case [string tolower $result]
+        } elseif {$line ne "" && ![regexp {^\S+:\s+Total\s+\d} $line]} {
+            puts $line
+        }
+    }
+    if {$current ne ""} {
+        puts [join $report \n]
+    }
+
+    set counts {passed 0 failed 0 skipped 0 missed 0}
+    dict for {case result} $results {
+        set key "$file $case"
+        if {[dict exists $misses $key]} {
+            dict set found $key 1
+            if {$result eq "failed"} {
+                puts "listed miss: $key ([dict get $misses $key])"
+                dict incr counts missed
+                continue
+            }
+            puts "listed miss $result: $key, remove it from [file tail $missfile]"
+            dict incr counts failed
+            continue
+        }
+        dict incr counts $result
+    }
+
+    # a file that stops early has no tcltest summary line
+    if {![regexp {Total\s+\d+\s+Passed} $output]} {
+        puts "$file: stopped before its summary"
+        dict incr counts failed
+    } elseif {$status} {
+        puts "$file: exited with an error after its summary"
+        dict incr counts failed
+    }
+
+    puts [format "%s: %d passed, %d failed, %d skipped, %d listed misses" $file \
+        {*}[dict values $counts]]
+    incr passed [dict get $counts passed]
+    incr failed [dict get $counts failed]
+    incr missed [dict get $counts missed]
+}
+
+dict for {key reason} $misses {
+    if {![dict exists $found $key]} {
+        puts "listed miss did not run: $key, remove it from [file tail $missfile]"
+        incr failed
+    }
+}
+
+puts "$missed listed misses"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
