@@ -22,10 +22,10 @@ let vod_mv = (v(outp) - v(outn)) * 1000
 let voc_mv = (v(outp) + v(outn)) * 500
 print tail_vds_mv vod_mv voc_mv
 
-ac dec 50 100 1g
+ac dec 100 100 1g
 let gain = vdb(outp, outn)
 meas ac gain_db find gain at=100
-let corner_db = gain_db - 3
+let corner_db = gain_db - 10 * log10(2)
 meas ac bw_hz when gain=corner_db fall=1
 let bw_mhz = bw_hz / 1e6
 print bw_mhz

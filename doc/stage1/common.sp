@@ -59,7 +59,7 @@ print v(outp) v(outn) v(xdut.tail) v(xdut.vp) v(xdut.ctail) v(bias) i(vdd)
 ac dec 50 100 1g
 let gain = vdb(outp, outn)
 meas ac gain_db find gain at=100
-let corner_db = gain_db - 3
+let corner_db = gain_db - 10 * log10(2)
 meas ac bw_hz when gain=corner_db fall=1
 .endc
 .end
