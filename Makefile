@@ -10,6 +10,7 @@ STAGES = zcd_stage1
 VIEWS = $(foreach cell,$(STAGES),build/views/zcd/$(cell).sch build/views/zcd/$(cell).sym)
 NETLISTS = $(foreach cell,$(STAGES),build/netlist/$(cell).spice)
 LAYOUTS = $(foreach cell,$(STAGES),build/gds/$(cell).gds)
+ABSTRACTS = $(foreach cell,$(STAGES),build/lef/$(cell).lef)
 
 .PHONY: all views layout test unit signoff designs clean
 
@@ -20,9 +21,9 @@ views: $(VIEWS) $(NETLISTS)
 $(VIEWS) $(NETLISTS) &: $(SIZES) $(PACKAGE) bin/bitsiz
 	$(TCLSH) bin/bitsiz views --sizes $(SIZES)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(ABSTRACTS)
 
-$(LAYOUTS) &: $(SIZES) $(PACKAGE) layout/zcd_stage.tcl
+$(LAYOUTS) $(ABSTRACTS) &: $(SIZES) $(PACKAGE) layout/zcd_stage.tcl
 	$(MAGIC) layout/zcd_stage.tcl < /dev/null
 
 unit:
@@ -39,8 +40,8 @@ signoff: all
 test: unit signoff
 
 # refresh the committed copies of the generated views
-designs: views
-	cp $(VIEWS) designs/zcd/
+designs: views layout
+	cp $(VIEWS) $(ABSTRACTS) designs/zcd/
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+# a dict with a key and no value
+zcd_stage1

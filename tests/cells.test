@@ -1,0 +1,77 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+lappend auto_path [file join [file dirname $here] lib]
+package require bitsiz
+
+set good [bitsiz::data::read_dict [file join $cases sizes zcd.tcl]]
+
+proc with {role key value} {
+    set sizes $::good
+    dict set sizes zcd_stage1 $role $key $value
+    return $sizes
+}
+
+proc outcome {sizes} {
+    list [catch {bitsiz::cells::devices zcd_stage1 $sizes} message] $message
+}
+
+test cells-1.1 {comment lines before the dict are skipped} -body {
+    dict get $good zcd_stage1 pair w_um
+} -result 6
+
+test cells-1.2 {a missing file fails} -body {
+    catch {bitsiz::data::read_dict [file join $cases sizes none.tcl]} message
+    set message
+} -match glob -result {cannot read *none.tcl}
+
+test cells-1.3 {an odd number of words is not a dict} -body {
+    catch {bitsiz::data::read_dict [file join $cases sizes odd.tcl]} message
+    set message
+} -match glob -result {*odd.tcl does not hold a dict}
+
+test cells-2.1 {width at the 0.42 um minimum passes} -body {
+    lindex [outcome [with tail w_um 0.42]] 0
+} -result 0
+
+test cells-2.2 {width just under the minimum fails} -body {
+    outcome [with tail w_um 0.41]
+} -result {1 {zcd_stage1 tail: w_um 0.41 is under the 0.42 um minimum}}
+
+test cells-2.3 {pfet_01v8_lvt length at 0.35 um passes} -body {
+    lindex [outcome [with load l_um 0.35]] 0
+} -result 0
+
+test cells-2.4 {pfet_01v8_lvt length just under 0.35 um fails} -body {
+    outcome [with load l_um 0.34]
+} -result {1 {zcd_stage1 load: l_um 0.34 is under the 0.35 um minimum of pfet_01v8_lvt}}
+
+test cells-2.5 {nfet length just under 0.15 um fails} -body {
+    outcome [with pair l_um 0.14]
+} -result {1 {zcd_stage1 pair: l_um 0.14 is under the 0.15 um minimum of nfet_01v8_lvt}}
+
+test cells-2.6 {no fingers fails} -body {
+    outcome [with pair fingers 0]
+} -result {1 {zcd_stage1 pair: fingers '0' is not a positive integer}}
+
+test cells-2.7 {a model outside the four devices fails} -body {
+    lindex [outcome [with pair model nfet_01v8_hvt]] 1
+} -match glob -result {zcd_stage1 pair: model 'nfet_01v8_hvt' is not one of *}
+
+test cells-2.8 {a missing key fails} -body {
+    set sizes $good
+    dict unset sizes zcd_stage1 pair l_um
+    outcome $sizes
+} -result {1 {zcd_stage1 pair: missing key 'l_um'}}
+
+test cells-3.1 {devices carry the netlist and the sizes} -body {
+    set devices [bitsiz::cells::devices zcd_stage1 $good]
+    set first [lindex $devices 0]
+    list [llength $devices] [dict get $first name] [dict get $first d] [dict get $first g] \
+        [dict get $first s] [dict get $first w_um] [dict get $first fingers]
+} -result {10 M1 OUTN INP TAIL 6 4}
+
+cleanupTests
