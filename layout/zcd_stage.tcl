@@ -10,15 +10,15 @@ proc grid {microns} {
 
 # Rules and drawing sizes.  Poly contacts keep 0.235 um from p-taps
 # (licon.9), not the 0.19 um of other diffusion.  Tap met1 is as wide as a
-# via stack so that the VDD stack on the rail leaves no notch.
+# via pad so that the VDD vias on the rail leave no notch.
 foreach {name microns} {
     tap 0.41  tap_contact 0.17  tap_li 0.33  tap_metal 0.32
     diff_space 0.28  tap_space 0.28  poly_tap 0.075  contact_tap 0.235
-    poly_space 0.21  li_space 0.17  m1_space 0.14  m2_space 0.14  m3_space 0.3
-    via1 0.26  via1_m1 0.32  track 0.28  track_pitch 0.42
+    poly_space 0.21  li_space 0.17  m1_space 0.14  m3_space 0.3
+    mcon 0.17  via1 0.26  via1_m1 0.32  track 0.28  track_pitch 0.42
     via2 0.28  stack_m1 0.32  stack_m2 0.37  stack_m3 0.33  spine 0.3
-    well_pdiff 0.18  well_tap 0.18  well_ptap 0.13
-    block_gap 0.5  measure_margin 0.1
+    well_pdiff 0.18  well_ndiff 0.34  well_tap 0.18  measure_margin 0.1
+    output_contact 0.17  tail_contact 1.0  bus_spread 1.5
 } {
     set rule($name) [grid $microns]
 }
@@ -106,26 +106,26 @@ proc spine {x y0 y1} {
     centered m3 $x [expr {($low + $high) / 2}] $rule(spine) [expr {$high - $low}]
 }
 
-# Spines run most of the cell height, so each one takes a column of its own.
-set spines {}
+# A met3 run at height y between x0 and x1.
+proc run {y x0 x1} {
+    global rule
+    set low [expr {min($x0, $x1) - $rule(stack_m3) / 2}]
+    set high [expr {max($x0, $x1) + $rule(stack_m3) / 2}]
+    centered m3 [expr {($low + $high) / 2}] $y [expr {$high - $low}] $rule(spine)
+}
 
-proc claim_spine {low high} {
-    global spines rule
-    set pitch [expr {$rule(stack_m3) + $rule(m3_space)}]
-    for {set x $low} {$x <= $high} {incr x} {
-        set free 1
-        foreach used $spines {
-            if {abs($x - $used) < $pitch} {
-                set free 0
-                break
-            }
-        }
-        if {$free} {
-            lappend spines $x
-            return $x
-        }
-    }
-    error "no room for a met3 spine between $low and $high"
+# A vertical met2 run between heights y0 and y1.
+proc riser {x y0 y1} {
+    global rule
+    set half [expr {$rule(track) / 2}]
+    paint_rect m2 [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+}
+
+# li contact up to a met2 track: mcon, met1 pad and via1 in one stack.
+proc contact_via {x y} {
+    global rule
+    centered mcon $x $y $rule(mcon)
+    strip_via $x $y
 }
 
 # Tap strip for a ring side or rail: diffusion, contacts, li and met1.
@@ -160,7 +160,7 @@ proc extent {types x0 y0 x1 y1} {
 
 # Geometry of a one-finger device, from the cell the generator drew, in
 # coordinates about the cell's centre.
-proc measure {name model pads wired} {
+proc measure {name model pads wired strips} {
     global rule
     load $name
     select top cell
@@ -172,8 +172,10 @@ proc measure {name model pads wired} {
     lassign $diff - dy0 - dy1
     set column [extent $contact 1 $bottom $right $top]
     set reach [expr {([lindex $column 0] + [lindex $column 2]) / 2}]
-
     set margin $rule(measure_margin)
+    set column_li [extent li [lindex $column 0] [expr {$dy0 - $margin}] \
+        [lindex $column 2] [expr {$dy1 + $margin}]]
+
     set below [list $left $bottom $right [expr {$dy0 - $margin}]]
     set above [list $left [expr {$dy1 + $margin}] $right $top]
     if {$pads eq "top"} {
@@ -185,10 +187,11 @@ proc measure {name model pads wired} {
     set pad [dict create poly [extent poly,pc {*}$region] contact $pc \
         li [union [extent li {*}$region] $pc] metal [extent m1 {*}$region]]
 
-    set geometry [dict create name $name pads $pads wired $wired bounds $bounds \
+    set geometry [dict create name $name kind $kind pads $pads wired $wired bounds $bounds \
         diff $diff reach $reach pad $pad stem [lindex [extent poly {*}$bare] 2] \
+        contact $column column_li $column_li \
         li [union [extent li {*}$bounds] [extent $contact {*}$bounds] [extent pc {*}$bounds]]]
-    if {$wired} {
+    if {$strips} {
         dict set geometry strip [extent m1 1 [expr {$dy0 - $margin}] $right [expr {$dy1 + $margin}]]
     }
     return $geometry
@@ -196,27 +199,30 @@ proc measure {name model pads wired} {
 
 set cells [dict create]
 
-# Wired fingers carry met1 on every contact; dummies stay in li.
-proc device_cell {model w l pads wired} {
+# Wired fingers carry met1 on the gate pad and, with strips, on every
+# contact; dummies stay in li.
+proc device_cell {model w l pads wired {strips 1}} {
     global cells
-    set key [list $model $w $l $pads $wired]
+    set strips [expr {$wired && $strips}]
+    set key [list $model $w $l $pads $wired $strips]
     if {[dict exists $cells $key]} {
         return [dict get $cells $key]
     }
-    set vias [expr {$wired ? 100 : 0}]
+    set gate [expr {$wired ? 100 : 0}]
+    set vias [expr {$strips ? 100 : 0}]
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$model \
         w $w l $l nf 1 m 1 guard 0 \
         topc [expr {$pads eq "top"}] botc [expr {$pads eq "bottom"}] \
-        viasrc $vias viadrn $vias viagate $vias]
-    set geometry [measure $name $model $pads $wired]
+        viasrc $vias viadrn $vias viagate $gate]
+    set geometry [measure $name $model $pads $wired $strips]
     dict set geometry footprint [list $model $w $l]
     dict set cells $key $geometry
     return $geometry
 }
 
-proc slot {device pads} {
+proc slot {device pads {strips 1}} {
     set cell [device_cell [dict get $device model] [dict get $device w_um] \
-        [dict get $device l_um] $pads 1]
+        [dict get $device l_um] $pads 1 $strips]
     return [dict create name [dict get $device name] g [dict get $device g] \
         d [dict get $device d] s [dict get $device s] geo $cell]
 }
@@ -236,14 +242,30 @@ proc repeat {device pads} {
 }
 
 # A B B A A B B A: each unit of two fingers is mirrored from the one before.
-proc common_centroid {first first_pads second second_pads} {
+proc common_centroid {first first_pads second second_pads {strips 1}} {
     set slots {}
     for {set i 0} {$i < [dict get $first fingers]} {incr i} {
-        set unit [list [slot $first $first_pads] [slot $second $second_pads]]
+        set unit [list [slot $first $first_pads $strips] [slot $second $second_pads $strips]]
         if {$i % 2} {
             set unit [lreverse $unit]
         }
         lappend slots {*}$unit
+    }
+    return $slots
+}
+
+# Half the fingers of each of two devices, first then second.  Two rows in
+# opposite orders, one above the other, share one centroid.
+proc halves {first second pads} {
+    set count [dict get $first fingers]
+    if {$count % 2 || [dict get $second fingers] != $count} {
+        error "[dict get $first name] and [dict get $second name] need one even finger count"
+    }
+    set slots {}
+    foreach device [list $first $second] {
+        for {set i 0} {$i < $count / 2} {incr i} {
+            lappend slots [slot $device $pads]
+        }
     }
     return $slots
 }
@@ -334,10 +356,22 @@ proc at {finger rect} {
     return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
 }
 
+# Place fingers first to last of a row centred on x.
+proc place_about {slots first last x y} {
+    set fingers [place_row $slots 0 $y]
+    set left [dict get [lindex $fingers $first] x]
+    set left [expr {$left - [dict get [lindex $fingers $first] geo reach]}]
+    set right [dict get [lindex $fingers $last] x]
+    set right [expr {$right + [dict get [lindex $fingers $last] geo reach]}]
+    return [place_row $slots [expr {$x - ($left + $right) / 2}] $y]
+}
+
 proc draw_row {fingers} {
+    set drawn {}
     foreach finger $fingers {
         box values 0 0 0 0
-        getcell [dict get $finger geo name] child 0 0 parent [dict get $finger x] [dict get $finger y]
+        set use [getcell [dict get $finger geo name] child 0 0 parent [dict get $finger x] [dict get $finger y]]
+        lappend drawn [dict merge $finger [dict create use $use]]
         note diff [at $finger [dict get $finger geo diff]]
         note poly [at $finger [dict get $finger geo bounds]]
         foreach {layer type} {contact pc li li metal m1} {
@@ -347,6 +381,7 @@ proc draw_row {fingers} {
             }
         }
     }
+    return $drawn
 }
 
 proc row_left {fingers} {
@@ -365,6 +400,12 @@ proc row_top {fingers} {
     }]]
 }
 
+proc row_middle {fingers} {
+    set finger [lindex $fingers 0]
+    lassign [at $finger [dict get $finger geo diff]] - y0 - y1
+    return [expr {($y0 + $y1) / 2}]
+}
+
 proc columns {fingers net} {
     set xs {}
     foreach finger $fingers {
@@ -380,14 +421,6 @@ proc columns {fingers net} {
         }
     }
     return [lsort -integer -unique $xs]
-}
-
-proc strip_span {fingers} {
-    foreach finger $fingers {
-        if {[dict get $finger geo wired]} {
-            return [at $finger [dict get $finger geo strip]]
-        }
-    }
 }
 
 # met1 strip of column x, over every finger that shares it
@@ -507,8 +540,9 @@ proc bar_center {bar} {
     return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
 }
 
-# Tie a dummy's diffusion and gate together in li and run the li on to a tap.
-proc tie_dummy {finger direction target} {
+# Tie a dummy's diffusion and gate together in li, and run the li on to a
+# tap where one is given.
+proc tie_dummy {finger {direction {}} {target {}}} {
     lassign [at $finger [dict get $finger geo li]] x0 y0 x1 y1
     switch $direction {
         up {set y1 $target}
@@ -543,207 +577,377 @@ proc above_tap {slots y} {
     return $bottom
 }
 
-# Edge of a p-tap ring that clears everything drawn so far.
-proc tap_edge {direction} {
+# Edge of a p-tap ring that clears everything drawn so far, or only what
+# was drawn above height floor.
+proc tap_edge {direction {floor {}}} {
     global features rule
     set inset_li [expr {($rule(tap) - $rule(tap_li)) / 2}]
     set inset_m1 [expr {($rule(tap) - $rule(tap_metal)) / 2}]
     set space [dict create diff $rule(tap_space) poly $rule(poly_tap) pc $rule(contact_tap) \
         li [expr {$rule(li_space) - $inset_li}] m1 [expr {$rule(m1_space) - $inset_m1}]]
-    set edge 0
+    set edges {}
     foreach feature $features {
         lassign $feature layer x0 y0 x1 y1
-        if {![dict exists $space $layer]} {
+        if {![dict exists $space $layer] || ($floor ne {} && $y0 < $floor)} {
             continue
         }
         set gap [dict get $space $layer]
         switch $direction {
-            up {set edge [expr {max($edge, $y1 + $gap)}]}
-            right {set edge [expr {max($edge, $x1 + $gap)}]}
+            up {lappend edges [expr {$y1 + $gap}]}
+            right {lappend edges [expr {$x1 + $gap}]}
+            left {lappend edges [expr {$x0 - $gap}]}
         }
     }
-    return $edge
+    if {$direction eq "left"} {
+        return [tcl::mathfunc::min {*}$edges]
+    }
+    return [tcl::mathfunc::max 0 {*}$edges]
 }
 
-# Stage 1: the pair in its own p-tap ring on the left, tail and cmfb rows
-# beside it in the same ring, the pmos loads across the top.  Returns the
-# met1 or met2 rectangle of each port.
+# Full-height contacts and strips would run each output beside the tail or
+# the gates for the whole finger.  Flatten the wired fingers and keep, on
+# each column of a net in spans, only that span of contact, in li alone.
+proc trim_contacts {fingers spans} {
+    foreach finger $fingers {
+        if {[dict get $finger geo wired]} {
+            flatten -doinplace [dict get $finger use]
+        }
+    }
+    set done {}
+    foreach finger $fingers {
+        if {![dict get $finger geo wired]} {
+            continue
+        }
+        set kind [dict get $finger geo kind]
+        lassign [dict get $finger geo contact] x0 c0 x1 c1
+        lassign [dict get $finger geo column_li] - l0 - l1
+        set half [expr {($x1 - $x0) / 2}]
+        set over [expr {$l1 - $c1}]
+        set y [dict get $finger y]
+        foreach side {left right} sign {-1 1} {
+            set x [expr {[dict get $finger x] + $sign * [dict get $finger geo reach]}]
+            set net [dict get $finger $side]
+            if {$x in $done || ![dict exists $spans $net]} {
+                continue
+            }
+            lappend done $x
+            if {[dict exists $finger geo strip]} {
+                lassign [dict get $finger geo strip] s0 t0 s1 t1
+                set width [expr {($s1 - $s0) / 2}]
+                box values [expr {$x - $width}] [expr {$y + $t0}] [expr {$x + $width}] [expr {$y + $t1}]
+                erase m1
+                erase mcon
+            }
+            lassign [dict get $spans $net] k0 k1
+            set a [expr {$x - $half}]
+            set b [expr {$x + $half}]
+            foreach {low high edge end} [list [expr {$y + $l0}] $k0 $k0 [expr {$k0 - $over}] \
+                    $k1 [expr {$y + $l1}] $k1 [expr {$k1 + $over}]] {
+                if {$high <= $low} {
+                    continue
+                }
+                box values $a $low $b $high
+                erase li
+                erase ${kind}dc
+                box values $a [expr {max($low, $y + $c0)}] $b [expr {min($high, $y + $c1)}]
+                paint ${kind}diff
+                box values $a [expr {min($edge, $end)}] $b [expr {max($edge, $end)}]
+                paint li
+            }
+        }
+    }
+}
+
+# Stage 1, bottom to top: the tail row with the cmfb tail and reference, the
+# input pair in its p-tap ring, the two cmfb sense devices on the ring, and
+# the pmos loads in two rows under the VDD rail, all centred on one axis.
+# The tail leaves the pair at the bottom of its fingers and the outputs at the
+# top, on met3 spines straight up over the sense gates to the loads.  Returns
+# the met1 or met2 rectangle of each port.
 proc draw_stage {cell devices} {
     global rule
 
     # device rows
     set pair_a [dict get $devices M1]
     set pair_b [dict get $devices M2]
+    # M2 takes the row ends and so the longer drain bus; its output takes the
+    # shorter crossing between the load rows to even the two out.
     set pair_slots [list [dummy $pair_a VSS top] \
-        {*}[common_centroid $pair_a top $pair_b bottom] [dummy $pair_a VSS top]]
-
+        {*}[common_centroid $pair_b top $pair_a bottom 0] [dummy $pair_a VSS top]]
+    set tail_last [expr {[dict get $devices M3 fingers] - 1}]
+    set tail_slots [concat [repeat [dict get $devices M3] bottom] \
+        [repeat [dict get $devices M10] bottom] [repeat [dict get $devices M9] bottom]]
     set load_a [dict get $devices M4]
-    set load_slots [list [dummy $load_a VDD top] {*}[repeat [dict get $devices M6] bottom] \
-        {*}[common_centroid $load_a bottom [dict get $devices M5] bottom] \
-        [dummy $load_a VDD top]]
+    set load_b [dict get $devices M5]
+    set load_last [dict get $load_a fingers]
+    set lower_slots [list [dummy $load_a VDD top] {*}[halves $load_b $load_a bottom] \
+        [dummy $load_a VDD top] {*}[repeat [dict get $devices M6] bottom]]
+    set upper_slots [list [dummy $load_a VDD bottom] {*}[halves $load_a $load_b top] \
+        [dummy $load_a VDD bottom]]
 
-    set tail_slots [concat [repeat [dict get $devices M3] top] [repeat [dict get $devices M10] top]]
-    set cmfb_slots [concat [repeat [dict get $devices M7] top] \
-        [repeat [dict get $devices M9] top] [repeat [dict get $devices M8] top]]
+    # Each sense device is one finger with its VDD side towards the axis; a
+    # finger conducts either way, so M7 swaps its ends.
+    foreach name {M7 M8} {
+        if {[dict get $devices $name fingers] != 1} {
+            error "the cmfb sense device $name must have one finger"
+        }
+    }
+    set outp [slot [dict get $devices M7] bottom]
+    set sense [dict create OUTP [dict merge $outp [dict create d [dict get $outp s] s [dict get $outp d]]] \
+        OUTN [slot [dict get $devices M8] bottom]]
+
+    # one axis, far enough right for the widest row
+    set inside [expr {$rule(tap) + $rule(tap_space)}]
+    set axis 0
+    foreach {slots first last margin} [list $tail_slots 0 $tail_last $inside \
+            $pair_slots 1 end-1 $inside \
+            $lower_slots 1 $load_last $rule(well_pdiff) $upper_slots 1 $load_last $rule(well_pdiff)] {
+        set left [row_left [place_about $slots $first $last 0 0]]
+        set axis [expr {max($axis, $margin - $left)}]
+    }
+
+    # output drop columns on the lower load row
+    set lower [place_about $lower_slots 1 $load_last $axis 0]
+    set upper [place_about $upper_slots 1 $load_last $axis 0]
+    set drop [dict create]
+    foreach net {OUTP OUTN} {
+        foreach row [list $lower $upper] {
+            if {[llength [columns $row $net]] != 1} {
+                error "each load row needs one $net drain column, not [llength [columns $row $net]]"
+            }
+        }
+        dict set drop $net [columns $lower $net]
+    }
+    set apart [expr {abs([dict get $drop OUTP] - [dict get $drop OUTN])}]
+    set sense_width [expr {2 * [lindex [dict get $sense OUTP geo diff] 2]}]
+    if {$apart < $sense_width + $rule(diff_space) || $apart < $rule(stack_m3) + $rule(m3_space)} {
+        error "the output drain columns of the load rows are too close for a spine and sense finger each"
+    }
 
     # measuring opened each device cell in turn; draw in the top cell from here
     cellname create $cell
     load $cell
 
-    # input pair, its buses over the strips
-    set pair [place_row $pair_slots [expr {$rule(tap) + $rule(tap_space)}] \
-        [above_tap $pair_slots $rule(tap)]]
-    draw_row $pair
-    set pair_bars [gate_bars $pair]
-
-    lassign [strip_span $pair] - strip_bottom - strip_top
-    set buses [dict create]
-    set level [expr {$strip_bottom + $rule(via1_m1) / 2}]
-    foreach net {TAIL OUTP OUTN} {
-        dict set buses $net $level
-        foreach x [columns $pair $net] {
-            strip_via $x $level
-        }
-        incr level $rule(track_pitch)
-    }
-    if {[dict get $buses OUTN] + $rule(via1_m1) / 2 > $strip_top} {
-        error "pair w_um [dict get $pair_a w_um] is too short for its three buses"
-    }
-
-    set bar_left [tap_edge right]
-    set bar_right [expr {$bar_left + $rule(tap)}]
-
-    # tail row over its TAIL and CTAIL tracks, TAIL level with the pair's bus
-    set tracks [dict create TAIL [dict get $buses TAIL]]
-    dict set tracks CTAIL [expr {[dict get $tracks TAIL] + $rule(track_pitch)}]
-    set tail [place_row $tail_slots [expr {$bar_right + $rule(tap_space)}] \
-        [expr {[dict get $tracks CTAIL] + $rule(via1_m1) / 2}]]
-    draw_row $tail
+    # tail row over the VSS rail: TAIL, CTAIL and VP tracks through it
+    set tail [draw_row [place_about $tail_slots 0 $tail_last $axis [above_tap $tail_slots $rule(tap)]]]
     set tail_bars [gate_bars $tail]
-
-    # cmfb row over the CTAIL, VP and VDD tracks
-    dict set tracks VP [expr {[dict get $tracks CTAIL] + $rule(track_pitch)}]
-    dict set tracks VDD [expr {[dict get $tracks VP] + $rule(track_pitch)}]
-    set cmfb [place_row $cmfb_slots [expr {[row_right $tail] + $rule(block_gap)}] \
-        [expr {[dict get $tracks VDD] + $rule(via1_m1) / 2}]]
-    draw_row $cmfb
-    set cmfb_bars [gate_bars $cmfb]
-
-    # p-tap ring, with the bar closing the pair's own ring
-    set ring_right [expr {[tap_edge right] + $rule(tap)}]
-    set ring_top [expr {[tap_edge up] + $rule(tap)}]
-    set vss_rail [tap_strip p 0 0 $ring_right $rule(tap)]
-    tap_strip p 0 [expr {$ring_top - $rule(tap)}] $ring_right $ring_top
-    tap_strip p 0 0 $rule(tap) $ring_top
-    tap_strip p [expr {$ring_right - $rule(tap)}] 0 $ring_right $ring_top
-    tap_strip p $bar_left 0 $bar_right $ring_top
-    tie_dummy [lindex $pair 0] left [expr {$rule(tap) / 2}]
-    tie_dummy [lindex $pair end] right [expr {($bar_left + $bar_right) / 2}]
-
-    # tail and cmfb strips down to their tracks and the ring
-    foreach x [columns $tail VSS] {
-        extend_strip $tail $x [expr {$rule(tap) / 2}]
-    }
-    foreach row [list $tail $cmfb] {
-        dict for {net level} $tracks {
-            foreach x [columns $row $net] {
-                extend_strip $row $x $level
-                strip_via $x $level
-            }
-        }
-    }
-
-    # pmos loads in one nwell, VP bar below, output tracks and VDD tap above
-    set load_bottom [expr {max([above_tap $load_slots $ring_top], \
-        $ring_top + $rule(well_ptap) + $rule(well_pdiff))}]
-    set load [place_row $load_slots $rule(well_pdiff) $load_bottom]
-    draw_row $load
-    set load_bars [gate_bars $load [dict create VP [columns $load VP]]]
-
-    set outputs [dict create OUTP [expr {[row_top $load] + $rule(via1_m1) / 2 + $rule(m1_space) / 2}]]
-    dict set outputs OUTN [expr {[dict get $outputs OUTP] + $rule(track_pitch)}]
-    set vdd_level [expr {[dict get $outputs OUTN] + $rule(track) / 2 + $rule(m2_space) \
-        + $rule(stack_m2) / 2}]
-    set rail_bottom [expr {$vdd_level - $rule(tap) / 2}]
-    set rail_top [expr {$rail_bottom + $rule(tap)}]
-    set well_right [expr {max([row_right $load] + $rule(well_pdiff), $ring_right)}]
-    set vdd_rail [tap_strip n $rule(well_tap) $rail_bottom [expr {$well_right - $rule(well_tap)}] $rail_top]
-    paint_rect nwell 0 [expr {$load_bottom - $rule(well_pdiff)}] $well_right \
-        [expr {$rail_top + $rule(well_tap)}]
-
-    foreach x [columns $load VDD] {
-        extend_strip $load $x $vdd_level
-    }
-    dict for {net level} $outputs {
-        foreach x [columns $load $net] {
-            extend_strip $load $x $level
+    set tail_level [row_middle $tail]
+    set tracks [dict create VP $tail_level TAIL $tail_level \
+        CTAIL [expr {$tail_level + $rule(track_pitch)}]]
+    dict for {net level} $tracks {
+        foreach x [columns $tail $net] {
+            extend_strip $tail $x $level
             strip_via $x $level
         }
     }
-    lassign [dict get $load_bars VP] vp_left vp_bottom vp_right vp_top
-    foreach x [columns $load VP] {
-        extend_strip $load $x $vp_top
-    }
-    tie_dummy [lindex $load 0] up $vdd_level
-    tie_dummy [lindex $load end] up $vdd_level
+    track $tail_level [columns $tail TAIL]
+    track $tail_level [columns $tail VP]
 
-    # met3 spines: cmfb gates and rows up to the loads, pair buses up to the outputs
-    set reaches [dict create]
+    # input pair: tail bus low on the fingers, output buses high
+    set pair_bar [tap_edge up]
+    set pair [draw_row [place_about $pair_slots 1 end-1 $axis \
+        [above_tap $pair_slots [expr {$pair_bar + $rule(tap)}]]]]
+    set pair_bars [gate_bars $pair]
+    set finger [lindex $pair 1]
+    lassign [at $finger [dict get $finger geo contact]] - low - high
+    set levels [dict create OUTN [expr {$high - $rule(output_contact) / 2}] \
+        TAIL [expr {$low + $rule(tail_contact) / 2}]]
+    dict set levels OUTP [expr {[dict get $levels OUTN] - $rule(bus_spread)}]
+    set spans [dict create]
+    dict for {net level} $levels {
+        set half [expr {($net eq "TAIL" ? $rule(tail_contact) : $rule(output_contact)) / 2}]
+        dict set spans $net [list [expr {$level - $half}] [expr {$level + $half}]]
+    }
+    if {[lindex [dict get $spans OUTP] 0] - [lindex [dict get $spans TAIL] 1] < $rule(bus_spread)} {
+        error "pair w_um [dict get $pair_a w_um] is too short to keep its contacts apart"
+    }
+    trim_contacts $pair $spans
+    set buses [dict create]
+    dict for {net level} $levels {
+        foreach x [columns $pair $net] {
+            contact_via $x $level
+        }
+    }
+    track [dict get $levels TAIL] [columns $pair TAIL]
+    track_via2 $axis [dict get $levels TAIL]
+    track_via2 $axis $tail_level
+    spine $axis $tail_level [dict get $levels TAIL]
+    foreach net {OUTN OUTP} {
+        set x [dict get $drop $net]
+        dict set buses $net [track [dict get $levels $net] [concat [columns $pair $net] $x]]
+        track_via2 $x [dict get $levels $net]
+    }
+
+    # p-tap ring: rail, a bar over the tail row, walls close round the pair,
+    # top and sides
+    set floor [expr {$pair_bar + $rule(tap)}]
+    set walls [list [expr {[tap_edge left $floor] - $rule(tap)}] [tap_edge right $floor]]
+    set ring_top [tap_edge up]
+    set ceiling [expr {$ring_top + $rule(tap)}]
+    set ring_left [expr {min([lindex $walls 0], [tap_edge left] - $rule(tap))}]
+    set ring_right [expr {max([lindex $walls 1], [tap_edge right]) + $rule(tap)}]
+    set vss_rail [tap_strip p $ring_left 0 $ring_right $rule(tap)]
+    foreach y [list $pair_bar $ring_top] {
+        tap_strip p $ring_left $y $ring_right [expr {$y + $rule(tap)}]
+    }
+    foreach x [list $ring_left [expr {$ring_right - $rule(tap)}]] {
+        tap_strip p $x 0 [expr {$x + $rule(tap)}] $ceiling
+    }
+    foreach x $walls {
+        tap_strip p $x $pair_bar [expr {$x + $rule(tap)}] $ceiling
+    }
+    set sides [lmap x $walls {expr {$x + $rule(tap) / 2}}]
+    tie_dummy [lindex $pair 0] left [lindex $sides 0]
+    tie_dummy [lindex $pair end] right [lindex $sides 1]
+    foreach x [columns $tail VSS] {
+        extend_strip $tail $x [expr {$pair_bar + $rule(tap) / 2}]
+    }
+
+    # sense row on the ring, each gate under its output's spine; CTAIL comes
+    # up the walls on both sides, VDD leaves from between the spines
+    set cmfb_slots [dict values $sense]
+    set base [above_tap $cmfb_slots $ceiling]
+    set cmfb {}
     foreach net {OUTP OUTN} {
-        lassign [bar_center [dict get $cmfb_bars $net]] x y
-        claim_spine $x $x
-        stack $x $y
-        spine $x $y [dict get $outputs $net]
-        track_via2 $x [dict get $outputs $net]
-        dict lappend reaches $net $x
+        lappend cmfb {*}[place_about [list [dict get $sense $net]] 0 0 [dict get $drop $net] $base]
+    }
+    set cmfb [draw_row $cmfb]
+    set cmfb_bars [gate_bars $cmfb]
+    set cmfb_level [row_middle $cmfb]
+    set pad [expr {$rule(via1_m1) / 2}]
+    foreach x [columns $cmfb CTAIL] side $sides {
+        strip_via $x $cmfb_level
+        track $cmfb_level [list $x $side]
+        riser $side [dict get $tracks CTAIL] $cmfb_level
+    }
+    track [dict get $tracks CTAIL] [concat [columns $tail CTAIL] $sides]
+    foreach x [columns $cmfb VDD] {
+        strip_via $x $cmfb_level
+    }
+    track $cmfb_level [concat [columns $cmfb VDD] $axis]
+    foreach net {OUTP OUTN} {
+        stack [dict get $drop $net] [lindex [bar_center [dict get $cmfb_bars $net]] 1]
     }
 
-    set cmfb_left [row_left $cmfb]
-    set cmfb_right [expr {$ring_right - $rule(tap)}]
-    set x [claim_spine $cmfb_left $cmfb_right]
-    set half [expr {$rule(stack_m1) / 2}]
-    if {$x - $half < $vp_left || $x + $half > $vp_right} {
-        paint_rect m1 [expr {min($vp_left, $x - $half)}] $vp_bottom \
-            [expr {max($vp_right, $x + $half)}] $vp_top
+    # lower load row, pads down on the VP bar
+    set skirt [tcl::mathfunc::max {*}[lmap slot $lower_slots {
+        expr {[lindex [dict get $slot geo diff] 1] - [lindex [dict get $slot geo bounds] 1]}
+    }]]
+    set lower_floor [expr {max([above_tap $lower_slots $ceiling], \
+        [row_top $cmfb] + $rule(well_ndiff) + $skirt)}]
+    set lower [draw_row [place_about $lower_slots 1 $load_last $axis $lower_floor]]
+    set vp_columns [columns $lower VP]
+    set lower_bars [gate_bars $lower [dict create VP $vp_columns]]
+    lassign [dict get $lower_bars VP] - vp_bottom - vp_top
+    foreach x $vp_columns {
+        extend_strip $lower $x $vp_top
     }
+    foreach finger [list [lindex $lower 0] [lindex $lower $load_last+1]] {
+        tie_dummy $finger
+    }
+    set lower_top [row_top $lower]
+    set lower_middle [row_middle $lower]
+
+    # upper load row over the channel, pads up; the output vias sit on short
+    # contacts at the channel side of each row
+    set half [expr {$rule(output_contact) / 2}]
+    set finger [lindex $lower 1]
+    lassign [at $finger [dict get $finger geo contact]] - - - high
+    set low_via [expr {$high - $half}]
+    set cross [expr {$low_via + $rule(track_pitch)}]
+    set over [expr {$cross + $rule(stack_m3) + $rule(m3_space)}]
+    set finger [lindex $upper_slots 1]
+    set inset [expr {[lindex [dict get $finger geo contact] 1] - [lindex [dict get $finger geo diff] 1] + $half}]
+    set rise [tcl::mathfunc::max {*}[lmap slot $lower_slots {
+        expr {[lindex [dict get $slot geo bounds] 3] - [lindex [dict get $slot geo diff] 3]}
+    }]]
+    set fall [tcl::mathfunc::max {*}[lmap slot $upper_slots {
+        expr {[lindex [dict get $slot geo diff] 1] - [lindex [dict get $slot geo bounds] 1]}
+    }]]
+    set upper_floor [expr {max($lower_top + $rise + $rule(poly_space) + $fall, \
+        $over + $rule(stack_m3) + $rule(m3_space) - $inset)}]
+    set high_via [expr {$upper_floor + $inset}]
+    set upper [draw_row [place_about $upper_slots 1 $load_last $axis $upper_floor]]
+    set upper_bars [gate_bars $upper]
+    foreach finger [list [lindex $upper 0] [lindex $upper end]] {
+        tie_dummy $finger
+    }
+    foreach x [columns $lower VDD] {
+        if {$x in [columns $upper VDD]} {
+            extend_strip $lower $x $upper_floor
+        }
+    }
+    lassign [dict get $upper_bars VP] x0 y0 x1 y1
+    set x [lindex $vp_columns end]
+    lassign [strip_at $lower $x] - - strip_right -
+    paint_rect m1 $x0 $y0 [expr {max($x1, $strip_right)}] $y1
+    extend_strip $lower $x $y1
+
+    set spans [dict create]
+    foreach net {OUTP OUTN} {
+        dict set spans $net [list [expr {$low_via - $half}] [expr {$low_via + $half}]]
+    }
+    trim_contacts $lower $spans
+    foreach net {OUTP OUTN} {
+        dict set spans $net [list [expr {$high_via - $half}] [expr {$high_via + $half}]]
+    }
+    trim_contacts $upper $spans
+
+    # outputs cross in the channel: OUTP on met2 low, OUTN on met3 above
+    set x [dict get $drop OUTP]
+    spine $x [dict get $levels OUTP] $low_via
+    contact_via $x $low_via
+    track_via2 $x $low_via
+    riser $x $low_via $cross
+    set x [columns $upper OUTP]
+    riser $x $cross $high_via
+    contact_via $x $high_via
+    track $high_via [list $x]
+    track $cross [list [dict get $drop OUTP] $x]
+
+    set x [dict get $drop OUTN]
+    spine $x [dict get $levels OUTN] $over
+    contact_via $x $low_via
+    track_via2 $x $low_via
+    set x [columns $upper OUTN]
+    run $over [dict get $drop OUTN] $x
+    spine $x $over $high_via
+    contact_via $x $high_via
+    track_via2 $x $high_via
+
+    # VDD: rail over the upper row, risers to it and from the sense drains
+    set rail_bottom [tap_edge up]
+    set rail_top [expr {$rail_bottom + $rule(tap)}]
+    set rail_middle [expr {$rail_bottom + $rule(tap) / 2}]
+    set well_left [expr {min([row_left $lower], [row_left $upper]) - $rule(well_pdiff)}]
+    set well_right [expr {max([row_right $lower], [row_right $upper]) + $rule(well_pdiff)}]
+    set vdd_rail [tap_strip n [expr {$well_left + $rule(well_tap)}] $rail_bottom \
+        [expr {$well_right - $rule(well_tap)}] $rail_top]
+    set well_bottom [tcl::mathfunc::min [expr {$lower_floor - $rule(well_pdiff)}] \
+        {*}[lmap finger $lower {lindex [at $finger [dict get $finger geo bounds]] 1}]]
+    paint_rect nwell $well_left $well_bottom $well_right [expr {$rail_top + $rule(well_tap)}]
+    set upper_middle [row_middle $upper]
+    foreach x [columns $upper VDD] {
+        riser $x [expr {$upper_middle - $pad}] [expr {$rail_middle + $pad}]
+        strip_via $x $upper_middle
+        strip_via $x $rail_middle
+    }
+    riser $axis $cmfb_level [expr {$lower_middle + $pad}]
+    strip_via $axis $lower_middle
+    set x [tcl::mathfunc::max {*}[columns $tail VP]]
     set y [expr {($vp_bottom + $vp_top) / 2}]
-    stack $x $y
-    spine $x $y [dict get $tracks VP]
-    track_via2 $x [dict get $tracks VP]
-    dict lappend reaches VP $x
+    riser $x [dict get $tracks VP] [expr {$y + $pad}]
+    strip_via $x $y
 
-    set x [claim_spine $cmfb_left $cmfb_right]
-    stack $x $vdd_level
-    spine $x $vdd_level [dict get $tracks VDD]
-    track_via2 $x [dict get $tracks VDD]
-    dict lappend reaches VDD $x
-
-    set pair_columns [concat [columns $pair OUTN] [columns $pair OUTP] [columns $pair TAIL]]
-    set pair_left [tcl::mathfunc::min {*}$pair_columns]
-    set pair_right [tcl::mathfunc::max {*}$pair_columns]
     set ports [dict create]
-    foreach net {OUTP OUTN} {
-        set x [claim_spine $pair_left $pair_right]
-        spine $x [dict get $buses $net] [dict get $outputs $net]
-        track_via2 $x [dict get $buses $net]
-        track_via2 $x [dict get $outputs $net]
-        track [dict get $buses $net] [concat [columns $pair $net] $x]
-        dict set ports $net [list m2 [track [dict get $outputs $net] \
-            [concat [columns $load $net] [dict get $reaches $net] $x]]]
+    dict for {net bus} $buses {
+        dict set ports $net [list m2 $bus]
     }
-
-    # cmfb and tail tracks
-    track [dict get $tracks TAIL] [concat [columns $pair TAIL] [columns $tail TAIL]]
-    track [dict get $tracks CTAIL] [concat [columns $tail CTAIL] [columns $cmfb CTAIL]]
-    foreach net {VP VDD} {
-        track [dict get $tracks $net] [concat [columns $cmfb $net] [dict get $reaches $net]]
-    }
-
     dict set ports VDD [list m1 $vdd_rail]
     dict set ports VSS [list m1 $vss_rail]
     dict set ports INP [list m1 [dict get $pair_bars INP]]
     dict set ports INN [list m1 [dict get $pair_bars INN]]
-    dict set ports VCM [list m1 [dict get $cmfb_bars VCM]]
+    dict set ports VCM [list m1 [dict get $tail_bars VCM]]
     dict set ports BIAS [list m1 [dict get $tail_bars BIAS]]
     return $ports
 }
@@ -783,6 +987,14 @@ if {[catch {
     writeall force {*}$written
     gds write build/gds/$top.gds
     lef write build/lef/$top.lef
+
+    # name the generator in the abstract's first line
+    set channel [open build/lef/$top.lef r]
+    set abstract [read $channel]
+    close $channel
+    set channel [open build/lef/$top.lef w]
+    puts -nonewline $channel "# written by layout/zcd_stage.tcl (magic lef write)\n$abstract"
+    close $channel
 } problem]} {
     puts stderr "zcd_stage: $problem"
     exit 1
