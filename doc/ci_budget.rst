@@ -6,7 +6,7 @@ CI runs ``make test`` on a fresh clone: the views and layouts are built from sou
 Measured run
 ------------
 
-One whole ``signoff run signoff/zcd.toml`` was timed with stage 1 and its two benches, on every core of the build machine (``nproc`` gives 8) and on two (``taskset -c 0,1``). The run starts 47 ngspice processes: ``stage_ac`` at the 7 corners and ``stage_offset`` for 40 mismatch samples at tt.
+One whole ``signoff run signoff/zcd.toml`` was timed with stage 1 and its two benches, on every core of the build machine (``nproc`` gives 8) and on two (``taskset -c 0,1``). The run starts 287 ngspice processes: ``stage_ac`` at the 7 corners and ``stage_offset`` for 40 mismatch samples at each of the 7 corners.
 
 .. list-table::
    :header-rows: 1
@@ -14,19 +14,22 @@ One whole ``signoff run signoff/zcd.toml`` was timed with stage 1 and its two be
    * - cores
      - wall time
      - CPU time
-     - spec check alone
+     - spec check
+     - drc, lvs, pex
    * - 8
-     - 11.4 s
-     - 66.6 s
-     - 10 s
+     - 60.4 s
+     - 445.2 s
+     - 59 s
+     - 11 s
    * - 2
-     - 32.7 s
-     - 61.9 s
-     - 32 s
+     - 201.8 s
+     - 394.3 s
+     - 200 s
+     - 18 s
 
-DRC, LVS and extraction of the cell took 10 s of the run on 8 cores and 12 s on two. The runs were made at commit 547b1d4 in a fresh clone, as ``/usr/bin/time signoff run signoff/zcd.toml`` and ``/usr/bin/time taskset -c 0,1 signoff run signoff/zcd.toml``, after ``make all``.
+The runs were made at commit 19461ff in a fresh clone with the shared folder beside it, after ``make all``, as ``/usr/bin/time signoff run signoff/zcd.toml`` and ``/usr/bin/time taskset -c 0,1 signoff run signoff/zcd.toml``. The checks run side by side, so the wall time of the whole run is about that of the spec check. On two cores both were kept busy: 394 CPU-seconds in 202 s.
 
-An ngspice process under signoff costs about 1.3 CPU-seconds for these operating-point, AC and DC benches, model loading included. The plan's figure of 10 s applies to a plain ngspice run that loads the kit's whole combined library: that takes 8 to 11 s on this machine (``ngspice -b`` on a deck holding only the ``.lib`` line, tt and tt_mm). The unit tests run eight such processes on a linear stand-in of the cell and take about 75 s in all.
+An ngspice process under signoff costs 1.4 CPU-seconds on two cores for these operating-point, AC and DC benches, model loading included. The plan's figure of 10 s applies to a plain ngspice run that loads the kit's whole combined library: that takes 8 to 11 s on this machine (``ngspice -b`` on a deck holding only the ``.lib`` line, tt and tt_mm). The unit tests run eight such processes on a linear stand-in of the cell and take about 75 s in all.
 
 Scaled to the whole block
 -------------------------
@@ -45,19 +48,23 @@ Scaled to the whole block
    * - latch fit, recompute, sizing, tests
      - about 20
      - 8
-     - 5
+     - 8
    * - ZCD ac, delay, current, jitter at 7 corners and at 0.8 V
      - 56
      - 35
-     - 33
+     - 27
    * - ZCD offset, 40 samples at 1.0 V and 40 at 0.8 V
      - 80
      - 20
-     - 5
+     - 8
+   * - stage 1 alone, ac at 7 corners and 40 offset samples at each
+     - 287
+     - none
+     - 7
    * - ZCD stage 2 tail faults at 7 corners
      - 14
      - 8
-     - 8
+     - 6
    * - StrongARM benches and 40 samples
      - 54
      - 12
@@ -65,12 +72,12 @@ Scaled to the whole block
    * - DRC, LVS, extraction of both blocks
      -
      - 6
-     - 3
+     - 4
    * - total
-     - about 230
+     - about 520
      - 95
-     - 64
+     - 70
 
-The revision keeps the plan's simulation time for every transient bench (delay, jitter, the stage 2 tail faults and the StrongARM's decision and power), since none of them exists yet, and drops the loading that signoff does not pay. The offset and StrongARM rows scale the measured 1.3 CPU-seconds a process by four for a block of about four times the stage's devices. DRC, LVS and extraction scale the measured 12 s by the block's area, about ten times the stage's.
+The revision keeps the plan's simulation time for every transient bench (delay, jitter, the stage 2 tail faults and the StrongARM's decision and power), since none of them exists yet, and replaces 10 s of loading a process by the measured 1.4 s. The block's offset runs are taken at four times the stage's 1.4 s, for a netlist of about four times the stage's devices. DRC, LVS and extraction scale the measured 18 s by the block's area, about ten times the stage's, and add the StrongARM.
 
-At 64 CPU-minutes, both cores kept busy give about 32 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. The first delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.
+At 70 CPU-minutes, both cores kept busy give about 35 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. The first delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.

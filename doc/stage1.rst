@@ -122,3 +122,80 @@ Headroom at ss, -40 C, 0.95 V
 -----------------------------
 
 With both inputs at 0.65 V the pair's source sits at 114 mV, so the tail keeps 114 mV of VDS against the 110 mV that four thermal voltages (4 x 20.1 mV) plus 30 mV call for. At 6 um fingers the source fell to 109 mV, which set the finger width at 7 um. The loads keep 0.95 - 0.632 = 0.32 V of VSD with 0.68 V of VSG and 0.62 V of threshold, so they sit 0.06 V above threshold and stay saturated. The CMFB reference device M9 keeps 172 mV and the CMFB tail 102 mV, both above four thermal voltages. At the 0.8 V stretch supply the loads keep only 0.15 V.
+
+Measured after extraction
+-------------------------
+
+The figures below are signoff's, from ``signoff run signoff/zcd.toml`` at commit 19461ff in a fresh clone after ``make all``. Every run is on the netlist that Magic extracts from the layout, with its wiring capacitance, and the bench is ``benches/stage_ac.sp`` or ``benches/stage_offset.sp``. The cell measures 244.7 um2 and carries 37 fF of wiring in all, of which 3.7 fF sits on OUTP and 3.5 fF on OUTN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain (dB)
+     - bandwidth (MHz)
+     - tail VDS (mV)
+     - offset sigma, 40 samples (mV)
+   * - tt
+     - 24.58
+     - 5.00
+     - 211.5
+     - 3.73
+   * - slow_cold
+     - 25.99
+     - 4.75
+     - 117.6
+     - 3.73
+   * - slow_hot
+     - 24.15
+     - 4.38
+     - 241.9
+     - 3.86
+   * - fast_cold
+     - 24.41
+     - 6.42
+     - 166.4
+     - 3.62
+   * - fast_hot
+     - 23.34
+     - 5.30
+     - 296.2
+     - 3.78
+   * - slow_fast
+     - 24.42
+     - 5.61
+     - 252.7
+     - 3.82
+   * - fast_slow
+     - 24.69
+     - 4.51
+     - 170.4
+     - 3.64
+
+Both rows of the cell are met at every corner: the least bandwidth is 4.38 MHz at slow_hot against 3.5 MHz, and the greatest offset sigma 3.86 mV against 8 mV. The slow_cold tail VDS is 117.6 mV in signoff's corner and 114 mV in ``doc/stage1/ss_cold.sp``, which loads the plain ss models.
+
+Hand calculation against measurement, at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand calculation
+     - measured
+     - hand / measured
+   * - gain
+     - 24.6 dB (16.9)
+     - 24.58 dB
+     - 1.00
+   * - bandwidth
+     - 4.86 MHz
+     - 5.00 MHz
+     - 0.97
+   * - offset sigma
+     - 4.73 mV
+     - 3.73 mV
+     - 1.27
+
+The layout's bandwidth is a little above the schematic's, because neighbouring pair fingers share their diffusion, which halves most drain junctions, and that saves more than the 3.5 fF of wiring adds. A first layout that ran the output buses side by side over the pair carried 16 to 19 fF of wiring on each output and gave 2.95 MHz at slow_hot.
+
+The offset of 40 samples has a spread of its own of about 11 % (one over the square root of 80), and the seven corners draw the same 40 seeds, so they lie low or high together. A run of 300 samples on the schematic, ``signoff sim signoff/zcd.toml stage_offset --schematic --samples 300`` at commit 19461ff, gives 4.37 mV at tt (4.27 to 4.50 mV over the seven corners), 8 % under the hand figure.
