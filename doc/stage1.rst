@@ -51,7 +51,7 @@ The outputs see only the pair's and the loads' own output conductance. Both scal
 Operating point
 ---------------
 
-The small-signal figures of each device are read from an ngspice operating point of the schematic netlist. These figures stand in for the gm/ID tables, which are not built yet. The decks are ``doc/stage1/tt.sp``, ``doc/stage1/ss_cold.sp`` and ``doc/stage1/tt_unloaded.sp``, run as ``ngspice -b doc/stage1/tt.sp`` after ``make views``. Each carries the bias diode and the 630 nA reference of the top code, and holds both inputs at vcm_v = 0.65 V.
+The small-signal figures of each device are read from an ngspice operating point of the schematic netlist. These figures stand in for the gm/ID tables, which are not built yet. The decks are ``doc/stage1/tt.sp``, ``doc/stage1/ss_cold.sp`` and ``doc/stage1/tt_unloaded.sp``, run as ``ngspice -b doc/stage1/tt.sp`` after ``make views`` at commit 2ee9a70. Each carries the bias diode and the 630 nA reference of the top code, and holds both inputs at vcm_v = 0.65 V.
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +103,11 @@ Load and bandwidth
 
 Each output is loaded by the input capacitance of one side of stage 2's pair. Stage 2's pair is taken as a quarter of stage 1's (7 um in all, L of 0.18 um), since its offset is divided by stage 1's gain and it needs no large area. From stage 1's own pair at tt, Cgs plus Cgb is 16.5 fF, so a quarter is 4.1 fF. Cgd is 0.20 fF, so a quarter is 0.05 fF, and Miller multiplication by stage 2's gain (about 17) adds 0.9 fF. The load is therefore 5.0 fF a side, and the benches place 5 fF on each output.
 
-The stage's own capacitance at each output, C_self, comes from the unloaded run: its -3 dB frequency of 5.91 MHz with 0.862 uS of output conductance gives C_self = 0.862 uS / (2 pi x 5.91 MHz) = 23.2 fF. Most of it is the drain junction of the 28 um wide pair. With the load,
+The stage's own capacitance at each output, C_self, comes from the unloaded run: its -3 dB frequency of 5.92 MHz with 0.862 uS of output conductance gives C_self = 0.862 uS / (2 pi x 5.92 MHz) = 23.2 fF. Most of it is the drain junction of the 28 um wide pair. With the load,
 
     BW = (gds1 + gds4) / (2 pi (C_self + C_load)) = 0.862 uS / (2 pi x 28.2 fF) = 4.86 MHz
 
-at tt, against the 3.5 MHz row. The loaded schematic run gives 4.86 MHz, as it must, since C_self was taken from the same netlist. Layout adds wiring and its own junction shapes, so the measured bandwidth after extraction is lower. The schematic's slowest corners are ss at 85 C (4.26 MHz) and fs (4.29 MHz), where the pair's gm/ID falls with temperature or the NMOS is slow.
+at tt, against the 3.5 MHz row. The loaded schematic run gives 4.87 MHz, as it must, since C_self was taken from the same netlist. Layout adds wiring and its own junction shapes, so the measured bandwidth after extraction is lower. On the schematic, ``signoff sim signoff/zcd.toml stage_ac --schematic`` gives its least bandwidth at slow_hot (4.18 MHz) and fast_slow (4.30 MHz), where the pair's gm/ID falls with temperature or the NMOS is slow.
 
 Offset
 ------
