@@ -8,8 +8,8 @@ proc grid {microns} {
     return [expr {round($microns / [cif scale out])}]
 }
 
-# Rules and drawing sizes.  Poly contacts keep 0.235 um from p-taps
-# (licon.9), not the 0.19 um of other diffusion.  Tap met1 is as wide as a
+# rules and drawing sizes.  poly contacts keep 0.235 um from p-taps
+# (licon.9), not the 0.19 um of other diffusion.  tap met1 is as wide as a
 # via pad so that the VDD vias on the rail leave no notch.
 foreach {name microns} {
     tap 0.41  tap_contact 0.17  tap_li 0.33  tap_metal 0.32
@@ -67,7 +67,7 @@ proc union {args} {
     return $result
 }
 
-# A met2 track at height y, long enough for vias at every x given.
+# a met2 track at height y, long enough for vias at every x given.
 proc track {y xs} {
     global rule
     set half [expr {$rule(stack_m2) / 2}]
@@ -106,7 +106,7 @@ proc spine {x y0 y1} {
     centered m3 $x [expr {($low + $high) / 2}] $rule(spine) [expr {$high - $low}]
 }
 
-# A met3 run at height y between x0 and x1.
+# a met3 run at height y between x0 and x1.
 proc run {y x0 x1} {
     global rule
     set low [expr {min($x0, $x1) - $rule(stack_m3) / 2}]
@@ -114,7 +114,7 @@ proc run {y x0 x1} {
     centered m3 [expr {($low + $high) / 2}] $y [expr {$high - $low}] $rule(spine)
 }
 
-# A vertical met2 run between heights y0 and y1.
+# a vertical met2 run between heights y0 and y1.
 proc riser {x y0 y1} {
     global rule
     set half [expr {$rule(track) / 2}]
@@ -128,7 +128,7 @@ proc contact_via {x y} {
     strip_via $x $y
 }
 
-# Tap strip for a ring side or rail: diffusion, contacts, li and met1.
+# tap strip for a ring side or rail: diffusion, contacts, li and met1.
 proc tap_strip {kind x0 y0 x1 y1} {
     global rule
     set contact [expr {($rule(tap) - $rule(tap_contact)) / 2}]
@@ -158,7 +158,7 @@ proc extent {types x0 y0 x1 y1} {
     return $bounds
 }
 
-# Geometry of a one-finger device, from the cell the generator drew, in
+# geometry of a one-finger device, from the cell the generator drew, in
 # coordinates about the cell's centre.
 proc measure {name model pads wired strips} {
     global rule
@@ -199,7 +199,7 @@ proc measure {name model pads wired strips} {
 
 set cells [dict create]
 
-# Wired fingers carry met1 on the gate pad and, with strips, on every
+# wired fingers carry met1 on the gate pad and, with strips, on every
 # contact; dummies stay in li.
 proc device_cell {model w l pads wired {strips 1}} {
     global cells
@@ -241,7 +241,7 @@ proc repeat {device pads} {
     return $slots
 }
 
-# A B B A A B B A: each unit of two fingers is mirrored from the one before.
+# a B B A A B B A: each unit of two fingers is mirrored from the one before.
 proc common_centroid {first first_pads second second_pads {strips 1}} {
     set slots {}
     for {set i 0} {$i < [dict get $first fingers]} {incr i} {
@@ -254,7 +254,7 @@ proc common_centroid {first first_pads second second_pads {strips 1}} {
     return $slots
 }
 
-# Half the fingers of each of two devices, first then second.  Two rows in
+# half the fingers of each of two devices, first then second.  two rows in
 # opposite orders, one above the other, share one centroid.
 proc halves {first second pads} {
     set count [dict get $first fingers]
@@ -309,8 +309,8 @@ proc can_share {previous slot} {
     return 1
 }
 
-# Place fingers left to right from diffusion edge x with diffusion bottoms
-# at y.  Neighbours share a diffusion column wherever the nets allow.
+# place fingers left to right from diffusion edge x with diffusion bottoms
+# at y.  neighbours share a diffusion column wherever the nets allow.
 proc place_row {slots x y} {
     global rule
     set fingers {}
@@ -356,7 +356,7 @@ proc at {finger rect} {
     return [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]
 }
 
-# Place fingers first to last of a row centred on x.
+# place fingers first to last of a row centred on x.
 proc place_about {slots first last x y} {
     set fingers [place_row $slots 0 $y]
     set left [dict get [lindex $fingers $first] x]
@@ -448,8 +448,8 @@ proc extend_strip {fingers x y} {
     }
 }
 
-# Join the gate pads of each net on each side with a met1 bar, tall enough
-# for a via and long enough to meet the columns in joins.  Bridge poly and
+# join the gate pads of each net on each side with a met1 bar, tall enough
+# for a via and long enough to meet the columns in joins.  bridge poly and
 # li where neighbouring pads of one net sit closer than their spacing.
 proc gate_bars {fingers {joins {}}} {
     global rule
@@ -482,7 +482,7 @@ proc gate_bars {fingers {joins {}}} {
             }
         }
 
-        # Pads of wider devices stand further out: run the bar at the
+        # pads of wider devices stand further out: run the bar at the
         # outermost and stub the others out to it.
         if {$side eq "top"} {
             set y0 [tcl::mathfunc::max {*}[lmap rect $rects {lindex $rect 1}]]
@@ -521,7 +521,7 @@ proc gate_bars {fingers {joins {}}} {
     return $bars
 }
 
-# Vertical span of a pad on one layer.  The measured poly runs on into the
+# vertical span of a pad on one layer.  the measured poly runs on into the
 # gate, so its inner edge mirrors the outer one about the contact.
 proc pad_span {finger layer} {
     lassign [at $finger [dict get $finger geo pad contact]] - c0 - c1
@@ -540,7 +540,7 @@ proc bar_center {bar} {
     return [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
 }
 
-# Tie a dummy's diffusion and gate together in li, and run the li on to a
+# tie a dummy's diffusion and gate together in li, and run the li on to a
 # tap where one is given.
 proc tie_dummy {finger {direction {}} {target {}}} {
     lassign [at $finger [dict get $finger geo li]] x0 y0 x1 y1
@@ -552,7 +552,7 @@ proc tie_dummy {finger {direction {}} {target {}}} {
     paint_rect li $x0 $y0 $x1 $y1
 }
 
-# Lowest diffusion bottom whose pads and poly clear a p-tap with its top edge at y.
+# lowest diffusion bottom whose pads and poly clear a p-tap with its top edge at y.
 proc above_tap {slots y} {
     global rule
     set inset_li [expr {($rule(tap) - $rule(tap_li)) / 2}]
@@ -577,7 +577,7 @@ proc above_tap {slots y} {
     return $bottom
 }
 
-# Edge of a p-tap ring that clears everything drawn so far, or only what
+# edge of a p-tap ring that clears everything drawn so far, or only what
 # was drawn above height floor.
 proc tap_edge {direction {floor {}}} {
     global features rule
@@ -604,8 +604,8 @@ proc tap_edge {direction {floor {}}} {
     return [tcl::mathfunc::max 0 {*}$edges]
 }
 
-# Full-height contacts and strips would run each output beside the tail or
-# the gates for the whole finger.  Flatten the wired fingers and keep, on
+# full-height contacts and strips would run each output beside the tail or
+# the gates for the whole finger.  flatten the wired fingers and keep, on
 # each column of a net in spans, only that span of contact, in li alone.
 proc trim_contacts {fingers spans} {
     foreach finger $fingers {
@@ -658,11 +658,11 @@ proc trim_contacts {fingers spans} {
     }
 }
 
-# Stage 1, bottom to top: the tail row with the cmfb tail and reference, the
+# stage 1, bottom to top: the tail row with the cmfb tail and reference, the
 # input pair in its p-tap ring, the two cmfb sense devices on the ring, and
 # the pmos loads in two rows under the VDD rail, all centred on one axis.
-# The tail leaves the pair at the bottom of its fingers and the outputs at the
-# top, on met3 spines straight up over the sense gates to the loads.  Returns
+# the tail leaves the pair at the bottom of its fingers and the outputs at the
+# top, on met3 spines straight up over the sense gates to the loads.  returns
 # the met1 or met2 rectangle of each port.
 proc draw_stage {cell devices} {
     global rule
@@ -685,7 +685,7 @@ proc draw_stage {cell devices} {
     set upper_slots [list [dummy $load_a VDD bottom] {*}[halves $load_a $load_b top] \
         [dummy $load_a VDD bottom]]
 
-    # Each sense device is one finger with its VDD side towards the axis; a
+    # each sense device is one finger with its VDD side towards the axis; a
     # finger conducts either way, so M7 swaps its ends.
     foreach name {M7 M8} {
         if {[dict get $devices $name fingers] != 1} {
