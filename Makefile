@@ -1,7 +1,10 @@
-PDK_ROOT ?= /opt/pdk
 TCLSH ?= tclsh
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF ?= signoff
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
 
 SIZES = designs/zcd/sizes.tcl
 PACKAGE = $(wildcard lib/bitsiz/*.tcl)

@@ -21,7 +21,7 @@ The plan of the tool and the ZCD was read in two reviews. The first gave finding
      - At ss, -40 C, 0.95 V a short or small input pair leaves its tail under four thermal voltages, and the tables had no VSB axis.
      - high
      - vcm_v of 0.65 V, a VSB axis in the tables, tail and load headroom held by the sizer, tail VDS printed by the ac bench.
-     - Stage 1 is sized by hand for 113 mV of tail VDS at slow_cold (``doc/stage1.rst``), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The sizer's rule is not built yet (step 5).
+     - Stage 1 is sized in ``doc/stage1.rst`` for 114 mV of tail VDS at ss, -40 C, 0.95 V (117.6 mV after extraction at slow_cold), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The sizer's rule is not built yet (step 5).
    * - R3
      - A pair sized at 25 per volt of gm/ID at tt has no gm/ID entry in the 85 C tables.
      - high

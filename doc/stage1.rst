@@ -1,7 +1,7 @@
 Stage 1 of the ZCD preamplifier
 ===============================
 
-Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. Its sizes in ``designs/zcd/sizes.tcl`` were derived by hand as set out below, and stand until the sizer writes that file. The later stages are scaled copies, so the same derivation applies to them with their own load.
+Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. Its sizes in ``designs/zcd/sizes.tcl`` follow from the calculation below, and stand until the sizer writes that file. The later stages are scaled copies, so the same derivation applies to them with their own load.
 
 Circuit
 -------
