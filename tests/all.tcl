@@ -107,8 +107,13 @@ foreach path [lsort [glob -nocomplain -directory $folder *.test]] {
 
     puts [format "%s: %d passed, %d failed, %d skipped, %d listed misses" $file \
         {*}[dict values $counts]]
+
+    # a case that did not run judged nothing, so it counts as failed
+    if {[dict get $counts skipped]} {
+        puts "$file: [dict get $counts skipped] skipped, counted as failed"
+    }
     incr passed [dict get $counts passed]
-    incr failed [dict get $counts failed]
+    incr failed [expr {[dict get $counts failed] + [dict get $counts skipped]}]
     incr missed [dict get $counts missed]
 }
 

@@ -61,5 +61,11 @@ test runner-1.6 {a listed case that never ran fails the run} -body {
         [regexp -line {^listed miss did not run: sample.test sample-2} $output]
 } -result {1 {1 passed, 2 failed} 1}
 
+test runner-1.7 {a skipped case fails the run} -body {
+    lassign [run skipped {skipping.test} misses.empty] status output
+    list $status [closing $output] \
+        [regexp -line {^skipping.test: 1 skipped, counted as failed$} $output]
+} -result {1 {1 passed, 1 failed} 1}
+
 file delete -force $scratch
 cleanupTests
