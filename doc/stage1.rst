@@ -121,7 +121,7 @@ against the 8 mV limit of the block. The CMFB and the mirrors do not move the di
 Headroom at ss, -40 C, 0.95 V
 -----------------------------
 
-With both inputs at 0.65 V the pair's source sits at 114 mV, so the tail keeps 114 mV of VDS against the 110 mV that four thermal voltages (4 x 20.1 mV) plus 30 mV call for. At 6 um fingers the source fell to 109 mV, which set the finger width at 7 um. The loads keep 0.95 - 0.632 = 0.32 V of VSD with 0.68 V of VSG and 0.62 V of threshold, so they sit 0.06 V above threshold and stay saturated. The CMFB reference device M9 keeps 172 mV and the CMFB tail 102 mV, both above four thermal voltages. At the 0.8 V stretch supply the loads keep only 0.15 V.
+With both inputs at 0.65 V the pair's source sits at 114 mV, so the tail keeps 114 mV of VDS against the 110 mV that four thermal voltages (4 x 20.1 mV) plus 30 mV call for. The loads keep 0.95 - 0.632 = 0.32 V of VSD with 0.68 V of VSG and 0.62 V of threshold, so they sit 0.06 V above threshold and stay saturated. The CMFB reference device M9 keeps 172 mV and the CMFB tail 102 mV, both above four thermal voltages. At the 0.8 V stretch supply the loads keep only 0.15 V.
 
 Measured after extraction
 -------------------------
@@ -196,6 +196,6 @@ Hand calculation against measurement, at tt:
      - 3.73 mV
      - 1.27
 
-The layout's bandwidth is a little above the schematic's, because neighbouring pair fingers share their diffusion, which halves most drain junctions, and that saves more than the 3.5 fF of wiring adds. A first layout that ran the output buses side by side over the pair carried 16 to 19 fF of wiring on each output and gave 2.95 MHz at slow_hot.
+The layout's bandwidth is a little above the schematic's, because neighbouring pair fingers share their diffusion, which halves most drain junctions, and that saves more than the 3.5 fF of wiring adds. A first layout (commit 547b1d4, ``signoff run signoff/zcd.toml``) ran the output buses side by side over the pair, carried 16 to 19 fF of wiring on each output and gave 2.95 MHz at slow_hot.
 
 The offset of 40 samples has a spread of its own of about 11 % (one over the square root of 80), and the seven corners draw the same 40 seeds, so they lie low or high together. A run of 300 samples on the schematic, ``signoff sim signoff/zcd.toml stage_offset --schematic --samples 300`` at commit 19461ff, gives 4.37 mV at tt (4.27 to 4.50 mV over the seven corners), 8 % under the hand figure.

@@ -11,7 +11,7 @@ The present release draws stage 1 of the ZCD preamplifier (`zcd_stage1`) from ha
 | tclsh, tcllib, tcltest | 8.6.16, 2.0, 2.5 | tcl, tcllib |
 | ngspice | 45 | ngspice |
 | xschem | 3.4.7 | xschem |
-| Magic | 8.3.629 | magic |
+| Magic | 8.3.629 | none in Debian 13: installed with the machine |
 | Netgen, KLayout | 1.5, 0.30 | netgen-lvs, klayout |
 | signoff | 1.6 | none: installed with the machine |
 | SKY130 kit | sky130A under `$PDK_ROOT` | none |
