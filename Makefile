@@ -15,7 +15,7 @@ NETLISTS = $(foreach cell,$(STAGES),build/netlist/$(cell).spice)
 LAYOUTS = $(foreach cell,$(STAGES),build/gds/$(cell).gds)
 ABSTRACTS = $(foreach cell,$(STAGES),build/lef/$(cell).lef)
 
-.PHONY: all views layout test unit signoff designs clean
+.PHONY: all views layout recompute test unit signoff designs clean
 
 all: views layout
 
@@ -32,6 +32,10 @@ $(LAYOUTS) $(ABSTRACTS) &: $(SIZES) $(PACKAGE) layout/zcd_stage.tcl
 unit:
 	$(TCLSH) tests/all.tcl
 
+# the thesis's figure 3.11, with stage 1's own Vlin from its schematic netlist
+recompute: views
+	$(TCLSH) bin/bitsiz recompute
+
 # the second run goes ahead when the first fails, so both verdicts are printed
 signoff: all
 	@status=0; \
@@ -40,7 +44,7 @@ signoff: all
 	done; \
 	exit $$status
 
-test: unit signoff
+test: unit recompute signoff
 
 # refresh the committed copies of the generated views
 designs: views layout

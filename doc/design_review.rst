@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the tool and the ZCD was read in two reviews. The first gave findings R1 to R9, each with a failing case taken from single-device ngspice runs and model calculations. The second gave two cases found by reading the plan, with nothing simulated (S1 and S2). The table records each finding, the fix taken, and the test or run that covers it. Where the part is not built yet, the step of the order of work that builds it is named, and the part stands in ``signoff/pending``.
+The plan of the tool and the ZCD was read in three reviews. The first gave findings R1 to R9, each with a failing case taken from single-device ngspice runs and model calculations. The second gave two cases found by reading the plan, with nothing simulated (S1 and S2). The third read the delay model, the tables and the latch before they were built, and worked its cases on stage 1 rebuilt from its written sizes in ngspice (R10 to R14). The table records each finding, the fix taken, and the test or run that covers it. Where the part is not built yet, the step of the order of work that builds it is named, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,28 @@ The plan of the tool and the ZCD was read in two reviews. The first gave finding
      - high
      - RST high forces OUT low for any input; at release OUT rises if INP is above INN. The circuit and the Verilog model are both tested at that release, and the current bench includes the supply current during reset with INP above INN in ``idd_ua``.
      - Not built yet (steps 4, 6 and 10); the rule stands in the reasons of ``bitsiz:cell:zcd_latch``, ``bitsiz:bench:current`` and ``bitsiz:verilog``.
+   * - R10
+     - The thesis's one-limit stage, whose transconductor saturates at VSW/AV, has a delay floor near tau ln 2 that stage 1 does not have. At 9.8 V/us stage 1 measures 13.95 ns, equation 3.3 gives 12.14 ns and the integrated one-limit stage 22.84 ns. The real pair's current saturates only at its tail current, about 78 mV of input against 30 mV for VSW/AV.
+     - high
+     - The integrated stage carries two limits, the transconductor's current (Vlin, from the pair's DC transfer) and the output clamp (VSW). The recomputation keeps the thesis's one-limit figures and prints the two-limit cascade beside them.
+     - ``tests/delay.test`` (delay-3.3, the three models at 9.8 V/us) and ``tests/delay_sim.test``, which holds the closed form and the two-limit stage against ngspice at three slopes and prints the one-limit stage beside them (``doc/delay_model.rst``).
+   * - R11
+     - Integrating three stages from the ramp's start costs 132,409 RK4 steps at 0.3393 V/ms, about 80 s a sizing candidate over five slopes and 15 corners.
+     - high
+     - The integration starts from stage 1's exact ramp response (equation 3.2) a fixed number of time constants before the crossing, with each later stage tracking its input or held at its clamp.
+     - ``tests/delay.test``: delay-3.4 (the same step count, 1,050, at the slowest and the fastest slope) and delay-3.5 (the short start agrees with a start 400 time constants earlier within 0.01 ns).
+   * - R12
+     - The table grid stopped at 0.5 V of VDS and 0.3 V of VSB, short of stage 1's devices at ss, -40 C, 0.95 V and of the tail node at ff, 85 C.
+     - high
+     - VDS to 1.05 V and VSB to 0.5 V.
+     - Not built yet (step 3, tables and lookup).
+   * - R13
+     - Other corners were evaluated at the design corner's current, which puts the pair's gm 11 % high at ss, -40 C.
+     - medium
+     - Each corner at the bias the circuit sets there: the diode's VGS at the DAC current, the mirrors at that VGS, the pair by current density at half its tail.
+     - Not built yet (step 3, tables and lookup).
+   * - R14
+     - The latch fit covered slopes up to 165 V/us that the chain cannot deliver, and left fast_hot's slowest slope outside it.
+     - medium
+     - The fit's range at each corner runs from the request's slowest slope times that corner's least chain gain to stage 3's slew limit, and the reader refuses a slope outside it.
+     - Not built yet (step 4, latch and latch fit).

@@ -1,11 +1,13 @@
 set folder [file dirname [file normalize [info script]]]
 set missfile ""
+set pattern *.test
 foreach {option value} $argv {
     switch -- $option {
         -dir {set folder [file normalize $value]}
         -misses {set missfile [file normalize $value]}
+        -files {set pattern $value}
         default {
-            puts stderr "usage: tclsh all.tcl ?-dir FOLDER? ?-misses FILE?"
+            puts stderr "usage: tclsh all.tcl ?-dir FOLDER? ?-misses FILE? ?-files GLOB?"
             exit 2
         }
     }
@@ -48,7 +50,12 @@ set wrapper {
     set argv0 $::env(BITSIZ_TEST_FILE)
     source $argv0
 }
-foreach path [lsort [glob -nocomplain -directory $folder *.test]] {
+set paths [lsort [glob -nocomplain -directory $folder $pattern]]
+if {[llength $paths] == 0} {
+    puts "no test file matches $pattern in $folder"
+    incr failed
+}
+foreach path $paths {
     set file [file tail $path]
     set env(BITSIZ_TEST_FILE) $path
     set status [catch {exec [info nameofexecutable] << $wrapper 2>@1} output]
@@ -118,6 +125,9 @@ foreach path [lsort [glob -nocomplain -directory $folder *.test]] {
 }
 
 dict for {key reason} $misses {
+    if {![string match $pattern [lindex $key 0]]} {
+        continue
+    }
     if {![dict exists $found $key]} {
         puts "listed miss did not run: $key, remove it from [file tail $missfile]"
         incr failed

@@ -5,43 +5,20 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
+lappend auto_path [file join $root lib]
+package require bitsiz
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bitsiz-benches-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-# Run a bench the way signoff does: title line, models, vdd, the cell, then the deck's body.
+# a bench laid out as signoff lays it out, at tt, in its own folder
 proc run_bench {bench cell parameters} {
-    global root scratch env
-    set channel [open [file join $root benches $bench.sp] r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set deck [list [lindex $lines 0] \
-        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-        ".param vdd=1.0"]
-    dict for {name value} $parameters {
-        lappend deck ".param $name=$value"
-    }
-    if {$cell ne ""} {
-        lappend deck ".include $cell"
-    }
-    lappend deck {*}[lrange $lines 1 end]
-
-    set folder [file join $scratch $bench-[incr ::run_count]]
-    file mkdir $folder
-    set path [file join $folder deck.sp]
-    set channel [open $path w]
-    puts $channel [join $deck \n]
-    close $channel
-
-    set status [catch {exec ngspice -b $path 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $status $figures $output]
+    global scratch
+    set include [expr {$cell eq "" ? {} : [list $cell]}]
+    set deck [::bitsiz::ngspice::deck [::bitsiz::ngspice::bench $bench] -params $parameters \
+        -include $include]
+    set result [::bitsiz::ngspice::run [file join $scratch $bench-[incr ::run_count]] $deck]
+    return [list [dict get $result status] [dict get $result figures] [dict get $result output]]
 }
 
 proc figure {result name} {
@@ -97,6 +74,74 @@ test benches-2.4 {stage_offset beyond its sweep prints no figure} -body {
     set result [run_bench stage_offset $standin [dict replace $linear standin_offset 60m]]
     dict exists [lindex $result 1] vos_mv
 } -result 0
+
+set saturating [file join $cases standin_saturating.spice]
+set clamped {standin_gm 16u standin_isat 1.2u standin_rout 1meg standin_vsw 0.4}
+
+# at the sweep's ends (0.3 V) the current reaches tanh(4) of standin_isat
+test benches-3.1 {stage_transfer reads clamp, current range and gain of a saturating stand-in} -body {
+    set result [run_bench stage_transfer $saturating $clamped]
+    set isat [expr {1200 * tanh(4)}]
+    list [near [figure $result vsw_mv] 400 2] [near [figure $result av_dc] 16 0.08] \
+        [near [figure $result isat_na] $isat 6] [near [figure $result gm_us] 16 0.08] \
+        [near [figure $result vlin_mv] [expr {$isat / 16}] 0.4]
+} -result {1 1 1 1 1}
+
+# A first-order stage starts at rest at -vstart and is ramped at slope from time zero. Its output
+# crosses once the ramp, less the stage's lag, has risen by rise. The delay is from the input's crossing.
+proc ramp_delay {slope tau vstart rise} {
+    set low 0.0
+    set high [expr {($rise / $slope + $tau) * 2}]
+    for {set i 0} {$i < 100} {incr i} {
+        set time [expr {($low + $high) / 2}]
+        if {$slope * ($time - $tau * (1 - exp(-$time / $tau))) < $rise} {
+            set low $time
+        } else {
+            set high $time
+        }
+    }
+    expr {($time - $vstart / $slope) * 1e9}
+}
+
+# the linear stand-in with OUTP and OUTN exchanged at its ports
+proc swapped_standin {} {
+    global standin scratch
+    set channel [open $standin r]
+    set text [read $channel]
+    close $channel
+    set path [file join $scratch standin_swapped.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"INP INN OUTP OUTN" "INP INN OUTN OUTP"} $text]
+    close $channel
+    return $path
+}
+
+# 1.5 Mohm on 20 fF plus the bench's 5 fF, tau of 37.5 ns; the deck's vstart is 0.15 V
+test benches-4.1 {stage_delay slopes and delays of a known pole} -body {
+    set result [run_bench stage_delay $standin $linear]
+    set slowest [expr {[figure $result slope1_v_per_us] * 1e6}]
+    set fastest [expr {[figure $result slope5_v_per_us] * 1e6}]
+    list [near $slowest 339.3 0.01] [near $fastest 9.7855e6 1e3] \
+        [near [figure $result delay1_ns] [ramp_delay $slowest 37.5e-9 0.15 0.15] 0.375] \
+        [near [figure $result delay5_ns] [ramp_delay $fastest 37.5e-9 0.15 0.15] 0.25]
+} -result {1 1 1 1}
+
+# 20 mV of offset puts the crossing 59 us late at the slowest slope, past the run's end
+test benches-4.2 {stage_delay prints no delay where the output never crosses} -body {
+    set result [run_bench stage_delay $standin [dict replace $linear standin_offset 20m]]
+    set fastest [expr {[figure $result slope5_v_per_us] * 1e6}]
+    list [dict exists [lindex $result 1] delay1_ns] [dict exists [lindex $result 1] delay2_ns] \
+        [near [figure $result delay5_ns] [ramp_delay $fastest 37.5e-9 0.15 0.17] 0.3]
+} -result {0 0 1}
+
+test benches-4.3 {stage_delay prints no delay for outputs of the wrong sense} -body {
+    set result [run_bench stage_delay [swapped_standin] $linear]
+    set found [dict exists [lindex $result 1] slope5_v_per_us]
+    foreach n {1 2 3 4 5} {
+        lappend found [dict exists [lindex $result 1] delay${n}_ns]
+    }
+    set found
+} -result {1 0 0 0 0 0}
 
 file delete -force $scratch
 cleanupTests

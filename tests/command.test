@@ -5,6 +5,8 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 set bitsiz [file join [file dirname $here] bin bitsiz]
+lappend auto_path [file join [file dirname $here] lib]
+package require bitsiz
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bitsiz-command-[pid]]
 file delete -force $scratch
 file mkdir $scratch
@@ -30,8 +32,9 @@ proc files_under {folder} {
 
 test command-1.1 {help lists the subcommands} -body {
     lassign [bitsiz help] status output
-    list $status [regexp -line {^\s+help\s} $output] [regexp -line {^\s+views\s} $output]
-} -result {0 1 1}
+    list $status [regexp -line {^\s+help\s} $output] [regexp -line {^\s+views\s} $output] \
+        [regexp -line {^\s+recompute\s} $output]
+} -result {0 1 1 1}
 
 test command-1.2 {an unknown subcommand fails} -body {
     lassign [bitsiz frobnicate] status output
@@ -54,6 +57,65 @@ test command-1.4 {views with bad sizes fails and writes nothing} -body {
 test command-1.5 {views refuses an unknown option} -body {
     lassign [bitsiz views --size x] status output
     list $status [regexp {unknown option '--size'} $output]
+} -result {1 1}
+
+test command-2.1 {recompute writes one dict with the thesis's figures} -body {
+    set build [file join $scratch build-3]
+    lassign [bitsiz recompute --ratio 2.6 --build $build] status output
+    set result [::bitsiz::data::read_dict [file join $build recompute.tcl]]
+    list $status [lmap key {sum_3tau_mhz sum_slow100_mhz cascade_3tau_mhz cascade_slow100_mhz vsw_v} {
+        dict exists $result $key
+    }] [dict get $result vsw_v] [regexp -line {^thesis, figure 3.11: more than 3.5 MHz} $output]
+} -result {0 {1 1 1 1 1} 0.4 1}
+
+test command-2.2 {recompute with a garbled ratio fails and writes nothing} -body {
+    set build [file join $scratch build-4]
+    lassign [bitsiz recompute --ratio wide --build $build] status output
+    list $status $output [file exists $build]
+} -result {1 {bitsiz recompute: Vlin ratio 'wide' is not a number} 0}
+
+test command-2.3 {recompute without a netlist fails and writes nothing} -body {
+    set build [file join $scratch build-5]
+    lassign [bitsiz recompute --netlist [file join $scratch absent.spice] --build $build] \
+        status output
+    list $status [regexp {cannot read .*absent.spice} $output] \
+        [file exists [file join $build recompute.tcl]]
+} -result {1 1 0}
+
+set runs [file join $cases signoff_runs]
+
+test command-3.1 {delays compares every corner and names the worst} -body {
+    lassign [bitsiz delays --runs $runs] status output
+    list $status [regexp -line {^tt, zcd_stage1 from} $output] \
+        [regexp -line {^slow_hot, zcd_stage1 from} $output] \
+        [regexp -line {^worst corner for equation 3.3 and the two-limit stage: slow_hot \(ratio 1.218\)$} $output]
+} -result {0 1 1 1}
+
+test command-3.2 {delays with a run that lacks a figure fails naming it} -body {
+    set copy [file join $scratch runs-truncated]
+    file copy $runs $copy
+    set log [file join $copy stage_delay slow_hot run.log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set channel [open $log w]
+    puts -nonewline $channel [regsub -line {^delay5_ns.*$} $text {}]
+    close $channel
+    lassign [bitsiz delays --runs $copy] status output
+    list $status [regexp {slow_hot/run.log failed .*missing: delay5_ns} $output]
+} -result {1 1}
+
+test command-3.3 {delays with a corner's log missing fails} -body {
+    set copy [file join $scratch runs-missing]
+    file copy $runs $copy
+    file delete [file join $copy stage_ac tt run.log]
+    lassign [bitsiz delays --runs $copy] status output
+    list $status [regexp {cannot read .*stage_ac/tt/run.log} $output]
+} -result {1 1}
+
+test command-3.4 {delays with no runs fails} -body {
+    lassign [bitsiz delays --runs [file join $scratch nothing]] status output
+    list $status [regexp {no stage_delay runs} $output]
 } -result {1 1}
 
 file delete -force $scratch

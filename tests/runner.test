@@ -9,7 +9,7 @@ file delete -force $scratch
 file mkdir $scratch
 
 # run all.tcl on a folder of the named case files
-proc run {name files misses} {
+proc run {name files misses args} {
     set folder [file join $::scratch $name]
     file mkdir $folder
     foreach file $files {
@@ -17,7 +17,7 @@ proc run {name files misses} {
     }
     set status [catch {
         exec [info nameofexecutable] [file join $::here all.tcl] \
-            -dir $folder -misses [file join $::cases $misses] 2>@1
+            -dir $folder -misses [file join $::cases $misses] {*}$args 2>@1
     } output]
     regsub {\n?child process exited abnormally$} $output {} output
     return [list $status $output]
@@ -66,6 +66,17 @@ test runner-1.7 {a skipped case fails the run} -body {
     list $status [closing $output] \
         [regexp -line {^skipping.test: 1 skipped, counted as failed$} $output]
 } -result {1 {1 passed, 1 failed} 1}
+
+test runner-1.8 {-files runs only the matching files, and their misses alone} -body {
+    lassign [run subset {broken.test skipping.test sample.test} misses.failing -files sk*.test] \
+        status output
+    list $status [closing $output] [regexp {broken.test|sample.test} $output]
+} -result {1 {1 passed, 1 failed} 0}
+
+test runner-1.9 {-files that matches nothing fails the run} -body {
+    lassign [run none {sample.test} misses.empty -files delay.test] status output
+    list $status [closing $output] [regexp -line {^no test file matches delay.test} $output]
+} -result {1 {0 passed, 1 failed} 1}
 
 file delete -force $scratch
 cleanupTests
