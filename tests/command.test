@@ -82,18 +82,26 @@ test command-2.3 {recompute without a netlist fails and writes nothing} -body {
         [file exists [file join $build recompute.tcl]]
 } -result {1 1 0}
 
-set runs [file join $cases signoff_runs]
+# signoff's run folders, from logs kept as run.out because git ignores *.log
+proc runs_copy {name} {
+    set copy [file join $::scratch $name]
+    foreach path [glob -directory [file join $::cases signoff_runs] */*/run.out] {
+        set folder [file join $copy {*}[lrange [file split $path] end-2 end-1]]
+        file mkdir $folder
+        file copy $path [file join $folder run.log]
+    }
+    return $copy
+}
 
 test command-3.1 {delays compares every corner and names the worst} -body {
-    lassign [bitsiz delays --runs $runs] status output
+    lassign [bitsiz delays --runs [runs_copy runs-whole]] status output
     list $status [regexp -line {^tt, zcd_stage1 from} $output] \
         [regexp -line {^slow_hot, zcd_stage1 from} $output] \
         [regexp -line {^worst corner for equation 3.3 and the two-limit stage: slow_hot \(ratio 1.218\)$} $output]
 } -result {0 1 1 1}
 
 test command-3.2 {delays with a run that lacks a figure fails naming it} -body {
-    set copy [file join $scratch runs-truncated]
-    file copy $runs $copy
+    set copy [runs_copy runs-truncated]
     set log [file join $copy stage_delay slow_hot run.log]
     set channel [open $log r]
     set text [read $channel]
@@ -106,8 +114,7 @@ test command-3.2 {delays with a run that lacks a figure fails naming it} -body {
 } -result {1 1}
 
 test command-3.3 {delays with a corner's log missing fails} -body {
-    set copy [file join $scratch runs-missing]
-    file copy $runs $copy
+    set copy [runs_copy runs-missing]
     file delete [file join $copy stage_ac tt run.log]
     lassign [bitsiz delays --runs $copy] status output
     list $status [regexp {cannot read .*stage_ac/tt/run.log} $output]
