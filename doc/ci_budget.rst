@@ -29,7 +29,47 @@ One whole ``signoff run signoff/zcd.toml`` was timed with stage 1 and its two be
 
 The runs were made at commit 19461ff in a fresh clone with the shared folder beside it, after ``make all``, as ``/usr/bin/time signoff run signoff/zcd.toml`` and ``/usr/bin/time taskset -c 0,1 signoff run signoff/zcd.toml``. The checks run side by side, so the wall time of the whole run is about that of the spec check. On two cores both were kept busy: 394 CPU-seconds in 202 s.
 
-An ngspice process under signoff costs 1.4 CPU-seconds on two cores for these operating-point, AC and DC benches, model loading included. The plan's figure of 10 s applies to a plain ngspice run that loads the kit's whole combined library: that takes 8 to 11 s on this machine (``ngspice -b`` on a deck holding only the ``.lib`` line, tt and tt_mm). The unit tests run eight such processes on a linear stand-in of the cell and take about 75 s in all.
+An ngspice process under signoff costs 1.4 CPU-seconds on two cores for these operating-point, AC and DC benches, model loading included. The plan's figure of 10 s applies to a plain ngspice run that loads the kit's whole combined library with ``.lib``: that takes 8 to 11 s on this machine (``ngspice -b`` on a deck holding only the ``.lib`` line, tt and tt_mm). Signoff instead includes the files of the corner's section directly, which loads in under a second, and the project's own runs (``lib/bitsiz/ngspice.tcl``) now do the same.
+
+Run with the delay benches
+--------------------------
+
+The delay model's step adds two benches of stage 1 alone at every corner, ``stage_transfer`` (two DC sweeps of 601 points) and ``stage_delay`` (five transients), and a fault whose command runs ``tests/delay.test``. The zcd run then starts 301 ngspice processes. One process of each bench, on the schematic at tt and on one core, takes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU time
+   * - ``stage_ac``
+     - 0.4 s
+   * - ``stage_transfer``
+     - 7.2 s
+   * - ``stage_delay``
+     - 3.5 s
+
+The whole of CI was timed at commit f01b7e2 in a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time bash .ci/run`` and ``/usr/bin/time taskset -c 0,1 bash .ci/run``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cores
+     - whole CI, wall
+     - CPU time
+     - zcd spec check
+     - zcd faults
+   * - 8
+     - 178 s
+     - 673 s
+     - 86 s
+     - 18 s
+   * - 2
+     - 318 s
+     - 557 s
+     - 244 s
+     - 11 s
+
+Outside signoff, the unit tests take 33 s and ``bitsiz recompute`` 19 s on the 8-core machine, each timed alone at the same commit. From the per-process figures, the two new benches cost about 75 CPU-seconds a run (seven corners of 10.7 s).
 
 Scaled to the whole block
 -------------------------
@@ -80,4 +120,4 @@ Scaled to the whole block
 
 The revision keeps the plan's simulation time for every transient bench (delay, jitter, the stage 2 tail faults and the StrongARM's decision and power), since none of them exists yet, and replaces 10 s of loading a process by the measured 1.4 s. The block's offset runs are taken at four times the stage's 1.4 s, for a netlist of about four times the stage's devices. DRC, LVS and extraction scale the measured 18 s by the block's area, about ten times the stage's, and add the StrongARM.
 
-At 70 CPU-minutes, both cores kept busy give about 35 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. The first delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.
+At 70 CPU-minutes, both cores kept busy give about 35 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. ``stage_delay`` is the first transient bench: five ramps of stage 1 alone take 3.5 CPU-seconds a corner, where the plan allows 35 CPU-minutes for the block's ac, delay, current and jitter benches at eight supplies and corners. The block's delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.
