@@ -87,6 +87,16 @@ test benches-3.1 {stage_transfer reads clamp, current range and gain of a satura
         [near [figure $result vlin_mv] [expr {$isat / 16}] 0.4]
 } -result {1 1 1 1 1}
 
+test benches-3.2 {stage_transfer without the cell prints no figure} -body {
+    set result [run_bench stage_transfer "" {}]
+    lmap name {vsw_mv av_dc isat_na gm_us vlin_mv} {dict exists [lindex $result 1] $name}
+} -result {0 0 0 0 0}
+
+test benches-3.3 {stage_delay without the cell prints no delay} -body {
+    set result [run_bench stage_delay "" {}]
+    lmap n {1 2 3 4 5} {dict exists [lindex $result 1] delay${n}_ns}
+} -result {0 0 0 0 0}
+
 # A first-order stage starts at rest at -vstart and is ramped at slope from time zero. Its output
 # crosses once the ramp, less the stage's lag, has risen by rise. The delay is from the input's crossing.
 proc ramp_delay {slope tau vstart rise} {

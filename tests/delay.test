@@ -95,14 +95,17 @@ foreach {number name script word} {
     } -result 1
 }
 
-# the closed form's premise: the input is still inside VSW/AV when the output crosses
+# The closed form's premise is that the input is still inside VSW/AV when the
+# output crosses, which holds while td / tau stays under x, down to x of 0.797.
 test delay-3.1 {one-limit stage meets the closed form where its premise holds} -body {
     set one [one_limit $stage1]
-    lmap x {100 10 3 1} {
+    lmap x {100 10 3 1 0.8} {
         set slope [slope_for $one $x]
-        near [ratio [dict get [cascade [list $one] $slope] delay] [closed_form $one $slope]] 1.0 0.01
+        set closed [closed_form $one $slope]
+        list [expr {$closed / 32.9e-9 <= $x}] \
+            [near [ratio [dict get [cascade [list $one] $slope] delay] $closed] 1.0 0.01]
     }
-} -result {1 1 1 1}
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
 
 test delay-3.2 {one-limit stage is slower than the closed form where its premise fails} -body {
     set one [one_limit $stage1]
