@@ -34,7 +34,7 @@ An ngspice process under signoff costs 1.4 CPU-seconds on two cores for these op
 Run with the delay benches
 --------------------------
 
-The delay model's step adds two benches of stage 1 alone at every corner, ``stage_transfer`` (two DC sweeps of 601 points) and ``stage_delay`` (five transients), and a fault whose command runs ``tests/delay.test``. The zcd run then starts 301 ngspice processes. One process of each bench, on the schematic at tt and on one core, takes:
+The delay model's step adds two benches of stage 1 alone at every corner, ``stage_transfer`` (two DC sweeps of 601 points) and ``stage_delay`` (five transients), and a fault whose command runs ``tests/delay.test``. The zcd run then starts 301 ngspice processes. One process of each bench, on the schematic at tt and on one core, takes the CPU time below, from ``/usr/bin/time taskset -c 5 ngspice -b`` on the deck that ``lib/bitsiz/ngspice.tcl`` writes, run once at commit f01b7e2:
 
 .. list-table::
    :header-rows: 1

@@ -16,7 +16,7 @@ Equation 3.3 assumes that the input is still inside the linear range when the ou
 
     tau dv/dt = AV clip(vin, -Vlin, Vlin) - v,   v held within -VSW and VSW
 
-The thesis's stage is the case Vlin = VSW/AV. ``cascade`` integrates any number of such stages in series by fourth-order Runge-Kutta at 50 steps per smallest tau. The input ramp crosses zero at t = 0, and the integration starts 12 of the longest time constants before that. Stage 1 starts from its exact ramp response (equation 3.2), and each later stage either tracks its input or is held at its lower clamp. The window ends three times the sum of the time constants after the crossing, so its length depends on the stages alone. Three identical stages take 1,050 steps at every slope, where a start from the ramp's beginning takes 132,000 at 0.3393 V/ms. Crossings are found on the cubic Hermite through each step. A start 400 time constants earlier moves the chain's delay by under 0.01 ns, and ten times more steps by under 0.1 %.
+The thesis's stage is the case Vlin = VSW/AV. ``cascade`` integrates any number of such stages in series by fourth-order Runge-Kutta at 50 steps per smallest tau. The input ramp crosses zero at t = 0, and the integration starts 12 of the longest time constants before that. Stage 1 starts from its exact ramp response (equation 3.2), and each later stage either tracks its input or is held at its lower clamp. The window ends three times the sum of the time constants after the crossing, so its length depends on the stages alone. Three identical stages take 1,050 steps at every slope (``tests/delay.test``, delay-3.4), where finding R11 of the design review counts 132,000 from the ramp's beginning at 0.3393 V/ms. Crossings are found on the cubic Hermite through each step. A start 400 time constants earlier moves the chain's delay by under 0.01 ns (delay-3.5), and ten times more steps by under 0.1 % (delay-3.6).
 
 The chain's delay is found two ways. The per-stage sum (``stage_sum``) applies equation 3.3 to each stage with the input slope times the gain of the stages before it, as in the thesis's figures 3.5 and 3.11. The numerical cascade feeds each stage the previous stage's integrated output. A latch term follows the last stage, read at the slope of stage 3's output. The latch fit does not exist yet, so the term is zero and every chain result says so.
 
@@ -121,9 +121,9 @@ The model's figures for a stage are read from three benches of the stage alone, 
      - ``stage_transfer``
      - with both outputs held at VCM, half the swing of the pair's differential current over plus or minus 0.3 V, divided by its slope at balance
 
-The stage's output has no flat top. It bends near 0.44 V, reached at 40 mV of input, and keeps rising at about 0.44 V per volt of input beyond, so VSW depends on where it is read: 0.50 V at plus or minus 0.1 V, 0.52 V at 0.15 V and 0.59 V at 0.3 V, on the schematic at tt. VSW is read at the ramp's start because that is where the model's stage starts, held at -VSW. Vlin is 81.0 mV at tt where the tail current over gm gives 77.8 mV. At the sweep's ends the tail node follows the high input up, so the tail's VDS and current rise to 1.18 uA.
+The stage's output has no flat top. It bends near 0.44 V, reached at 40 mV of input, and keeps rising at about 0.44 V per volt of input beyond, so VSW depends on where it is read: 0.50 V at plus or minus 0.1 V, 0.52 V at 0.15 V and 0.59 V at 0.3 V, on the schematic at tt. These readings, and the tail node's rise below, come from one run of ``stage_transfer``'s circuit at commit f01b7e2 with the output read at more inputs, a deck that was not kept. VSW is read at the ramp's start because that is where the model's stage starts, held at -VSW. Vlin is 81.0 mV at tt where the tail current over gm gives 77.8 mV. At the sweep's ends the tail node follows the high input up, so the tail's VDS and current rise to 1.18 uA.
 
-``stage_delay`` drives the stage with a differential ramp about VCM from -0.15 V, just outside the pair's range, so that the pair's current and the output both start saturated. It runs at five slopes spread evenly in log slope, from the request's slowest (0.3393 V/ms) to 9.79 V/us, the request's fastest times two stages of 24.6 dB, the fastest that stage 3 sees in the chain. Delays are timed from the input's differential zero crossing to the output's with ``trig`` and ``targ``, because an absolute crossing time near 442 us keeps only seven digits. A run with a ten times finer time step gives the same delays within 3 ps on the schematic at tt and at ss, 85 C.
+``stage_delay`` drives the stage with a differential ramp about VCM from -0.15 V, just outside the pair's range, so that the pair's current and the output both start saturated. It runs at five slopes spread evenly in log slope, from the request's slowest (0.3393 V/ms) to 9.79 V/us, the request's fastest times two stages of 24.6 dB, the fastest that stage 3 sees in the chain. Delays are timed from the input's differential zero crossing to the output's with ``trig`` and ``targ``, because an absolute crossing time near 442 us keeps only seven digits. A run with a ten times finer time step (``tmax`` of tcross/4000, a copy of the bench run once at commit f01b7e2 and not kept) gives the same delays within 3 ps on the schematic at tt and at ss, 85 C.
 
 Against ngspice on the schematic
 --------------------------------
@@ -233,7 +233,7 @@ fast_hot, ff, 85 C, 1.05 V, the corner where the ratio departs furthest from 1 (
      - 11.68 ns, 1.21
      - 11.85 ns, 1.23
 
-Over the seven corners the fastest slope's ratio runs from 1.00 (slow_cold) to 1.21 (fast_hot) for equation 3.3 and from 1.13 (fast_cold) to 1.23 (fast_hot) for the two-limit stage. At the slow end both models lie 2 to 6 % under the stage. A ramp's lag through a stage with more than one pole is the sum of its time constants, which is longer than 1 / (2 pi f) taken from the -3 dB frequency. The two-limit stage is slower than the stage at the fastest slope because the stage's output leaves its knee gradually, ahead of the hard clamp at -VSW: with VSW read at the knee (0.44 V) the two-limit stage gives 12.05 ns at tt on the schematic instead of 13.26 ns.
+Over the seven corners the fastest slope's ratio runs from 1.00 (slow_cold) to 1.21 (fast_hot) for equation 3.3 and from 1.13 (fast_cold) to 1.23 (fast_hot) for the two-limit stage. At the slow end both models lie 2 to 6 % under the stage. A ramp's lag through a stage with more than one pole is the sum of its time constants, which is longer than 1 / (2 pi f) taken from the -3 dB frequency. The two-limit stage is slower than the stage at the fastest slope because the stage's output leaves its knee gradually, ahead of the hard clamp at -VSW: with VSW read at the knee (0.44 V), the model's two-limit stage with the schematic's other tt figures gives 12.05 ns instead of 13.26 ns, a calculation and not a simulation.
 
 At the slowest slope a microvolt of input offset moves the crossing by 2.9 ns. The extracted layout's pair is not perfectly symmetric, so the extracted delays at the two slowest slopes differ by up to 0.9 ns at slow_hot and fast_hot, and the systematic offset of the extracted stage appears in them as delay.
 

@@ -25,12 +25,7 @@ proc simulated {} {
         --sizes [file join $root designs zcd sizes.tcl] --build $build
     set netlist [file join $build netlist zcd_stage1.spice]
 
-    set names {
-        stage_ac {gain_db bw_mhz}
-        stage_transfer {vsw_mv vlin_mv av_dc}
-        stage_delay {slope1_v_per_us slope2_v_per_us slope3_v_per_us slope4_v_per_us
-            slope5_v_per_us delay1_ns delay2_ns delay3_ns delay4_ns delay5_ns}
-    }
+    set names $::bitsiz::delay::bench_figures
     set jobs {}
     dict for {bench wanted} $names {
         lappend jobs [list [file join $scratch $bench] \

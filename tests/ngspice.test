@@ -30,7 +30,7 @@ test ngspice-1.1 {models of tt include the kit's tt corner file} -body {
     set lines [models tt]
     list [expr {[lsearch -glob $lines "*/sky130A/libs.tech/combined/corners/tt.spice"] >= 0}] \
         [expr {[lsearch -glob $lines "*corners/ss.spice"] >= 0}] \
-        [expr {[lsearch -glob $lines ".param mc_mm_switch=0"] >= 0 || [lsearch -nocase -glob $lines ".param MC_MM_SWITCH=0"] >= 0}]
+        [expr {[lsearch -nocase -exact $lines ".param mc_mm_switch=0"] >= 0}]
 } -result {1 0 1}
 
 test ngspice-1.2 {every include of a section exists} -body {

@@ -7,6 +7,14 @@ namespace eval ::bitsiz::delay {
         bisections 40
     }
     variable no_latch "latch term zero: no latch fit exists"
+
+    # what compare reads from each stage bench
+    variable bench_figures {
+        stage_ac {gain_db bw_mhz}
+        stage_transfer {vsw_mv vlin_mv av_dc}
+        stage_delay {slope1_v_per_us slope2_v_per_us slope3_v_per_us slope4_v_per_us
+            slope5_v_per_us delay1_ns delay2_ns delay3_ns delay4_ns delay5_ns}
+    }
 }
 
 proc ::bitsiz::delay::number {name value} {
