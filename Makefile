@@ -15,7 +15,7 @@ NETLISTS = $(foreach cell,$(STAGES),build/netlist/$(cell).spice)
 LAYOUTS = $(foreach cell,$(STAGES),build/gds/$(cell).gds)
 ABSTRACTS = $(foreach cell,$(STAGES),build/lef/$(cell).lef)
 
-.PHONY: all views layout recompute test unit signoff designs clean
+.PHONY: all views layout tables recompute test unit signoff designs clean
 
 all: views layout
 
@@ -29,7 +29,15 @@ layout: $(LAYOUTS) $(ABSTRACTS)
 $(LAYOUTS) $(ABSTRACTS) &: $(SIZES) $(PACKAGE) layout/zcd_stage.tcl
 	$(MAGIC) layout/zcd_stage.tcl < /dev/null
 
-unit:
+# gm/ID tables, five processes side by side; the tests read them
+TABLES = build/tables/index.tcl
+
+tables: $(TABLES)
+
+$(TABLES): lib/bitsiz/gmid.tcl lib/bitsiz/ngspice.tcl lib/bitsiz/cells.tcl bin/bitsiz
+	$(TCLSH) bin/bitsiz tables
+
+unit: tables
 	$(TCLSH) tests/all.tcl
 
 # the thesis's figure 3.11, with stage 1's own Vlin from its schematic netlist

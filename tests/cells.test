@@ -21,7 +21,7 @@ proc outcome {sizes} {
 
 test cells-1.1 {comment lines before the dict are skipped} -body {
     dict get $good zcd_stage1 pair w_um
-} -result 6
+} -result 5
 
 test cells-1.2 {a missing file fails} -body {
     catch {bitsiz::data::read_dict [file join $cases sizes none.tcl]} message
@@ -33,13 +33,21 @@ test cells-1.3 {an odd number of words is not a dict} -body {
     set message
 } -match glob -result {*odd.tcl does not hold a dict}
 
-test cells-2.1 {width at the 0.42 um minimum passes} -body {
-    lindex [outcome [with tail w_um 0.42]] 0
+test cells-2.1 {every finger width of the list passes} -body {
+    set outcomes {}
+    foreach width $bitsiz::cells::finger_widths {
+        lappend outcomes [lindex [outcome [with tail w_um $width]] 0]
+    }
+    lsort -unique $outcomes
 } -result 0
 
-test cells-2.2 {width just under the minimum fails} -body {
-    outcome [with tail w_um 0.41]
-} -result {1 {zcd_stage1 tail: w_um 0.41 is under the 0.42 um minimum}}
+test cells-2.2 {a width between two finger widths fails} -body {
+    outcome [with tail w_um 1.01]
+} -result {1 {zcd_stage1 tail: w_um 1.01 is not one of the finger widths 1 5 7}}
+
+test cells-2.9 {a width under the least finger width fails} -body {
+    outcome [with tail w_um 0.42]
+} -result {1 {zcd_stage1 tail: w_um 0.42 is not one of the finger widths 1 5 7}}
 
 test cells-2.3 {pfet_01v8_lvt length at 0.35 um passes} -body {
     lindex [outcome [with load l_um 0.35]] 0
@@ -72,6 +80,6 @@ test cells-3.1 {devices carry the netlist and the sizes} -body {
     set first [lindex $devices 0]
     list [llength $devices] [dict get $first name] [dict get $first d] [dict get $first g] \
         [dict get $first s] [dict get $first w_um] [dict get $first fingers]
-} -result {10 M1 OUTN INP TAIL 6 4}
+} -result {10 M1 OUTN INP TAIL 5 4}
 
 cleanupTests

@@ -88,7 +88,7 @@ test xschem-1.4 {schematic places kit symbols by reference with the sizes} -body
     list [regexp -all -line {^C \{sky130_fd_pr/nfet_01v8_lvt\.sym\}} $text] \
         [regexp -all -line {^C \{sky130_fd_pr/pfet_01v8_lvt\.sym\}} $text] \
         [regexp -all -line {^C \{devices/lab_pin\.sym\}} $text] \
-        [regexp {\{name=M1\nL=0.18\nW=6\nnf=1\nmult=4\n} $text]
+        [regexp {\{name=M1\nL=0.18\nW=5\nnf=1\nmult=4\n} $text]
 } -result {7 3 40 1}
 
 test xschem-1.5 {symbol has one pin per port in port order} -body {

@@ -1,6 +1,10 @@
 namespace eval ::bitsiz::cells {
     variable models {nfet_01v8_lvt pfet_01v8_lvt nfet_01v8 pfet_01v8}
 
+    # the finger widths the layout may draw, each with its own gm/ID table,
+    # because the kit's models are binned by width
+    variable finger_widths {1 5 7}
+
     variable ports {
         zcd_stage1 {
             VDD inout VSS inout INP input INN input
@@ -41,6 +45,7 @@ proc ::bitsiz::cells::ports {cell} {
 # Check one device entry of a sizes dict and return it with numbers normalised.
 proc ::bitsiz::cells::device_size {cell role sizes} {
     variable models
+    variable finger_widths
     if {![dict exists $sizes $cell $role]} {
         error "$cell: sizes have no device '$role'"
     }
@@ -68,12 +73,13 @@ proc ::bitsiz::cells::device_size {cell role sizes} {
         error "$cell $role: fingers '$fingers' is not a positive integer"
     }
 
-    # the kit has no model below these sizes
     set w [dict get $entry w_um]
     set l [dict get $entry l_um]
-    if {$w < 0.42} {
-        error "$cell $role: w_um $w is under the 0.42 um minimum"
+    if {[lsearch -real $finger_widths $w] < 0} {
+        error "$cell $role: w_um $w is not one of the finger widths $finger_widths"
     }
+
+    # the kit has no model below these lengths
     set lmin [expr {[string match pfet_01v8_lvt $model] ? 0.35 : 0.15}]
     if {$l < $lmin} {
         error "$cell $role: l_um $l is under the $lmin um minimum of $model"

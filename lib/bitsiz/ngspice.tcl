@@ -144,6 +144,25 @@ proc ::bitsiz::ngspice::result {status output} {
 
 # jobs are folder and deck pairs, results in the same order
 proc ::bitsiz::ngspice::run_all {jobs {workers ""}} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    set commands {}
+    foreach job $jobs {
+        lassign $job folder deck
+        prepare $folder $deck
+        lappend commands [list $folder {ngspice -b deck.sp}]
+    }
+    set results {}
+    foreach outcome [commands $commands $workers] {
+        lappend results [result {*}$outcome]
+    }
+    return $results
+}
+
+# Run commands side by side, each in its own folder, at most workers at a
+# time. Each outcome is the exit status and the output, in the jobs' order.
+proc ::bitsiz::ngspice::commands {jobs {workers ""}} {
     variable pending
     if {$workers eq ""} {
         set workers [cores]
@@ -151,22 +170,19 @@ proc ::bitsiz::ngspice::run_all {jobs {workers ""}} {
     if {![string is integer -strict $workers] || $workers < 1} {
         error "workers '$workers' must be a positive integer"
     }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not installed"
-    }
     set ::env(OMP_NUM_THREADS) 1
 
-    set results [lrepeat [llength $jobs] ""]
+    set outcomes [lrepeat [llength $jobs] ""]
     set pending [dict create]
     set ::bitsiz::ngspice::finished {}
     set next 0
     set here [pwd]
     while {$next < [llength $jobs] || [dict size $pending]} {
         while {$next < [llength $jobs] && [dict size $pending] < $workers} {
-            lassign [lindex $jobs $next] folder deck
-            prepare $folder $deck
+            lassign [lindex $jobs $next] folder command
+            file mkdir $folder
             cd $folder
-            set channel [open "|ngspice -b deck.sp 2>@1" r]
+            set channel [open "|$command 2>@1" r]
             cd $here
             fconfigure $channel -blocking 0
             dict set pending $channel [list $next ""]
@@ -176,11 +192,11 @@ proc ::bitsiz::ngspice::run_all {jobs {workers ""}} {
         vwait ::bitsiz::ngspice::finished
         foreach run $::bitsiz::ngspice::finished {
             lassign $run index status output
-            lset results $index [result $status $output]
+            lset outcomes $index [list $status $output]
         }
         set ::bitsiz::ngspice::finished {}
     }
-    return $results
+    return $outcomes
 }
 
 proc ::bitsiz::ngspice::collect {channel} {

@@ -1,7 +1,7 @@
 ** devices expected from sizes/zcd.tcl
 .subckt zcd_stage1 VDD VSS INP INN OUTP OUTN VCM BIAS
-XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 m=4
-XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 m=4
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=5 nf=1 m=4
+XM2 OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=5 nf=1 m=4
 XM3 TAIL BIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=4
 XM4 OUTN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1.5 W=1 nf=1 m=4
 XM5 OUTP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1.5 W=1 nf=1 m=4

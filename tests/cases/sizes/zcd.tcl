@@ -1,6 +1,6 @@
 # fixed copy of the zcd sizes, matched by ../zcd_stage1.spice
 zcd_stage1 {
-    pair       {model nfet_01v8_lvt w_um 6 l_um 0.18 fingers 4}
+    pair       {model nfet_01v8_lvt w_um 5 l_um 0.18 fingers 4}
     tail       {model nfet_01v8_lvt w_um 1 l_um 1 fingers 4}
     load       {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 4}
     cmfb_load  {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 1}
