@@ -21,12 +21,12 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - At ss, -40 C, 0.95 V a short or small input pair leaves its tail under four thermal voltages, and the tables had no VSB axis.
      - high
      - vcm_v of 0.65 V, a VSB axis in the tables, tail and load headroom held by the sizer, tail VDS printed by the ac bench.
-     - Stage 1 is sized in ``doc/stage1.rst`` for 114 mV of tail VDS at ss, -40 C, 0.95 V (117.6 mV after extraction at slow_cold), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The sizer's rule is not built yet (step 5).
+     - Stage 1 is sized in ``doc/stage1.rst`` for 114 mV of tail VDS at ss, -40 C, 0.95 V (117.6 mV after extraction at slow_cold), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The tables hold VSB to 0.5 V (``doc/tables.rst``). The sizer's rule is not built yet (step 5).
    * - R3
      - A pair sized at 25 per volt of gm/ID at tt has no gm/ID entry in the 85 C tables.
      - high
      - One design point chosen by gm/ID; every other corner evaluated at the same W, L and ID, looked up by current density.
-     - Not built yet (step 3, tables and lookup).
+     - ``tests/gmid_sim.test``, gmid_sim-3.1: a tt, 27 C point at 25 per volt has no gm/ID entry at ss or ff at 85 C, and its current density there gives finite gm, gds and capacitances (``doc/tables.rst``).
    * - R4
      - With a fixed load conductance, quartering stage 2's tail costs gain and leaves bandwidth almost unchanged, so neither fault entry is caught.
      - high
@@ -81,12 +81,12 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - The table grid stopped at 0.5 V of VDS and 0.3 V of VSB, short of stage 1's devices at ss, -40 C, 0.95 V and of the tail node at ff, 85 C.
      - high
      - VDS to 1.05 V and VSB to 0.5 V.
-     - Not built yet (step 3, tables and lookup).
+     - ``tests/gmid_sim.test``, gmid_sim-4.1: every device of zcd_stage1 looked up at all 15 table corners, at 0.95 and 1.05 V, with the tail whole and quartered, inside the tables; gmid_sim-4.2 for the quartered tail at ff, 85 C.
    * - R13
      - Other corners were evaluated at the design corner's current, which puts the pair's gm 11 % high at ss, -40 C.
      - medium
      - Each corner at the bias the circuit sets there: the diode's VGS at the DAC current, the mirrors at that VGS, the pair by current density at half its tail.
-     - Not built yet (step 3, tables and lookup).
+     - ``tests/gmid_sim.test``, gmid_sim-5.1 and 5.2: stage 1 predicted from the tables at tt and slow_cold against its schematic, tail current and gm within 1 %; gmid_sim-5.4 for the failing case (``doc/tables.rst``).
    * - R14
      - The latch fit covered slopes up to 165 V/us that the chain cannot deliver, and left fast_hot's slowest slope outside it.
      - medium

@@ -229,6 +229,23 @@ foreach corner {tt slow_cold} number {1 2} {
     } -result {1 1 1}
 }
 
+# R13's failing case: the slow corner at the design corner's current
+test gmid_sim-5.4 {holding tt's current at slow_cold puts the pair's gm more than 5 % high} -body {
+    set tt [::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners tt]]
+    set cold [::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners slow_cold]]
+    set pair [dict get $sizes zcd_stage1 pair]
+    set vtail [dict get $cold vtail]
+    set held [lookup [table nfet_01v8_lvt 0.18 7 ss -40] \
+        -density [expr {[dict get $tt itail] / 2.0 / [dict get $pair fingers] / [dict get $pair w_um]}] \
+        -vds [expr {0.65 - $vtail}] -vsb $vtail]
+    set ratio [expr {[dict get $pair fingers] * [dict get $held gm] / [dict get $cold gm]}]
+    set measured [dict get [measured] slow_cold pair_gm]
+    puts [format "slow_cold pair gm: %.2f uS at its own tail, %.2f uS at tt's, %.2f uS measured" \
+        [expr {[dict get $cold gm] * 1e6}] [expr {[dict get $pair fingers] * [dict get $held gm] * 1e6}] \
+        [expr {$measured * 1e6}]]
+    expr {$ratio > 1.05}
+} -result 1
+
 test gmid_sim-5.3 {a measured point without a figure fails} -body {
     fails_naming {::bitsiz::zcd::measured_point {bias_v 0.5}} "figures have no tail_v"
 } -result 1
