@@ -55,7 +55,7 @@ Build
 
 One ngspice process is run for each process corner, and the five run side by side with one thread each. Each process loads its corner's section of ``libs.tech/combined/sky130.lib.spice`` once, places all 36 geometries in parallel across the same gate, drain and bulk nodes, and at each temperature and VDS runs one DC sweep of VGS within VSB. It writes binary rawfiles, and Bitsiz turns them into one tab-separated file a geometry and temperature, ``build/tables/PROCESS/TEMP/DEVICE_lL_wW.tsv``. The first line of a file names its generator, the header lines give the device, the corner, the drawn geometry and the three axes, and each row holds VSB, VDS, VGS and the nine columns, in the axes' order. ``build/tables/index.tcl`` records what was built and how long it took. The 540 files take 495 MB.
 
-A file that is garbled, truncated, out of order or off its own grid fails the reader with its line number (``tests/gmid.test``, gmid-1.x). A binary rawfile with the wrong counts or too few bytes fails the conversion (gmid-6.5 to 6.8), and a kit that is not installed (``nokit``) fails before ngspice starts (gmid-6.3).
+A file that is garbled, truncated, out of order or off its own grid fails the reader with its line number (``tests/gmid.test``, gmid-1.x). A binary rawfile whose variables are not the expected figures in the expected order, or with the wrong count of points or too few bytes, fails the conversion (gmid-6.5 to 6.10), and a kit that is not installed (``nokit``) fails before ngspice starts (gmid-6.3).
 
 Lookup
 ------
@@ -69,7 +69,7 @@ A design point is chosen at one corner by gm/ID, which fixes the current density
 Accuracy
 --------
 
-The grid steps were chosen so that interpolation stays well under 2 % in gm and gds at stage 1's operating points. Every device of the schematic, the bias diode included, was looked up at the VGS, VDS and VSB of an ngspice operating point at tt and at slow_cold, both by VGS and by its current density, and compared with the device's own figures. The greatest error is 0.93 %, the gds of the CMFB tail at tt (VDS 0.181 V), looked up by density (gmid_sim-2.1). Against a fresh operating point of a single device off the grid in all three axes, at the bias of stage 1's pair and load at tt, ID, gm and gds agree within 0.2 % (gmid_sim-1.2).
+The grid steps were chosen so that interpolation stays well under 2 % in gm and gds at stage 1's operating points. Every device of the schematic, the bias diode included, was looked up at the VGS, VDS and VSB of an ngspice operating point at tt and at slow_cold, both by VGS and by its current density, and compared with the device's own figures. The greatest error is 0.93 %, the gds of the CMFB tail at tt (VDS 0.181 V), looked up by density (gmid_sim-2.1). Against a fresh operating point of a single device off the grid in all three axes, at the bias of stage 1's pair and load at tt, every column agrees within 0.5 % and ID, gm and gds within 0.2 % (gmid_sim-1.2). The fresh point forms the capacitances in ngspice itself, so the check covers the conversion's order and signs as well as the interpolation.
 
 The grid is coarsest for its curvature just above the edge of saturation in moderate inversion. A 1/1 ``nfet_01v8_lvt`` at tt, 27 C with VGS 0.572 V and VDS 0.118 V, between the VDS steps at 0.1 and 0.15 V, reads gds 2.4 % high. This case is kept as gmid_sim-1.3 and listed in ``tests/misses``. Stage 1 has no device there: its tails sit at 0.21 V at tt and in weak inversion at slow_cold.
 
@@ -165,7 +165,7 @@ The measured figures are an operating point of the schematic netlist (``benches/
      - 4.560 MHz
      - 1.022
 
-Tail current and gm are within 5 % and the gain within 1 dB at both corners (gmid_sim-5.1 and 5.2). The output conductance at slow_cold is 2.1 % high, and with it the bandwidth, because of the CMFB. The model holds both outputs at VCM and splits the CMFB's tail evenly, but the circuit settles with its outputs 9 mV under VCM at tt and 18 mV under it at slow_cold. Its reference device and its sense pair sit at different VDS, and the loads mirror the CMFB's diode at a different VSD, so the loop balances the load current against the pair's a little lower. The loads then keep 18 mV more VSD than the model gives them, and their gds is lower.
+Tail current and gm are within 5 % and the gain within 1 dB at both corners (gmid_sim-5.1 and 5.2). The bandwidth, which rests on the tables' drain and gate capacitances, is held within 5 % by the same tests. The output conductance at slow_cold is 2.1 % high, and with it the bandwidth, because of the CMFB. The model holds both outputs at VCM and splits the CMFB's tail evenly, but the circuit settles with its outputs 9 mV under VCM at tt and 18 mV under it at slow_cold. Its reference device and its sense pair sit at different VDS, and the loads mirror the CMFB's diode at a different VSD, so the loop balances the load current against the pair's a little lower. The loads then keep 18 mV more VSD than the model gives them, and their gds is lower.
 
 Held at tt's current instead, the slow_cold pair would be looked up at 568 nA a side and give 18.72 uS, 10 % above the 16.96 uS of its own tail and the 16.87 uS measured (gmid_sim-5.4). This is finding R13's case.
 

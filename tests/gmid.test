@@ -235,6 +235,14 @@ test gmid-3.12 {a diode sits with its drain at its gate} -body {
         [expr {abs([dict get $point id] / 1e-7 - 1) < 1e-6}]
 } -result {1 1}
 
+test gmid-3.13 {a diode that has not settled in the count fails} -body {
+    set saved $::bitsiz::gmid::settings
+    dict set ::bitsiz::gmid::settings settle_iterations 1
+    set outcome [fails_naming {diode $long 1e-7} "did not settle in 1 steps"]
+    set ::bitsiz::gmid::settings $saved
+    set outcome
+} -result 1
+
 test gmid-4.1 {greatest picks the greatest in either order} -body {
     list [greatest {{1.0 a} {3.0 b} {2.0 c}}] [greatest {{2.0 c} {3.0 b} {1.0 a}}]
 } -result {{3.0 b} {3.0 b}}
@@ -300,10 +308,15 @@ test gmid-6.4 {a process outside the five fails} -body {
         [fails_naming {build_all -directory $scratch -processes {tt xx}} "process 'xx'"]
 } -result {1 1}
 
-proc raw_file {name variables points bytes {binary 1}} {
+proc raw_file {name names points bytes {binary 1}} {
     set path [file join $::scratch $name.raw]
     set channel [open $path wb]
-    puts -nonewline $channel "Title: test\nNo. Variables: $variables\nNo. Points: $points\n"
+    puts -nonewline $channel "Title: test\nNo. Variables: [expr {[llength $names] + 1}]\n"
+    puts -nonewline $channel "No. Points: $points\nVariables:\n\t0\tv(v-sweep)\tvoltage\n"
+    set index 0
+    foreach name $names {
+        puts -nonewline $channel "\t[incr index]\t$name\tnotype\n"
+    }
     if {$binary} {
         puts -nonewline $channel "Binary:\n"
     }
@@ -312,22 +325,33 @@ proc raw_file {name variables points bytes {binary 1}} {
     return $path
 }
 
+set two {@m.x1.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.msky130_fd_pr__nfet_01v8_lvt[gm]}
+
 test gmid-6.5 {a whole rawfile is read} -body {
-    llength [read_raw [raw_file whole 3 4 96] 3 4]
+    llength [read_raw [raw_file whole [list i([lindex $two 0]) v([lindex $two 1])] 4 96] $two 4]
 } -result 12
 
 test gmid-6.6 {a truncated rawfile fails} -body {
-    fails_naming {read_raw [raw_file cut 3 4 88] 3 4} "truncated, 88 bytes of 96"
+    fails_naming {read_raw [raw_file cut $two 4 88] $two 4} "truncated, 88 bytes of 96"
 } -result 1
 
-test gmid-6.7 {a rawfile of other counts fails} -body {
-    fails_naming {read_raw [raw_file other 3 5 120] 3 4} "holds 3 variables and 5 points"
+test gmid-6.7 {a rawfile of another count of points fails} -body {
+    fails_naming {read_raw [raw_file other $two 5 120] $two 4} "holds '5' points, expected 4"
 } -result 1
 
 test gmid-6.8 {a rawfile without its binary mark fails} -body {
-    list [fails_naming {read_raw [raw_file text 3 4 96 0] 3 4} "not a binary rawfile"] \
-        [fails_naming {read_raw [file join $scratch none.raw] 3 4} "ngspice wrote no"]
+    list [fails_naming {read_raw [raw_file text $two 4 96 0] $two 4} "not a binary rawfile"] \
+        [fails_naming {read_raw [file join $scratch none.raw] $two 4} "ngspice wrote no"]
 } -result {1 1}
+
+test gmid-6.9 {a rawfile with its figures in another order fails} -body {
+    fails_naming {read_raw [raw_file swapped [lreverse $two] 4 96] $two 4} \
+        "variable 1 is '@m.x1.msky130_fd_pr__nfet_01v8_lvt\[gm\]'"
+} -result 1
+
+test gmid-6.10 {a rawfile short of a figure fails} -body {
+    fails_naming {read_raw [raw_file fewer [lrange $two 0 0] 4 64] $two 4} "variable 2 is ''"
+} -result 1
 
 file delete -force $scratch
 cleanupTests

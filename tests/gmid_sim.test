@@ -71,7 +71,7 @@ proc device_op {device l w process temp vgs vds vsb} {
     set deck [::bitsiz::ngspice::deck $text -corner [list process $process temp $temp vdd 1.0] \
         -params [list vgs $vgs vds $vds vsb $vsb sign $sign l $l w $w]]
     set result [::bitsiz::ngspice::run [file join $::scratch op $device-$l-$w] $deck]
-    ::bitsiz::ngspice::require $result {id gm gds} "device_op of $device"
+    ::bitsiz::ngspice::require $result $::bitsiz::gmid::columns "device_op of $device"
 }
 
 test gmid_sim-1.1 {the build holds a table for every process, temperature and geometry} -body {
@@ -93,11 +93,11 @@ proc point_against_op {device l w process temp vgs vds vsb} {
     set point [lookup [table $device $l $w $process $temp] -vgs $vgs -vds $vds -vsb $vsb]
     set fresh [device_op $device $l $w $process $temp $vgs $vds $vsb]
     set ratios {}
-    foreach figure {id gm gds} {
+    foreach figure $::bitsiz::gmid::columns {
         lappend ratios [format %.4f [expr {[dict get $point $figure] / [dict get $fresh $figure]}]]
     }
     puts "$device $l/$w, $process $temp C, VGS $vgs, VDS $vds, VSB $vsb:\
-        table over ngspice for ID, gm, gds: $ratios"
+        table over ngspice for [join $::bitsiz::gmid::columns {, }]: $ratios"
     set within {}
     foreach ratio $ratios {
         lappend within [expr {abs($ratio - 1) < 0.02}]
@@ -225,8 +225,9 @@ foreach corner {tt slow_cold} number {1 2} {
         set gain_error [expr {[dict get $compared predicted gain_db] - [dict get $compared measured gain_db]}]
         list [expr {abs([dict get $ratios "tail current"] - 1) < 0.05}] \
             [expr {abs([dict get $ratios "pair gm"] - 1) < 0.05}] \
-            [expr {abs($gain_error) < 1.0}]
-    } -result {1 1 1}
+            [expr {abs($gain_error) < 1.0}] \
+            [expr {abs([dict get $ratios bandwidth] - 1) < 0.05}]
+    } -result {1 1 1 1}
 }
 
 # R13's failing case: the slow corner at the design corner's current
@@ -248,6 +249,25 @@ test gmid_sim-5.4 {holding tt's current at slow_cold puts the pair's gm more tha
 
 test gmid_sim-5.3 {a measured point without a figure fails} -body {
     fails_naming {::bitsiz::zcd::measured_point {bias_v 0.5}} "figures have no tail_v"
+} -result 1
+
+test gmid_sim-6.1 {a corner without a supply fails} -body {
+    fails_naming {::bitsiz::zcd::stage_point $sizes zcd_stage1 {process tt temp 27}} "has no vdd"
+} -result 1
+
+test gmid_sim-6.2 {a node that has not settled in the count fails} -body {
+    set saved $::bitsiz::zcd::settings
+    dict set ::bitsiz::zcd::settings settle_iterations 2
+    set outcome [fails_naming {::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners tt]} \
+        "stage tail node did not settle in 2 steps"]
+    set ::bitsiz::zcd::settings $saved
+    set outcome
+} -result 1
+
+test gmid_sim-6.3 {sizes without the reference current fail} -body {
+    set broken $sizes
+    dict unset broken bias current_na
+    fails_naming {::bitsiz::zcd::stage_point $broken zcd_stage1 [dict get $corners tt]} "no bias current_na"
 } -result 1
 
 file delete -force $scratch

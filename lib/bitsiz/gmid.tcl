@@ -129,29 +129,47 @@ proc ::bitsiz::gmid::deck {process {kit ""}} {
 }
 
 # Points of a binary rawfile that ngspice wrote, as a flat list of doubles,
-# after checking its count of variables and points.
-proc ::bitsiz::gmid::read_raw {path variables points} {
+# after checking its points and that its variables are the names given, in
+# their order, after the sweep's own.
+proc ::bitsiz::gmid::read_raw {path names points} {
     if {![file readable $path]} {
         error "ngspice wrote no $path"
     }
     set channel [open $path rb]
     set header {}
     while {[gets $channel line] >= 0 && $line ne "Binary:"} {
-        append header $line \n
+        lappend header $line
     }
     set body [read $channel]
     close $channel
     if {$line ne "Binary:"} {
         error "$path is not a binary rawfile"
     }
-    if {![regexp {No. Variables: (\d+)} $header -> found_variables]
-            || ![regexp {No. Points: (\d+)} $header -> found_points]} {
-        error "$path has no counts in its header"
+    set found_points ""
+    set found {}
+    set listing 0
+    foreach line $header {
+        if {[regexp {^No. Points: (\d+)$} $line -> found_points]} {
+            continue
+        }
+        if {$line eq "Variables:"} {
+            set listing 1
+        } elseif {$listing && [regexp {^\t(\d+)\t(\S+)\t} $line -> index name]} {
+            regexp {^[iv]\((.*)\)$} $name -> name
+            lappend found [string tolower $name]
+        }
     }
-    if {$found_variables != $variables || $found_points != $points} {
-        error "$path holds $found_variables variables and $found_points points,\
-            expected $variables and $points"
+    set index 0
+    foreach want $names have [lrange $found 1 end] {
+        incr index
+        if {[string tolower $want] ne $have} {
+            error "$path: variable $index is '$have', expected '[string tolower $want]'"
+        }
     }
+    if {$found_points != $points} {
+        error "$path holds '$found_points' points, expected $points"
+    }
+    set variables [llength $found]
     set bytes [expr {8 * $variables * $points}]
     if {[string length $body] != $bytes} {
         error "$path is truncated, [string length $body] bytes of $bytes"
@@ -206,13 +224,18 @@ proc ::bitsiz::gmid::convert {folder process directory kit} {
     set vds [axis vds]
     set points [expr {[llength $vgs] * [llength $vsb]}]
     set variables [expr {1 + $count * [llength $geometries]}]
+    set names {}
+    set index 0
+    foreach geometry $geometries {
+        lappend names {*}[saved [incr index] [lindex $geometry 0]]
+    }
     set pattern [join [lrepeat [llength $columns] %.5g] \t]
 
     foreach temp $temperatures {
         array unset chunk
         foreach drain $vds {
             set raw [file join $folder [raw_name $temp $drain]]
-            set values [read_raw $raw $variables $points]
+            set values [read_raw $raw $names $points]
             set drain_text [format %.4g $drain]
             for {set row 0} {$row < $points} {incr row} {
                 set first [expr {$row * $variables}]

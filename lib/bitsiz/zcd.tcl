@@ -12,17 +12,22 @@ proc ::bitsiz::zcd::device_table {sizes cell role corner} {
         [dict get $corner temp]] fingers $fingers w_um $w_um
 }
 
-# A source node that the device above it sets: iterate v = next(v) to a
-# fixed count, and fail where it has not settled.
-proc ::bitsiz::zcd::settle {what start body} {
+# The node between a mirror at the bias line's VGS and the device above it,
+# whose gate is at vcm and which carries share of the mirror's current:
+# iterated to a fixed count, and an error where it has not settled.
+proc ::bitsiz::zcd::source_node {what mirror upper vbias vcm drain share} {
     variable settings
-    set value $start
+    set node 0.2
     for {set i 0} {$i < [dict get $settings settle_iterations]} {incr i} {
-        set next [uplevel 1 [list apply [list v $body] $value]]
-        if {abs($next - $value) < [dict get $settings settle_volts]} {
+        set current [expr {[dict get $mirror fingers] * [dict get [::bitsiz::gmid::lookup \
+            [dict get $mirror table] -vgs $vbias -vds $node] id]}]
+        set density [expr {$current * $share / [dict get $upper fingers] / [dict get $upper w_um]}]
+        set next [expr {$vcm - [dict get [::bitsiz::gmid::lookup [dict get $upper table] \
+            -density $density -vds [expr {$drain - $node}] -vsb $node] vgs]}]
+        if {abs($next - $node) < [dict get $settings settle_volts]} {
             return $next
         }
-        set value $next
+        set node $next
     }
     error "$what did not settle in [dict get $settings settle_iterations] steps"
 }
@@ -61,14 +66,7 @@ proc ::bitsiz::zcd::stage_point {sizes cell corner args} {
     set vbias [dict get $points diode vgs]
 
     # tail and pair
-    set vtail [settle "stage tail node" 0.25 {
-        upvar tail tail pair pair vbias vbias -vcm vcm
-        set itail [expr {[dict get $tail fingers] * [dict get [::bitsiz::gmid::lookup \
-            [dict get $tail table] -vgs $vbias -vds $v] id]}]
-        set density [expr {$itail / 2.0 / [dict get $pair fingers] / [dict get $pair w_um]}]
-        expr {$vcm - [dict get [::bitsiz::gmid::lookup [dict get $pair table] \
-            -density $density -vds [expr {$vcm - $v}] -vsb $v] vgs]}
-    }]
+    set vtail [source_node "stage tail node" $tail $pair $vbias ${-vcm} ${-vcm} 0.5]
     dict set points tail [::bitsiz::gmid::lookup [dict get $tail table] -vgs $vbias -vds $vtail]
     set itail [expr {[dict get $tail fingers] * [dict get $points tail id]}]
     set ipair [expr {$itail / 2.0}]
@@ -82,15 +80,7 @@ proc ::bitsiz::zcd::stage_point {sizes cell corner args} {
         -vds [expr {$vdd - ${-vcm}}]]
 
     # CMFB: the sense pair shares one side, the reference device the other
-    set vctail [settle "CMFB tail node" 0.2 {
-        upvar cmfb_tail cmfb_tail cmfb_sense cmfb_sense vbias vbias vdd vdd -vcm vcm
-        set current [expr {[dict get $cmfb_tail fingers] * [dict get [::bitsiz::gmid::lookup \
-            [dict get $cmfb_tail table] -vgs $vbias -vds $v] id]}]
-        set density [expr {$current / 4.0 / [dict get $cmfb_sense fingers] \
-            / [dict get $cmfb_sense w_um]}]
-        expr {$vcm - [dict get [::bitsiz::gmid::lookup [dict get $cmfb_sense table] \
-            -density $density -vds [expr {$vdd - $v}] -vsb $v] vgs]}
-    }]
+    set vctail [source_node "CMFB tail node" $cmfb_tail $cmfb_sense $vbias ${-vcm} $vdd 0.25]
     dict set points cmfb_tail [::bitsiz::gmid::lookup [dict get $cmfb_tail table] \
         -vgs $vbias -vds $vctail]
     set icmfb [expr {[dict get $cmfb_tail fingers] * [dict get $points cmfb_tail id]}]

@@ -12,6 +12,14 @@ op
 let id = abs(@m.x1.msky130_fd_pr__DEVICE[id])
 let gm = abs(@m.x1.msky130_fd_pr__DEVICE[gm])
 let gds = abs(@m.x1.msky130_fd_pr__DEVICE[gds])
-print id gm gds
+let gmb = abs(@m.x1.msky130_fd_pr__DEVICE[gmbs])
+let vth = abs(@m.x1.msky130_fd_pr__DEVICE[vth])
+let cgso = @m.x1.msky130_fd_pr__DEVICE[cgso]
+let cgdo = @m.x1.msky130_fd_pr__DEVICE[cgdo]
+let cgg = @m.x1.msky130_fd_pr__DEVICE[cgg] + cgso + cgdo + @m.x1.msky130_fd_pr__DEVICE[cgbo]
+let cgs = cgso - @m.x1.msky130_fd_pr__DEVICE[cgs]
+let cgd = cgdo - @m.x1.msky130_fd_pr__DEVICE[cgd]
+let cdd = @m.x1.msky130_fd_pr__DEVICE[cdd] + cgdo + @m.x1.msky130_fd_pr__DEVICE[capbd]
+print id gm gds gmb vth cgg cgs cgd cdd
 .endc
 .end
