@@ -3,6 +3,8 @@ gm/ID tables
 
 The sizer picks devices from tables of ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` built with ngspice from the kit's own models, and every corner of a design is evaluated from the same tables. ``bitsiz tables`` (or ``make tables``) builds them into ``build/tables/``, which is not committed. ``lib/bitsiz/gmid.tcl`` builds and reads them, and ``lib/bitsiz/zcd.tcl`` turns them into stage 1's operating point at any corner.
 
+The figures on this page were printed by ``tclsh tests/all.tcl -files 'gmid*.test'`` at commit 11e56df, on tables that ``make tables`` built with the code of commit 10f4f05. The later commit changes only the check of the rawfiles, not the tables.
+
 Contents
 --------
 
@@ -103,7 +105,7 @@ Stage 1 predicted from the tables
 
 From the tables alone, ``bitsiz::zcd::stage_point`` solves stage 1's bias at a corner: the diode at 630 nA, the tail node by iteration between the tail's current and the pair's VGS at half of it (with the pair's VSB at the tail node), the loads at the pair's current, and the CMFB's tail, sense pair, reference device and diode load. It takes both outputs at VCM. The output conductance is the pair's and a load's gds, and the output capacitance their drain capacitances, the gate of one CMFB sense device and the 5 fF load.
 
-The measured figures are an operating point of the schematic netlist (``benches/stage_op.sp``) and ``benches/stage_ac.sp``, both on the netlist that ``bitsiz views`` writes, run by ``tclsh tests/all.tcl -files gmid_sim.test`` at commit 10f4f05. The ratio of the gain is taken on the linear gain.
+The measured figures are an operating point of the schematic netlist (``benches/stage_op.sp``) and ``benches/stage_ac.sp``, both on the netlist that ``bitsiz views`` writes. CI printed the same table at commit 10f4f05. The ratio of the gain is taken on the linear gain.
 
 .. list-table::
    :header-rows: 1
