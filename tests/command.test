@@ -126,4 +126,16 @@ test command-3.4 {delays with no runs fails} -body {
 } -result {1 1}
 
 file delete -force $scratch
+test command-4.1 {tables on a kit that is not installed fails for every process and writes no index} -body {
+    set directory [file join $scratch tables-1]
+    lassign [bitsiz tables --kit nokit --processes {tt ss} --directory $directory] status output
+    list $status [regexp {tables failed for 2 of 2 processes} $output] \
+        [regexp {no kit nokit} $output] [file exists [file join $directory index.tcl]]
+} -result {1 1 1 0}
+
+test command-4.2 {tables of a process outside the five fails} -body {
+    lassign [bitsiz tables --processes {tt xx} --directory [file join $scratch tables-2]] status output
+    list $status [regexp {process 'xx' is not one of tt ss ff sf fs} $output]
+} -result {1 1}
+
 cleanupTests
