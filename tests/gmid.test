@@ -145,6 +145,14 @@ test gmid-1.11 {a grid that does not rise fails} -body {
     fails_naming {read_table $path} "the vsb axis does not rise at 0.1"
 } -result 1
 
+test gmid-1.12 {a table filed under another length fails} -body {
+    set folder [file join $scratch misfiled]
+    set target [path tt 27 nfet_01v8_lvt 0.18 1 $folder]
+    file mkdir [file dirname $target]
+    file copy [path tt 27 nfet_01v8_lvt 1 1 $slice] $target
+    fails_naming {table nfet_01v8_lvt 0.18 1 tt 27 $folder} "holds l_um 1, expected 0.18"
+} -result 1
+
 test gmid-2.1 {a length without a table fails and names the table's lengths} -body {
     fails_naming {table nfet_01v8_lvt 0.3 1 tt 27 $slice} "the tables hold L 0.15 0.18 0.25 0.5 1 1.5 2"
 } -result 1

@@ -488,7 +488,14 @@ proc ::bitsiz::gmid::table {device l w process temp {directory ""}} {
     }
     set path [path $process $temp $device $l $w $directory]
     if {![dict exists $cache $path]} {
-        dict set cache $path [read_table $path]
+        set read [read_table $path]
+        foreach {key value} [list device $device process $process temp $temp l_um $l w_um $w] {
+            set found [dict get $read $key]
+            if {[string is double -strict $value] ? $found != $value : $found ne $value} {
+                error "$path holds $key $found, expected $value"
+            }
+        }
+        dict set cache $path $read
     }
     return [dict get $cache $path]
 }
