@@ -74,7 +74,7 @@ Outside signoff, the unit tests take 33 s and ``bitsiz recompute`` 19 s on the 8
 Run with the tables
 -------------------
 
-The tables (``doc/tables.rst``) are built before the tests that read them. ``bitsiz tables`` starts five ngspice processes, one a process corner, each from a tclsh worker of its own that turns the process's rawfiles into table files while the other processes still simulate. On the build machine alone, ``make tables`` took 50 s wall and 239 CPU-seconds (``time make tables`` at commit 10f4f05, 8 cores), about 48 CPU-seconds a process corner, of which ngspice takes roughly three fifths. The build writes 495 MB into ``build/tables/``.
+The tables (``doc/tables.rst``) are built before the tests that read them. ``bitsiz tables`` starts five ngspice processes, one a process corner, each from a tclsh worker of its own that turns the process's rawfiles into table files while the other processes still simulate. On the build machine alone, ``make tables`` took 38 s wall and 182 CPU-seconds (``/usr/bin/time make tables`` at commit 5039108, 8 cores), about 36 CPU-seconds a process corner. ngspice alone took 20.6 CPU-seconds of that on the tt deck (``/usr/bin/time taskset -c 5 ngspice -b`` on the deck that ``bitsiz::gmid::deck tt`` writes, with the kit's spinit, at the same commit), and the conversion to table files most of the rest. The build writes 495 MB into ``build/tables/``.
 
 The whole of CI was timed again at commit 10f4f05, as before on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 358 s wall and 594 CPU-seconds on two cores. The tables took 91 s of it (the line that ``bitsiz tables`` prints), and signoff's zcd spec check 183 s.
 
@@ -91,7 +91,7 @@ Scaled to the whole block
    * - tables, measured
      - 5
      - 6
-     - 4
+     - 3
    * - latch fit, recompute, sizing, tests
      - about 20
      - 8
@@ -123,8 +123,8 @@ Scaled to the whole block
    * - total
      - about 520
      - 95
-     - 68
+     - 67
 
 The revision keeps the plan's simulation time for every transient bench (delay, jitter, the stage 2 tail faults and the StrongARM's decision and power), since none of them exists yet, and replaces 10 s of loading a process by the measured 1.4 s. The block's offset runs are taken at four times the stage's 1.4 s, for a netlist of about four times the stage's devices. DRC, LVS and extraction scale the measured 18 s by the block's area, about ten times the stage's, and add the StrongARM.
 
-At 68 CPU-minutes, both cores kept busy give about 34 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. ``stage_delay`` is the first transient bench: five ramps of stage 1 alone take 3.5 CPU-seconds a corner, where the plan allows 35 CPU-minutes for the block's ac, delay, current and jitter benches at eight supplies and corners. The block's delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.
+At 67 CPU-minutes, both cores kept busy give about 34 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. ``stage_delay`` is the first transient bench: five ramps of stage 1 alone take 3.5 CPU-seconds a corner, where the plan allows 35 CPU-minutes for the block's ac, delay, current and jitter benches at eight supplies and corners. The block's delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.

@@ -3,7 +3,7 @@ gm/ID tables
 
 The sizer picks devices from tables of ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` built with ngspice from the kit's own models, and every corner of a design is evaluated from the same tables. ``bitsiz tables`` (or ``make tables``) builds them into ``build/tables/``, which is not committed. ``lib/bitsiz/gmid.tcl`` builds and reads them, and ``lib/bitsiz/zcd.tcl`` turns them into stage 1's operating point at any corner.
 
-The figures on this page were printed by ``tclsh tests/all.tcl -files 'gmid*.test'`` at commit 11e56df, on tables that ``make tables`` built with the code of commit 10f4f05. The later commit changes only the check of the rawfiles, not the tables.
+The figures on this page were printed by ``tclsh tests/all.tcl -files 'gmid*.test'`` at commit 5039108, on tables that ``make tables`` built at the same commit.
 
 Contents
 --------
@@ -55,7 +55,7 @@ The model reports its overlap capacitances apart from the intrinsic ones, and th
 Build
 -----
 
-One ngspice process is run for each process corner, and the five run side by side with one thread each. Each process loads its corner's section of ``libs.tech/combined/sky130.lib.spice`` once, places all 36 geometries in parallel across the same gate, drain and bulk nodes, and at each temperature and VDS runs one DC sweep of VGS within VSB. It writes binary rawfiles, and Bitsiz turns them into one tab-separated file a geometry and temperature, ``build/tables/PROCESS/TEMP/DEVICE_lL_wW.tsv``. The first line of a file names its generator, the header lines give the device, the corner, the drawn geometry and the three axes, and each row holds VSB, VDS, VGS and the nine columns, in the axes' order. ``build/tables/index.tcl`` records what was built and how long it took. The 540 files take 495 MB (``du -sh build/tables`` after ``make tables`` at commit 10f4f05).
+One ngspice process is run for each process corner, and the five run side by side with one thread each. Each process loads its corner's section of ``libs.tech/combined/sky130.lib.spice`` once, places all 36 geometries in parallel across the same gate, drain and bulk nodes, and at each temperature and VDS runs one DC sweep of VGS within VSB. It writes binary rawfiles, and Bitsiz turns them into one tab-separated file a geometry and temperature, ``build/tables/PROCESS/TEMP/DEVICE_lL_wW.tsv``. The first line of a file names its generator, the header lines give the device, the corner, the drawn geometry and the three axes, and each row holds VSB, VDS, VGS and the nine columns, in the axes' order. ``build/tables/index.tcl`` records what was built and how long it took. The 540 files take 495 MB (``du -sh build/tables`` after that build).
 
 A file that is garbled, truncated, out of order or off its own grid fails the reader with its line number (``tests/gmid.test``, gmid-1.x). A binary rawfile whose variables are not the expected figures in the expected order, or with the wrong count of points or too few bytes, fails the conversion (gmid-6.5 to 6.10), and a kit that is not installed (``nokit``) fails before ngspice starts (gmid-6.3).
 
