@@ -7,7 +7,7 @@ $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 
 SIZES = designs/zcd/sizes.tcl
-PACKAGE = $(wildcard lib/bitsiz/*.tcl)
+PACKAGE = $(filter-out lib/bitsiz/layout.tcl,$(wildcard lib/bitsiz/*.tcl))
 STAGES = zcd_stage1
 
 VIEWS = $(foreach cell,$(STAGES),build/views/zcd/$(cell).sch build/views/zcd/$(cell).sym)
@@ -26,8 +26,8 @@ $(VIEWS) $(NETLISTS) &: $(SIZES) $(PACKAGE) bin/bitsiz
 
 layout: $(LAYOUTS) $(ABSTRACTS)
 
-$(LAYOUTS) $(ABSTRACTS) &: $(SIZES) $(PACKAGE) layout/zcd_stage.tcl
-	$(MAGIC) layout/zcd_stage.tcl < /dev/null
+build/gds/%.gds build/lef/%.lef: layout/%.tcl lib/bitsiz/layout.tcl $(SIZES) $(PACKAGE)
+	$(MAGIC) layout/$*.tcl < /dev/null
 
 # gm/ID tables, five processes side by side; the tests read them
 TABLES = build/tables/index.tcl
