@@ -9,11 +9,12 @@ endif
 SIZES = designs/zcd/sizes.tcl
 PACKAGE = $(filter-out lib/bitsiz/layout.tcl,$(wildcard lib/bitsiz/*.tcl))
 STAGES = zcd_stage1
+CELLS = $(STAGES) zcd_latch
 
-VIEWS = $(foreach cell,$(STAGES),build/views/zcd/$(cell).sch build/views/zcd/$(cell).sym)
-NETLISTS = $(foreach cell,$(STAGES),build/netlist/$(cell).spice)
-LAYOUTS = $(foreach cell,$(STAGES),build/gds/$(cell).gds)
-ABSTRACTS = $(foreach cell,$(STAGES),build/lef/$(cell).lef)
+VIEWS = $(foreach cell,$(CELLS),build/views/zcd/$(cell).sch build/views/zcd/$(cell).sym)
+NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
+LAYOUTS = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+ABSTRACTS = $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 
 .PHONY: all views layout tables recompute test unit signoff designs clean
 

@@ -19,7 +19,7 @@ proc ::bitsiz::options {arguments defaults} {
     return $options
 }
 
-foreach module {data cells xschem delay ngspice gmid zcd} {
+foreach module {data cells xschem delay ngspice gmid zcd latch} {
     source [file join $::bitsiz::libdir $module.tcl]
 }
 

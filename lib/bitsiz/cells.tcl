@@ -10,6 +10,10 @@ namespace eval ::bitsiz::cells {
             VDD inout VSS inout INP input INN input
             OUTP output OUTN output VCM input BIAS input
         }
+        zcd_latch {
+            VDD inout VSS inout INP input INN input
+            RST input OUT output BIAS input
+        }
     }
 
     # instance, role, drain, gate, source, bulk
@@ -25,6 +29,35 @@ namespace eval ::bitsiz::cells {
             M8  cmfb_sense VDD  OUTN CTAIL VSS
             M9  cmfb_ref   VP   VCM  CTAIL VSS
             M10 cmfb_tail  CTAIL BIAS VSS  VSS
+        }
+        zcd_latch {
+            M1  pair         X    INP  T    VSS
+            M2  pair         A    INN  T    VSS
+            M3  mirror       X    A    VDD  VDD
+            M4  mirror       A    A    VDD  VDD
+            M5  tail         T    BIAS T1   VSS
+            M6  tail         T1   BIAS T2   VSS
+            M7  tail         T2   BIAS N    VSS
+            M8  enable       N    EN   VSS  VSS
+            M9  sense_switch S    RST  VDD  VDD
+            M10 sense        Y    X    S    VDD
+            M11 limit        N    BIAS L1   VSS
+            M12 limit        L1   BIAS L2   VSS
+            M13 limit        L2   BIAS Y    VSS
+            M14 hold         Y    EN   VDD  VDD
+            M15 clear        Y    RST  VSS  VSS
+            M16 logic_p      P1   Y    VDD  VDD
+            M17 logic_p      QB   Q    P1   VDD
+            M18 logic_n      QB   Y    VSS  VSS
+            M19 logic_n      QB   Q    VSS  VSS
+            M20 logic_p      P2   RST  VDD  VDD
+            M21 logic_p      Q    QB   P2   VDD
+            M22 logic_n      Q    RST  VSS  VSS
+            M23 logic_n      Q    QB   VSS  VSS
+            M24 logic_p      EN   Q    VDD  VDD
+            M25 logic_n      EN   Q    VSS  VSS
+            M26 logic_p      OUT  EN   VDD  VDD
+            M27 logic_n      OUT  EN   VSS  VSS
         }
     }
 }

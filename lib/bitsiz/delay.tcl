@@ -132,6 +132,20 @@ proc ::bitsiz::delay::stage_sum {stages slope {latch ""}} {
     return [add_latch $result $latch $seen]
 }
 
+# the latch term at one table corner from the fit file, or none where no
+# fit has been made, so that the chain keeps its flag
+proc ::bitsiz::delay::latch_term {process temp {path ""}} {
+    if {$path eq ""} {
+        set path $::bitsiz::latch::path
+    }
+    if {![file exists $path]} {
+        return ""
+    }
+    set fit [::bitsiz::latch::read $path]
+    ::bitsiz::latch::entry $fit $process $temp
+    return [list ::bitsiz::latch::delay $fit $process $temp]
+}
+
 proc ::bitsiz::delay::add_latch {result latch slope} {
     variable no_latch
     if {$latch eq ""} {
