@@ -16,7 +16,7 @@ NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 LAYOUTS = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 ABSTRACTS = $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 
-.PHONY: all views layout tables recompute test unit signoff designs clean
+.PHONY: all views layout tables fits recompute test unit signoff designs clean
 
 all: views layout
 
@@ -38,7 +38,16 @@ tables: $(TABLES)
 $(TABLES): lib/bitsiz/gmid.tcl lib/bitsiz/ngspice.tcl lib/bitsiz/cells.tcl bin/bitsiz
 	$(TCLSH) bin/bitsiz tables
 
-unit: tables
+# latch delay and current at every table corner, from the schematic netlists
+FITS = build/fits/latch.tcl
+
+fits: $(FITS)
+
+$(FITS): $(NETLISTS) benches/latch_fire.sp benches/latch_current.sp lib/bitsiz/latch.tcl \
+		lib/bitsiz/ngspice.tcl bin/bitsiz
+	$(TCLSH) bin/bitsiz fit latch
+
+unit: tables fits
 	$(TCLSH) tests/all.tcl
 
 # the thesis's figure 3.11, with stage 1's own Vlin from its schematic netlist

@@ -33,7 +33,11 @@ let idd_trip_na = itrip * 1e9
 let idd_fired_na = ifired * 1e9
 let out_track_frac = tracking / vsupply
 let out_fired_frac = fired / vsupply
-print idd_track_na idd_trip_na idd_fired_na out_track_frac out_fired_frac
+print idd_track_na
+print idd_trip_na
+print idd_fired_na
+print out_track_frac
+print out_fired_frac
 
 * the largest of the three, printed only when the states were the ones meant
 if out_track_frac < 0.1

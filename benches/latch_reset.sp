@@ -36,6 +36,10 @@ let out_reset_frac = held / vsupply
 let out_release_frac = released / vsupply
 let idd_reset_na = ireset * 1e9
 let release_ns = release_delay * 1e9
-print out_fired_frac out_reset_frac out_release_frac idd_reset_na release_ns
+print out_fired_frac
+print out_reset_frac
+print out_release_frac
+print idd_reset_na
+print release_ns
 .endc
 .end

@@ -11,12 +11,12 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 
-# a bench laid out as signoff lays it out, at tt, in its own folder
-proc run_bench {bench cell parameters} {
+# a bench laid out as signoff lays it out, at tt, in its own folder, with
+# each netlist of cells
+proc run_bench {bench cells parameters} {
     global scratch
-    set include [expr {$cell eq "" ? {} : [list $cell]}]
     set deck [::bitsiz::ngspice::deck [::bitsiz::ngspice::bench $bench] -params $parameters \
-        -include $include]
+        -include $cells]
     set result [::bitsiz::ngspice::run [file join $scratch $bench-[incr ::run_count]] $deck]
     return [list [dict get $result status] [dict get $result figures] [dict get $result output]]
 }
@@ -152,6 +152,102 @@ test benches-4.3 {stage_delay prints no delay for outputs of the wrong sense} -b
     }
     set found
 } -result {1 0 0 0 0 0}
+
+set latch [file join $cases standin_latch.spice]
+set deciding {standin_trip 0 standin_r 2meg standin_obeys 1 standin_track 100n
+    standin_fired 40n standin_peak 0}
+set both [list $saturating $latch]
+set chain [dict merge $clamped $deciding]
+
+# Stage slopes from the saturating stand-in: its gain of 16 cubed for the slow end. For the fast
+# end each side is driven with 0.6 uA tanh(2) into 1 Mohm on 5 fF and starts at the -0.2 V clamp,
+# so it passes -0.12 and +0.12 V, 20 and 80 % of the swing, tau ln(0.778/0.698) and
+# tau ln(0.778/0.458) after the step: 0.48 V in 2.107 ns.
+test benches-5.1 {latch_fire takes its slopes from the stage's gain and slew} -body {
+    set result [run_bench latch_fire $both $chain]
+    set fast [expr {0.48 / (5e-9 * log((0.6 * tanh(2) + 0.2) / (0.6 * tanh(2) - 0.12)) \
+        - 5e-9 * log((0.6 * tanh(2) + 0.2) / (0.6 * tanh(2) + 0.12))) / 1e6}]
+    list [near [figure $result slope1_v_per_us] [expr {339.3 * 16 ** 3 / 1e6}] 0.01] \
+        [near [figure $result slope2_v_per_us] $fast [expr {0.05 * $fast}]] \
+        [near [figure $result chain_gain_db] [expr {60 * log10(16)}] 0.05]
+} -result {1 1 1}
+
+# 2 Mohm on the bench's 5 fF: OUT reaches half supply 10 ns ln 2 after the decision
+test benches-5.2 {latch_fire times a known decision at both ends} -body {
+    set result [run_bench latch_fire $both $chain]
+    list [near [figure $result delay1_ns] 6.931 0.3] [near [figure $result delay2_ns] 6.931 0.3] \
+        [expr {[figure $result early1_frac] < 0.1}] [expr {[figure $result end1_frac] > 0.9}] \
+        [expr {[figure $result early2_frac] < 0.1}] [expr {[figure $result end2_frac] > 0.9}]
+} -result {1 1 1 1 1 1}
+
+# 100 mV early is 0.44 ns ahead at the fast end, so OUT needs the short 0.5 ns time constant to show it
+test benches-5.3 {latch_fire: a latch that fires 100 mV before the crossing fails the early rows} -body {
+    set result [run_bench latch_fire $both [dict replace $chain standin_trip -100m standin_r 100k]]
+    list [expr {[figure $result early1_frac] > 0.9}] [expr {[figure $result early2_frac] > 0.1}]
+} -result {1 1}
+
+# listed in tests/misses: the early rows read OUT, and OUT from a 10 ns output is still low at the
+# crossing when the decision came 0.22 ns before it
+test benches-5.6 {latch_fire: a latch that decides 50 mV early at the fast end fails an early row} -body {
+    set result [run_bench latch_fire $both [dict replace $chain standin_trip -50m]]
+    expr {[figure $result early2_frac] > 0.1}
+} -result 1
+
+test benches-5.4 {latch_fire: a latch that never fires fails the end rows and prints no delay} -body {
+    set result [run_bench latch_fire $both [dict replace $chain standin_trip 10]]
+    list [expr {[figure $result end1_frac] < 0.1}] [expr {[figure $result end2_frac] < 0.1}] \
+        [dict exists [lindex $result 1] delay1_ns] [dict exists [lindex $result 1] delay2_ns]
+} -result {1 1 0 0}
+
+test benches-5.5 {latch_fire without the latch prints no decision} -body {
+    set result [run_bench latch_fire [list $saturating] $clamped]
+    lmap name {early1_frac end1_frac delay1_ns} {dict exists [lindex $result 1] $name}
+} -result {0 0 0}
+
+test benches-6.1 {latch_reset reads a latch that obeys reset} -body {
+    set result [run_bench latch_reset [list $latch] $deciding]
+    list [expr {[figure $result out_reset_frac] < 0.01}] [expr {[figure $result out_release_frac] > 0.99}] \
+        [near [figure $result idd_reset_na] 100 0.5] [near [figure $result release_ns] 6.931 0.3]
+} -result {1 1 1 1}
+
+test benches-6.2 {latch_reset: a latch that ignores RST fails the reset row} -body {
+    set result [run_bench latch_reset [list $latch] [dict replace $deciding standin_obeys 0]]
+    expr {[figure $result out_reset_frac] > 0.9}
+} -result 1
+
+test benches-6.3 {latch_reset without the latch prints no figure} -body {
+    set result [run_bench latch_reset {} {}]
+    lmap name {out_reset_frac out_release_frac idd_reset_na} {dict exists [lindex $result 1] $name}
+} -result {0 0 0}
+
+# the stand-in trips 5 mV above the crossing, so it is low held at the crossing and fires at +10 mV
+set tripping [dict replace $deciding standin_trip 5m]
+
+test benches-7.1 {latch_current: tracking the largest} -body {
+    set result [run_bench latch_current [list $latch] $tripping]
+    list [near [figure $result idd_track_na] 100 0.5] [near [figure $result idd_fired_na] 40 0.5] \
+        [near [figure $result idd_ua] 0.1 0.0005]
+} -result {1 1 1}
+
+test benches-7.2 {latch_current: fired the largest} -body {
+    set result [run_bench latch_current [list $latch] [dict replace $tripping standin_fired 130n]]
+    near [figure $result idd_ua] 0.13 0.0005
+} -result 1
+
+test benches-7.3 {latch_current: the crossing the largest} -body {
+    set result [run_bench latch_current [list $latch] [dict replace $tripping standin_peak 70n]]
+    list [near [figure $result idd_trip_na] 170 0.5] [near [figure $result idd_ua] 0.17 0.0005]
+} -result {1 1}
+
+test benches-7.4 {latch_current prints no idd_ua where the latch fires while tracking} -body {
+    set result [run_bench latch_current [list $latch] [dict replace $tripping standin_trip -50m]]
+    list [dict exists [lindex $result 1] idd_track_na] [dict exists [lindex $result 1] idd_ua]
+} -result {1 0}
+
+test benches-7.5 {latch_current prints no idd_ua where the latch never fires} -body {
+    set result [run_bench latch_current [list $latch] [dict replace $tripping standin_trip 10]]
+    dict exists [lindex $result 1] idd_ua
+} -result 0
 
 file delete -force $scratch
 cleanupTests

@@ -45,7 +45,7 @@ test command-1.3 {views writes schematic, symbol and netlist under the build fol
     set build [file join $scratch build-1]
     lassign [bitsiz views --sizes [file join $cases sizes zcd.tcl] --build $build] status output
     list $status [files_under $build]
-} -result {0 {build-1/netlist/zcd_stage1.spice build-1/views/zcd/zcd_stage1.sch build-1/views/zcd/zcd_stage1.sym}}
+} -result {0 {build-1/netlist/zcd_latch.spice build-1/netlist/zcd_stage1.spice build-1/views/zcd/zcd_latch.sch build-1/views/zcd/zcd_latch.sym build-1/views/zcd/zcd_stage1.sch build-1/views/zcd/zcd_stage1.sym}}
 
 test command-1.4 {views with bad sizes fails and writes nothing} -body {
     set build [file join $scratch build-2]
@@ -136,6 +136,22 @@ test command-4.1 {tables on a kit that is not installed fails for every process 
 test command-4.2 {tables of a process outside the five fails} -body {
     lassign [bitsiz tables --processes {tt xx} --directory [file join $scratch tables-2]] status output
     list $status [regexp {process 'xx' is not one of tt ss ff sf fs} $output]
+} -result {1 1}
+
+test command-5.1 {fit of anything but the latch fails} -body {
+    lassign [bitsiz fit stage] status output
+    list $status [regexp {only 'fit latch' is known} $output]
+} -result {1 1}
+
+test command-5.2 {fit latch at two slopes fails and writes nothing} -body {
+    set path [file join $scratch fits latch.tcl]
+    lassign [bitsiz fit latch --points 2 --output $path] status output
+    list $status [regexp {at least 3} $output] [file exists $path]
+} -result {1 1 0}
+
+test command-5.3 {fit latch refuses an unknown option} -body {
+    lassign [bitsiz fit latch --slopes 5] status output
+    list $status [regexp {unknown option '--slopes'} $output]
 } -result {1 1}
 
 cleanupTests
