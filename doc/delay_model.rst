@@ -18,7 +18,7 @@ Equation 3.3 assumes that the input is still inside the linear range when the ou
 
 The thesis's stage is the case Vlin = VSW/AV. ``cascade`` integrates any number of such stages in series by fourth-order Runge-Kutta at 50 steps per smallest tau. The input ramp crosses zero at t = 0, and the integration starts 12 of the longest time constants before that. Stage 1 starts from its exact ramp response (equation 3.2), and each later stage either tracks its input or is held at its lower clamp. The window ends three times the sum of the time constants after the crossing, so its length depends on the stages alone. Three identical stages take 1,050 steps at every slope (``tests/delay.test``, delay-3.4), where finding R11 of the design review counts 132,000 from the ramp's beginning at 0.3393 V/ms. Crossings are found on the cubic Hermite through each step. A start 400 time constants earlier moves the chain's delay by under 0.01 ns (delay-3.5), and ten times more steps by under 0.1 % (delay-3.6).
 
-The chain's delay is found two ways. The per-stage sum (``stage_sum``) applies equation 3.3 to each stage with the input slope times the gain of the stages before it, as in the thesis's figures 3.5 and 3.11. The numerical cascade feeds each stage the previous stage's integrated output. A latch term follows the last stage, read at the slope of stage 3's output. The latch fit does not exist yet, so the term is zero and every chain result says so.
+The chain's delay is found two ways. The per-stage sum (``stage_sum``) applies equation 3.3 to each stage with the input slope times the gain of the stages before it, as in the thesis's figures 3.5 and 3.11. The numerical cascade feeds each stage the previous stage's integrated output. A latch term follows the last stage, read at the slope of stage 3's output from the latch fit of ``doc/latch.rst`` (``delay::latch_term``). Where no fit file exists the term is zero and every chain result says so, and a fit file that fails its checks stops the chain.
 
 Dispersion is the greatest delay minus the least, taken over five slopes spread evenly in log slope from the request's slowest (0.3393 V/ms) to its fastest (33.93 V/ms), ends included.
 

@@ -16,7 +16,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - The complementary self-biased latch gives its PMOS pair only VDD minus VCM of gate drive: about 2 nA at ss, -40 C and 1.9 uA at ff, 85 C, which breaks the dispersion row at one corner and the current row at the other.
      - high
      - NMOS LVT latch inputs at the stage 3 common mode, biased from the bias line so that its current follows IREF; delay and current fitted at every table corner.
-     - Not built yet (step 4, latch and latch fit; step 7, delay bench).
+     - ``zcd_latch`` (``doc/latch.rst``): NMOS LVT pair, tail of three bias-line units. ``bitsiz fit latch`` fits its delay and current at the 15 table corners, and ``tests/latch_sim.test`` holds the fit to fresh runs at tt, ss -40 C (the slow-cold case, finite and within 0.3 % of its fit) and ff 85 C. The latch's rows (``latch_fire``, ``latch_current``) run at every sign-off corner. The block's delay and current rows wait for the top level (step 7).
    * - R2
      - At ss, -40 C, 0.95 V a short or small input pair leaves its tail under four thermal voltages, and the tables had no VSB axis.
      - high
@@ -36,7 +36,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - The sizer needs a latch fit that a clean build does not have.
      - medium
      - Latch and bias cells before the sizer; ``bitsiz fit latch`` writes its own decks; ``bitsiz size`` fails without the fit.
-     - Not built yet (steps 4 and 5).
+     - ``bitsiz fit latch`` writes its own decks from the schematic netlists and ``make fits`` runs before the unit tests (``doc/latch.rst``). The sizer and its refusal without the fit are not built yet (step 5).
    * - R6
      - Views written in place were compared with themselves by the rebuilt check.
      - medium
@@ -46,7 +46,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - An operating point may put the latch tracking or fired, so the current row depends on the solver's choice.
      - medium
      - A transient current bench that reads the supply tracking, at the trip point and after firing, and judges the largest.
-     - Not built yet (step 6, current bench).
+     - ``benches/latch_current.sp`` reads the latch's supply tracking, held at the crossing and fired, and judges the largest, at every corner; ``tests/benches.test`` (benches-7.1 to 7.3) makes each of the three the largest in turn on a stand-in. The block's current bench is not built yet (step 6).
    * - R8
      - A request with equal slope limits, or with supplies out of order, passes a key-by-key check and makes every dispersion zero.
      - medium
@@ -66,7 +66,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - Reset with INP still above INN is neither defined nor tested: a latch can draw contention current in reset or stay high, and a Verilog model written from "rises when INP passes INN" can miss the event that the circuit fires on at release.
      - high
      - RST high forces OUT low for any input; at release OUT rises if INP is above INN. The circuit and the Verilog model are both tested at that release, and the current bench includes the supply current during reset with INP above INN in ``idd_ua``.
-     - Not built yet (steps 4, 6 and 10); the rule stands in the reasons of ``bitsiz:cell:zcd_latch``, ``bitsiz:bench:current`` and ``bitsiz:verilog``.
+     - ``zcd_latch`` opens its sense path and clears its set node while RST is high, so reset draws only the tail current. ``benches/latch_reset.sp`` holds OUT low through reset with INP above INN, OUT high after release, and the supply current during reset, at every corner; benches-6.1 and 6.2 hold the bench to a stand-in that obeys RST and one that ignores it (``doc/latch.rst``). The block's current bench and the Verilog model are not built yet (steps 6 and 10); the rule stands in the reasons of ``bitsiz:bench:current`` and ``bitsiz:verilog``.
    * - R10
      - The thesis's one-limit stage, whose transconductor saturates at VSW/AV, has a delay floor near tau ln 2 that stage 1 does not have. At 9.8 V/us stage 1 measures 13.95 ns, equation 3.3 gives 12.14 ns and the integrated one-limit stage 22.84 ns. The real pair's current saturates only at its tail current, about 78 mV of input against 30 mV for VSW/AV.
      - high
@@ -91,4 +91,4 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - The latch fit covered slopes up to 165 V/us that the chain cannot deliver, and left fast_hot's slowest slope outside it.
      - medium
      - The fit's range at each corner runs from the request's slowest slope times that corner's least chain gain to stage 3's slew limit, and the reader refuses a slope outside it.
-     - Not built yet (step 4, latch and latch fit).
+     - ``benches/latch_fire.sp`` takes both ends at each corner from stage 1, standing in for stages 2 and 3: the slowest request slope times its gain cubed, and its slew. ``bitsiz fit latch`` uses the same ends at the 15 table corners (1.08 V/us at ff, 85 C to 2.70 V/us at ss, -40 C at the slow end), latch_sim-2.1 checks every slow end against its chain gain, and ``tests/latch.test`` (latch-2.3 to 2.5) has the reader refuse slopes just outside either end (``doc/latch.rst``).

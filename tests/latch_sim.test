@@ -33,6 +33,8 @@ proc against_fit {process temp vdd} {
     set slope [expr {[dict get $figures slope2_v_per_us] * 1e6}]
     set fitted [expr {[::bitsiz::latch::delay $fit $process $temp $slope] * 1e9}]
     set simulated [dict get $figures delay2_ns]
+    puts [format "latch fit at %s %s C, %.3f V/us: fitted %.2f ns, run %.2f ns, ratio %.4f" \
+        $process $temp [expr {$slope / 1e6}] $fitted $simulated [expr {$fitted / $simulated}]]
     list [expr {abs([dict get $figures slope1_v_per_us] * 1e6 / $least - 1) < 1e-3}] \
         [expr {abs([dict get $figures slope4_v_per_us] * 1e6 / $greatest - 1) < 1e-3}] \
         [expr {abs($fitted / $simulated - 1) < 0.03}]

@@ -1,0 +1,214 @@
+The ZCD's unidirectional latch
+==============================
+
+The latch (``zcd_latch``) follows stage 3 of the preamplifier and turns its crossing into a logic edge. It keeps the behaviour of the thesis's latch ("Design and Optimization of Low-power Level-crossing ADCs", section 4.3.1, figure 4.11): while INP is below INN, OUT is low and the latch tracks; OUT rises when INP passes INN and then stays high whatever the input does, until RST; once it has fired, its bias current is cut. The thesis's complementary self-biased cell is not used, because its PMOS pair sees only VDD minus VCM of gate drive (finding R1 of ``doc/design_review.rst``). Its inputs here are NMOS LVT devices at the stage 3 common mode, and its tail is mirrored from the bias line, so its current follows IREF at every corner. Its sizes in ``designs/zcd/sizes.tcl`` follow from the calculation below.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - VDD, VSS
+     - supply
+     - 1.0 V nominal
+   * - INP, INN
+     - in
+     - stage 3's outputs, about VCM (0.65 V)
+   * - RST
+     - in
+     - reset, active high, 1.0 V logic
+   * - OUT
+     - out
+     - high from the crossing until RST
+   * - BIAS
+     - in
+     - the bias line, gate of the bias DAC's NMOS diode
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - drain, gate, source
+     - W x L (um), fingers
+   * - M1, M2
+     - input pair
+     - X, INP, T and A, INN, T
+     - 1 x 0.5, 1 each
+   * - M3, M4
+     - PMOS mirror, M4 the diode
+     - X, A, VDD and A, A, VDD
+     - 1 x 2, 2 each
+   * - M5 to M7
+     - tail, three units in series
+     - T to N, gates on BIAS
+     - 1 x 1, 1 each
+   * - M8
+     - tail switch
+     - N, EN, VSS
+     - 1 x 0.15, 1
+   * - M9
+     - sense switch
+     - S, RST, VDD
+     - 1 x 1, 1
+   * - M10
+     - sense
+     - Y, X, S
+     - 1 x 2, 1
+   * - M11 to M13
+     - limit, three units in series
+     - N to Y, gates on BIAS
+     - 1 x 1, 1 each
+   * - M14
+     - hold
+     - Y, EN, VDD
+     - 1 x 2, 1
+   * - M15
+     - clear
+     - Y, RST, VSS
+     - 1 x 0.15, 1
+   * - M16 to M19
+     - NOR of Y and Q into QB
+     - PMOS 1 x 1, NMOS 1 x 0.15
+     -
+   * - M20 to M23
+     - NOR of RST and QB into Q
+     - PMOS 1 x 1, NMOS 1 x 0.15
+     -
+   * - M24, M25
+     - inverter, EN = not Q
+     - PMOS 1 x 1, NMOS 1 x 0.15
+     -
+   * - M26, M27
+     - output inverter, OUT = not EN
+     - PMOS 1 x 1, NMOS 1 x 0.15
+     -
+
+Every device is LVT. M1, M2 and the mirror form a five-transistor amplifier whose output X sits near VDD while INP is below INN. X drives the gate of the sense device M10, which feeds the set node Y against the limit stack, a current sink from the bias line. While INP is below INN, M10 is off and the limit stack holds Y low. When INP passes INN, X falls, M10 outruns the limit stack and Y rises. The NOR pair is a set-reset latch with reset winning: Y sets Q, RST clears it. Once Q is high, EN falls: the tail switch M8 opens, the limit stack loses its path to ground through M8, and the hold device M14 pulls Y to VDD, so the latch keeps its decision with no bias current. OUT is EN inverted, so the latch's own nodes do not carry the output load.
+
+While RST is high, Q is held low, so EN is high and the tail runs. The sense switch M9 is open, so M10 cannot pull Y up, and the clear device M15 holds Y low. With INP above INN during reset the supply current is the tail's alone: no device pulls against another. When RST falls with INP still above INN, M9 closes onto an X that is already low, and OUT rises within a few nanoseconds, without waiting for a new crossing (finding S2).
+
+Sizing
+------
+
+The bias line carries 630 nA into two units of 1 x 1 um at the top code, 315 nA a unit. The tail is three such units in series, so it follows the diode's unit at every corner, where a single longer device would follow it less closely. With 0.2 V across it, the decks ``doc/latch/mirror_*.sp`` (run as ``cd doc/latch && ngspice -b mirror_tt.sp`` at commit 7d59cc3) give 94.9 nA at tt, 91.6 nA at ss, -40 C, 98.0 nA at ff, 85 C and 96.2 nA at fs, 85 C. The limit stack is the same three units and sinks about the same current.
+
+At the crossing each side of the pair carries half the tail, about 47 nA, in weak inversion, so its gm is about 47 nA / (1.35 x 25.9 mV) = 1.35 uS at tt.
+
+The PMOS devices are long because the LVT PMOS leaks heavily at short lengths. ``doc/latch/leakage.sp`` at ff, 85 C, 1.05 V gives the off current of a 1 um wide ``pfet_01v8_lvt`` with its gate at its source:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - 0.35
+     - 0.5
+     - 1
+     - 2
+   * - off current
+     - 248 nA
+     - 44.4 nA
+     - 4.70 nA
+     - 0.90 nA
+
+A 1 x 0.15 um ``nfet_01v8_lvt`` leaks 0.14 nA there, so the logic NMOS stay short. The sense and hold devices sit on Y against a 95 nA limit and are 2 um long (0.9 nA each). The logic PMOS are 1 um long, which keeps the leakage of the fired latch to a few nanoamperes.
+
+The mirror must stay saturated at the fast PMOS corners, where a diode at 47 nA needs little VSG. From the same decks, its VSG is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mirror diode
+     - tt, 27 C
+     - ss, -40 C
+     - ff, 85 C
+     - fs, 85 C
+   * - 1 x 1 um, 2 fingers
+     - 0.328 V
+     - 0.563 V
+     - 0.125 V
+     - 0.075 V
+   * - 1 x 2 um, 2 fingers
+     - 0.399 V
+     - 0.622 V
+     - 0.200 V
+     - 0.142 V
+
+A diode in weak inversion saturates from about four thermal voltages, 0.123 V at 85 C. With 1 um the fs, 85 C diode sits under that, the amplifier's gain collapses, and a trial of that size did not fire at 10 mV of input. With 2 um it sits above. At ss, -40 C, 0.95 V the diode leaves A at 0.33 V, above the pair's source.
+
+The sense device is one finger of the mirror's size against the mirror's two, so at the crossing it carries half of one side's current, about 24 nA. The limit stack's 95 nA then holds Y low with a margin of four, and the latch fires once X has fallen far enough for M10 to carry four times that, a small fraction of a millivolt of input at the amplifier's gain. A sense device as wide as the mirror would leave a margin of two. At ff, 85 C the mirror's own leakage eats into it, and a trial at that margin sat at its threshold with the input held at the crossing, where the half-high Y drew 1.39 uA through the NOR gate.
+
+Current
+-------
+
+The supply current tracking is the tail's, at the crossing the tail's plus the sense current that the limit stack sinks, and fired only leakage. The architecture gives the latch 0.2 uA at the top code. The schematic figures below come from ``signoff sim signoff/zcd.toml latch_current --schematic`` and ``latch_reset`` at commit 7d59cc3.
+
+Speed
+-----
+
+X carries the sense device's gate, about 17 fF for 1 x 2 um, and the drains of M1 and M3. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 20 fF, gm = 1.35 uS and a = 1.65 V/us this is 90 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 20 fF, so 0.45 V takes about 95 ns. The measured 98.5 ns and 76.5 ns at tt put the node's capacitance nearer 15 fF. The logic after Y adds a few nanoseconds.
+
+The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. It is 3 ns at ss, -40 C and 36.5 ns at ff, 85 C in the fit below. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
+
+Benches
+-------
+
+Every bench runs at the seven sign-off corners on the netlist that Magic extracts. The latch's supply is a source of its own, so the bias reference does not count.
+
+``benches/latch_fire.sp`` ramps INP minus INN about VCM at the two ends of the slope range that stage 3 delivers at that corner (finding R14). Stages 2 and 3 are not sized yet, so stage 1 stands in for both, and the deck measures it at the same corner. The slow end is the request's slowest slope, 0.3393 V/ms, times stage 1's DC gain cubed. The fast end is stage 1's differential slew on its 5 fF loads, read between 20 and 80 % of its swing after a step across its input range. The ramp starts at stage 1's clamp, after a reset, and the delay runs from the input's crossing to OUT at half supply. The rows hold OUT under 10 % of the supply up to the crossing and above 90 % one microsecond after it, at each end. The delays and the two slopes are stretch rows.
+
+``benches/latch_reset.sp`` holds INP 0.25 V above INN, lets the latch fire, asserts RST for 1 us and releases it. The rows hold OUT under 10 % of the supply through the reset and above 90 % 500 ns after release, and the supply current during reset under the latch's 200 nA share.
+
+``benches/latch_current.sp`` releases the latch with INP 10 mV below INN, holds the input at the crossing, then 10 mV above, and reads the supply current over the last 300 ns of each state (finding R7). ``idd_ua`` is the largest of the three and is printed only when OUT was low while tracking and high at the end.
+
+The benches are held to a behavioural stand-in in ``tests/benches.test`` (benches-5.x to 7.x): a known decision and delay at both ends, a latch that fires early, one that never fires, one that ignores RST, and each of the three currents as the largest in turn. One weakness is listed in ``tests/misses``: a decision only slightly ahead of the crossing at the fast end does not reach OUT before the crossing, so the early row cannot see it (benches-5.6).
+
+Fit
+---
+
+``bitsiz fit latch`` (``make fits``) runs ``latch_fire`` at five slopes and ``latch_current`` on the schematic netlists at the 15 table corners (tt, ss, ff, sf and fs at -40, 27 and 85 C, each at its process's sign-off supply), one ngspice process each, and writes ``build/fits/latch.tcl``. Each corner holds its slopes, delays and largest current. The reader checks every corner and refuses a slope outside the fitted range of its corner, and the delay is linear in log slope between fitted points. The delay model's latch term (``delay::latch_term``) reads the fit at the chain's output slope, and where no fit exists the chain keeps its flag.
+
+``make fits`` at commit 7d59cc3 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - temp (C)
+     - slopes (V/us)
+     - delay (ns), slow to fast
+     - current (uA)
+   * - tt
+     - -40, 27, 85
+     - 2.14 to 37.4, 1.65 to 37.6, 1.30 to 36.3
+     - 93.0 to 81.6, 98.5 to 76.5, 105.2 to 73.4
+     - 0.112, 0.117, 0.123
+   * - ss
+     - -40, 27, 85
+     - 2.70 to 34.4, 1.93 to 35.3, 1.42 to 34.5
+     - 105.2 to 102.5, 105.9 to 91.8, 112.5 to 85.6
+     - 0.109, 0.113, 0.117
+   * - ff
+     - -40, 27, 85
+     - 1.56 to 40.5, 1.28 to 40.2, 1.08 to 38.5
+     - 90.5 to 69.3, 96.5 to 67.1, 101.7 to 65.3
+     - 0.116, 0.121, 0.137
+   * - sf
+     - -40, 27, 85
+     - 2.01 to 42.2, 1.56 to 41.5, 1.23 to 39.4
+     - 106.7 to 101.7, 107.2 to 91.0, 112.7 to 84.4
+     - 0.116, 0.119, 0.122
+   * - fs
+     - -40, 27, 85
+     - 2.25 to 32.6, 1.71 to 34.0, 1.33 to 33.7
+     - 88.0 to 69.1, 93.9 to 68.0, 100.3 to 66.4
+     - 0.110, 0.120, 0.155
+
+The slow ends run from 1.08 V/us (ff, 85 C) to 2.70 V/us (ss, -40 C), as finding R14 expects, and the fast ends from 32.6 to 42.2 V/us. ``tests/latch_sim.test`` compares the fit, between its second and third points, with fresh runs at four slopes at tt, ss -40 C and ff 85 C (latch_sim-1.x), and checks each corner's slow end against its chain gain (latch_sim-2.1).

@@ -1,0 +1,5 @@
+latch mirror and tail at fs, 85 C, 1.0 V
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice fs
+.param vdd=1.0
+.temp 85
+.include mirror.sp

@@ -2,7 +2,7 @@
 
 Bitsiz is a Tcl sizing tool for low-power comparators on SKY130. It reads a comparator specification held in a Tcl dict (`specs/*.tcl`), sizes the devices, and writes the views a chip team needs: xschem schematics and symbols, SPICE netlists, Magic layouts with GDS and LEF, and a datasheet of ngspice measurements on the extracted layout beside the model's predictions. The first block is the zero-crossing detector (ZCD) of a level-crossing ADC, after "Design and Optimization of Low-power Level-crossing ADCs" (sections 3.1 and 4.3). The second is a StrongARM comparator.
 
-The present release draws stage 1 of the ZCD preamplifier (`zcd_stage1`) from sizes derived in `doc/stage1.rst`, holds the delay model of the thesis's section 3.1.1 against that stage in ngspice (`doc/delay_model.rst`), and builds gm/ID tables of the two LVT devices from which it predicts the stage at every corner (`doc/tables.rst`). The sizer, the other cells and the block-level benches are open items in `signoff/pending`.
+The present release draws stage 1 of the ZCD preamplifier (`zcd_stage1`) from sizes derived in `doc/stage1.rst` and the ZCD's unidirectional latch (`zcd_latch`, `doc/latch.rst`), holds the delay model of the thesis's section 3.1.1 against stage 1 in ngspice (`doc/delay_model.rst`), builds gm/ID tables of the two LVT devices from which it predicts the stage at every corner (`doc/tables.rst`), and fits the latch's delay and current at every table corner for the delay model. The sizer, the other cells and the block-level benches are open items in `signoff/pending`.
 
 ## Tools
 
@@ -22,8 +22,9 @@ The present release draws stage 1 of the ZCD preamplifier (`zcd_stage1`) from si
 
     make            # schematics, symbols, netlists and layouts of the default request into build/
     make tables     # gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt into build/tables/, about 500 MB
+    make fits       # the latch's delay and current at the 15 table corners, into build/fits/latch.tcl
     make recompute  # the thesis's least stage bandwidth for 60 ns of dispersion, into build/recompute.tcl
-    make test       # tables, unit tests, the recomputation, then signoff run on signoff/zcd.toml and signoff/strongarm.toml
+    make test       # tables, fits, unit tests, the recomputation, then signoff run on signoff/zcd.toml and signoff/strongarm.toml
 
 `make designs` refreshes the committed copies of the generated views in `designs/zcd/`, which signoff compares with every fresh build. `bin/bitsiz help` lists the tool's commands.
 
@@ -32,8 +33,8 @@ The present release draws stage 1 of the ZCD preamplifier (`zcd_stage1`) from si
 | path | contents |
 |---|---|
 | `bin/bitsiz` | command entry |
-| `lib/bitsiz/` | the Tcl package (`package require bitsiz`), loadable in tclsh and in Magic |
-| `layout/` | Magic Tcl layout generators |
+| `lib/bitsiz/` | the Tcl package (`package require bitsiz`), loadable in tclsh and in Magic, and its layout library (`package require bitsiz::layout`), loaded in Magic only |
+| `layout/` | one Magic Tcl layout generator a cell, each with the procs `check` and `draw` |
 | `specs/` | requests, locked copies of the specification |
 | `designs/zcd/` | sizes and committed copies of generated views |
 | `benches/` | ngspice decks run by signoff |
