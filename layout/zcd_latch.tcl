@@ -14,12 +14,34 @@ proc ::bitsiz::layout::zcd_latch::check {devices} {
     }
 }
 
+# the sense device's gate is the integrating node, so it is drawn without
+# the kit's full-length gate pad and takes one poly contact, made in draw.
+# the cell joins the package's list so that generate saves it with the rest.
+proc ::bitsiz::layout::zcd_latch::bare_slot {device} {
+    namespace upvar ::bitsiz::layout cells cells
+    set model [dict get $device model]
+    set w [dict get $device w_um]
+    set l [dict get $device l_um]
+    set key [list $model $w $l bare]
+    if {![dict exists $cells $key]} {
+        set name [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 m 1 \
+            guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
+        set geometry [measure $name $model top 1 0]
+        dict set geometry footprint [list $model $w $l]
+        dict set cells $key $geometry
+    }
+    return [dict create name [dict get $device name] g [dict get $device g] \
+        d [dict get $device d] s [dict get $device s] geo [dict get $cells $key]]
+}
+
 # the latch, bottom to top: the tail and limit stack on the VSS rail, the
-# input pair in its p-tap ring with the enable switch beside it, the mirror
-# row, the VDD rail, the logic pmos row, and the logic nmos under a second
-# VSS rail.  each logic nmos stands over its pmos partner and a met1 strap
-# joins the two gates.  Y crosses the logic on met4.  returns the met1 or
-# met2 rectangle of each port.
+# input pair in its p-tap ring with the enable switch beside it, the hold
+# device and the mirror row, the VDD rail, the logic pmos row with the sense
+# device beside the sense switch, and the logic nmos under a second VSS
+# rail.  X climbs in one column from the pair through the mirror's shared
+# drain to the sense gate.  each logic nmos stands over its pmos partner and
+# a met1 strap joins the two gates.  Y crosses the logic on met4.  returns
+# the met1 or met2 rectangle of each port.
 proc ::bitsiz::layout::zcd_latch::draw {devices} {
     namespace upvar ::bitsiz::layout rule rule
     set cell [namespace tail [namespace current]]
@@ -32,6 +54,11 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     set cut [grid 0.32]
     set landing [grid 0.38]
     set lane [grid 0.34]
+
+    # the sense gate's contact: poly and li reach 0.08 um past the ends of
+    # the cut, poly 0.05 um past its sides
+    set cut_end [grid 0.08]
+    set poly_half [expr {$rule(mcon) / 2 + [grid 0.05]}]
 
     # a finger conducts either way, so some are turned end for end
     set swap {{slot} {dict merge $slot [dict create d [dict get $slot s] s [dict get $slot d]]}}
@@ -57,25 +84,47 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
         ::bitsiz::layout::centered m3 $x $y $landing
         ::bitsiz::layout::centered m4 $x $y $lane
     }}
+    # a contact span of one cut about each net's level
+    set spans {{levels} {
+        set half [expr {$::bitsiz::layout::rule(output_contact) / 2}]
+        set result [dict create]
+        dict for {net level} $levels {
+            dict set result $net [list [expr {$level - $half}] [expr {$level + $half}]]
+        }
+        return $result
+    }}
 
-    # rows, placed at height 0 until their floors are known
-    set lower_slots [concat [apply $pick $devices bottom {M4 M3 M3 M4}] \
-        [list [apply $swap [slot [dict get $devices M10] bottom]]]]
-    set upper_slots [concat [apply $pick $devices top {M17 M16 M24 M21 M20 M9 M26}] \
-        [list [apply $swap [slot [dict get $devices M14] top]]]]
+    # rows, placed at height 0 until their floors are known.  the mirror
+    # stands at the right end of its row, the hold device at the left.
+    set hold_slots [list [apply $swap [slot [dict get $devices M14] bottom]]]
+    set mirror_slots [apply $pick $devices bottom {M4 M3 M3 M4}]
+    set upper_slots [concat [apply $pick $devices top {M17 M16 M24 M21 M20 M9}] \
+        [list [apply $swap [bare_slot [dict get $devices M10]]]] \
+        [apply $pick $devices top M26]]
     set left $rule(well_pdiff)
-    set lower_columns [place_row $lower_slots $left 0]
     set upper_columns [place_row $upper_slots $left 0]
-    set width [expr {max([row_right $lower_columns], [row_right $upper_columns]) + $rule(well_pdiff)}]
+    set width [expr {[row_right $upper_columns] + $rule(well_pdiff)}]
+    set placed [place_row $mirror_slots 0 0]
+    set mirror_left [expr {$width - $rule(well_pdiff) - [row_right $placed] + [row_left $placed]}]
+    set mirror_columns [place_row $mirror_slots $mirror_left 0]
+    if {[row_right [place_row $hold_slots $left 0]] + $rule(diff_space) > $mirror_left} {
+        error "the hold device crowds the mirror"
+    }
 
+    # pair under the mirror's shared drain, the stack's tail end under the
+    # pair's, and the enable switch over the stack's middle
     set pair_a [dict get $devices M1]
-    set pair_slots [list [dummy $pair_a VSS top] {*}[apply $pick $devices top {M2 M1}] \
-        [dummy $pair_a VSS top]]
-    set pair_left [expr {[columns $lower_columns X] - [columns [place_row $pair_slots 0 0] X]}]
-    set stack_slots [apply $pick $devices bottom {M5 M6 M7 M11 M12 M13}]
+    set pair_slots [list [dummy $pair_a VSS bottom] {*}[apply $pick $devices bottom {M1 M2}] \
+        [dummy $pair_a VSS bottom]]
+    set drain [columns $mirror_columns X]
+    set pair_left [expr {$drain - [columns [place_row $pair_slots 0 0] X]}]
+    set stack_slots [apply $pick $devices bottom {M13 M12 M11 M7 M6 M5}]
     set stack_left [expr {[columns [place_row $pair_slots $pair_left 0] T] \
         - [columns [place_row $stack_slots 0 0] T]}]
     set stack_columns [place_row $stack_slots $stack_left 0]
+    if {[row_left $stack_columns] < $rule(well_pdiff)} {
+        error "the stack runs past the left edge of the cell"
+    }
     set switch_slots [apply $pick $devices top M8]
     set switch_left [expr {[columns $stack_columns N] + [lindex [dict get [lindex $switch_slots 0] geo diff] 0] \
         + [dict get [lindex $switch_slots 0] geo reach]}]
@@ -116,7 +165,10 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     set base [expr {max([above_tap $pair_slots $floor], [above_tap $switch_slots $floor])}]
     set pair [draw_row [place_row $pair_slots $pair_left $base]]
     set pair_bars [gate_bars $pair]
-    lassign [apply $quarters $pair] middle_low middle_high
+    lassign [apply $quarters $pair] middle_low
+    set finger [lindex $pair 1]
+    lassign [at $finger [dict get $finger geo contact]] - - - pair_top
+    set pair_top [expr {$pair_top - $rule(output_contact) / 2}]
 
     # p-tap ring round the pair
     set walls [list [expr {[tap_edge left $floor] - $rule(tap)}] [tap_edge right $floor]]
@@ -127,11 +179,18 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     set switch [draw_row [place_row $switch_slots $switch_left $base]]
     set switch_bar [dict get [gate_bars $switch] EN]
     lassign [bar_center $switch_bar] - switch_level
+    if {[row_right $switch] + $rule(tap_space) > [lindex $walls 0]} {
+        error "the enable switch crowds the pair's ring"
+    }
 
-    # mirror row over the ring, pads down
-    set lower [draw_row [place_row $lower_slots $left [above_tap $lower_slots $ceiling]]]
-    set lower_bars [gate_bars $lower [dict create A [columns $lower A]]]
-    lassign [bar_center [dict get $lower_bars A]] - lower_pads
+    # hold device and mirror over the ring, pads down
+    set lower_base [above_tap [concat $hold_slots $mirror_slots] $ceiling]
+    set hold [draw_row [place_row $hold_slots $left $lower_base]]
+    set mirror [draw_row [place_row $mirror_slots $mirror_left $lower_base]]
+    set lower [concat $hold $mirror]
+    set hold_bar [dict get [gate_bars $hold] EN]
+    set mirror_bar [dict get [gate_bars $mirror [dict create A [columns $mirror A]]] A]
+    lassign [bar_center $mirror_bar] - lower_pads
     lassign [apply $quarters $lower] lower_low lower_high
 
     # VDD rail between the two pmos rows.  the pfet cells' bounds take in
@@ -146,7 +205,7 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     set upper [draw_row [place_row $upper_slots $left [expr {$rail_top + $rule(tap_space)}]]]
     set upper_named [apply $named $upper]
     set upper_bars [dict create]
-    foreach group {M17 M16 M24 {M21 M20 M9} {M26 M14}} {
+    foreach group {M17 M16 M24 {M21 M20 M9} M26} {
         set fingers [lmap name $group {dict get $upper_named $name}]
         set bars [gate_bars $fingers]
         foreach finger $fingers {
@@ -154,6 +213,7 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
         }
     }
     lassign [apply $quarters $upper] upper_low upper_high
+    set sense [dict get $upper_named M10]
 
     # channel tracks, the lowest on the pmos gate bars
     lassign [bar_center [dict get $upper_bars M17]] - channel_low
@@ -188,31 +248,71 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     set top_bottom [tap_edge up]
     set top_middle [expr {$top_bottom + $rule(tap) / 2}]
 
-    # X from the pair straight up to the mirror, across to the sense gate
-    set x [columns $pair X]
-    strip_via $x $middle_high
-    riser $x [expr {$middle_high - $pad}] [expr {$lower_low + $pad}]
-    strip_via $x $lower_low
-    set gate [expr {[lindex [dict get $lower_bars X] 0] + $pad}]
-    track $lower_pads [list $x $gate]
-    strip_via $gate $lower_pads
+    # the drains of X and Y and the columns beside the sense gate keep one
+    # cut of contact, so that less li runs along the gates.  the pair's
+    # other columns match, to keep the pair symmetric.
+    trim_contacts $pair [apply $spans [list X $pair_top A $pair_top T $middle_low]]
+    trim_contacts $mirror [apply $spans [list X $lower_low]]
+    trim_contacts [list $sense] [apply $spans [list S $upper_high Y $upper_high]]
+    trim_contacts [list [lindex $stack 0]] [apply $spans [list Y $stack_level]]
+    trim_contacts $hold [apply $spans [list Y $lower_high]]
+    trim_contacts [list [dict get $logic_named M15]] [apply $spans [list Y $logic_low]]
+
+    # X: the sense gate's contact, level with the pads of the logic pmos
+    set gate [expr {[lindex [at $sense [dict get $sense geo pad poly]] 0] + $poly_half}]
+    set neighbour [dict get $upper_named M9]
+    lassign [at $neighbour [dict get $neighbour geo pad contact]] - contact_low - contact_high
+    set contact [expr {($contact_low + $contact_high) / 2}]
+    lassign [at $sense [dict get $sense geo diff]] - - - sense_top
+    paint_rect poly [expr {$gate - $poly_half}] $sense_top \
+        [expr {$gate + $poly_half}] [expr {$contact_high + $cut_end}]
+    centered pc $gate $contact $rule(mcon)
+    centered li $gate $contact $rule(mcon) [expr {$rule(mcon) + 2 * $cut_end}]
+    centered mcon $gate $contact $rule(mcon)
+    strip_via $gate $contact
+
+    # X up from the pair past the mirror's drain, over the rail, along the
+    # gap above it and over the sense gate.  the wire is met2 at its least
+    # width, which takes a twentieth of a femtofarad off X.
+    set drain [columns $mirror X]
+    contact_via $drain $pair_top
+    contact_via $drain $lower_low
+    foreach {x y} [list $drain $pair_top $drain $lower_low $gate $contact] {
+        centered m2 $x $y $rule(via1) $rule(via1_m1)
+    }
+    set gap [expr {$rail_top + $rule(tap_space) / 2}]
+    set thin [grid 0.14]
+    paint_rect m2 [expr {$drain - $thin / 2}] [expr {$pair_top - $pad}] \
+        [expr {$drain + $thin / 2}] [expr {$gap + $thin / 2}]
+    paint_rect m2 [expr {$drain - $thin / 2}] [expr {$gap - $thin / 2}] \
+        [expr {$gate + $thin / 2}] [expr {$gap + $thin / 2}]
+    paint_rect m2 [expr {$gate - $thin / 2}] [expr {$gap - $thin / 2}] \
+        [expr {$gate + $thin / 2}] [expr {$contact + $pad}]
 
     # A up to the mirror's gate bar, which its drains join
     set x [columns $pair A]
-    strip_via $x $middle_high
-    riser $x [expr {$middle_high - $pad}] [expr {$lower_pads + $pad}]
+    contact_via $x $pair_top
+    riser $x [expr {$pair_top - $pad}] [expr {$lower_pads + $pad}]
     strip_via $x $lower_pads
-    foreach column [columns $lower A] {
-        extend_strip $lower $column $lower_pads
+    foreach column [columns $mirror A] {
+        extend_strip $mirror $column $lower_pads
     }
 
     # T and N straight up from the stack
-    foreach {net row} [list T $pair N $switch] {
-        set x [columns $row $net]
-        strip_via $x $stack_level
-        strip_via $x $middle_low
-        riser $x [expr {$stack_level - $pad}] [expr {$middle_low + $pad}]
-    }
+    set x [columns $pair T]
+    strip_via $x $stack_level
+    contact_via $x $middle_low
+    riser $x [expr {$stack_level - $pad}] [expr {$middle_low + $pad}]
+    set x [columns $switch N]
+    strip_via $x $stack_level
+    strip_via $x $middle_low
+    riser $x [expr {$stack_level - $pad}] [expr {$middle_low + $pad}]
+
+    # S: li across the gap between the sense switch and the sense device
+    set top [columns $upper S]
+    lassign [dict get $sense geo column_li] x0 - x1 -
+    paint_rect li [lindex $top 0] [expr {$upper_high - $rule(output_contact) / 2}] \
+        [expr {[lindex $top 1] + ($x1 - $x0) / 2}] [expr {$upper_high + $rule(output_contact) / 2}]
 
     # QB on the high channel track
     set x [columns $upper QB]
@@ -244,64 +344,61 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     }
     track $channel_low [concat $gates $x $drain]
 
-    # EN: one riser past the output drain joins the inverter drains and the
-    # gate bars, then a spine takes it down to the enable switch
+    # EN: a spine from the enable switch's gate to the track over the logic
+    # nmos, met2 across to it from the hold gate and the inverter's pmos
+    # drain, and one riser past the output drain to the output gates
+    set gate [dict get [lindex $switch 0] x]
+    set inverter [columns $upper EN]
+    set drain [columns [list [dict get $logic_named M25]] EN]
     set output_drain [columns [list [dict get $logic_named M27]] OUT]
     set enable [expr {$output_drain + $rule(stack_m2) / 2 + $rule(m1_space) + $rule(track) / 2}]
     lassign [dict get $upper_bars M26] x0 - x1 -
     if {$enable < $x0 + $pad || $enable > $x1 - $pad} {
-        error "the EN riser misses the gate bar of M26 and M14"
+        error "the EN riser misses the gate bar of M26"
     }
-    set x [columns $upper EN]
-    strip_via $x $upper_low
-    track $upper_low [list $x $enable]
-    set drain [columns [list [dict get $logic_named M25]] EN]
     strip_via $drain $logic_high
-    track $logic_high [list $drain $enable]
-    riser $enable [expr {$upper_low - $pad}] [expr {$logic_high + $pad}]
+    track $logic_high [list $drain $gate $enable]
+    riser $enable [expr {$channel_low - $pad}] [expr {$logic_high + $pad}]
     strip_via $enable $channel_low
-    set x [dict get [lindex $switch 0] x]
-    track_via2 $enable $upper_low
-    spine $enable $switch_level $upper_low
-    track_via2 $enable $switch_level
-    track $switch_level [list $x $enable]
-    strip_via $x $switch_level
+    strip_via $inverter $upper_low
+    track $upper_low [list $inverter $gate]
+    set hold_gate [expr {[lindex $hold_bar 0] + $rule(via1) / 2}]
+    strip_via $hold_gate $lower_pads
+    riser $hold_gate [expr {$switch_level - $rule(track) / 2}] [expr {$lower_pads + $pad}]
+    strip_via $gate $switch_level
+    track $switch_level [list $hold_gate $gate]
+    foreach level [list $switch_level $upper_low $logic_high] {
+        track_via2 $gate $level
+    }
+    spine $gate $switch_level $logic_high
 
-    # S between the sense switch and the sense device
-    set top [columns $upper S]
-    set bottom [columns $lower S]
-    stack $top $upper_high
-    spine $top $lower_high $upper_high
-    track_via2 $top $lower_high
-    track $lower_high [list $top $bottom]
-    strip_via $bottom $lower_high
-
-    # Y: a spine from the stack's end past the sense and hold drains, then
-    # met4 across the logic to the clear drain and the gate strap
-    set column [columns $lower Y]
+    # Y: a spine up the hold drain from the stack's end to the gate strap's
+    # level, risers from the clear and sense drains, and met4 across
+    set column [columns $hold Y]
     set drain [columns $stack Y]
-    strip_via $drain $stack_level
+    contact_via $drain $stack_level
     track $stack_level [list $drain $column]
-    track_via2 $column $stack_level
-    stack $column $lower_high
-    set hold [columns [list [dict get $upper_named M14]] Y]
-    strip_via $hold $upper_high
-    track $upper_high [list $column $hold]
-    track_via2 $column $upper_high
+    contact_via $column $lower_high
+    foreach level [list $stack_level $lower_high] {
+        track_via2 $column $level
+    }
     spine $column $stack_level $channel_middle
     set clear [columns [list [dict get $logic_named M15]] Y]
+    centered mcon $clear $logic_low $rule(mcon)
     stack $clear $logic_low
     spine $clear $channel_middle $logic_low
+    set drain [columns [list $sense] Y]
+    contact_via $drain $upper_high
+    track_via2 $drain $upper_high
+    spine $drain $upper_high $channel_middle
     set gate [dict get $logic_named M18 x]
     stack $gate $channel_middle
-
-    # a via stack alone on met3 falls short of met3's minimum area
-    spine $gate [expr {$channel_middle - $pitch / 2}] [expr {$channel_middle + $pitch / 2}]
-    foreach x [list $column $clear $gate] {
+    run $channel_middle $gate $column
+    foreach x [list $column $clear $drain] {
         apply $lift $x $channel_middle $cut $landing $lane
     }
-    paint_rect m4 [expr {$gate - $lane / 2}] [expr {$channel_middle - $lane / 2}] \
-        [expr {$column + $lane / 2}] [expr {$channel_middle + $lane / 2}]
+    paint_rect m4 [expr {$column - $lane / 2}] [expr {$channel_middle - $lane / 2}] \
+        [expr {$drain + $lane / 2}] [expr {$channel_middle + $lane / 2}]
 
     # output
     set top [columns [list [dict get $upper_named M26]] OUT]
@@ -323,8 +420,8 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     tap_strip p $inset $top_bottom $end [expr {$top_bottom + $rule(tap)}]
     lassign $walls wall_left wall_right
     tap_strip p $wall_left $ring_top $ring_right $ceiling
-    tap_strip p $wall_left 0 [expr {$wall_left + $rule(tap)}] $ceiling
-    tap_strip p $wall_right $bar $ring_right $ceiling
+    tap_strip p $wall_left $bar [expr {$wall_left + $rule(tap)}] $ceiling
+    tap_strip p $wall_right 0 $ring_right $ceiling
     tie_dummy [lindex $pair 0] left [expr {$wall_left + $rule(tap) / 2}]
     tie_dummy [lindex $pair end] right [expr {$wall_right + $rule(tap) / 2}]
     foreach x [columns $switch VSS] {
@@ -338,16 +435,23 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     stack $x $top_middle
     spine $x [expr {$rule(tap) / 2}] $top_middle
 
-    # VDD: rail between the pmos rows, sources to it, one n-well round all
+    # VDD: rail between the pmos rows, sources to it, one n-well round all.
+    # the well spans the pfet cells' own wells from foot to head, or the gap
+    # between the hold device and the mirror and the sense gate's contact
+    # leave notches in its edges.
     set vdd_rail [tap_strip n $rule(well_tap) $rail_bottom [expr {$width - $rule(well_tap)}] $rail_top]
     foreach row [list $lower $upper] {
         foreach x [columns $row VDD] {
             extend_strip $row $x $rail_middle
         }
     }
-    lassign [at [lindex $lower 0] [dict get [lindex $lower 0] geo diff]] - well_bottom
-    lassign [at [lindex $upper 0] [dict get [lindex $upper 0] geo diff]] - - - well_top
-    paint_rect nwell 0 [expr {$well_bottom - $rule(well_pdiff)}] $width [expr {$well_top + $rule(well_pdiff)}]
+    set well_bottom [tcl::mathfunc::min {*}[lmap finger $lower {
+        lindex [at $finger [dict get $finger geo bounds]] 1
+    }]]
+    set well_top [tcl::mathfunc::max {*}[lmap finger $upper {
+        lindex [at $finger [dict get $finger geo bounds]] 3
+    }]]
+    paint_rect nwell 0 $well_bottom $width $well_top
 
     set ports [dict create]
     dict set ports VDD [list m1 $vdd_rail]
