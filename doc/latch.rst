@@ -98,11 +98,11 @@ While RST is high, Q is held low, so EN is high and the tail runs. The sense swi
 Sizing
 ------
 
-The bias line carries 630 nA into two units of 1 x 1 um at the top code, 315 nA a unit. The tail is three such units in series, so it follows the diode's unit at every corner, where a single longer device would follow it less closely. With 0.2 V across it, the decks ``doc/latch/mirror_*.sp`` (run as ``cd doc/latch && ngspice -b mirror_tt.sp`` at commit 7d59cc3) give 94.9 nA at tt, 91.6 nA at ss, -40 C, 98.0 nA at ff, 85 C and 96.2 nA at fs, 85 C. The limit stack is the same three units and sinks about the same current.
+The bias line carries 630 nA into two units of 1 x 1 um at the top code, 315 nA a unit. The tail is three such units in series, so it follows the diode's unit at every corner, where a single longer device would follow it less closely. With 0.2 V across it, the decks ``doc/latch/mirror_*.sp`` (run as ``cd doc/latch && ngspice -b mirror_tt.sp`` and so on, at commit d27437a) give 94.9 nA at tt, 91.6 nA at ss, -40 C, 98.0 nA at ff, 85 C and 96.2 nA at fs, 85 C. The limit stack is the same three units and sinks about the same current.
 
 At the crossing each side of the pair carries half the tail, about 47 nA, in weak inversion, so its gm is about 47 nA / (1.35 x 25.9 mV) = 1.35 uS at tt.
 
-The PMOS devices are long because the LVT PMOS leaks heavily at short lengths. ``doc/latch/leakage.sp`` at ff, 85 C, 1.05 V gives the off current of a 1 um wide ``pfet_01v8_lvt`` with its gate at its source:
+The PMOS devices are long because the LVT PMOS leaks heavily at short lengths. ``doc/latch/leakage.sp`` (``ngspice -b leakage.sp`` in the same folder and commit) at ff, 85 C, 1.05 V gives the off current of a 1 um wide ``pfet_01v8_lvt`` with its gate at its source:
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The PMOS devices are long because the LVT PMOS leaks heavily at short lengths. `
 
 A 1 x 0.15 um ``nfet_01v8_lvt`` leaks 0.14 nA there, so the logic NMOS stay short. The sense and hold devices sit on Y against a 95 nA limit and are 2 um long (0.9 nA each). The logic PMOS are 1 um long, which keeps the leakage of the fired latch to a few nanoamperes.
 
-The mirror must stay saturated at the fast PMOS corners, where a diode at 47 nA needs little VSG. From the same decks, its VSG is:
+The mirror must stay saturated at the fast PMOS corners, where a diode at half the tail needs little VSG. From the same decks, at 52 nA, its VSG is:
 
 .. list-table::
    :header-rows: 1
@@ -143,19 +143,28 @@ The mirror must stay saturated at the fast PMOS corners, where a diode at 47 nA 
 
 A diode in weak inversion saturates from about four thermal voltages, 0.123 V at 85 C. With 1 um the fs, 85 C diode sits under that, the amplifier's gain collapses, and a trial of that size did not fire at 10 mV of input. With 2 um it sits above. At ss, -40 C, 0.95 V the diode leaves A at 0.33 V, above the pair's source.
 
-The sense device is one finger of the mirror's size against the mirror's two, so at the crossing it carries half of one side's current, about 24 nA. The limit stack's 95 nA then holds Y low with a margin of four, and the latch fires once X has fallen far enough for M10 to carry four times that, a small fraction of a millivolt of input at the amplifier's gain. A sense device as wide as the mirror would leave a margin of two. At ff, 85 C the mirror's own leakage eats into it, and a trial at that margin sat at its threshold with the input held at the crossing, where the half-high Y drew 1.39 uA through the NOR gate.
+The sense device is one finger of the mirror's size against the mirror's two, so at the crossing it carries half of one side's current, about 24 nA. The limit stack's 95 nA then holds Y low with a margin of four, and the latch fires once X has fallen far enough for M10 to carry four times that, a small fraction of a millivolt of input at the amplifier's gain. A sense device as wide as the mirror would leave a margin of two. At ff, 85 C leakage eats into that margin, and a trial at it sat at its threshold with the input held at the crossing, where Y stood half high and the NOR gate drew several times the latch's budget.
 
 Current
 -------
 
-The supply current tracking is the tail's, at the crossing the tail's plus the sense current that the limit stack sinks, and fired only leakage. The architecture gives the latch 0.2 uA at the top code. The schematic figures below come from ``signoff sim signoff/zcd.toml latch_current --schematic`` and ``latch_reset`` at commit 7d59cc3.
+Tracking, the latch draws its tail current. Held at the crossing it draws the tail plus the sense current that the limit stack sinks, about 94.9 + 24 = 119 nA at tt from the figures above. Fired, it draws only leakage, and with RST high and INP above INN it draws the tail alone. The architecture gives the latch 0.2 uA at the top code. After extraction the largest of the three states is 0.114 uA at tt and 0.137 uA at fast_hot, where the PMOS leak most, so the row is met with 32 % to spare at its worst corner (table below). The fit's figure on the schematic at tt is 0.117 uA.
 
 Speed
 -----
 
-X carries the sense device's gate, about 17 fF for 1 x 2 um, and the drains of M1 and M3. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 20 fF, gm = 1.35 uS and a = 1.65 V/us this is 90 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 20 fF, so 0.45 V takes about 95 ns. The measured 98.5 ns and 76.5 ns at tt put the node's capacitance nearer 15 fF. The logic after Y adds a few nanoseconds.
+X carries the sense device's gate and the drains of M1 and M3. At the crossing the sense gate is 4.75 fF (``cd doc/latch && ngspice -b node_x.sp`` after ``make views``), well under its oxide capacitance of about 17 fF because the device sits in weak inversion, and with the drains' junctions X comes to about 6 fF. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 6 fF, gm = 1.35 uS and a = 1.65 V/us this is 49 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 6 fF, so 0.45 V takes about 28 ns. The schematic gives 98.5 ns and 76.5 ns at tt (the fit below), so X accounts for about half of the delay. Most of the rest is Y, which must rise against the limit stack while M10's current is still growing, and which carries the NOR gate's 1 x 1 um PMOS input, in inversion while Y is low. The logic after Y adds a few nanoseconds.
 
-The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. It is 3 ns at ss, -40 C and 36.5 ns at ff, 85 C in the fit below. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
+The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. On the schematic it is 3 ns at ss, -40 C and 36.5 ns at ff, 85 C (fit below), and after extraction 2.3 ns at slow_cold and 38.1 ns at fast_hot. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
+
+Layout
+------
+
+``layout/zcd_latch.tcl`` draws the cell over the package's primitives with the same ``check`` and ``draw`` procs as stage 1. From the bottom: the tail and limit units in one diffusion run with one BIAS bar over the VSS rail, the pair with a dummy at each end in a closed p-tap ring and the tail switch beside it, the hold device and the mirror under the VDD rail, the logic PMOS row with the sense device beside its switch, and the logic NMOS under a second VSS rail. X climbs in one column from the pair's drain through the mirror's shared drain to the sense gate, which has a single poly contact in place of the kit's full-length pad. The pair has one finger a side, so it cannot be placed in common centroid. Its offset divides by the chain's gain before it reaches the block's input.
+
+X carries 1.67 fF of wiring and Y 4.44 fF, of 36.0 fF in the whole cell. X is the sensitive node: a first floorplan that ran X 5.5 um along the mirror on met2 put 2.90 fF on it, and the delay at tt at 127.9 ns where it is now 117.6 ns (``signoff run signoff/zcd.toml`` at commits ad3a767 and 05b9996).
+
+The cell measures 166.1 um2 (13.68 by 11.90 um), 16 um2 over the 150 um2 that the architecture budgets for the latch. The mirror's 2 um devices set the length of its row, and the logic row the cell's width. The block's budget sums to 2250 um2 against the 2500 um2 row, so the overrun leaves 234 um2 of the remaining margin.
 
 Benches
 -------
@@ -168,6 +177,57 @@ Every bench runs at the seven sign-off corners on the netlist that Magic extract
 
 ``benches/latch_current.sp`` releases the latch with INP 10 mV below INN, holds the input at the crossing, then 10 mV above, and reads the supply current over the last 300 ns of each state (finding R7). ``idd_ua`` is the largest of the three and is printed only when OUT was low while tracking and high at the end.
 
+Measured after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/zcd.toml -j 8`` at commit 05b9996, on the netlist that Magic extracts from the layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slopes (V/us)
+     - delay (ns), slow and fast end
+     - largest current (uA)
+     - current in reset (nA)
+   * - tt
+     - 1.65, 36.9
+     - 117.6, 96.1
+     - 0.114
+     - 89.4
+   * - slow_cold
+     - 2.69, 34.4
+     - 133.2, 130.8
+     - 0.106
+     - 52.1
+   * - slow_hot
+     - 1.42, 34.3
+     - 133.2, 106.8
+     - 0.115
+     - 91.6
+   * - fast_cold
+     - 1.56, 39.0
+     - 109.1, 87.9
+     - 0.113
+     - 84.4
+   * - fast_hot
+     - 1.08, 37.0
+     - 118.1, 80.0
+     - 0.137
+     - 108.1
+   * - slow_fast
+     - 1.56, 39.8
+     - 129.7, 113.6
+     - 0.116
+     - 93.4
+   * - fast_slow
+     - 1.71, 34.1
+     - 111.3, 85.7
+     - 0.119
+     - 83.0
+
+Every fire and reset row is met at every corner. OUT stays under 7e-6 of the supply before the crossing and in reset, and ends at the rail after the crossing and after release. In reset with INP 0.25 V above INN the latch draws 52 nA at slow_cold, where the three tail units share only the 0.22 V left under the pair's source, and 108 nA at fast_hot.
+
 The benches are held to a behavioural stand-in in ``tests/benches.test`` (benches-5.x to 7.x): a known decision and delay at both ends, a latch that fires early, one that never fires, one that ignores RST, and each of the three currents as the largest in turn. One weakness is listed in ``tests/misses``: a decision only slightly ahead of the crossing at the fast end does not reach OUT before the crossing, so the early row cannot see it (benches-5.6).
 
 Fit
@@ -175,7 +235,7 @@ Fit
 
 ``bitsiz fit latch`` (``make fits``) runs ``latch_fire`` at five slopes and ``latch_current`` on the schematic netlists at the 15 table corners (tt, ss, ff, sf and fs at -40, 27 and 85 C, each at its process's sign-off supply), one ngspice process each, and writes ``build/fits/latch.tcl``. Each corner holds its slopes, delays and largest current. The reader checks every corner and refuses a slope outside the fitted range of its corner, and the delay is linear in log slope between fitted points. The delay model's latch term (``delay::latch_term``) reads the fit at the chain's output slope, and where no fit exists the chain keeps its flag.
 
-``make fits`` at commit 7d59cc3 gives:
+``make fits`` in the CI run of commit ad3a767, on a fresh clone, gives:
 
 .. list-table::
    :header-rows: 1
@@ -211,4 +271,30 @@ Fit
      - 88.0 to 69.1, 93.9 to 68.0, 100.3 to 66.4
      - 0.110, 0.120, 0.155
 
-The slow ends run from 1.08 V/us (ff, 85 C) to 2.70 V/us (ss, -40 C), as finding R14 expects, and the fast ends from 32.6 to 42.2 V/us. ``tests/latch_sim.test`` compares the fit, between its second and third points, with fresh runs at four slopes at tt, ss -40 C and ff 85 C (latch_sim-1.x), and checks each corner's slow end against its chain gain (latch_sim-2.1).
+The slow ends run from 1.08 V/us (ff, 85 C) to 2.70 V/us (ss, -40 C), as finding R14 expects, and the fast ends from 32.6 to 42.2 V/us. ``tests/latch_sim.test`` compares the fit, between its second and third points, with fresh runs at four slopes, and checks each corner's slow end against its chain gain (latch_sim-2.1). ``tclsh tests/all.tcl -files latch_sim.test`` in the same CI run gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slope (V/us)
+     - fitted (ns)
+     - fresh run (ns)
+     - ratio
+   * - tt, 27 C
+     - 4.678
+     - 82.97
+     - 82.22
+     - 1.009
+   * - ss, -40 C
+     - 6.300
+     - 102.58
+     - 102.89
+     - 0.997
+   * - ff, 85 C
+     - 3.545
+     - 77.17
+     - 76.36
+     - 1.011
+
+The fit is made on the schematic, as the sizer needs it before any layout exists, so it leaves out the layout's wiring. At tt and the slow end it gives 98.5 ns where ``latch_fire`` on the extracted netlist gives 117.6 ns at the same slope (1.650 V/us), a ratio of 0.838, and 76.5 ns against 96.1 ns at the fast end (0.796). The sizer must allow for that until the fit can read an extracted netlist.
