@@ -78,6 +78,27 @@ The tables (``doc/tables.rst``) are built before the tests that read them. ``bit
 
 The whole of CI was timed again at commit 10f4f05, as before on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 358 s wall and 594 CPU-seconds on two cores. The tables took 91 s of it (the line that ``bitsiz tables`` prints), and signoff's zcd spec check 183 s.
 
+Run with the latch
+------------------
+
+The latch adds three benches at every corner and the latch fit before the unit tests. One process of each bench, on the schematic at tt and on one core, takes the CPU time below, from ``/usr/bin/time taskset -c 1 ngspice -b`` on the deck that ``lib/bitsiz/ngspice.tcl`` writes, run once at commit ad3a767. ``latch_fire`` also measures stage 1 at the same corner, with a DC sweep and one step, before its two ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU time
+   * - ``latch_fire``
+     - 6.1 s
+   * - ``latch_reset``
+     - 1.1 s
+   * - ``latch_current``
+     - 1.4 s
+
+``bitsiz fit latch`` starts 30 ngspice processes, ``latch_fire`` at five slopes and ``latch_current`` at each of the 15 table corners. In the CI run below it took 86 s on two cores (the line it prints), about 2.9 CPU-minutes, inside the plan's 8 CPU-minutes for the fit, the recomputation, the sizer and the tests. The three benches at seven corners come to about 1 CPU-minute from the times above.
+
+The whole of CI was timed at commit 369fb63, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 526 s wall and 879 CPU-seconds on two cores, and exited 0. The tables took 93 s of it, the fit 86 s, and signoff's zcd spec check 238 s.
+
 Scaled to the whole block
 -------------------------
 
@@ -96,6 +117,10 @@ Scaled to the whole block
      - about 20
      - 8
      - 8
+   * - latch benches at 7 corners, measured
+     - 21
+     - none
+     - 1
    * - ZCD ac, delay, current, jitter at 7 corners and at 0.8 V
      - 56
      - 35
@@ -123,8 +148,8 @@ Scaled to the whole block
    * - total
      - about 520
      - 95
-     - 67
+     - 68
 
 The revision keeps the plan's simulation time for every transient bench (delay, jitter, the stage 2 tail faults and the StrongARM's decision and power), since none of them exists yet, and replaces 10 s of loading a process by the measured 1.4 s. The block's offset runs are taken at four times the stage's 1.4 s, for a netlist of about four times the stage's devices. DRC, LVS and extraction scale the measured 18 s by the block's area, about ten times the stage's, and add the StrongARM.
 
-At 67 CPU-minutes, both cores kept busy give about 34 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. ``stage_delay`` is the first transient bench: five ramps of stage 1 alone take 3.5 CPU-seconds a corner, where the plan allows 35 CPU-minutes for the block's ac, delay, current and jitter benches at eight supplies and corners. The block's delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.
+At 68 CPU-minutes, both cores kept busy give about 34 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. ``stage_delay`` is the first transient bench: five ramps of stage 1 alone take 3.5 CPU-seconds a corner, where the plan allows 35 CPU-minutes for the block's ac, delay, current and jitter benches at eight supplies and corners. The block's delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.

@@ -109,6 +109,15 @@ test latch-2.4 {a slope just over the fitted range is refused} -body {
     fails_naming {::bitsiz::latch::delay $fit tt 27 16.02e6} "outside the latch fit at tt 27 C"
 } -result fails
 
+# the reader reads a slope within one part in a million of an end at that end
+test latch-2.9 {slopes at the edge of the reader's slack} -body {
+    list [catch {::bitsiz::latch::delay $fit tt 27 [expr {1e6 * (1 - 5e-7)}]}] \
+        [catch {::bitsiz::latch::delay $fit tt 27 [expr {1e6 * (1 - 2e-6)}]}] \
+        [catch {::bitsiz::latch::delay $fit tt 27 [expr {16e6 * (1 + 5e-7)}]}] \
+        [catch {::bitsiz::latch::delay $fit tt 27 [expr {16e6 * (1 + 2e-6)}]}] \
+        [::bitsiz::latch::delay $fit tt 27 [expr {16e6 * (1 + 5e-7)}]]
+} -result {0 1 0 1 7e-8}
+
 test latch-2.5 {each corner has its own range} -body {
     list [catch {::bitsiz::latch::delay $fit ss -40 1.5e6}] [catch {::bitsiz::latch::delay $fit tt 27 1.5e6}] [catch {::bitsiz::latch::delay $fit ss -40 20e6}] \
         [catch {::bitsiz::latch::delay $fit tt 27 20e6}]
