@@ -20,7 +20,6 @@ Xstage vdd 0 sp sn s1p s1n vcm bias zcd_stage1
 .param vstart=0.5
 .param slope=1e6
 .param tstart=400n
-.param tcross={tstart + vstart/slope}
 Vid id 0 pwl(0 {-vstart} {tstart} {-vstart} {tstart + 2*vstart/slope} {vstart})
 Einp inp vcm id 0 0.5
 Einn inn vcm id 0 -0.5
