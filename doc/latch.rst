@@ -93,7 +93,7 @@ Circuit
 
 Every device is LVT. M1, M2 and the mirror form a five-transistor amplifier whose output X sits near VDD while INP is below INN. X drives the gate of the sense device M10, which feeds the set node Y against the limit stack, a current sink from the bias line. While INP is below INN, M10 is off and the limit stack holds Y low. When INP passes INN, X falls, M10 outruns the limit stack and Y rises. The NOR pair is a set-reset latch with reset winning: Y sets Q, RST clears it. Once Q is high, EN falls: the tail switch M8 opens, the limit stack loses its path to ground through M8, and the hold device M14 pulls Y to VDD, so the latch keeps its decision with no bias current. OUT is EN inverted, so the latch's own nodes do not carry the output load.
 
-While RST is high, Q is held low, so EN is high and the tail runs. The sense switch M9 is open, so M10 cannot pull Y up, and the clear device M15 holds Y low. With INP above INN during reset the supply current is the tail's alone: no device pulls against another. When RST falls with INP still above INN, M9 closes onto an X that is already low, and OUT rises within a few nanoseconds, without waiting for a new crossing (finding S2).
+While RST is high, Q is held low, so EN is high and the tail runs. The sense switch M9 is open, so M10 cannot pull Y up, and the clear device M15 holds Y low. With INP above INN during reset the supply current is the tail's alone: no device pulls against another. When RST falls with INP still above INN, M9 closes onto an X that is already low, and OUT rises without waiting for a new crossing (finding S2): after extraction 16.8 ns after RST falls at tt and 29.7 ns at slow_cold, the slowest corner (``release_ns`` of ``latch_reset``, in the run of commit 05b9996 below).
 
 Sizing
 ------
