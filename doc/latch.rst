@@ -226,7 +226,7 @@ Measured after extraction
      - 0.119
      - 83.0
 
-Every fire and reset row is met at every corner. OUT stays under 7e-6 of the supply before the crossing and under 4e-5 in reset, and ends at the rail after the crossing and after release. In reset with INP 0.25 V above INN the latch draws 52 nA at slow_cold, where the three tail units share only the 0.22 V left under the pair's source, and 108 nA at fast_hot.
+Every fire and reset row is met at every corner. OUT stays under 7e-6 of the supply before the crossing and under 4e-5 in reset, and ends at the rail after the crossing and after release. In reset with INP 0.25 V above INN the latch draws between 52 nA (slow_cold) and 108 nA (fast_hot).
 
 The benches are held to a behavioural stand-in in ``tests/benches.test`` (benches-5.x to 7.x): a known decision and delay at both ends, a latch that fires early, one that never fires, one that ignores RST, and each of the three currents as the largest in turn. One weakness is listed in ``tests/misses``: a decision only slightly ahead of the crossing at the fast end does not reach OUT before the crossing, so the early row cannot see it (benches-5.6).
 
