@@ -153,7 +153,7 @@ Tracking, the latch draws its tail current. Held at the crossing it draws the ta
 Speed
 -----
 
-X carries the sense device's gate and the drains of M1 and M3. At the crossing the sense gate is 4.75 fF (``cd doc/latch && ngspice -b node_x.sp`` after ``make views``), well under its oxide capacitance of about 17 fF because the device sits in weak inversion, and with the drains' junctions X comes to about 6 fF. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 6 fF, gm = 1.35 uS and a = 1.65 V/us this is 49 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 6 fF, so 0.45 V takes about 28 ns. The schematic gives 98.5 ns and 76.5 ns at tt (the fit below), so X accounts for about half of the delay. Most of the rest is Y, which must rise against the limit stack while M10's current is still growing, and which carries the NOR gate's 1 x 1 um PMOS input, in inversion while Y is low. The logic after Y adds a few nanoseconds.
+X carries the sense device's gate and the drains of M1 and M3. At the crossing the sense gate is 4.75 fF (``cd doc/latch && ngspice -b node_x.sp`` after ``make views``, at commit 369fb63), well under its oxide capacitance of about 17 fF because the device sits in weak inversion, and with the drains' junctions X comes to about 6 fF. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 6 fF, gm = 1.35 uS and a = 1.65 V/us this is 49 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 6 fF, so 0.45 V takes about 28 ns. The schematic gives 98.5 ns and 76.5 ns at tt (the fit below), so X accounts for about half of the delay. Most of the rest is Y, which must rise against the limit stack while M10's current is still growing, and which carries the NOR gate's 1 x 1 um PMOS input, in inversion while Y is low. The logic after Y adds a few nanoseconds.
 
 The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. On the schematic it is 3 ns at ss, -40 C and 36.5 ns at ff, 85 C (fit below), and after extraction 2.3 ns at slow_cold and 38.1 ns at fast_hot. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
 
@@ -162,7 +162,7 @@ Layout
 
 ``layout/zcd_latch.tcl`` draws the cell over the package's primitives with the same ``check`` and ``draw`` procs as stage 1. From the bottom: the tail and limit units in one diffusion run with one BIAS bar over the VSS rail, the pair with a dummy at each end in a closed p-tap ring and the tail switch beside it, the hold device and the mirror under the VDD rail, the logic PMOS row with the sense device beside its switch, and the logic NMOS under a second VSS rail. X climbs in one column from the pair's drain through the mirror's shared drain to the sense gate, which has a single poly contact in place of the kit's full-length pad. The pair has one finger a side, so it cannot be placed in common centroid. Its offset divides by the chain's gain before it reaches the block's input.
 
-X carries 1.67 fF of wiring and Y 4.44 fF, of 36.0 fF in the whole cell. X is the sensitive node: a first floorplan that ran X 5.5 um along the mirror on met2 put 2.90 fF on it, and the delay at tt at 127.9 ns where it is now 117.6 ns (``signoff run signoff/zcd.toml`` at commits ad3a767 and 05b9996).
+X carries 1.67 fF of wiring and Y 4.44 fF, of 36.0 fF in the whole cell (the coupling and ground capacitors on each net in the netlist that ``signoff run signoff/zcd.toml`` extracts at commit 05b9996). X is the sensitive node: a first floorplan that ran X 5.5 um along the mirror on met2 put 2.90 fF on it, and the delay at tt at 127.9 ns where it is now 117.6 ns (``signoff run signoff/zcd.toml`` at commits ad3a767 and 05b9996).
 
 The cell measures 166.1 um2 (13.68 by 11.90 um), 16 um2 over the 150 um2 that the architecture budgets for the latch. The mirror's 2 um devices set the length of its row, and the logic row the cell's width. The block's budget sums to 2250 um2 against the 2500 um2 row, so the overrun leaves 234 um2 of the remaining margin.
 
