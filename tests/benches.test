@@ -249,5 +249,78 @@ test benches-7.5 {latch_current prints no idd_ua where the latch never fires} -b
     dict exists [lindex $result 1] idd_ua
 } -result 0
 
+set dac [file join $cases standin_bias.spice]
+set binary {standin_unit 10n standin_leak 0 standin_w0 1 standin_w1 2 standin_w2 4 standin_w3 8
+    standin_w4 16 standin_w5 32}
+
+proc codes_printed {result} {
+    set count 0
+    for {set code 0} {$code < 64} {incr code} {
+        incr count [dict exists [lindex $result 1] code${code}_na]
+    }
+    return $count
+}
+
+test benches-8.1 {bias_code reads a binary-weighted DAC} -body {
+    set result [run_bench bias_code [list $dac] $binary]
+    list [codes_printed $result] [near [figure $result code37_na] 370 0.01] \
+        [near [figure $result lsb_na] 10 0.001] [near [figure $result step_min_lsb] 1 0.001] \
+        [near [figure $result carry_lsb] 1 0.001] [near [figure $result top_na] 630 0.01] \
+        [near [figure $result idd_top_na] 730 0.1] [near [figure $result zero_lsb] 0 0.001]
+} -result {64 1 1 1 1 1 1 1}
+
+# an MSB of 30.5 units makes the major carry a step down of 0.5 units, in an LSB of 61.5/63 units
+test benches-8.2 {bias_code: a non-monotonic DAC fails the step row at the major carry} -body {
+    set result [run_bench bias_code [list $dac] [dict replace $binary standin_w5 30.5]]
+    list [near [figure $result step_min_lsb] [expr {-0.5 * 63 / 61.5}] 0.001] \
+        [expr {int([figure $result step_min_code])}] [expr {[figure $result step_min_lsb] < 0.5}]
+} -result {1 31 1}
+
+# B0 that switches nothing leaves every odd code equal to the even one below it
+test benches-8.3 {bias_code: a missing code fails the step row} -body {
+    set result [run_bench bias_code [list $dac] [dict replace $binary standin_w0 0]]
+    list [near [figure $result step_min_lsb] 0 0.001] [expr {int([figure $result step_min_code]) % 2}]
+} -result {1 0}
+
+# an LSB weight w0 with w0 / ((62 + w0) / 63) of 0.45 and 0.55 LSB, the step from every even code;
+# every other step stays above 1.5
+test benches-8.4 {bias_code: the least step just under and just over half an LSB, from even codes} -body {
+    set under [run_bench bias_code [list $dac] [dict replace $binary standin_w0 [expr {0.45 * 62 / 62.55}]]]
+    set over [run_bench bias_code [list $dac] [dict replace $binary standin_w0 [expr {0.55 * 62 / 62.45}]]]
+    list [near [figure $under step_min_lsb] 0.45 0.001] [near [figure $over step_min_lsb] 0.55 0.001] \
+        [expr {int([figure $under step_min_code]) % 2}] [expr {int([figure $over step_min_code]) % 2}]
+} -result {1 1 0 0}
+
+# an MSB weight w5 with (w5 - 31) / ((31 + w5) / 63) of 0.45 and 0.55 LSB: the least step at the top
+test benches-8.5 {bias_code: the least step just under and just over half an LSB, at the major carry} -body {
+    set under [run_bench bias_code [list $dac] [dict replace $binary standin_w5 [expr {31 * 63.45 / 62.55}]]]
+    set over [run_bench bias_code [list $dac] [dict replace $binary standin_w5 [expr {31 * 63.55 / 62.45}]]]
+    list [near [figure $under step_min_lsb] 0.45 0.001] [near [figure $over step_min_lsb] 0.55 0.001] \
+        [expr {int([figure $under step_min_code])}] [expr {int([figure $over step_min_code])}] \
+        [near [figure $under carry_lsb] 0.45 0.001]
+} -result {1 1 31 31 1}
+
+# leakage adds to every code and leaves the mean step alone
+test benches-8.6 {bias_code: code 0 current just under and just over half an LSB} -body {
+    set under [run_bench bias_code [list $dac] [dict replace $binary standin_leak 4.5n]]
+    set over [run_bench bias_code [list $dac] [dict replace $binary standin_leak 5.5n]]
+    list [near [figure $under zero_lsb] 0.45 0.001] [near [figure $over zero_lsb] 0.55 0.001] \
+        [near [figure $over zero_na] 5.5 0.001] [near [figure $over step_min_lsb] 1 0.001]
+} -result {1 1 1 1}
+
+test benches-8.7 {bias_code without the cell prints no figure} -body {
+    set result [run_bench bias_code {} {}]
+    list [codes_printed $result] [dict exists [lindex $result 1] step_min_lsb] \
+        [dict exists [lindex $result 1] zero_lsb]
+} -result {0 0 0}
+
+# every bit stuck on leaves no rising range to measure steps in
+test benches-8.8 {bias_code prints no step or zero figure where the top code is not above code 0} -body {
+    set result [run_bench bias_code [list $dac] [dict replace $binary standin_leak 700n \
+        standin_w0 0 standin_w1 0 standin_w2 0 standin_w3 0 standin_w4 0 standin_w5 0]]
+    list [codes_printed $result] [dict exists [lindex $result 1] step_min_lsb] \
+        [dict exists [lindex $result 1] zero_lsb]
+} -result {64 0 0}
+
 file delete -force $scratch
 cleanupTests

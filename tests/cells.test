@@ -82,4 +82,21 @@ test cells-3.1 {devices carry the netlist and the sizes} -body {
         [dict get $first s] [dict get $first w_um] [dict get $first fingers]
 } -result {10 M1 OUTN INP TAIL 5 4}
 
+test cells-3.2 {the bias DAC has 73 units of one size and switches that grow with the branch} -body {
+    set sizes [bitsiz::data::read_dict [file join [file dirname $here] designs zcd sizes.tcl]]
+    set units 0
+    set shapes {}
+    set switches {}
+    foreach device [bitsiz::cells::devices zcd_bias $sizes] {
+        set role [dict get $device role]
+        if {[regexp {^(reference|branch\d)$} $role]} {
+            incr units [dict get $device fingers]
+            lappend shapes [list [dict get $device model] [dict get $device w_um] [dict get $device l_um]]
+        } elseif {[regexp {^switch(\d)$} $role -> bit] && [dict get $device s] eq "D$bit"} {
+            lappend switches [dict get $device fingers]
+        }
+    }
+    list $units [lsort -unique $shapes] $switches
+} -result {73 {{pfet_01v8_lvt 1 4}} {1 1 1 1 2 4}}
+
 cleanupTests

@@ -45,7 +45,7 @@ test command-1.3 {views writes schematic, symbol and netlist under the build fol
     set build [file join $scratch build-1]
     lassign [bitsiz views --sizes [file join $cases sizes zcd.tcl] --build $build] status output
     list $status [files_under $build]
-} -result {0 {build-1/netlist/zcd_latch.spice build-1/netlist/zcd_stage1.spice build-1/views/zcd/zcd_latch.sch build-1/views/zcd/zcd_latch.sym build-1/views/zcd/zcd_stage1.sch build-1/views/zcd/zcd_stage1.sym}}
+} -result {0 {build-1/netlist/zcd_bias.spice build-1/netlist/zcd_latch.spice build-1/netlist/zcd_stage1.spice build-1/views/zcd/zcd_bias.sch build-1/views/zcd/zcd_bias.sym build-1/views/zcd/zcd_latch.sch build-1/views/zcd/zcd_latch.sym build-1/views/zcd/zcd_stage1.sch build-1/views/zcd/zcd_stage1.sym}}
 
 test command-1.4 {views with bad sizes fails and writes nothing} -body {
     set build [file join $scratch build-2]

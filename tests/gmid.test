@@ -289,7 +289,7 @@ test gmid-6.1 {a process's deck holds every geometry and every sweep} -body {
         [llength [lsearch -all -glob $deck "dc vg 0 1.05 0.01 vb 0 -0.5 -0.1"]] \
         [llength [lsearch -all -glob $deck "write raw_*"]] \
         [lsearch -all -inline -glob $deck "option temp=*"]
-} -result {36 36 42 42 {{option temp=-40} {option temp=27} {option temp=85}}}
+} -result {39 39 42 42 {{option temp=-40} {option temp=27} {option temp=85}}}
 
 test gmid-6.2 {every length of the sizes has a table} -body {
     set sizes [::bitsiz::data::read_dict [file join [file dirname $here] designs zcd sizes.tcl]]

@@ -57,7 +57,7 @@ proc measured {} {
 
 proc device_size {role} {
     if {$role eq "diode"} {
-        return [dict get $::sizes bias diode]
+        return [dict get $::sizes zcd_bias diode]
     }
     dict get $::sizes zcd_stage1 $role
 }
@@ -87,7 +87,7 @@ test gmid_sim-1.1 {the build holds a table for every process, temperature and ge
         }
     }
     list [dict get $index processes] [dict get $index ngspice_processes] [llength [geometries]] $missing
-} -result {{tt ss ff sf fs} 5 36 0}
+} -result {{tt ss ff sf fs} 5 39 0}
 
 proc point_against_op {device l w process temp vgs vds vsb} {
     set point [lookup [table $device $l $w $process $temp] -vgs $vgs -vds $vds -vsb $vsb]

@@ -1,4 +1,4 @@
-# hand-derived sizes from doc/stage1.rst and doc/latch.rst, until bitsiz size writes this file
+# hand-derived sizes from doc/stage1.rst, doc/latch.rst and doc/bias.rst, until bitsiz size writes this file
 zcd_stage1 {
     pair       {model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4}
     tail       {model nfet_01v8_lvt w_um 1 l_um 1 fingers 4}
@@ -21,7 +21,25 @@ zcd_latch {
     logic_p      {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
     logic_n      {model nfet_01v8_lvt w_um 1 l_um 0.15 fingers 1}
 }
-bias {
+zcd_bias {
+    reference  {model pfet_01v8_lvt w_um 1 l_um 4 fingers 10}
+    branch0    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 1}
+    branch1    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 2}
+    branch2    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 4}
+    branch3    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 8}
+    branch4    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 16}
+    branch5    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 32}
+    switch0    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+    switch1    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+    switch2    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+    switch3    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+    switch4    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 2}
+    switch5    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 4}
+    shunt      {model nfet_01v8 w_um 1 l_um 0.5 fingers 1}
+    inverter_p {model pfet_01v8 w_um 1 l_um 0.5 fingers 1}
+    inverter_n {model nfet_01v8 w_um 1 l_um 0.5 fingers 1}
     diode      {model nfet_01v8_lvt w_um 1 l_um 1 fingers 2}
+}
+bias {
     current_na 630
 }

@@ -14,6 +14,10 @@ namespace eval ::bitsiz::cells {
             VDD inout VSS inout INP input INN input
             RST input OUT output BIAS input
         }
+        zcd_bias {
+            VDD inout VSS inout IREF input
+            B0 input B1 input B2 input B3 input B4 input B5 input BIAS output
+        }
     }
 
     # instance, role, drain, gate, source, bulk
@@ -58,6 +62,46 @@ namespace eval ::bitsiz::cells {
             M25 logic_n      EN   Q    VSS  VSS
             M26 logic_p      OUT  EN   VDD  VDD
             M27 logic_n      OUT  EN   VSS  VSS
+        }
+        zcd_bias {
+            M1  reference  IREF IREF VDD  VDD
+            M2  branch0    D0   IREF VDD  VDD
+            M3  branch1    D1   IREF VDD  VDD
+            M4  branch2    D2   IREF VDD  VDD
+            M5  branch3    D3   IREF VDD  VDD
+            M6  branch4    D4   IREF VDD  VDD
+            M7  branch5    D5   IREF VDD  VDD
+            M8  switch0    E0   N0   D0   VDD
+            M9  switch0    BIAS N0   E0   VDD
+            M10 shunt      E0   N0   B0   VSS
+            M11 switch1    E1   N1   D1   VDD
+            M12 switch1    BIAS N1   E1   VDD
+            M13 shunt      E1   N1   B1   VSS
+            M14 switch2    E2   N2   D2   VDD
+            M15 switch2    BIAS N2   E2   VDD
+            M16 shunt      E2   N2   B2   VSS
+            M17 switch3    E3   N3   D3   VDD
+            M18 switch3    BIAS N3   E3   VDD
+            M19 shunt      E3   N3   B3   VSS
+            M20 switch4    E4   N4   D4   VDD
+            M21 switch4    BIAS N4   E4   VDD
+            M22 shunt      E4   N4   B4   VSS
+            M23 switch5    E5   N5   D5   VDD
+            M24 switch5    BIAS N5   E5   VDD
+            M25 shunt      E5   N5   B5   VSS
+            M26 inverter_p N0   B0   VDD  VDD
+            M27 inverter_n N0   B0   VSS  VSS
+            M28 inverter_p N1   B1   VDD  VDD
+            M29 inverter_n N1   B1   VSS  VSS
+            M30 inverter_p N2   B2   VDD  VDD
+            M31 inverter_n N2   B2   VSS  VSS
+            M32 inverter_p N3   B3   VDD  VDD
+            M33 inverter_n N3   B3   VSS  VSS
+            M34 inverter_p N4   B4   VDD  VDD
+            M35 inverter_n N4   B4   VSS  VSS
+            M36 inverter_p N5   B5   VDD  VDD
+            M37 inverter_n N5   B5   VSS  VSS
+            M38 diode      BIAS BIAS VSS  VSS
         }
     }
 }

@@ -3,7 +3,7 @@ namespace eval ::bitsiz::gmid {
     variable temperatures {-40 27 85}
     variable lengths {
         nfet_01v8_lvt {0.15 0.18 0.25 0.5 1 1.5 2}
-        pfet_01v8_lvt {0.35 0.5 1 1.5 2}
+        pfet_01v8_lvt {0.35 0.5 1 1.5 2 4}
     }
     variable least_length {nfet_01v8_lvt 0.15 pfet_01v8_lvt 0.35}
 

@@ -50,7 +50,7 @@ proc ::bitsiz::zcd::stage_point {sizes cell corner args} {
     foreach role {pair tail load cmfb_load cmfb_sense cmfb_ref cmfb_tail} {
         set $role [device_table $sizes $cell $role $corner]
     }
-    set diode [device_table $sizes bias diode $corner]
+    set diode [device_table $sizes zcd_bias diode $corner]
     if {${-tail_fingers} ne ""} {
         dict set tail fingers ${-tail_fingers}
     }
