@@ -9,7 +9,7 @@ endif
 SIZES = designs/zcd/sizes.tcl
 PACKAGE = $(filter-out lib/bitsiz/layout.tcl,$(wildcard lib/bitsiz/*.tcl))
 STAGES = zcd_stage1
-CELLS = $(STAGES) zcd_latch
+CELLS = $(STAGES) zcd_latch zcd_bias
 
 VIEWS = $(foreach cell,$(CELLS),build/views/zcd/$(cell).sch build/views/zcd/$(cell).sym)
 NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)

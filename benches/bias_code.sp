@@ -46,7 +46,11 @@ let zero_na = idiode[0]
 let top_na = idiode[63]
 let idd_zero_na = isupply[0]
 let idd_top_na = isupply[63]
-print lsb_na zero_na top_na idd_zero_na idd_top_na step_min_code
+
+* what the off branches leak returns through the shunts to the bit lines
+let bits = i(bb0) + i(bb1) + i(bb2) + i(bb3) + i(bb4) + i(bb5)
+let bits_zero_na = bits[0] * 1e9
+print lsb_na zero_na top_na idd_zero_na idd_top_na bits_zero_na step_min_code
 
 * in units of the mean step, only where the codes span a rising range
 if lsb_na > 0

@@ -266,8 +266,9 @@ test benches-8.1 {bias_code reads a binary-weighted DAC} -body {
     list [codes_printed $result] [near [figure $result code37_na] 370 0.01] \
         [near [figure $result lsb_na] 10 0.001] [near [figure $result step_min_lsb] 1 0.001] \
         [near [figure $result carry_lsb] 1 0.001] [near [figure $result top_na] 630 0.01] \
-        [near [figure $result idd_top_na] 730 0.1] [near [figure $result zero_lsb] 0 0.001]
-} -result {64 1 1 1 1 1 1 1}
+        [near [figure $result idd_top_na] 730 0.1] [near [figure $result zero_lsb] 0 0.001] \
+        [near [figure $result bits_zero_na] 0 0.001]
+} -result {64 1 1 1 1 1 1 1 1}
 
 # an MSB of 30.5 units makes the major carry a step down of 0.5 units, in an LSB of 61.5/63 units
 test benches-8.2 {bias_code: a non-monotonic DAC fails the step row at the major carry} -body {
