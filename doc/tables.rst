@@ -20,7 +20,7 @@ Contents
    * - L of ``nfet_01v8_lvt``
      - 0.15, 0.18, 0.25, 0.5, 1, 1.5 and 2 um
    * - L of ``pfet_01v8_lvt``
-     - 0.35, 0.5, 1, 1.5 and 2 um
+     - 0.35, 0.5, 1, 1.5, 2 and 4 um
    * - finger width
      - 1, 5 and 7 um
    * - VGS
@@ -30,7 +30,7 @@ Contents
    * - VSB
      - 0 to 0.5 V in 0.1 V steps
 
-The finger widths are the only ones the layout may draw (``finger_widths`` in ``lib/bitsiz/cells.tcl``), and a size of any other width is refused. Each width has its own table, because the kit's models are binned by width: the bins of ``nfet_01v8_lvt`` change at 1, 3, 5 and 7 um. Every length of ``designs/zcd/sizes.tcl`` is on the length axis (gmid-6.2). A pfet's figures are taken with its terminals mirrored about its source, so VGS, VDS and VSB stand for VSG, VSD and VBS, and currents and voltages are kept as magnitudes.
+The finger widths are the only ones the layout may draw (``finger_widths`` in ``lib/bitsiz/cells.tcl``), and a size of any other width is refused. Each width has its own table, because the kit's models are binned by width: the bins of ``nfet_01v8_lvt`` change at 1, 3, 5 and 7 um. Every length of ``designs/zcd/sizes.tcl`` is on the length axis (gmid-6.2), so the 4 um units of the bias DAC (``doc/bias.rst``) have tables of their own. A pfet's figures are taken with its terminals mirrored about its source, so VGS, VDS and VSB stand for VSG, VSD and VBS, and currents and voltages are kept as magnitudes.
 
 Each point holds, for one finger:
 
@@ -55,7 +55,7 @@ The model reports its overlap capacitances apart from the intrinsic ones, and th
 Build
 -----
 
-One ngspice process is run for each process corner, and the five run side by side with one thread each. Each process loads its corner's section of ``libs.tech/combined/sky130.lib.spice`` once, places all 36 geometries in parallel across the same gate, drain and bulk nodes, and at each temperature and VDS runs one DC sweep of VGS within VSB. It writes binary rawfiles, and Bitsiz turns them into one tab-separated file a geometry and temperature, ``build/tables/PROCESS/TEMP/DEVICE_lL_wW.tsv``. The first line of a file names its generator, the header lines give the device, the corner, the drawn geometry and the three axes, and each row holds VSB, VDS, VGS and the nine columns, in the axes' order. ``build/tables/index.tcl`` records what was built and how long it took. The 540 files take 495 MB (``du -sh build/tables`` after that build).
+One ngspice process is run for each process corner, and the five run side by side with one thread each. Each process loads its corner's section of ``libs.tech/combined/sky130.lib.spice`` once, places all 39 geometries in parallel across the same gate, drain and bulk nodes, and at each temperature and VDS runs one DC sweep of VGS within VSB. It writes binary rawfiles, and Bitsiz turns them into one tab-separated file a geometry and temperature, ``build/tables/PROCESS/TEMP/DEVICE_lL_wW.tsv``. The first line of a file names its generator, the header lines give the device, the corner, the drawn geometry and the three axes, and each row holds VSB, VDS, VGS and the nine columns, in the axes' order. ``build/tables/index.tcl`` records what was built and how long it took. The 585 files take 537 MB (``du -sh build/tables`` after ``make tables`` at commit bd4953f, which added the 4 um pfet length).
 
 A file that is garbled, truncated, out of order or off its own grid fails the reader with its line number (``tests/gmid.test``, gmid-1.x). A binary rawfile whose variables are not the expected figures in the expected order, or with the wrong count of points or too few bytes, fails the conversion (gmid-6.5 to 6.10), and a kit that is not installed (``nokit``) fails before ngspice starts (gmid-6.3).
 

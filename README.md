@@ -2,7 +2,7 @@
 
 Bitsiz is a Tcl sizing tool for low-power comparators on SKY130. It reads a comparator specification held in a Tcl dict (`specs/*.tcl`), sizes the devices, and writes the views a chip team needs: xschem schematics and symbols, SPICE netlists, Magic layouts with GDS and LEF, and a datasheet of ngspice measurements on the extracted layout beside the model's predictions. The first block is the zero-crossing detector (ZCD) of a level-crossing ADC, after "Design and Optimization of Low-power Level-crossing ADCs" (sections 3.1 and 4.3). The second is a StrongARM comparator.
 
-The present release draws stage 1 of the ZCD preamplifier (`zcd_stage1`) from sizes derived in `doc/stage1.rst` and the ZCD's unidirectional latch (`zcd_latch`, `doc/latch.rst`), holds the delay model of the thesis's section 3.1.1 against stage 1 in ngspice (`doc/delay_model.rst`), builds gm/ID tables of the two LVT devices from which it predicts the stage at every corner (`doc/tables.rst`), and fits the latch's delay and current at every table corner for the delay model. The sizer, the other cells and the block-level benches are open items in `signoff/pending`.
+The present release draws stage 1 of the ZCD preamplifier (`zcd_stage1`) from sizes derived in `doc/stage1.rst`, the ZCD's unidirectional latch (`zcd_latch`, `doc/latch.rst`) and its bias current DAC (`zcd_bias`, `doc/bias.rst`), holds the delay model of the thesis's section 3.1.1 against stage 1 in ngspice (`doc/delay_model.rst`), builds gm/ID tables of the two LVT devices from which it predicts the stage at every corner (`doc/tables.rst`), and fits the latch's delay and current at every table corner for the delay model. The sizer, the other cells and the block-level benches are open items in `signoff/pending`.
 
 ## Tools
 
