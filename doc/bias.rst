@@ -194,7 +194,7 @@ Layout
    * - 6
      - \|, D, branch 1, branch 2, D
 
-Branches 3, 4 and 5 lie symmetrically about the array's centre in both directions, and so do eight of the reference's ten fingers. Rows 5 and 6 hold the rest: branch 2's two cells, the reference's fifth cell and branch 1's one cell lie off the centre by up to a cell, and branch 0's single finger sits at the left end of row 5, beside its dummy. A gradient then moves the small branches most, where it costs least: branch 1 is 2 of the 63 units. A dummy faces only a dummy or nothing, so no live gate pad meets a tied-off one, and ``check`` refuses a plan that breaks this or that does not hold each branch's finger count. Each row carries at most two branch drains on met2 tracks, and one met3 spine a branch drops to its switches' D column. The band holds each branch's switches beside its inverter's PMOS, in the order 4, 1, 5, 0, 2, 3, with the shunts and the inverters' NMOS under them and the diode at the right end. BIAS is the met1 rail over the switch row, IREF the lowest gate bar, B0..B5 the straps that join each inverter's two gates, VDD the top of the ring and VSS the bottom rail. The wiring comes to 250.8 fF in all (``zcd_bias.wiring_fF`` in the run below), which a DC circuit does not feel.
+Branches 3, 4 and 5 lie symmetrically about the array's centre in both directions, and so do eight of the reference's ten fingers. Rows 5 and 6 hold the rest: branch 2's two cells, the reference's fifth cell and branch 1's one cell lie off the centre by up to a cell, and branch 0's single finger sits at the left end of row 5, beside its dummy. A gradient then moves the small branches most, where it costs least: branch 1 is 2 of the 63 units. A dummy faces only a dummy or nothing, so no live gate pad meets a tied-off one, and ``check`` refuses a plan that breaks this or that does not hold each branch's finger count. Each row carries at most two branch drains on met2 tracks, and one met3 spine a branch drops to its switches' D column. The band holds each branch's switches beside its inverter's PMOS, in the order 4, 1, 5, 0, 2, 3, with the shunts and the inverters' NMOS under them and the diode at the right end. BIAS is the met1 rail over the switch row, IREF the lowest gate bar, B0..B5 the straps that join each inverter's two gates, VDD the top of the ring and VSS the bottom rail. The wiring comes to 250.8 fF in all (``zcd_bias.wiring_fF`` in the run below). It sets how fast BIAS settles after a code change, not its level.
 
 The cell measures 959.9 um2 (44.93 by 21.37 um) in ``signoff run signoff/zcd.toml`` at commit 04d3355. That is nearly twice the 500 um2 that the architecture budgets for the DAC. The array of 94 fingers (73 units and 21 dummies) takes about two thirds of it, and the band and the ring the rest. With stage 1 and the latch as drawn (244.7 and 166.1 um2) and the architecture's 700 um2 for stages 2 and 3 and 400 um2 for the top level, the block comes to about 2470 um2 against its 2500 um2 row, so stages 2 and 3 must come in under their budget. Units of 1 x 2 um would halve the array, at the mirror error of the table above.
 

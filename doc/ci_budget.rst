@@ -99,6 +99,13 @@ The latch adds three benches at every corner and the latch fit before the unit t
 
 The whole of CI was timed at commit 369fb63, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 526 s wall and 879 CPU-seconds on two cores, and exited 0. The tables took 93 s of it, the fit 86 s, and signoff's zcd spec check 238 s.
 
+Run with the bias DAC
+---------------------
+
+The bias DAC adds one bench, ``bias_code``, at every corner and for 40 mismatch samples at tt, 47 processes in all. Each sweeps the 64 codes in one DC analysis. One process on the extracted netlist at tt takes 1.8 CPU-seconds (``/usr/bin/time taskset -c 5 ngspice -b run.sp`` in ``build/signoff/zcd/spec/bias_code/tt``, three times, at commit 04d3355), so the bench costs about 1.4 CPU-minutes a run. The DAC's 4 um units add a pfet length to the tables, 39 geometries where there were 36. ``make tables`` then took 65 s wall and 301 CPU-seconds on the build machine at commit bd4953f, with a layout run sharing two of its cores.
+
+The whole of CI was timed at commit 6b23d59, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 847 s wall and 1451 CPU-seconds on two cores, and exited 0. The tables took 188 s of it (the line that ``bitsiz tables`` prints), against 93 s with 36 geometries at commit 369fb63. The added length is not the cause. ngspice alone takes 29.4 CPU-seconds on the tt deck with 39 geometries and 30.3 with the former 36 (``/usr/bin/time taskset -c 5 ngspice -b`` on the deck that ``bitsiz::gmid::deck tt`` writes, with and without the 4 um length, one run each at commit 6b23d59), where the same 36 took 20.6 at commit 5039108. The fit took 137 s and signoff's zcd spec check 350 s, against 86 s and 238 s at commit 369fb63. The same deck took half as long again as it did then, so the machine ran slower, and the new bench adds about 1.4 CPU-minutes.
+
 Scaled to the whole block
 -------------------------
 
@@ -137,6 +144,10 @@ Scaled to the whole block
      - 14
      - 8
      - 6
+   * - bias DAC code bench at 7 corners and 40 samples, measured
+     - 47
+     - none
+     - 1.4
    * - StrongARM benches and 40 samples
      - 54
      - 12
@@ -146,10 +157,10 @@ Scaled to the whole block
      - 6
      - 4
    * - total
-     - about 520
+     - about 570
      - 95
-     - 68
+     - 69
 
 The revision keeps the plan's simulation time for every transient bench (delay, jitter, the stage 2 tail faults and the StrongARM's decision and power), since none of them exists yet, and replaces 10 s of loading a process by the measured 1.4 s. The block's offset runs are taken at four times the stage's 1.4 s, for a netlist of about four times the stage's devices. DRC, LVS and extraction scale the measured 18 s by the block's area, about ten times the stage's, and add the StrongARM.
 
-At 68 CPU-minutes, both cores kept busy give about 34 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. ``stage_delay`` is the first transient bench: five ramps of stage 1 alone take 3.5 CPU-seconds a corner, where the plan allows 35 CPU-minutes for the block's ac, delay, current and jitter benches at eight supplies and corners. The block's delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.
+At 69 CPU-minutes, both cores kept busy give about 35 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. ``stage_delay`` is the first transient bench: five ramps of stage 1 alone take 3.5 CPU-seconds a corner, where the plan allows 35 CPU-minutes for the block's ac, delay, current and jitter benches at eight supplies and corners. The block's delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.
