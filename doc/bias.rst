@@ -222,7 +222,7 @@ Benches
      - ``bias_code.carry_lsb``
      - none, 40 samples at tt
 
-The bench is held to a behavioural stand-in in ``tests/benches.test`` (benches-8.x): a binary DAC, one whose major carry steps down, one with a missing code (B0 switching nothing), the least step just under and just over half an LSB at the bottom and at the major carry, code 0 current just under and just over half an LSB, and no cell.
+The bench is held to a behavioural stand-in in ``tests/benches.test`` (benches-8.x): a binary DAC, one whose major carry steps down, one with a missing code (B0 switching nothing), the least step just under and just over half an LSB at the bottom and at the major carry, code 0 current just under and just over half an LSB, a cell that returns current to its bit lines at code 0, one whose output does not move with the code, and no cell.
 
 Measured after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -250,8 +250,8 @@ test benches-7.5 {latch_current prints no idd_ua where the latch never fires} -b
 } -result 0
 
 set dac [file join $cases standin_bias.spice]
-set binary {standin_unit 10n standin_leak 0 standin_w0 1 standin_w1 2 standin_w2 4 standin_w3 8
-    standin_w4 16 standin_w5 32}
+set binary {standin_unit 10n standin_leak 0 standin_bits 0 standin_w0 1 standin_w1 2 standin_w2 4
+    standin_w3 8 standin_w4 16 standin_w5 32}
 
 proc codes_printed {result} {
     set count 0
@@ -266,9 +266,15 @@ test benches-8.1 {bias_code reads a binary-weighted DAC} -body {
     list [codes_printed $result] [near [figure $result code37_na] 370 0.01] \
         [near [figure $result lsb_na] 10 0.001] [near [figure $result step_min_lsb] 1 0.001] \
         [near [figure $result carry_lsb] 1 0.001] [near [figure $result top_na] 630 0.01] \
-        [near [figure $result idd_top_na] 730 0.1] [near [figure $result zero_lsb] 0 0.001] \
-        [near [figure $result bits_zero_na] 0 0.001]
-} -result {64 1 1 1 1 1 1 1 1}
+        [near [figure $result idd_top_na] 730 0.1] [near [figure $result zero_lsb] 0 0.001]
+} -result {64 1 1 1 1 1 1 1}
+
+# 2 nA out of each of the six bit pins at code 0, into the bench's bit sources, and none into the diode
+test benches-8.9 {bias_code reads what the cell returns to the bit lines at code 0} -body {
+    set result [run_bench bias_code [list $dac] [dict replace $binary standin_bits 2n]]
+    list [near [figure $result bits_zero_na] 12 0.001] [near [figure $result idd_zero_na] 112 0.01] \
+        [near [figure $result zero_na] 0 0.001] [near [figure $result idd_top_na] 730 0.01]
+} -result {1 1 1 1}
 
 # an MSB of 30.5 units makes the major carry a step down of 0.5 units, in an LSB of 61.5/63 units
 test benches-8.2 {bias_code: a non-monotonic DAC fails the step row at the major carry} -body {
@@ -315,7 +321,7 @@ test benches-8.7 {bias_code without the cell prints no figure} -body {
         [dict exists [lindex $result 1] zero_lsb]
 } -result {0 0 0}
 
-# every bit stuck on leaves no rising range to measure steps in
+# an output that stays at 700 nA whatever the code leaves no rising range to measure steps in
 test benches-8.8 {bias_code prints no step or zero figure where the top code is not above code 0} -body {
     set result [run_bench bias_code [list $dac] [dict replace $binary standin_leak 700n \
         standin_w0 0 standin_w1 0 standin_w2 0 standin_w3 0 standin_w4 0 standin_w5 0]]
