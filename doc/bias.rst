@@ -74,7 +74,7 @@ Sizing
 Unit length
 ~~~~~~~~~~~
 
-The reference diode's drain sits one VSG below VDD, and the branches' drains sit near BIAS, a little above it through the switches. The two differ in opposite directions at the two process extremes: at ff, 85 C the diode has only 0.14 V of VSD and the branches about 0.6 V, at ss, -40 C the diode has 0.6 V and the branches 0.2 V. A unit in weak inversion follows its drain voltage through drain-induced barrier lowering, so the branches carry more than the reference's share at the fast corner and less at the slow one. A longer unit follows its drain less. ``doc/bias/mirror_*.sp`` (``cd doc/bias && ngspice -b mirror_tt.sp`` and so on, at commit bd4953f) hold ten units with their drains at 0.55 V against ten as a diode at 100 nA:
+The reference diode's drain sits one VSG below VDD, and the branches' drains sit near BIAS, a little above it through the switches. The two differ in opposite directions at the two process extremes. At ff, 85 C the diode of 4 um units has only 0.19 V of VSD (0.14 V with 2 um units), and the branches about 0.6 V, VDD less a BIAS of 0.436 V. At ss, -40 C the diode has 0.61 V and the branches 0.22 to 0.30 V (table under Headroom). A unit in weak inversion follows its drain voltage through drain-induced barrier lowering, so the branches carry more than the reference's share at the fast corner and less at the slow one. A longer unit follows its drain less. ``doc/bias/mirror_*.sp`` (``cd doc/bias && ngspice -b mirror_tt.sp`` and so on, at commit bd4953f) hold ten units with their drains at 0.55 V against ten as a diode at 100 nA:
 
 .. list-table::
    :header-rows: 1
