@@ -6,7 +6,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 
-SIZES = designs/zcd/sizes.tcl
+SIZES = designs/zcd/sizes.tcl $(wildcard sizes/*.tcl)
 PACKAGE = $(filter-out lib/bitsiz/layout.tcl,$(wildcard lib/bitsiz/*.tcl))
 STAGES = zcd_stage1
 CELLS = $(STAGES) zcd_latch zcd_bias
@@ -16,14 +16,14 @@ NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 LAYOUTS = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 ABSTRACTS = $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 
-.PHONY: all views layout tables fits recompute test unit signoff designs clean
+.PHONY: all views layout tables fits recompute predict test unit signoff designs clean
 
 all: views layout
 
 views: $(VIEWS) $(NETLISTS)
 
 $(VIEWS) $(NETLISTS) &: $(SIZES) $(PACKAGE) bin/bitsiz
-	$(TCLSH) bin/bitsiz views --sizes $(SIZES)
+	$(TCLSH) bin/bitsiz views --sizes designs/zcd/sizes.tcl
 
 layout: $(LAYOUTS) $(ABSTRACTS)
 
@@ -35,7 +35,7 @@ TABLES = build/tables/index.tcl
 
 tables: $(TABLES)
 
-$(TABLES): lib/bitsiz/gmid.tcl lib/bitsiz/ngspice.tcl lib/bitsiz/cells.tcl bin/bitsiz
+$(TABLES): lib/bitsiz/gmid.tcl lib/bitsiz/mismatch.tcl lib/bitsiz/ngspice.tcl lib/bitsiz/cells.tcl bin/bitsiz
 	$(TCLSH) bin/bitsiz tables
 
 # latch delay and current at every table corner, from the schematic netlists
@@ -43,8 +43,8 @@ FITS = build/fits/latch.tcl
 
 fits: $(FITS)
 
-$(FITS): $(NETLISTS) benches/latch_fire.sp benches/latch_current.sp lib/bitsiz/latch.tcl \
-		lib/bitsiz/ngspice.tcl bin/bitsiz
+$(FITS): $(NETLISTS) benches/latch_fire.sp benches/latch_current.sp benches/latch_input.sp \
+		specs/zcd.tcl lib/bitsiz/latch.tcl lib/bitsiz/ngspice.tcl bin/bitsiz
 	$(TCLSH) bin/bitsiz fit latch
 
 unit: tables fits
@@ -62,7 +62,11 @@ signoff: all
 	done; \
 	exit $$status
 
-test: unit recompute signoff
+# every figure of the default sizes at every evaluation corner
+predict: tables fits
+	$(TCLSH) bin/bitsiz predict --output build/predicted.tcl
+
+test: unit recompute predict signoff
 
 # refresh the committed copies of the generated views
 designs: views layout

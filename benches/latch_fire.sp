@@ -17,6 +17,11 @@ Xstage vdd 0 sp sn s1p s1n vcm bias zcd_stage1
 * the latch's ramp starts at stage 3's clamp and holds at the other
 .param points=2
 .csparam points={points}
+* ends of the slope range in V/s, each taken from stage 1 where it is 0
+.param slowest=0
+.param fastest=0
+.csparam slowest={slowest}
+.csparam fastest={fastest}
 .param vstart=0.5
 .param slope=1e6
 .param tstart=400n
@@ -57,8 +62,14 @@ set slew = $&slew
 
 * the request's slowest slope through three stages, and the slew of the last
 setplot const
-let slowest = 339.3 * $av^3
-let fastest = $slew
+let least = 339.3 * $av^3
+if slowest > 0
+  let least = slowest
+end
+let greatest = $slew
+if fastest > 0
+  let greatest = fastest
+end
 let gain_db = 60 * log10($av)
 echo "chain_gain_db = $&gain_db"
 alterparam vstart = $vsw
@@ -66,7 +77,7 @@ alterparam vstart = $vsw
 let k = 0
 while k < points
   let n = k + 1
-  let slope = slowest * (fastest / slowest)^(k / (points - 1))
+  let slope = least * (greatest / least)^(k / (points - 1))
   alterparam slope = $&slope
   reset
   let tcross = 400e-9 + $vsw / slope

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the tool and the ZCD was read in three reviews. The first gave findings R1 to R9, each with a failing case taken from single-device ngspice runs and model calculations. The second gave two cases found by reading the plan, with nothing simulated (S1 and S2). The third read the delay model, the tables and the latch before they were built, and worked its cases on stage 1 rebuilt from its written sizes in ngspice (R10 to R14). The table records each finding, the fix taken, and the test or run that covers it. Where the part is not built yet, the step of the order of work that builds it is named, and the part stands in ``signoff/pending``.
+The plan of the tool and the ZCD was read in three reviews. The first gave findings R1 to R9, each with a failing case taken from single-device ngspice runs and model calculations. The second gave two cases found by reading the plan, with nothing simulated (S1 and S2). The third read the delay model, the tables and the latch before they were built, and worked its cases on stage 1 rebuilt from its written sizes in ngspice (R10 to R14). The fourth read the sizer, the whole block and its benches before they were built, and worked its cases on the project's own netlists and decks (R15 to R19). The table records each finding, the fix taken, and the test or run that covers it. Where the part is not built yet, the step of the order of work that builds it is named, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - The complementary self-biased latch gives its PMOS pair only VDD minus VCM of gate drive: about 2 nA at ss, -40 C and 1.9 uA at ff, 85 C, which breaks the dispersion row at one corner and the current row at the other.
      - high
      - NMOS LVT latch inputs at the stage 3 common mode, biased from the bias line so that its current follows IREF; delay and current fitted at every table corner.
-     - ``zcd_latch`` (``doc/latch.rst``): NMOS LVT pair, tail of three bias-line units. ``bitsiz fit latch`` fits its delay and current at the 15 table corners, and ``tests/latch_sim.test`` holds the fit to fresh runs at tt, ss -40 C (the slow-cold case, finite and within 0.3 % of its fit) and ff 85 C. The latch's rows (``latch_fire``, ``latch_current``) run at every sign-off corner. The block's delay and current rows wait for the top level (step 7).
+     - ``zcd_latch`` (``doc/latch.rst``): NMOS LVT pair, tail of three bias-line units. ``bitsiz fit latch`` fits its delay, current and input capacitance at the 17 evaluation corners, and ``tests/latch_sim.test`` holds the fit to fresh runs at ss -40 C (the slow-cold case, latch_sim-1.3) and ff 85 C 0.95 V (latch_sim-1.4); latch-2.13 reads the slow-cold delay at the request's slowest slope from the fit. The latch's rows (``latch_fire``, ``latch_current``) run at every sign-off corner. The block's delay and current rows wait for the top level (step 7).
    * - R2
      - At ss, -40 C, 0.95 V a short or small input pair leaves its tail under four thermal voltages, and the tables had no VSB axis.
      - high
      - vcm_v of 0.65 V, a VSB axis in the tables, tail and load headroom held by the sizer, tail VDS printed by the ac bench.
-     - Stage 1 is sized in ``doc/stage1.rst`` for 114 mV of tail VDS at ss, -40 C, 0.95 V (117.6 mV after extraction at slow_cold), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The tables hold VSB to 0.5 V (``doc/tables.rst``). The sizer's rule is not built yet (step 5).
+     - Stage 1 is sized in ``doc/stage1.rst`` for 114 mV of tail VDS at ss, -40 C, 0.95 V (117.6 mV after extraction at slow_cold), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The tables hold VSB to 0.5 V (``doc/tables.rst``). The predictor checks the rule for every stage's tail, CMFB tail and loads at every evaluation corner (``tests/zcd.test``, zcd-1.6 and zcd-2.6, ``doc/sizing.rst``); the sizer that holds it in its search is not built yet (step 5).
    * - R3
      - A pair sized at 25 per volt of gm/ID at tt has no gm/ID entry in the 85 C tables.
      - high
@@ -36,7 +36,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - The sizer needs a latch fit that a clean build does not have.
      - medium
      - Latch and bias cells before the sizer; ``bitsiz fit latch`` writes its own decks; ``bitsiz size`` fails without the fit.
-     - ``bitsiz fit latch`` writes its own decks from the schematic netlists and ``make fits`` runs before the unit tests (``doc/latch.rst``). The sizer and its refusal without the fit are not built yet (step 5).
+     - ``bitsiz fit latch`` writes its own decks from the schematic netlists and ``make fits`` runs before the unit tests (``doc/latch.rst``). ``bitsiz predict`` fails and names the file when the fit is missing (``tests/zcd_sim.test``, zcd_sim-4.1); the sizer's own refusal is not built yet (step 5).
    * - R6
      - Views written in place were compared with themselves by the rebuilt check.
      - medium
@@ -51,7 +51,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - A request with equal slope limits, or with supplies out of order, passes a key-by-key check and makes every dispersion zero.
      - medium
      - Cross-key checks on the request: slope minimum under maximum, supplies ordered, vcm_v inside every supply.
-     - Not built yet (step 5, request reader).
+     - ``bitsiz check`` (``doc/request.rst``): ``tests/spec.test`` breaks each cross-key rule for both blocks (spec-6.x) and runs the command on a degenerate slope range, which exits 1 with the key named and writes nothing (spec-8.x).
    * - R9
      - The CI time budget was counted in seconds of simulation that did not add up on two cores.
      - medium
@@ -86,9 +86,34 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - Other corners were evaluated at the design corner's current, which puts the pair's gm 11 % high at ss, -40 C.
      - medium
      - Each corner at the bias the circuit sets there: the diode's VGS at the DAC current, the mirrors at that VGS, the pair by current density at half its tail.
-     - ``tests/gmid_sim.test``, gmid_sim-5.1 and 5.2: stage 1 predicted from the tables at tt and slow_cold against its schematic, tail current and gm within 1 %; gmid_sim-5.4 for the failing case (``doc/tables.rst``).
+     - ``tests/gmid_sim.test``, gmid_sim-5.1 and 5.2: stage 1 predicted from the tables at tt and slow_cold against its schematic, tail current and gm within 1 %; gmid_sim-5.4 for the failing case (``doc/tables.rst``). In the block the bias line carries the DAC's top-code current predicted at each corner (``doc/sizing.rst``), held to ``bias_code`` on the schematic at tt within 3 % by zcd_sim-3.1.
    * - R14
      - The latch fit covered slopes up to 165 V/us that the chain cannot deliver, and left fast_hot's slowest slope outside it.
      - medium
      - The fit's range at each corner runs from the request's slowest slope times that corner's least chain gain to stage 3's slew limit, and the reader refuses a slope outside it.
-     - ``benches/latch_fire.sp`` takes both ends at each corner from stage 1, standing in for stages 2 and 3: the slowest request slope times its gain cubed, and its slew. ``bitsiz fit latch`` uses the same ends at the 15 table corners (1.08 V/us at ff, 85 C to 2.70 V/us at ss, -40 C at the slow end), latch_sim-2.1 checks every slow end against its chain gain, and ``tests/latch.test`` (latch-2.3 to 2.5) has the reader refuse slopes just outside either end (``doc/latch.rst``).
+     - ``bitsiz fit latch`` spans 0.3393 to 100 V/us at all 17 evaluation corners, from the request's slowest slope times the 60 dB gain limit to the greatest stage 3 slew the sizer considers (finding R15). latch_sim-2.1 checks every corner's ends, and ``tests/latch.test`` (latch-2.3 to 2.5) has the reader refuse slopes just outside either end (``doc/latch.rst``). Sign-off's ``latch_fire`` rows still take both ends from stage 1.
+   * - R15
+     - The latch fit's slow end was stage 1's gain cubed, and a slower slope was clamped to it, so a chain of less gain read the latch's shorter delay and looked better than it was.
+     - high
+     - The fit spans from the request's slowest slope times the 60 dB limit to the greatest stage 3 slew, at every evaluation corner, and a slope outside is refused. The dispersion is read at the slope that the cascade hands the latch.
+     - ``bitsiz fit latch`` over 0.3393 to 100 V/us at 17 corners (``doc/latch.rst``). ``tests/zcd_sim.test``: zcd_sim-2.1 (5 dB less chain gain raises the predicted dispersion at ff, 85 C) and zcd_sim-2.2 (a chain that hands the latch a slope outside the fit is refused). Predicted against measured dispersion waits for the delay bench (step 8).
+   * - R16
+     - The next stage's input was taken without Miller, so stage 1 designed into 5 fF loses most of its bandwidth into a real stage 2 (0.72 MHz driving a full copy of itself).
+     - high
+     - Each stage's load is its drains, the extracted wiring and the next pair's Cgs + Cgb + (1 + AV) Cgd; stage 3's load is the latch's input per side.
+     - ``lib/bitsiz/zcd.tcl`` carries the next stage's Cgd through that stage's own pole (``doc/sizing.rst``). ``tests/zcd_sim.test``: zcd_sim-1.1 holds stage 1's predicted bandwidth driving a small stage 2 within 10 % of a two-stage schematic run at tt and slow_hot, and zcd_sim-1.2 driving a full copy. The block's ac bench waits for the top level (step 7).
+   * - R17
+     - A quartered stage 2 tail of two or three 1 x 1 um units gives a W below the kit's smallest device, so the fault entries fail for a reason other than the design.
+     - medium
+     - Stage 2's tail is a multiple of four equal fingers, so the patch quarters the finger count.
+     - Not built yet: the sizer's constraint and the patch come with the sizer and the block (steps 5 and 7).
+   * - R18
+     - At balance the latch's state is undefined, and its input capacitance moves stage 3's INP-side pole by about 29 % with the solver's choice.
+     - medium
+     - The ac bench holds RST high; the sizer models stage 3's load per side in that state.
+     - ``benches/latch_input.sp`` reads each side's input with RST high at the 17 evaluation corners (9.87 and 2.26 fF at tt), the fit records both, and the predictor gives stage 3 each side's load on its own (``doc/latch.rst``, ``doc/sizing.rst``; latch_sim-3.1 and 3.2). The ac bench waits for the top level (step 7).
+   * - R19
+     - The planned bandwidth hand check compared gm/(2 pi C) with a bandwidth, a factor of AV apart.
+     - medium
+     - The hand check is (gds of the pair + gds of the load) / (2 pi C).
+     - Not built yet: the written check comes with the block's ac bench (step 7).

@@ -153,9 +153,9 @@ Tracking, the latch draws its tail current. Held at the crossing it draws the ta
 Speed
 -----
 
-X carries the sense device's gate and the drains of M1 and M3. At the crossing the sense gate is 4.75 fF (``cd doc/latch && ngspice -b node_x.sp`` after ``make views``, at commit 369fb63), well under its oxide capacitance of about 17 fF because the device sits in weak inversion, and with the drains' junctions X comes to about 6 fF. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 6 fF, gm = 1.35 uS and a = 1.65 V/us this is 49 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 6 fF, so 0.45 V takes about 28 ns. The schematic gives 98.5 ns and 76.5 ns at tt (the fit below), so X accounts for about half of the delay. Most of the rest is Y, which must rise against the limit stack while M10's current is still growing, and which carries the NOR gate's 1 x 1 um PMOS input, in inversion while Y is low. The logic after Y adds a few nanoseconds.
+X carries the sense device's gate and the drains of M1 and M3. At the crossing the sense gate is 4.75 fF (``cd doc/latch && ngspice -b node_x.sp`` after ``make views``, at commit 369fb63), well under its oxide capacitance of about 17 fF because the device sits in weak inversion, and with the drains' junctions X comes to about 6 fF. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 6 fF, gm = 1.35 uS and a = 1.65 V/us this is 49 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 6 fF, so 0.45 V takes about 28 ns. The fit below gives 99.0 ns at 1.65 V/us and 76.6 ns at 36.9 V/us at tt on the schematic, so X accounts for about half of the delay. Most of the rest is Y, which must rise against the limit stack while M10's current is still growing, and which carries the NOR gate's 1 x 1 um PMOS input, in inversion while Y is low. The logic after Y adds a few nanoseconds.
 
-The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. On the schematic it is 3 ns at ss, -40 C and 36.5 ns at ff, 85 C (fit below), and after extraction 2.3 ns at slow_cold and 38.1 ns at fast_hot. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
+The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. Over the ends that stage 1 delivers, the fit below gives 3.2 ns at ss, -40 C (2.69 to 34.4 V/us) and 36.5 ns at ff, 85 C (1.08 to 36 V/us) on the schematic, and extraction gives 2.3 ns at slow_cold and 38.1 ns at fast_hot. Between the ends of the fit's whole range, 0.3393 and 100 V/us, the delay falls by 59.2 ns at ss, -40 C and by 80.0 ns at ff, 85 C, 1.05 V, so the chain must hand the latch slopes well above the range's slow end. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
 
 Layout
 ------
@@ -176,6 +176,8 @@ Every bench runs at the seven sign-off corners on the netlist that Magic extract
 ``benches/latch_reset.sp`` holds INP 0.25 V above INN, lets the latch fire, asserts RST for 1 us and releases it. The rows hold OUT under 10 % of the supply through the reset and above 90 % 500 ns after release, and the supply current during reset under the latch's 200 nA share.
 
 ``benches/latch_current.sp`` releases the latch with INP 10 mV below INN, holds the input at the crossing, then 10 mV above, and reads the supply current over the last 300 ns of each state (finding R7). ``idd_ua`` is the largest of the three and is printed only when OUT was low while tracking and high at the end.
+
+``benches/latch_input.sp`` reads each input's capacitance with RST high. It is run by the fit only, and ``latch_fire`` takes its ends from the fit where the fit sets them (both under Fit).
 
 Measured after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -233,68 +235,206 @@ The benches are held to a behavioural stand-in in ``tests/benches.test`` (benche
 Fit
 ---
 
-``bitsiz fit latch`` (``make fits``) runs ``latch_fire`` at five slopes and ``latch_current`` on the schematic netlists at the 15 table corners (tt, ss, ff, sf and fs at -40, 27 and 85 C, each at its process's sign-off supply), one ngspice process each, and writes ``build/fits/latch.tcl``. Each corner holds its slopes, delays and largest current. The reader checks every corner and refuses a slope outside the fitted range of its corner, and the delay is linear in log slope between fitted points. The delay model's latch term (``delay::latch_term``) reads the fit at the chain's output slope, and where no fit exists the chain keeps its flag.
+``bitsiz fit latch`` (``make fits``) writes ``build/fits/latch.tcl``, from which the sizer reads the latch's delay against input slope, its supply current and the input capacitance of each side. It runs on the schematic netlists at the 17 evaluation corners: tt, ss, ff, sf and fs at -40, 27 and 85 C, each at its process's sign-off supply (ss 0.95 V, ff 1.05 V, the others 1.0 V), then ff and fs at 85 C and 0.95 V. A corner is named by its process, temperature and supply, so ff at 85 C is two corners. Each corner has three ngspice processes, one a bench.
 
-``make fits`` in the CI run of commit ad3a767, on a fresh clone, gives:
+The slope range is the same at every corner, from 0.3393 V/us to 100 V/us. The slow end is the request's slowest slope (``slope_v_per_ms`` min, 0.3393 V/ms) times the least chain gain that a design may have (``gain_db`` min, 60 dB), both read from ``specs/zcd.tcl``. The fast end is ``greatest_slew`` in ``lib/bitsiz/latch.tcl``, the greatest stage 3 slew that the sizer will consider. The earlier fit took both ends from stage 1, its gain cubed and its slew, so at ff, 85 C it began at 1.08 V/us, and a chain of less gain handed the latch slopes outside the fit where its delay is longest (findings R14 and R15). The range no longer depends on any chain.
+
+``latch_fire`` runs 11 slopes spread evenly in log slope, a ratio of 1.77 between neighbours. The fit sets ``.param slowest`` and ``.param fastest`` (V/s) in the deck. Where they are 0, as sign-off runs the bench, each end is taken from stage 1 as described under Benches. Each transient ends 1 us after the crossing, so at the slow end at tt, where the ramp takes 1.54 us from stage 1's clamp to the crossing, it runs for 2.94 us. The fit keeps the slopes it asked for, and fails on a wrong decision or a missing delay at any slope, and where a slope that the bench printed differs from the one asked for by more than 1e-5. ``latch_current`` is run as before.
+
+``benches/latch_input.sp`` holds RST high, so the latch stays in one state through the operating point, and biases INP and INN at VCM (0.65 V). An AC run at 1 MHz drives both inputs in antiphase, 0.5 V each, as stage 3 drives them, and each side's capacitance is Im(I) / (2 pi f V) of its own source (``cin_inp_ff``, ``cin_inn_ff``). The bench prints ``rst_state`` (RST over the supply) and ``out_frac`` (OUT over the supply), and the fit fails a run that was not in reset. INP's figure is mostly the gate-drain capacitance of M1 multiplied by the gain to X, which follows the difference of the inputs. With INN held at VCM and INP driven alone, X moves half as far, and the bench's ``cin_inp_alone_ff`` and ``cin_inn_alone_ff`` give 5.40 and 1.59 fF at tt. The sizer takes the antiphase figures, which agree with finding R18 (9.9 and 2.3 fF at tt).
+
+The file holds one entry a corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - process, temp, vdd
+     - the corner
+   * - chain_gain_db
+     - stage 1's gain cubed at the corner, as ``latch_fire`` prints it
+   * - slopes, delays
+     - the fitted points, V/s and s
+   * - idd_ua
+     - the largest supply current of ``latch_current``, uA
+   * - cin_inp_f, cin_inn_f
+     - each side's input capacitance in reset, F
+
+The reader checks every key of every corner, and fails, naming the file, on a missing key, a repeated corner, a garbled number, slopes that do not rise or a count of slopes other than the file's ``points``, and when any of the 17 corners is missing. A corner is matched by its process and by the values of its temperature and supply. The sizer reads the fit through these procs of ``::bitsiz::latch``, each given the fit and a corner as a dict of process, temp and vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - proc
+     - result
+   * - ``entry FIT CORNER``
+     - the corner's entry
+   * - ``delay FIT CORNER SLOPE``
+     - delay in s at a slope in V/s, linear in log slope between fitted points
+   * - ``current FIT CORNER``
+     - ``idd_ua``
+   * - ``input FIT CORNER``
+     - ``inp_f`` and ``inn_f``, F
+   * - ``range FIT CORNER``
+     - least and greatest slope, V/s
+
+A slope outside the fit is refused with an error that names the slope, the corner and the range. It is never read at the nearer end. Only round-off of one part in 10^9 is read at the end, so both ends are accepted exactly. The delay model's latch term (``delay::latch_term``) takes a corner in the same form and reads the fit at the chain's output slope, and where no fit exists the chain keeps its flag.
+
+The delay is convex in log slope, so linear interpolation reads high between points. ``tests/latch_sim.test`` runs ``latch_fire`` at tt at 21 slopes over the same range, every second one halfway in log slope between fitted points, and holds the fit within 1 ns of it (latch_sim-1.2). The fit reads 0.82 ns high at 0.451 V/us, 0.41 ns at 4.38 V/us and at most 0.25 ns above 7 V/us. The same comparison at ff, 85 C, 0.95 V gave at most 0.85 ns. With 9 points, against runs at 17 slopes, it gave 1.33 ns at tt and 1.26 ns at ff, 85 C, 0.95 V, so 11 points are used.
+
+``tclsh bin/bitsiz fit latch --output build/runs/latchfit/latch.tcl --runs build/runs/latchfit/runs --workers 2`` took 257 s on two workers and gives:
 
 .. list-table::
    :header-rows: 1
 
    * - process
      - temp (C)
-     - slopes (V/us)
-     - delay (ns), slow to fast
+     - vdd (V)
+     - delay at 0.3393 V/us (ns)
+     - delay at 100 V/us (ns)
      - current (uA)
+     - INP (fF)
+     - INN (fF)
    * - tt
-     - -40, 27, 85
-     - 2.14 to 37.4, 1.65 to 37.6, 1.30 to 36.3
-     - 93.0 to 81.6, 98.5 to 76.5, 105.2 to 73.4
-     - 0.112, 0.117, 0.123
+     - -40
+     - 1.0
+     - 150.2
+     - 84.2
+     - 0.112
+     - 12.02
+     - 2.24
+   * - tt
+     - 27
+     - 1.0
+     - 156.5
+     - 79.2
+     - 0.117
+     - 9.87
+     - 2.26
+   * - tt
+     - 85
+     - 1.0
+     - 159.8
+     - 76.1
+     - 0.123
+     - 8.56
+     - 2.24
    * - ss
-     - -40, 27, 85
-     - 2.70 to 34.4, 1.93 to 35.3, 1.42 to 34.5
-     - 105.2 to 102.5, 105.9 to 91.8, 112.5 to 85.6
-     - 0.109, 0.113, 0.117
+     - -40
+     - 0.95
+     - 165.0
+     - 105.8
+     - 0.109
+     - 11.76
+     - 2.19
+   * - ss
+     - 27
+     - 0.95
+     - 169.1
+     - 95.0
+     - 0.113
+     - 9.61
+     - 2.23
+   * - ss
+     - 85
+     - 0.95
+     - 172.8
+     - 88.8
+     - 0.117
+     - 8.07
+     - 2.23
    * - ff
-     - -40, 27, 85
-     - 1.56 to 40.5, 1.28 to 40.2, 1.08 to 38.5
-     - 90.5 to 69.3, 96.5 to 67.1, 101.7 to 65.3
-     - 0.116, 0.121, 0.137
+     - -40
+     - 1.05
+     - 140.2
+     - 71.3
+     - 0.116
+     - 12.65
+     - 2.27
+   * - ff
+     - 27
+     - 1.05
+     - 145.6
+     - 69.4
+     - 0.121
+     - 10.42
+     - 2.28
+   * - ff
+     - 85
+     - 1.05
+     - 147.4
+     - 67.4
+     - 0.137
+     - 9.58
+     - 2.23
    * - sf
-     - -40, 27, 85
-     - 2.01 to 42.2, 1.56 to 41.5, 1.23 to 39.4
-     - 106.7 to 101.7, 107.2 to 91.0, 112.7 to 84.4
-     - 0.116, 0.119, 0.122
+     - -40
+     - 1.0
+     - 162.0
+     - 103.4
+     - 0.116
+     - 14.30
+     - 2.05
+   * - sf
+     - 27
+     - 1.0
+     - 163.0
+     - 92.7
+     - 0.119
+     - 11.22
+     - 2.16
+   * - sf
+     - 85
+     - 1.0
+     - 166.5
+     - 86.2
+     - 0.122
+     - 9.31
+     - 2.19
    * - fs
-     - -40, 27, 85
-     - 2.25 to 32.6, 1.71 to 34.0, 1.33 to 33.7
-     - 88.0 to 69.1, 93.9 to 68.0, 100.3 to 66.4
-     - 0.110, 0.120, 0.155
+     - -40
+     - 1.0
+     - 147.2
+     - 73.2
+     - 0.110
+     - 11.13
+     - 2.31
+   * - fs
+     - 27
+     - 1.0
+     - 151.6
+     - 72.2
+     - 0.120
+     - 9.64
+     - 2.28
+   * - fs
+     - 85
+     - 1.0
+     - 154.4
+     - 70.3
+     - 0.155
+     - 7.51
+     - 2.27
+   * - ff
+     - 85
+     - 0.95
+     - 147.6
+     - 68.4
+     - 0.136
+     - 9.66
+     - 2.23
+   * - fs
+     - 85
+     - 0.95
+     - 154.8
+     - 71.0
+     - 0.154
+     - 7.52
+     - 2.27
 
-The slow ends run from 1.08 V/us (ff, 85 C) to 2.70 V/us (ss, -40 C), as finding R14 expects, and the fast ends from 32.6 to 42.2 V/us. ``tests/latch_sim.test`` compares the fit, between its second and third points, with fresh runs at four slopes, and checks each corner's slow end against its chain gain (latch_sim-2.1). ``tclsh tests/all.tcl -files latch_sim.test`` in the same CI run gives:
+The least delay lies at 18 or 32 V/us, about 2 to 4 ns under the figure at 100 V/us. Over the whole range the delay spans 61 ns (sf, -40 C) to 88 ns (fs, 85 C), more than the 60 ns dispersion row, so a chain near the 60 dB limit, which hands the latch slopes from 0.34 to 34 V/us, cannot meet the row with this latch. The two low-supply crossings differ from the same processes at their sign-off supplies by at most 1.0 ns at either end.
 
-.. list-table::
-   :header-rows: 1
+The fit's own benches are held to it by ``tests/latch_sim.test``. Besides the interpolation check, fresh runs at four slopes over the fit's range put their second slope between fitted points, where the fit reads 107.81 ns against 107.21 ns at ss, -40 C (ratio 1.0056) and 84.72 ns against 84.27 ns at ff, 85 C, 0.95 V (1.0053), both at 2.258 V/us. ``latch_input`` at tt gives 9.87 fF on INP and 2.26 fF on INN, with RST at the supply and OUT at 4.1e-8 of it.
 
-   * - corner
-     - slope (V/us)
-     - fitted (ns)
-     - fresh run (ns)
-     - ratio
-   * - tt, 27 C
-     - 4.678
-     - 82.97
-     - 82.22
-     - 1.009
-   * - ss, -40 C
-     - 6.300
-     - 102.58
-     - 102.89
-     - 0.997
-   * - ff, 85 C
-     - 3.545
-     - 77.17
-     - 76.36
-     - 1.011
-
-The fit is made on the schematic, as the sizer needs it before any layout exists, so it leaves out the layout's wiring. At tt and the slow end it gives 98.5 ns where ``latch_fire`` on the extracted netlist gives 117.6 ns at the same slope (1.650 V/us), a ratio of 0.838, and 76.5 ns against 96.1 ns at the fast end (0.796). The sizer must allow for that until the fit can read an extracted netlist.
+The fit is made on the schematic, as the sizer needs it before any layout exists, so it leaves out the layout's wiring. At tt it gives 99.0 ns at 1.650 V/us where ``latch_fire`` on the extracted netlist gives 117.6 ns at the same slope, a ratio of 0.842, and 76.6 ns against 96.1 ns at 36.9 V/us (0.797). The sizer must allow for that until the fit can read an extracted netlist.

@@ -175,3 +175,166 @@ Committed slice
 ---------------
 
 The lookup tests run on a slice of the tables, ``tests/cases/gmid/tt/27/``: ``nfet_01v8_lvt`` at tt, 27 C, W 1 um, L 0.18 and 1 um, every VGS, VDS 0.2 to 0.5 V and VSB 0 to 0.3 V. ``tests/cases/gmid/slice.tcl`` cuts it from a build of the tables and names itself in the first line of each file.
+
+Mismatch coefficients
+---------------------
+
+The sizer predicts each stage's offset from Pelgrom coefficients, A_VT and A_beta, of ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` at every table length. ``bitsiz tables`` builds them into ``build/tables/mismatch.tcl`` with ``lib/bitsiz/mismatch.tcl``, in one ngspice process of its own. That process runs beside the five table processes when the worker count leaves room for a sixth, and after them otherwise, and ``build/tables/index.tcl`` is written only when both have succeeded. The option ``--mismatch 0`` leaves the file out. The command prints each coefficient with its standard error, one line per device and length.
+
+The run is made at tt and 27 C with the kit's mismatch models switched on (``MC_MM_SWITCH=1`` and ``MC_PR_SWITCH=0``, as signoff runs its offset samples) and ``.option seed=1``. It holds 300 instances of each length, 1 um wide with one finger, and the kit draws a threshold shift for each instance separately. Every instance is biased at VDS 0.6 V and VSB 0 V, with its gate 0.3 V above the nominal threshold of its length. The nominal threshold is read at a first operating point from one more instance of the length, placed with ``mult=1e12``. The kit divides its draw by sqrt(l w mult) and uses ``mult`` for nothing else, so that instance is nominal to within nanovolts. At the second operating point ``show`` lists the threshold (``vth``), ID and gm of every instance. Saving the same figures as vectors would make the run several times slower. A pfet is biased with its source and bulk at ground and its gate and drain below it, and its figures are taken as magnitudes.
+
+For each instance i, the beta share is what is left of its current once its threshold's share is taken out, about the sample means:
+
+.. code-block:: text
+
+   dbeta_i / beta = (ID_i - mean ID) / mean ID + (mean gm / mean ID) x (VT_i - mean VT)
+
+The coefficients follow Pelgrom's convention for a pair, sigma(dVT) = A_VT / sqrt(W L) and sigma(dbeta/beta) = A_beta / sqrt(W L), so each is sqrt(2) times the sample sigma of a single device times sqrt(W L). A_VT is given in mV um and A_beta in % um. The standard error of either from N instances is A / sqrt(2 (N - 1)), 4.1 % at N = 300.
+
+A geometry whose thresholds or beta shares spread by less than 1e-9 (V, or a fraction of beta) fails the build, so a run with the draw switched off can never write a zero coefficient. With ``MC_MM_SWITCH=0`` every instance is equal, and the build fails (mismatch_sim-2.1). A gate that does not sit within 10 mV of the overdrive above the reference's threshold also fails the build. The reader ``::bitsiz::mismatch::read`` fails on a missing file, a file of another kind, a missing device or length, and a coefficient that is not a positive number, naming the file (mismatch-1.x).
+
+The file holds the kit, the corner, the seed, the count, the width and the bias, and for each device and length:
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - avt_mv_um, avt_se
+     - A_VT and its standard error (mV um)
+   * - abeta_pct_um, abeta_se
+     - A_beta and its standard error (% um)
+   * - sigma_vt_mv
+     - sigma of a single instance's threshold (mV)
+   * - vt_mv
+     - mean threshold (mV)
+   * - correlation
+     - correlation of the threshold and beta shares
+
+The figures below are those of ``tclsh bin/bitsiz tables --processes '' --directory build/runs/mismatch/full``, which builds the coefficient file alone, as the command's own worker does. ``tclsh bin/bitsiz tables --processes 'tt ss' --workers 2 --directory build/runs/mismatch/cmd2``, which runs it after two table processes, wrote the same file byte for byte. The run took 22.1 s of one core (20.4 s user and 1.7 s system, three runs between 21 and 24 s) and 1.5 GB of memory, measured with ``/usr/bin/time``. Its cost grows with the square of the instance count, because the kit's model cards are copied into every instance, and 400 instances a length (``::bitsiz::mismatch::build -count 400``) took 39 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - L (um)
+     - A_VT (mV um)
+     - A_beta (% um)
+     - correlation
+     - sigma VT (mV)
+     - VT (mV)
+   * - nfet_01v8_lvt
+     - 0.15
+     - 7.86 ± 0.32
+     - 0.285 ± 0.012
+     - 0.99
+     - 14.4
+     - 621
+   * - nfet_01v8_lvt
+     - 0.18
+     - 7.93 ± 0.32
+     - 0.419 ± 0.017
+     - 1.00
+     - 13.2
+     - 590
+   * - nfet_01v8_lvt
+     - 0.25
+     - 7.47 ± 0.31
+     - 0.241 ± 0.010
+     - 0.98
+     - 10.6
+     - 584
+   * - nfet_01v8_lvt
+     - 0.5
+     - 7.29 ± 0.30
+     - 0.109 ± 0.004
+     - 0.86
+     - 7.3
+     - 532
+   * - nfet_01v8_lvt
+     - 1
+     - 7.33 ± 0.30
+     - 0.053 ± 0.002
+     - -0.29
+     - 5.2
+     - 495
+   * - nfet_01v8_lvt
+     - 1.5
+     - 7.39 ± 0.30
+     - 0.104 ± 0.004
+     - -0.91
+     - 4.3
+     - 476
+   * - nfet_01v8_lvt
+     - 2
+     - 8.01 ± 0.33
+     - 0.135 ± 0.006
+     - -0.95
+     - 4.0
+     - 466
+   * - pfet_01v8_lvt
+     - 0.35
+     - 15.46 ± 0.63
+     - 2.252 ± 0.092
+     - 1.00
+     - 18.5
+     - 283
+   * - pfet_01v8_lvt
+     - 0.5
+     - 15.30 ± 0.63
+     - 2.266 ± 0.093
+     - 1.00
+     - 15.3
+     - 335
+   * - pfet_01v8_lvt
+     - 1
+     - 15.07 ± 0.62
+     - 2.172 ± 0.089
+     - 1.00
+     - 10.7
+     - 381
+   * - pfet_01v8_lvt
+     - 1.5
+     - 15.59 ± 0.64
+     - 2.241 ± 0.092
+     - 1.00
+     - 9.0
+     - 383
+   * - pfet_01v8_lvt
+     - 2
+     - 16.07 ± 0.66
+     - 2.280 ± 0.093
+     - 1.00
+     - 8.0
+     - 411
+   * - pfet_01v8_lvt
+     - 4
+     - 14.79 ± 0.60
+     - 2.177 ± 0.089
+     - 1.00
+     - 5.2
+     - 407
+
+For both devices the kit draws a threshold shift alone (``delvto``, its matching constant ``sw_mm_vth0`` times a unit Gaussian over sqrt(l w mult)), and its term for mobility mismatch is commented out. A_VT is therefore sqrt(2) times the matching constant at every length, 7.716 mV um for ``nfet_01v8_lvt`` and 15.401 mV um for ``pfet_01v8_lvt``, and every length in the table lies within 1.5 standard errors of it. mismatch_sim-1.2 holds a build of 100 instances a length within four standard errors (28 %) of the same value, read from the kit's ``models_global.spice``. mismatch_sim-3.1 draws 400 pairs of ``nfet_01v8_lvt`` 1/0.5 in a deck of their own, with another seed, and finds a sigma of the threshold difference of 10.84 mV against 11.46 mV from ``pair_sigma`` on that build (ratio 0.947). The tolerance is three standard errors of the ratio of the two sigmas (24 %). The test figures on this page were printed by ``tclsh tests/all.tcl -files 'mismatch*.test'``.
+
+A_beta is what the threshold shift does to the current beyond a pure shift of the gate, and it moves with the threshold, so the correlation is close to +1 or -1 wherever A_beta is not close to zero. The current of ``pfet_01v8_lvt`` moves about a fifth less than gm/ID times its threshold shift, which gives its A_beta of about 2.2 % um. A_beta holds at the bias of the run, 0.3 V of overdrive.
+
+Pair sigma
+~~~~~~~~~~
+
+``::bitsiz::mismatch::pair_sigma DATA DEVICE W L FINGERS`` gives the sigma of the threshold difference (``vt_v``, V) and of the beta difference over beta (``beta``, a fraction) of a matched pair whose sides are W x L um in FINGERS fingers, and the correlation of the two:
+
+.. code-block:: text
+
+   vt_v = A_VT / sqrt(W L FINGERS) / 1000
+   beta = A_beta / sqrt(W L FINGERS) / 100
+
+L must be a table length, and a length the file does not hold is an error, never an interpolation (mismatch-3.3). Four times the area halves both sigmas (mismatch-3.1).
+
+The offset of a pair at equal currents is dVT - (dbeta/beta) / (gm/ID), so its sigma is
+
+.. code-block:: text
+
+   sigma_os^2 = vt_v^2 + (beta / (gm/ID))^2 - 2 correlation vt_v beta / (gm/ID)
+
+Because the kit's two shares move together, a sum of squares that leaves out the correlation overstates the offset of a pfet pair, and understates a little that of the longer ``nfet_01v8_lvt`` lengths, whose correlation is near -1. For 200 pairs of ``pfet_01v8_lvt`` 1/1 at 1.8 uA (gm/ID 6.73 per V), the formula gives an offset of 0.785 times the sigma of the threshold difference, the pairs measure 0.772, and a sum of squares gives 1.023 (mismatch_sim-3.2, held within 5 %). The same 400 ``nfet_01v8_lvt`` 1/0.5 pairs of mismatch_sim-3.1 measure an offset of 10.56 mV against 11.16 mV from the formula.

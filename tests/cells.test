@@ -83,7 +83,7 @@ test cells-3.1 {devices carry the netlist and the sizes} -body {
 } -result {10 M1 OUTN INP TAIL 5 4}
 
 test cells-3.2 {the bias DAC has 73 units of one size and switches that grow with the branch} -body {
-    set sizes [bitsiz::data::read_dict [file join [file dirname $here] designs zcd sizes.tcl]]
+    set sizes [bitsiz::cells::read_sizes [file join [file dirname $here] designs zcd sizes.tcl]]
     set units 0
     set shapes {}
     set switches {}

@@ -292,7 +292,7 @@ test gmid-6.1 {a process's deck holds every geometry and every sweep} -body {
 } -result {39 39 42 42 {{option temp=-40} {option temp=27} {option temp=85}}}
 
 test gmid-6.2 {every length of the sizes has a table} -body {
-    set sizes [::bitsiz::data::read_dict [file join [file dirname $here] designs zcd sizes.tcl]]
+    set sizes [::bitsiz::cells::read_sizes [file join [file dirname $here] designs zcd sizes.tcl]]
     set missing {}
     dict for {cell devices} $sizes {
         dict for {role size} $devices {

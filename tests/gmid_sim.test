@@ -14,7 +14,10 @@ file mkdir $scratch
 set env(HOME) [file join $scratch home]
 file mkdir [file join $env(HOME) .xschem]
 
-set sizes [::bitsiz::data::read_dict [file join $root designs zcd sizes.tcl]]
+set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+# the stage benches' ideal source on the bias line
+set bench_reference 630e-9
+
 set corners {
     tt {process tt temp 27 vdd 1.0}
     slow_cold {process ss temp -40 vdd 0.95}
@@ -178,7 +181,7 @@ test gmid_sim-4.1 {every device of zcd_stage1 stays inside the tables at all 15 
             foreach vdd {0.95 1.05} {
                 foreach tail {"" 1} {
                     set corner [list process $process temp $temp vdd $vdd]
-                    if {[catch {::bitsiz::zcd::stage_point $::sizes zcd_stage1 $corner \
+                    if {[catch {::bitsiz::zcd::stage_point $::sizes zcd_stage1 $corner -reference $::bench_reference \
                             -tail_fingers $tail} point]} {
                         lappend failures "$corner tail '$tail': $point"
                         continue
@@ -198,8 +201,8 @@ test gmid_sim-4.1 {every device of zcd_stage1 stays inside the tables at all 15 
 
 test gmid_sim-4.2 {the quartered tail raises the tail node at ff, 85 C} -body {
     set corner {process ff temp 85 vdd 1.05}
-    set whole [::bitsiz::zcd::stage_point $sizes zcd_stage1 $corner]
-    set quarter [::bitsiz::zcd::stage_point $sizes zcd_stage1 $corner -tail_fingers 1]
+    set whole [::bitsiz::zcd::stage_point $sizes zcd_stage1 $corner -reference $bench_reference]
+    set quarter [::bitsiz::zcd::stage_point $sizes zcd_stage1 $corner -reference $bench_reference -tail_fingers 1]
     puts [format "ff, 85 C tail node: %.3f V, %.3f V with the tail quartered" \
         [dict get $whole vtail] [dict get $quarter vtail]]
     list [expr {[dict get $quarter vtail] > [dict get $whole vtail]}] \
@@ -208,7 +211,8 @@ test gmid_sim-4.2 {the quartered tail raises the tail node at ff, 85 C} -body {
 
 # R13: each corner at the bias its circuit sets, against the schematic
 proc compared {corner} {
-    set predicted [::bitsiz::zcd::stage_point $::sizes zcd_stage1 [dict get $::corners $corner]]
+    set predicted [::bitsiz::zcd::stage_point $::sizes zcd_stage1 [dict get $::corners $corner] \
+        -reference $::bench_reference]
     set measured [::bitsiz::zcd::measured_point [dict get [measured] $corner]]
     set rows [::bitsiz::zcd::compare_point $predicted $measured]
     puts [::bitsiz::zcd::compare_table $rows "zcd_stage1 at $corner, tables against the schematic"]
@@ -232,8 +236,9 @@ foreach corner {tt slow_cold} number {1 2} {
 
 # R13's failing case: the slow corner at the design corner's current
 test gmid_sim-5.4 {holding tt's current at slow_cold puts the pair's gm more than 5 % high} -body {
-    set tt [::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners tt]]
-    set cold [::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners slow_cold]]
+    set tt [::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners tt] -reference $bench_reference]
+    set cold [::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners slow_cold] \
+        -reference $bench_reference]
     set pair [dict get $sizes zcd_stage1 pair]
     set vtail [dict get $cold vtail]
     set held [lookup [table nfet_01v8_lvt 0.18 7 ss -40] \
@@ -252,22 +257,20 @@ test gmid_sim-5.3 {a measured point without a figure fails} -body {
 } -result 1
 
 test gmid_sim-6.1 {a corner without a supply fails} -body {
-    fails_naming {::bitsiz::zcd::stage_point $sizes zcd_stage1 {process tt temp 27}} "has no vdd"
+    fails_naming {::bitsiz::zcd::stage_point $sizes zcd_stage1 {process tt temp 27} -reference $bench_reference} "has no vdd"
 } -result 1
 
 test gmid_sim-6.2 {a node that has not settled in the count fails} -body {
     set saved $::bitsiz::zcd::settings
     dict set ::bitsiz::zcd::settings settle_iterations 2
-    set outcome [fails_naming {::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners tt]} \
+    set outcome [fails_naming {::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners tt] -reference $bench_reference} \
         "stage tail node did not settle in 2 steps"]
     set ::bitsiz::zcd::settings $saved
     set outcome
 } -result 1
 
-test gmid_sim-6.3 {sizes without the reference current fail} -body {
-    set broken $sizes
-    dict unset broken bias current_na
-    fails_naming {::bitsiz::zcd::stage_point $broken zcd_stage1 [dict get $corners tt]} "no bias current_na"
+test gmid_sim-6.3 {a stage without its reference current fails} -body {
+    fails_naming {::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners tt]} "needs -reference"
 } -result 1
 
 file delete -force $scratch

@@ -7,7 +7,7 @@ set cases [file join $here cases]
 lappend auto_path [file join [file dirname $here] lib]
 package require bitsiz
 
-set sizes [bitsiz::data::read_dict [file join [file dirname $here] designs zcd sizes.tcl]]
+set sizes [bitsiz::cells::read_sizes [file join [file dirname $here] designs zcd sizes.tcl]]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bitsiz-xschem-[pid]]
 file delete -force $scratch
 file mkdir $scratch

@@ -20,6 +20,13 @@ namespace eval ::bitsiz::cells {
         }
     }
 
+    # stages 2 and 3 are scaled copies of stage 1's circuit, sized but not
+    # drawn yet, so they have no views
+    variable copies {zcd_stage2 zcd_stage1 zcd_stage3 zcd_stage1}
+
+    # cells whose sizes are designed by hand and kept apart from the sizer's
+    variable designed {zcd_latch zcd_bias}
+
     # instance, role, drain, gate, source, bulk
     variable netlists {
         zcd_stage1 {
@@ -106,6 +113,27 @@ namespace eval ::bitsiz::cells {
     }
 }
 
+# A sizes file with the designed cells filled in from their own files
+# (sizes/CELL.tcl) where it does not hold them.
+proc ::bitsiz::cells::read_sizes {path {folder ""}} {
+    variable designed
+    if {$folder eq ""} {
+        set folder [file join $::bitsiz::root sizes]
+    }
+    set sizes [::bitsiz::data::read_dict $path]
+    foreach cell $designed {
+        if {[dict exists $sizes $cell]} {
+            continue
+        }
+        set own [::bitsiz::data::read_dict [file join $folder $cell.tcl]]
+        if {[dict keys $own] ne [list $cell]} {
+            error "[file join $folder $cell.tcl] must hold $cell alone, not [dict keys $own]"
+        }
+        dict set sizes $cell [dict get $own $cell]
+    }
+    return $sizes
+}
+
 proc ::bitsiz::cells::names {} {
     variable netlists
     return [dict keys $netlists]
@@ -167,11 +195,13 @@ proc ::bitsiz::cells::device_size {cell role sizes} {
 # Devices of a cell as a list of dicts: name role model d g s b w_um l_um fingers.
 proc ::bitsiz::cells::devices {cell sizes} {
     variable netlists
-    if {![dict exists $netlists $cell]} {
+    variable copies
+    set circuit [expr {[dict exists $copies $cell] ? [dict get $copies $cell] : $cell}]
+    if {![dict exists $netlists $circuit]} {
         error "unknown cell $cell"
     }
     set devices {}
-    foreach {name role d g s b} [dict get $netlists $cell] {
+    foreach {name role d g s b} [dict get $netlists $circuit] {
         set size [device_size $cell $role $sizes]
         lappend devices [dict merge [dict create name $name role $role d $d g $g s $s b $b] $size]
     }

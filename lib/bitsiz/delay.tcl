@@ -132,9 +132,9 @@ proc ::bitsiz::delay::stage_sum {stages slope {latch ""}} {
     return [add_latch $result $latch $seen]
 }
 
-# the latch term at one table corner from the fit file, or none where no
-# fit has been made, so that the chain keeps its flag
-proc ::bitsiz::delay::latch_term {process temp {path ""}} {
+# the latch term at one evaluation corner (process, temp and vdd) from the
+# fit file, or none where no fit has been made, so that the chain keeps its flag
+proc ::bitsiz::delay::latch_term {corner {path ""}} {
     if {$path eq ""} {
         set path $::bitsiz::latch::path
     }
@@ -142,8 +142,8 @@ proc ::bitsiz::delay::latch_term {process temp {path ""}} {
         return ""
     }
     set fit [::bitsiz::latch::read $path]
-    ::bitsiz::latch::entry $fit $process $temp
-    return [list ::bitsiz::latch::delay $fit $process $temp]
+    ::bitsiz::latch::entry $fit $corner
+    return [list ::bitsiz::latch::delay $fit $corner]
 }
 
 proc ::bitsiz::delay::add_latch {result latch slope} {

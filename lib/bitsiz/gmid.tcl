@@ -29,6 +29,11 @@ namespace eval ::bitsiz::gmid {
 
     variable directory [file join $::bitsiz::root build tables]
     variable cache [dict create]
+
+    # the monotonic run of each curve that solve_gate has searched, and the
+    # points already read off a curve, cleared when it grows large
+    variable runs [dict create]
+    variable read_points [dict create]
 }
 
 # values of a sweep as ngspice steps it, start, stop and step
@@ -508,10 +513,18 @@ proc ::bitsiz::gmid::stencil {axis x name} {
     if {$x < $first - 1e-9 || $x > $last + 1e-9} {
         error "$name $x V is off the table's grid, $first to $last V"
     }
-    set i 0
-    while {$i < $count - 2 && [lindex $axis $i+1] < $x} {
-        incr i
+    # the last i below count - 2 whose next point lies under x
+    set low 0
+    set high [expr {$count - 2}]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $axis $middle+1] < $x} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
     }
+    set i $low
     if {$count <= 4} {
         set low 0
         set high [expr {$count - 1}]
@@ -567,8 +580,16 @@ proc ::bitsiz::gmid::curve {table bulk drain column} {
 # columns of one gate curve at vgs, every column unless named
 proc ::bitsiz::gmid::on_curve {table bulk drain vgs {wanted ""}} {
     variable columns
+    variable read_points
     if {$wanted eq ""} {
         set wanted $columns
+    }
+    set key [list [dict get $table path] $bulk $drain $vgs $wanted]
+    if {[dict exists $read_points $key]} {
+        return [dict get $read_points $key]
+    }
+    if {[dict size $read_points] > 200000} {
+        set read_points [dict create]
     }
     set axis [dict get $table vgs]
     set indices [stencil $axis $vgs VGS]
@@ -585,6 +606,7 @@ proc ::bitsiz::gmid::on_curve {table bulk drain vgs {wanted ""}} {
         }
         dict set point $column [interpolate $column $xs $ys $vgs]
     }
+    dict set read_points $key $point
     return $point
 }
 
@@ -595,17 +617,24 @@ proc ::bitsiz::gmid::on_curve {table bulk drain vgs {wanted ""}} {
 proc ::bitsiz::gmid::solve_gate {table bulk drain target figure what scale unit} {
     variable settings
     set axis [dict get $table vgs]
+    variable runs
     set values [curve_figure $table $bulk $drain $figure]
     set rising [expr {$figure eq "id"}]
     set top [expr {[llength $values] - 1}]
-    set bottom $top
-    while {$bottom > 0} {
-        set below [lindex $values $bottom-1]
-        set here [lindex $values $bottom]
-        if {$rising ? ($below >= $here) : ($below <= $here)} {
-            break
+    set key [list [dict get $table path] $bulk $drain $figure]
+    if {[dict exists $runs $key]} {
+        set bottom [dict get $runs $key]
+    } else {
+        set bottom $top
+        while {$bottom > 0} {
+            set below [lindex $values $bottom-1]
+            set here [lindex $values $bottom]
+            if {$rising ? ($below >= $here) : ($below <= $here)} {
+                break
+            }
+            incr bottom -1
         }
-        incr bottom -1
+        dict set runs $key $bottom
     }
     set least [lindex $values [expr {$rising ? $bottom : $top}]]
     set greatest [lindex $values [expr {$rising ? $top : $bottom}]]
@@ -617,9 +646,17 @@ proc ::bitsiz::gmid::solve_gate {table bulk drain target figure what scale unit}
             [expr {$least / $scale}] [expr {$greatest / $scale}] $unit [lindex $axis $bottom] \
             [lindex $axis $top] [dict get $table path]]
     }
+    # the last k below top - 1 whose next value has not reached the target
     set k $bottom
-    while {$k < $top - 1 && ($rising ? [lindex $values $k+1] < $target : [lindex $values $k+1] > $target)} {
-        incr k
+    set high [expr {$top - 1}]
+    while {$k < $high} {
+        set middle [expr {($k + $high) / 2}]
+        set next [lindex $values $middle+1]
+        if {$rising ? $next < $target : $next > $target} {
+            set k [expr {$middle + 1}]
+        } else {
+            set high $middle
+        }
     }
 
     # a current curve is inverted directly, its gate voltage a cubic in log ID

@@ -685,7 +685,7 @@ proc ::bitsiz::layout::generate {cell} {
 
     # a failure must end magic, which otherwise waits on its console
     if {[catch {
-        set sizes [bitsiz::data::read_dict designs/zcd/sizes.tcl]
+        set sizes [bitsiz::cells::read_sizes designs/zcd/sizes.tcl sizes]
         set devices [dict create]
         foreach device [bitsiz::cells::devices $cell $sizes] {
             dict set devices [dict get $device name] $device

@@ -1,0 +1,7 @@
+# test prediction: two table corners and one crossing, figures made up for the constraint checks
+area {packing 2.5 top_level_um2 400 cells {} area_um2 2000}
+corners {
+    {tt 27 C 1.0 V} {process tt temp 27 vdd 1.0 crossing 0 gain_db 70 dispersion_ns 40 chain_dispersion_ns 20 latch_dispersion_ns 25 current_ua 3 offset_mv 4 stages {zcd_stage1 {bw_mhz 5 tail_headroom_mv 50 cmfb_headroom_mv 40 load_headroom_mv 200} zcd_stage2 {bw_mhz 6 tail_headroom_mv 60 cmfb_headroom_mv 40 load_headroom_mv 200} zcd_stage3 {bw_mhz 7 tail_headroom_mv 60 cmfb_headroom_mv 40 load_headroom_mv 200}}}
+    {ss -40 C 0.95 V} {process ss temp -40 vdd 0.95 crossing 0 gain_db 72 dispersion_ns 45 chain_dispersion_ns 22 latch_dispersion_ns 28 current_ua 2.8 offset_mv 4.1 stages {zcd_stage1 {bw_mhz 4.5 tail_headroom_mv 20 cmfb_headroom_mv 30 load_headroom_mv 150} zcd_stage2 {bw_mhz 5.5 tail_headroom_mv 30 cmfb_headroom_mv 30 load_headroom_mv 150} zcd_stage3 {bw_mhz 6.5 tail_headroom_mv 30 cmfb_headroom_mv 30 load_headroom_mv 150}}}
+    {ff 85 C 0.95 V} {process ff temp 85 vdd 0.95 crossing 1 gain_db 66 dispersion_ns 70 chain_dispersion_ns 30 latch_dispersion_ns 45 current_ua 3.5 offset_mv 4.3 stages {zcd_stage1 {bw_mhz 5.2 tail_headroom_mv 80 cmfb_headroom_mv 60 load_headroom_mv 100} zcd_stage2 {bw_mhz 6 tail_headroom_mv 80 cmfb_headroom_mv 60 load_headroom_mv 100} zcd_stage3 {bw_mhz 7 tail_headroom_mv 80 cmfb_headroom_mv 60 load_headroom_mv 100}}}
+}

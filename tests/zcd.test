@@ -1,0 +1,256 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+lappend auto_path [file join $root lib]
+package require bitsiz
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bitsiz-zcd-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc fails_naming {script fragment} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    expr {[string first $fragment $message] >= 0 ? "fails" : "wrong error: $message"}
+}
+
+set request [::bitsiz::spec::read [file join $root specs zcd.tcl]]
+set zero [dict map {key value} $::bitsiz::zcd::margins {expr 0}]
+set base [::bitsiz::data::read_dict [file join $cases zcd prediction.tcl]]
+
+# the fixture with one figure set at every table corner
+proc with_figure {path value} {
+    set prediction $::base
+    dict for {label figures} [dict get $prediction corners] {
+        if {![dict get $figures crossing]} {
+            dict set prediction corners $label {*}$path $value
+        }
+    }
+    return $prediction
+}
+
+proc row_of {rows name {crossing 0}} {
+    foreach row $rows {
+        if {[dict get $row constraint] eq $name && [dict get $row crossing] == $crossing} {
+            return $row
+        }
+    }
+    error "no row $name"
+}
+
+proc verdict {prediction name} {
+    set row [row_of [::bitsiz::zcd::checks $prediction $::request $::zero] $name]
+    expr {[dict get $row slack] >= 0 ? "accepted" : "refused"}
+}
+
+# each constraint just inside and just past its limit, margins zero
+foreach {number name path inside past} {
+    1 gain {gain_db} 60.001 59.999
+    2 bandwidth {stages zcd_stage2 bw_mhz} 3.5001 3.4999
+    3 dispersion {dispersion_ns} 59.999 60.001
+    4 current {current_ua} 4.9999 5.0001
+    5 offset {offset_mv} 7.9999 8.0001
+    6 headroom {stages zcd_stage3 cmfb_headroom_mv} 0.001 -0.001
+} {
+    test zcd-1.$number "$name just inside its limit is accepted, just past it refused" -body {
+        list [verdict [with_figure $path $inside] $name] [verdict [with_figure $path $past] $name]
+    } -result {accepted refused}
+}
+
+test zcd-1.7 {area just inside its limit is accepted, just past it refused} -body {
+    set inside $base
+    dict set inside area area_um2 2499.9
+    set past $base
+    dict set past area area_um2 2500.1
+    list [verdict $inside area] [verdict $past area]
+} -result {accepted refused}
+
+test zcd-1.8 {the margin moves the bound inward} -body {
+    set margins $zero
+    dict set margins gain_db 3
+    set prediction [with_figure {gain_db} 62.5]
+    set row [row_of [::bitsiz::zcd::checks $prediction $request $margins] gain]
+    list [dict get $row slack] [::bitsiz::zcd::accepted [list $row]]
+} -result {-0.5 0}
+
+# the worst corner, given unequal values in both orders
+foreach {number first second worst} {
+    1 61 62 {tt 27 C 1.0 V}
+    2 62 61 {ss -40 C 0.95 V}
+} {
+    test zcd-2.$number "the worst gain is the least, corners in order $first then $second" -body {
+        set prediction $base
+        dict set prediction corners {tt 27 C 1.0 V} gain_db $first
+        dict set prediction corners {ss -40 C 0.95 V} gain_db $second
+        dict get [row_of [::bitsiz::zcd::checks $prediction $request $zero] gain] corner
+    } -result $worst
+}
+
+foreach {number first second worst} {
+    3 50 55 {ss -40 C 0.95 V}
+    4 55 50 {tt 27 C 1.0 V}
+} {
+    test zcd-2.$number "the worst dispersion is the greatest, $first then $second" -body {
+        set prediction $base
+        dict set prediction corners {tt 27 C 1.0 V} dispersion_ns $first
+        dict set prediction corners {ss -40 C 0.95 V} dispersion_ns $second
+        dict get [row_of [::bitsiz::zcd::checks $prediction $request $zero] dispersion] corner
+    } -result $worst
+}
+
+test zcd-2.5 {the bandwidth row names the slowest stage of the worst corner} -body {
+    set row [row_of [::bitsiz::zcd::checks $base $request $zero] bandwidth]
+    list [dict get $row corner] [dict get $row what] [dict get $row value]
+} -result {{ss -40 C 0.95 V} zcd_stage1 4.5}
+
+test zcd-2.6 {the headroom row names the device with least headroom, either order} -body {
+    set first [with_figure {stages zcd_stage2 load_headroom_mv} 5]
+    dict set first corners {ss -40 C 0.95 V} stages zcd_stage3 tail_headroom_mv 4
+    set second [with_figure {stages zcd_stage2 load_headroom_mv} 4]
+    dict set second corners {ss -40 C 0.95 V} stages zcd_stage3 tail_headroom_mv 5
+    lmap prediction [list $first $second] {
+        set row [row_of [::bitsiz::zcd::checks $prediction $request $zero] headroom]
+        list [dict get $row corner] [dict get $row what]
+    }
+} -result {{{ss -40 C 0.95 V} {zcd_stage3 tail}} {{tt 27 C 1.0 V} {zcd_stage2 load}}}
+
+test zcd-2.7 {a crossing corner is reported apart and does not refuse the design} -body {
+    set rows [::bitsiz::zcd::checks $base $request $zero]
+    set row [row_of $rows dispersion 1]
+    list [dict get $row corner] [expr {[dict get $row slack] < 0}] [::bitsiz::zcd::accepted $rows]
+} -result {{ff 85 C 0.95 V} 1 1}
+
+test zcd-2.8 {a garbled figure fails} -body {
+    fails_naming {::bitsiz::zcd::checks [with_figure {current_ua} 3,5] $request $zero} "is not a number"
+} -result fails
+
+test zcd-2.9 {a missing margin fails} -body {
+    fails_naming {::bitsiz::zcd::checks $base $request [dict remove $zero offset_mv]} "margin offset_mv"
+} -result fails
+
+test zcd-2.10 {a prediction without table corners fails} -body {
+    set prediction $base
+    dict set prediction corners [dict filter [dict get $base corners] key {ff*}]
+    fails_naming {::bitsiz::zcd::checks $prediction $request $zero} "no table corner"
+} -result fails
+
+# bandwidth of a stage from its loads
+test zcd-3.1 {a plain capacitive load gives gout over 2 pi C} -body {
+    set load {c 10e-15 cgd 0 gain 0 pole 0}
+    set f [::bitsiz::zcd::stage_bandwidth 1e-6 20e-15 [list $load $load]]
+    expr {abs($f / (1e-6 / (2 * acos(-1) * 30e-15)) - 1) < 1e-6}
+} -result 1
+
+test zcd-3.2 {a Miller load with no pole of its own is Cgd times one plus the gain} -body {
+    set f [::bitsiz::zcd::stage_bandwidth 1e-6 20e-15 [lrepeat 2 {c 2e-15 cgd 0.5e-15 gain 15 pole 0}]]
+    expr {abs($f / (1e-6 / (2 * acos(-1) * 30e-15)) - 1) < 1e-6}
+} -result 1
+
+test zcd-3.3 {unequal sides give a bandwidth between their own poles, either order} -body {
+    set small {c 5e-15 cgd 0 gain 0 pole 0}
+    set large {c 25e-15 cgd 0 gain 0 pole 0}
+    set one [::bitsiz::zcd::stage_bandwidth 1e-6 5e-15 [list $small $large]]
+    set two [::bitsiz::zcd::stage_bandwidth 1e-6 5e-15 [list $large $small]]
+    set low [expr {1e-6 / (2 * acos(-1) * 30e-15)}]
+    set high [expr {1e-6 / (2 * acos(-1) * 10e-15)}]
+    list [expr {$one == $two}] [expr {$one > $low && $one < $high}] \
+        [expr {abs([::bitsiz::zcd::relative_response 1e-6 5e-15 [list $small $large] $one] - sqrt(0.5)) < 1e-9}]
+} -result {1 1 1}
+
+test zcd-3.4 {a next stage with a pole of its own loads less than its DC Miller capacitance} -body {
+    set static [::bitsiz::zcd::stage_bandwidth 1e-6 20e-15 [lrepeat 2 {c 2e-15 cgd 0.5e-15 gain 30 pole 0}]]
+    set slow [::bitsiz::zcd::stage_bandwidth 1e-6 20e-15 [lrepeat 2 {c 2e-15 cgd 0.5e-15 gain 30 pole 2e6}]]
+    expr {$slow > $static}
+} -result 1
+
+test zcd-3.5 {a stage whose bandwidth is out of the search range fails} -body {
+    fails_naming {::bitsiz::zcd::stage_bandwidth 1e-15 1e-12 [lrepeat 2 {c 0 cgd 0 gain 0 pole 0}]} \
+        "outside 1 kHz to 10 GHz"
+} -result fails
+
+# area
+test zcd-4.1 {the drawn area is read from the macro's own SIZE} -body {
+    file copy -force [file join $cases zcd cell.lef] [file join $scratch zcd_stage1.lef]
+    ::bitsiz::zcd::drawn_area zcd_stage1 $scratch
+} -result 200.0
+
+test zcd-4.2 {an abstract without the macro's SIZE fails} -body {
+    set channel [open [file join $scratch zcd_latch.lef] w]
+    puts $channel "MACRO zcd_latch\n  CLASS BLOCK ;\nEND zcd_latch"
+    close $channel
+    fails_naming {::bitsiz::zcd::drawn_area zcd_latch $scratch} "has no SIZE for zcd_latch"
+} -result fails
+
+test zcd-4.3 {a device's footprint is its fingers of W plus margin by L plus margin} -body {
+    set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+    dict set sizes zcd_stage2 pair {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
+    set before [::bitsiz::zcd::footprint $sizes zcd_stage2]
+    dict set sizes zcd_stage2 pair {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 3}
+    set margin $::bitsiz::zcd::footprint_margin_um
+    expr {abs([::bitsiz::zcd::footprint $sizes zcd_stage2] - $before
+        - 2 * (1 + $margin) * (0.5 + $margin)) < 1e-9}
+} -result 1
+
+test zcd-4.4 {the packing factor is stage 1's drawn area over its footprint} -body {
+    set folder [file join $scratch drawn]
+    file mkdir $folder
+    file copy -force [file join $root designs zcd sizes.tcl] $folder
+    file copy -force [file join $cases zcd cell.lef] [file join $folder zcd_stage1.lef]
+    foreach cell {zcd_latch zcd_bias} {
+        file copy -force [file join $root designs zcd $cell.lef] $folder
+    }
+    set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+    set area [::bitsiz::zcd::area $sizes -folder $folder]
+    list [expr {abs([dict get $area packing] * [::bitsiz::zcd::footprint $sizes zcd_stage1] - 200) < 1e-9}] \
+        [expr {[dict get $area cells zcd_latch estimate_um2] == [::bitsiz::zcd::drawn_area zcd_latch]}]
+} -result {1 1}
+
+test zcd-4.5 {no drawn stage to calibrate on fails} -body {
+    set folder [file join $scratch undrawn]
+    file mkdir $folder
+    file copy -force [file join $root designs zcd sizes.tcl] $folder
+    set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+    fails_naming {::bitsiz::zcd::area $sizes -folder $folder} "no drawn stage"
+} -result fails
+
+# sizes
+test zcd-5.1 {a missing sizes file fails and names it} -body {
+    fails_naming {::bitsiz::cells::read_sizes [file join $scratch none.tcl]} [file join $scratch none.tcl]
+} -result fails
+
+test zcd-5.2 {the designed cells are filled in from their own files} -body {
+    set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+    list [dict exists $sizes zcd_latch pair] [dict exists $sizes zcd_bias diode] \
+        [llength [::bitsiz::cells::devices zcd_stage3 $sizes]]
+} -result {1 1 10}
+
+test zcd-5.3 {an own sizes file holding another cell fails} -body {
+    set folder [file join $scratch own]
+    file mkdir $folder
+    set channel [open [file join $folder zcd_latch.tcl] w]
+    puts $channel "zcd_bias {}"
+    close $channel
+    file copy -force [file join $root sizes zcd_bias.tcl] $folder
+    fails_naming {::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl] $folder} \
+        "must hold zcd_latch alone"
+} -result fails
+
+test zcd-5.4 {a sizes file that holds the designed cells keeps its own} -body {
+    set sizes [::bitsiz::data::read_dict [file join $cases sizes zcd.tcl]]
+    set path [file join $scratch full.tcl]
+    set channel [open $path w]
+    dict set sizes zcd_latch pair fingers 3
+    dict for {cell devices} $sizes {
+        puts $channel [list $cell $devices]
+    }
+    close $channel
+    dict get [::bitsiz::cells::read_sizes $path] zcd_latch pair fingers
+} -result 3
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,239 @@
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+lappend auto_path [file join $root lib]
+package require bitsiz
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] bitsiz-zcd-sim-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc fails_naming {script fragment} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    expr {[string first $fragment $message] >= 0 ? "fails" : "wrong error: $message"}
+}
+
+proc text_of {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc written {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set netlists [file join $root build netlist]
+set request [::bitsiz::spec::read [file join $root specs zcd.tcl]]
+set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+set corners {
+    tt {process tt temp 27 vdd 1.0}
+    slow_hot {process ss temp 85 vdd 0.95}
+}
+
+# stage 1's schematic netlist as another subcircuit with other sizes
+proc renamed_stage {name sizes cell} {
+    set text [string map [list "\n+ " " "] [text_of [file join $::netlists zcd_stage1.spice]]]
+    set devices [dict create]
+    foreach device [::bitsiz::cells::devices $cell $sizes] {
+        dict set devices X[dict get $device name] $device
+    }
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt zcd_stage1 } $line]} {
+            set line [string map [list zcd_stage1 $name] $line]
+        } elseif {[regexp {^(XM\d+) } $line -> instance]} {
+            set device [dict get $devices $instance]
+            regsub { L=\S+} $line " L=[dict get $device l_um]" line
+            regsub { W=\S+} $line " W=[dict get $device w_um]" line
+            regsub { mult=\d+ m=\d+} $line " mult=[dict get $device fingers] m=[dict get $device fingers]" line
+        }
+        lappend lines $line
+    }
+    written $name-[incr ::renamed].spice [join $lines \n]
+}
+
+# R16: stage 1 driving a stage 2, measured on the schematic, beside the
+# chain's own prediction with stage 2's Miller input through its own pole
+proc two_stage {name sizes corners} {
+    set second [renamed_stage zcd_stage2 $sizes zcd_stage2]
+    set bench [text_of [file join $::cases zcd two_stage.sp]]
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [list [file join $::scratch $name [dict get $::corners $corner process]] \
+            [::bitsiz::ngspice::deck $bench -corner [dict get $::corners $corner] \
+                -include [list [file join $::netlists zcd_stage1.spice] $second]]]
+    }
+    set ratios {}
+    foreach corner $corners result [::bitsiz::ngspice::run_all $jobs 2] {
+        set measured [dict get [::bitsiz::ngspice::require $result {bw1_mhz gain2_db} \
+            "two_stage at $corner"] bw1_mhz]
+        set points [::bitsiz::zcd::chain_points $sizes [dict get $::corners $corner] \
+            $::bitsiz::zcd::bench_reference 0.65 {inp_f 5e-15 inn_f 5e-15} \
+            -cells {zcd_stage1 zcd_stage2} -wiring 0]
+        set predicted [expr {[dict get $points zcd_stage1 bandwidth] / 1e6}]
+        puts [format "%s at %s: stage 1 %.3f MHz predicted, %.3f MHz measured, ratio %.3f" \
+            $name $corner $predicted $measured [expr {$predicted / $measured}]]
+        lappend ratios [expr {$predicted / $measured}]
+    }
+    return $ratios
+}
+
+test zcd_sim-1.1 {stage 1's bandwidth driving a small stage 2, within 10 % at tt and slow_hot} -body {
+    set small [::bitsiz::cells::read_sizes [file join $cases sizes two_stage.tcl]]
+    lmap ratio [two_stage small $small {tt slow_hot}] {expr {abs($ratio - 1) < 0.1}}
+} -result {1 1}
+
+test zcd_sim-1.2 {stage 1 driving a full copy of itself, within 10 % at tt} -body {
+    set copy [::bitsiz::cells::read_sizes [file join $cases sizes two_stage.tcl]]
+    dict set copy zcd_stage2 [dict get $copy zcd_stage1]
+    lmap ratio [two_stage copy $copy {tt}] {expr {abs($ratio - 1) < 0.1}}
+} -result {1}
+
+# R15: the latch term read at the slope the chain hands it
+test zcd_sim-2.1 {5 dB less chain gain raises the predicted dispersion} -body {
+    set fit [::bitsiz::latch::read]
+    set corner {process ff temp 85 vdd 1.05}
+    set dac [::bitsiz::zcd::dac_current $sizes $corner 100e-9]
+    set points [::bitsiz::zcd::chain_points $sizes $corner [dict get $dac current] 0.65 \
+        [::bitsiz::latch::input $fit $corner]]
+    set chain {}
+    dict for {cell point} $points {
+        lappend chain [dict create av [dict get $point gain] \
+            tau [expr {1 / (2 * acos(-1) * [dict get $point bandwidth])}] \
+            vsw [dict get $point vsw] vlin [dict get $point vlin]]
+    }
+    set lower $chain
+    lset lower end [dict replace [lindex $chain end] av [expr {[dict get [lindex $chain end] av] / 10 ** 0.25}]]
+    set slopes [::bitsiz::delay::log_slopes 339.3 33930 5]
+    set before [::bitsiz::zcd::spread $chain $fit $corner $slopes]
+    set after [::bitsiz::zcd::spread $lower $fit $corner $slopes]
+    puts [format "ff, 85 C: dispersion %.1f ns, %.1f ns with 5 dB less gain (latch %.1f and %.1f ns)" \
+        [expr {[dict get $before dispersion] * 1e9}] [expr {[dict get $after dispersion] * 1e9}] \
+        [expr {[dict get $before latch_dispersion] * 1e9}] [expr {[dict get $after latch_dispersion] * 1e9}]]
+    list [expr {[dict get $after dispersion] > [dict get $before dispersion]}] \
+        [expr {[lindex [dict get $after latch_slopes] 0] < [lindex [dict get $before latch_slopes] 0]}]
+} -result {1 1}
+
+test zcd_sim-2.2 {a chain that hands the latch a slope outside its fit is refused} -body {
+    set fit [::bitsiz::latch::read]
+    set corner {process tt temp 27 vdd 1.0}
+    set weak [list [dict create av 3 tau 30e-9 vsw 0.5 vlin 0.2]]
+    fails_naming {::bitsiz::zcd::spread $weak $fit $corner {339.3 33930}} "outside the latch fit"
+} -result fails
+
+# R13: the DAC's top code from the tables against its own bench
+test zcd_sim-3.1 {the DAC's top-code current within 3 % of bias_code on the schematic at tt} -body {
+    set corner [dict get $corners tt]
+    set deck [::bitsiz::ngspice::deck [::bitsiz::ngspice::bench bias_code] -corner $corner \
+        -include [list [file join $netlists zcd_bias.spice]]]
+    set result [::bitsiz::ngspice::run [file join $scratch bias_code] $deck]
+    set measured [dict get [::bitsiz::ngspice::require $result {top_na} "bias_code at tt"] top_na]
+    set predicted [expr {[dict get [::bitsiz::zcd::dac_current $sizes $corner 100e-9] current] * 1e9}]
+    puts [format "DAC top code at tt: %.1f nA predicted, %.1f nA measured" $predicted $measured]
+    expr {abs($predicted / $measured - 1) < 0.03}
+} -result 1
+
+# inputs
+test zcd_sim-4.1 {a missing fit fails and names the file} -body {
+    fails_naming {::bitsiz::zcd::predict $sizes $request -fit [file join $scratch none.tcl]} \
+        [file join $scratch none.tcl]
+} -result fails
+
+test zcd_sim-4.2 {a fit without the crossing corners fails and names the file} -body {
+    set text [text_of $::bitsiz::latch::path]
+    set kept {}
+    foreach line [split $text \n] {
+        if {![regexp {process f[fs] temp 85 vdd 0.95 } $line]} {
+            lappend kept $line
+        }
+    }
+    set path [written short_fit.tcl [join $kept \n]]
+    fails_naming {::bitsiz::zcd::predict $sizes $request -fit $path} $path
+} -result fails
+
+test zcd_sim-4.3 {a missing coefficient file fails and names the file} -body {
+    fails_naming {::bitsiz::zcd::predict $sizes $request -mismatch [file join $scratch none.tcl]} \
+        [file join $scratch none.tcl]
+} -result fails
+
+test zcd_sim-4.4 {a garbled coefficient file fails and names the file} -body {
+    set path [written garbled_mismatch.tcl "[text_of $::bitsiz::mismatch::path]\{"]
+    fails_naming {::bitsiz::zcd::predict $sizes $request -mismatch $path} $path
+} -result fails
+
+# a table folder of links to the build's tables at tt, 27 C, with stage 1's
+# pair table left out or garbled in one row
+proc table_folder {name change} {
+    set folder [file join $::scratch $name]
+    set source [file join $::bitsiz::gmid::directory tt 27]
+    set pair [file tail [::bitsiz::gmid::path tt 27 nfet_01v8_lvt 0.18 7]]
+    file mkdir [file join $folder tt 27]
+    foreach path [glob -directory $source *.tsv] {
+        set target [file join $folder tt 27 [file tail $path]]
+        if {[file tail $path] ne $pair} {
+            file link -symbolic $target $path
+        } elseif {$change eq "garbled"} {
+            set lines [split [text_of $path] \n]
+            set channel [open $target w]
+            puts -nonewline $channel [join [lreplace $lines 40 40 "0.1\t0.2\tgarbled"] \n]
+            close $channel
+        }
+    }
+    return [file join $folder tt 27 $pair]
+}
+
+proc predicted_with_tables {folder} {
+    set saved $::bitsiz::gmid::directory
+    set ::bitsiz::gmid::directory $folder
+    set ::bitsiz::gmid::cache [dict create]
+    set outcome [catch {::bitsiz::zcd::predict $::sizes $::request -corners {{process tt temp 27 vdd 1.0}}} message]
+    set ::bitsiz::gmid::directory $saved
+    set ::bitsiz::gmid::cache [dict create]
+    list $outcome $message
+}
+
+test zcd_sim-4.5 {a missing table fails and names the file} -body {
+    set table [table_folder missing missing]
+    lassign [predicted_with_tables [file dirname [file dirname [file dirname $table]]]] outcome message
+    list $outcome [expr {[string first $table $message] >= 0}]
+} -result {1 1}
+
+test zcd_sim-4.6 {a garbled table fails and names the file} -body {
+    set table [table_folder garbled garbled]
+    lassign [predicted_with_tables [file dirname [file dirname [file dirname $table]]]] outcome message
+    list $outcome [expr {[string first $table $message] >= 0}]
+} -result {1 1}
+
+test zcd_sim-4.7 {a sizes file without a stage fails and names the stage} -body {
+    set broken [dict remove $sizes zcd_stage3]
+    fails_naming {::bitsiz::zcd::predict $broken $request -corners {{process tt temp 27 vdd 1.0}}} \
+        "zcd_stage3"
+} -result fails
+
+# the command on the default sizes
+test zcd_sim-5.1 {bitsiz predict prints the worst corner of every constraint and writes its file} -body {
+    set output [file join $scratch predicted.tcl]
+    set printed [exec [info nameofexecutable] [file join $root bin bitsiz] predict --output $output]
+    set prediction [::bitsiz::data::read_dict $output]
+    set named {}
+    foreach constraint {gain bandwidth dispersion current offset headroom area} {
+        lappend named [regexp -line "^$constraint +\\S" $printed]
+    }
+    list $named [dict size [dict get $prediction corners]] [string match "# written by bitsiz predict*" \
+        [lindex [split [text_of $output] \n] 0]]
+} -result {{1 1 1 1 1 1 1} 17 1}
+
+file delete -force $scratch
+cleanupTests
