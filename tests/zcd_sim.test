@@ -81,10 +81,17 @@ proc two_stage {name sizes corners} {
             "two_stage at $corner"] bw1_mhz]
         set points [::bitsiz::zcd::chain_points $sizes [dict get $::corners $corner] \
             $::bitsiz::zcd::bench_reference 0.65 {inp_f 5e-15 inn_f 5e-15} \
-            -cells {zcd_stage1 zcd_stage2} -wiring 0]
+            -cells {zcd_stage1 zcd_stage2} -layout 0]
         set predicted [expr {[dict get $points zcd_stage1 bandwidth] / 1e6}]
-        puts [format "%s at %s: stage 1 %.3f MHz predicted, %.3f MHz measured, ratio %.3f" \
-            $name $corner $predicted $measured [expr {$predicted / $measured}]]
+
+        # beside it, stage 2's input as a fixed Miller capacitance at its DC gain
+        set first [dict get $points zcd_stage1]
+        set fixed [dict create c [dict get $points zcd_stage2 input] cgd 0.0 gain 0.0 pole 0.0]
+        set static [expr {[::bitsiz::zcd::stage_bandwidth [dict get $first gout] [dict get $first drains] \
+            [lrepeat 2 $fixed]] / 1e6}]
+        puts [format "%s at %s: stage 1 %.3f MHz predicted, %.3f MHz measured, ratio %.3f;\
+            %.3f MHz with a fixed Miller capacitance" $name $corner $predicted $measured \
+            [expr {$predicted / $measured}] $static]
         lappend ratios [expr {$predicted / $measured}]
     }
     return $ratios

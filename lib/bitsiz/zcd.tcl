@@ -192,8 +192,10 @@ namespace eval ::bitsiz::zcd {
     variable stages {zcd_stage1 zcd_stage2 zcd_stage3}
     variable slope_count 5
 
-    # wiring on each output node of stage 1 after extraction, doc/sizing.rst
-    variable wiring_f 3.35e-15
+    # What stage 1's layout adds to each output node beyond the tables'
+    # drains: its wiring, less the junction that its shared diffusion saves.
+    # It is negative, from the extracted stage's bandwidth (doc/sizing.rst).
+    variable layout_f -0.45e-15
 
     # the ideal source on the bias line of the stage and latch benches, and so of the latch fit
     variable bench_reference 630e-9
@@ -313,8 +315,8 @@ proc ::bitsiz::zcd::stage_bandwidth {gout drains loads} {
 # load on each side (the latch's input in the block).
 proc ::bitsiz::zcd::chain_points {sizes corner reference vcm last args} {
     variable stages
-    variable wiring_f
-    set options [::bitsiz::options $args [list -cells $stages -wiring $wiring_f]]
+    variable layout_f
+    set options [::bitsiz::options $args [list -cells $stages -layout $layout_f]]
     dict with options {}
     set points [dict create]
     set next ""
@@ -325,11 +327,11 @@ proc ::bitsiz::zcd::chain_points {sizes corner reference vcm last args} {
         if {$next eq ""} {
             set loads {}
             foreach side {inp_f inn_f} {
-                lappend loads [dict create c [expr {${-wiring} + [dict get $last $side]}] \
+                lappend loads [dict create c [expr {${-layout} + [dict get $last $side]}] \
                     cgd 0.0 gain 0.0 pole 0.0]
             }
         } else {
-            set loads [lrepeat 2 [dict replace $next c [expr {${-wiring} + [dict get $next c]}]]]
+            set loads [lrepeat 2 [dict replace $next c [expr {${-layout} + [dict get $next c]}]]]
         }
         dict set point loads $loads
         dict set point bandwidth [stage_bandwidth [dict get $point gout] [dict get $point drains] $loads]
@@ -695,14 +697,14 @@ proc ::bitsiz::zcd::accepted {rows} {
 }
 
 proc ::bitsiz::zcd::checks_table {rows} {
-    set lines [list [format "%-11s %-18s %10s %10s %8s %9s  %-8s %s" constraint corner value bound margin \
+    set lines [list [format "%-11s %-26s %10s %14s %8s %9s  %-8s %s" constraint corner value bound margin \
         slack verdict "decided by"]]
     foreach row $rows {
         dict with row {}
         set verdict [expr {$slack >= 0 ? "met" : ($crossing ? "short" : "unmet")}]
         set where [expr {$crossing ? "$corner (crossing)" : $corner}]
-        lappend lines [format "%-11s %-18s %10.4g %10.4g %8.4g %9.4g  %-8s %s" $constraint $where \
-            $value [expr {$sense eq "min" ? "$bound" : "$bound"}] $margin $slack $verdict "$what ($unit)"]
+        lappend lines [format "%-11s %-26s %10.4g %4s %9.4g %8.4g %9.4g  %-8s %s" $constraint $where \
+            $value $sense $bound $margin $slack $verdict "$what ($unit)"]
     }
     join $lines \n
 }
@@ -824,11 +826,11 @@ proc ::bitsiz::zcd::signoff_corners {path} {
 }
 
 # Stage 1 as its own benches run it, an ideal 630 nA on the bias line and
-# 5 fF a side, with the wiring of its extraction, beside signoff's
+# 5 fF a side, with its layout's net adder, beside signoff's
 # measurements of the extracted cell. The DAC's top code is set beside
 # its own bench.
 proc ::bitsiz::zcd::stage1_comparison {sizes request mismatch runs corners} {
-    variable wiring_f
+    variable layout_f
     variable bench_reference
     set values [file join $runs values.csv]
     if {![file readable $values]} {
@@ -854,7 +856,7 @@ proc ::bitsiz::zcd::stage1_comparison {sizes request mismatch runs corners} {
             error "$values has no stage 1 offset at $name"
         }
         set point [stage_point $sizes zcd_stage1 $corner -reference $bench_reference \
-            -vcm [dict get $request vcm_v] -load_f [expr {5e-15 + $wiring_f}]]
+            -vcm [dict get $request vcm_v] -load_f [expr {5e-15 + $layout_f}]]
         set predicted [dict create \
             gain_db [dict get $point gain_db] \
             bw_mhz [expr {[dict get $point bandwidth] / 1e6}] \
