@@ -827,8 +827,9 @@ proc ::bitsiz::zcd::signoff_corners {path} {
 
 # Stage 1 as its own benches run it, an ideal 630 nA on the bias line and
 # 5 fF a side, with its layout's net adder, beside signoff's
-# measurements of the extracted cell. The DAC's top code is set beside
-# its own bench.
+# measurements of the extracted cell. The measured output node is the
+# predicted output conductance over 2 pi times the measured bandwidth. The
+# DAC's top code is set beside its own bench.
 proc ::bitsiz::zcd::stage1_comparison {sizes request mismatch runs corners} {
     variable layout_f
     variable bench_reference
@@ -866,14 +867,16 @@ proc ::bitsiz::zcd::stage1_comparison {sizes request mismatch runs corners} {
             offset_mv [expr {[stage_offset $mismatch $sizes zcd_stage1 $point] * 1e3}] \
             top_na [expr {[dict get [dac_current $sizes $corner \
                 [expr {[dict get $request bias iref_na] * 1e-9}]] current] * 1e9}]]
-        set measured [dict merge $ac $transfer $dac [dict create offset_mv [dict get $offsets $name]]]
+        set measured [dict merge $ac $transfer $dac [dict create offset_mv [dict get $offsets $name] \
+            node_ff [expr {[dict get $point gout] / (2 * acos(-1) * [dict get $ac bw_mhz] * 1e6) * 1e15}]]]
+        dict set predicted node_ff [expr {[dict get $point cout] * 1e15}]
         dict set comparison $name [dict create predicted $predicted measured $measured]
     }
     return $comparison
 }
 
 proc ::bitsiz::zcd::stage1_table {comparison} {
-    set labels {gain_db "gain (dB)" bw_mhz "bandwidth (MHz)" vsw_mv "VSW (mV)" vlin_mv "Vlin (mV)"
+    set labels {gain_db "gain (dB)" bw_mhz "bandwidth (MHz)" node_ff "output node (fF)" vsw_mv "VSW (mV)" vlin_mv "Vlin (mV)"
         tail_vds_mv "tail VDS (mV)" offset_mv "offset sigma (mV)" top_na "DAC top code (nA)"}
     set lines [list [format "%-10s %-18s %10s %10s %7s" corner figure predicted measured ratio]]
     dict for {corner both} $comparison {
