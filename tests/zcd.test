@@ -223,6 +223,14 @@ test zcd-5.1 {a missing sizes file fails and names it} -body {
     fails_naming {::bitsiz::cells::read_sizes [file join $scratch none.tcl]} [file join $scratch none.tcl]
 } -result fails
 
+test zcd-5.5 {a sizes file that is not a dict fails and names it} -body {
+    set path [file join $scratch odd.tcl]
+    set channel [open $path w]
+    puts $channel "zcd_stage1 {pair {}} zcd_stage2"
+    close $channel
+    fails_naming {::bitsiz::cells::read_sizes $path} "$path does not hold a dict"
+} -result fails
+
 test zcd-5.2 {the designed cells are filled in from their own files} -body {
     set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
     list [dict exists $sizes zcd_latch pair] [dict exists $sizes zcd_bias diode] \

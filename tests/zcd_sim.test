@@ -229,6 +229,14 @@ test zcd_sim-4.7 {a sizes file without a stage fails and names the stage} -body 
         "zcd_stage3"
 } -result fails
 
+# R2: a short pair at slow cold leaves its tail no room at all
+test zcd_sim-4.8 {a 1 x 0.15 um pair cannot be evaluated at ss, -40 C, and the error names the corner} -body {
+    set short $sizes
+    dict set short zcd_stage3 pair {model nfet_01v8_lvt w_um 1 l_um 0.15 fingers 1}
+    set outcome [catch {::bitsiz::zcd::predict $short $request -corners {{process ss temp -40 vdd 0.95}}} message]
+    list $outcome [string match "at ss -40 C 0.95 V: zcd_stage3: *" $message]
+} -result {1 1}
+
 # the command on the default sizes
 test zcd_sim-5.1 {bitsiz predict prints the worst corner of every constraint and writes its file} -body {
     set output [file join $scratch predicted.tcl]
