@@ -20,9 +20,23 @@ proc fails_naming {script word} {
     expr {[string first $word $message] >= 0 ? 1 : $message}
 }
 
+# good.tcl with one replacement, written to a scratch file
+proc edited {from to} {
+    set channel [open [file join $::cases good.tcl] r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "good.tcl holds no '$from'"
+    }
+    set path [file join $::scratch edited-[incr ::edits].tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
 # the reader's errors name the file as well as the fault
-proc fails_reading {name word} {
-    set path [file join $::cases $name]
+proc fails_reading {path word} {
     if {![catch {::bitsiz::mismatch::read $path} message]} {
         return "no error"
     }
@@ -52,27 +66,31 @@ test mismatch-1.1 {a good file is read and gives its coefficients} -body {
     {avt_mv_um 15.4 avt_se 0.63 abeta_pct_um 2.2 abeta_se 0.09 correlation 0.999}}
 
 test mismatch-1.2 {a missing file fails naming the command that builds it} -body {
-    list [fails_reading none.tcl none.tcl] [fails_reading none.tcl "bitsiz tables"]
+    set none [file join $scratch none.tcl]
+    list [fails_reading $none none.tcl] [fails_reading $none "bitsiz tables"]
 } -result {1 1}
 
 test mismatch-1.3 {a file of another kind fails} -body {
-    fails_reading wrong_kind.tcl "not a mismatch file"
+    fails_reading [edited "kind {bitsiz mismatch 1}" "kind {bitsiz latch fit 2}"] "not a mismatch file"
 } -result 1
 
 test mismatch-1.4 {a missing length fails} -body {
-    fails_reading missing_length.tcl "no nfet_01v8_lvt at L 2 um"
+    fails_reading [edited "        2 {avt_mv_um 8 avt_se 0.33 abeta_pct_um 0.13 abeta_se 0.005 sigma_vt_mv 4 vt_mv 466 correlation -0.95}\n" ""] \
+        "no nfet_01v8_lvt at L 2 um"
 } -result 1
 
 test mismatch-1.5 {a garbled number fails} -body {
-    fails_reading garbled.tcl "pfet_01v8_lvt L 1 um has abeta_pct_um '2.1.7'"
+    fails_reading [edited "abeta_pct_um 2.17 " "abeta_pct_um 2.1.7 "] "pfet_01v8_lvt L 1 um has abeta_pct_um '2.1.7'"
 } -result 1
 
 test mismatch-1.6 {a zero coefficient fails} -body {
-    fails_reading zero.tcl "nfet_01v8_lvt L 0.5 um has avt_mv_um '0', not a positive number"
+    fails_reading [edited "0.5 \{avt_mv_um 7.2 " "0.5 \{avt_mv_um 0 "] \
+        "nfet_01v8_lvt L 0.5 um has avt_mv_um '0', not a positive number"
 } -result 1
 
 test mismatch-1.7 {a correlation past 1 fails} -body {
-    fails_reading correlation.tcl "correlation '1.02'"
+    fails_reading [edited "sigma_vt_mv 5.4 vt_mv 409 correlation 0.999" "sigma_vt_mv 5.4 vt_mv 409 correlation 1.02"] \
+        "correlation '1.02'"
 } -result 1
 
 test mismatch-1.8 {a file without a device fails} -body {
