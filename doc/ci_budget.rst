@@ -106,6 +106,13 @@ The bias DAC adds one bench, ``bias_code``, at every corner and for 40 mismatch 
 
 The whole of CI was timed at commit 6b23d59, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 847 s wall and 1451 CPU-seconds on two cores, and exited 0. The tables took 188 s of it (the line that ``bitsiz tables`` prints), against 93 s with 36 geometries at commit 369fb63. The added length is not the cause. ngspice alone takes 29.4 CPU-seconds on the tt deck with 39 geometries and 30.3 with the former 36 (``/usr/bin/time taskset -c 5 ngspice -b`` on the deck that ``bitsiz::gmid::deck tt`` writes, with and without the 4 um length, one run each at commit 6b23d59), where the same 36 took 20.6 at commit 5039108. The fit took 137 s and signoff's zcd spec check 350 s, against 86 s and 238 s at commit 369fb63. The same deck took half as long again as it did then, so the machine ran slower, and the new bench adds about 1.4 CPU-minutes.
 
+Run with the predictor
+----------------------
+
+The request reader, the mismatch coefficients, the latch fit over its whole range and the block predictor add to the build and to the tests. ``bitsiz tables`` runs the mismatch Monte Carlo as a sixth process, about 22 CPU-seconds and 1.5 GB (``doc/tables.rst``). The latch fit now runs three benches at 17 corners, 51 processes where there were 30, with 11 slopes each from 0.3393 V/us. ``bitsiz predict`` on the default sizes takes about 45 s of one core, most of it reading the tables that the 17 corners need, and ``tests/zcd_sim.test`` and ``tests/latch_sim.test`` run ngspice besides.
+
+The whole of CI was timed at commit 4cd39cb, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 1107 s wall and 1812 CPU-seconds on two cores, and exited 0. The tables took 155 s of it and the fit 240 s (the lines that each command prints), and ``bitsiz predict`` 46.7 s. On eight cores, at commit 8fc0704, CI took 535 s.
+
 Scaled to the whole block
 -------------------------
 

@@ -21,7 +21,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - At ss, -40 C, 0.95 V a short or small input pair leaves its tail under four thermal voltages, and the tables had no VSB axis.
      - high
      - vcm_v of 0.65 V, a VSB axis in the tables, tail and load headroom held by the sizer, tail VDS printed by the ac bench.
-     - Stage 1 is sized in ``doc/stage1.rst`` for 114 mV of tail VDS at ss, -40 C, 0.95 V (117.6 mV after extraction at slow_cold), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The tables hold VSB to 0.5 V (``doc/tables.rst``). The predictor checks the rule for every stage's tail, CMFB tail and loads at every evaluation corner (``tests/zcd.test``, zcd-1.6 and zcd-2.6, ``doc/sizing.rst``); the sizer that holds it in its search is not built yet (step 5).
+     - Stage 1 is sized in ``doc/stage1.rst`` for 114 mV of tail VDS at ss, -40 C, 0.95 V (117.6 mV after extraction at slow_cold), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The tables hold VSB to 0.5 V (``doc/tables.rst``). The predictor checks the rule for every stage's tail, CMFB tail and loads at every evaluation corner (``tests/zcd.test``, zcd-1.6 and zcd-2.6, ``doc/sizing.rst``), and a 1 x 0.15 um pair at ss, -40 C, 0.95 V pushes its tail off the tables, an error that names the corner and the stage (``tests/zcd_sim.test``, zcd_sim-4.8). The sizer that holds the rule in its search is not built yet (step 5).
    * - R3
      - A pair sized at 25 per volt of gm/ID at tt has no gm/ID entry in the 85 C tables.
      - high

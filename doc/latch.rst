@@ -283,7 +283,7 @@ A slope outside the fit is refused with an error that names the slope, the corne
 
 The delay is convex in log slope, so linear interpolation reads high between points. ``tests/latch_sim.test`` runs ``latch_fire`` at tt at 21 slopes over the same range, every second one halfway in log slope between fitted points, and holds the fit within 1 ns of it (latch_sim-1.2). The fit reads 0.82 ns high at 0.451 V/us, 0.41 ns at 4.38 V/us and at most 0.25 ns above 7 V/us. The same comparison at ff, 85 C, 0.95 V gave at most 0.85 ns. With 9 points, against runs at 17 slopes, it gave 1.33 ns at tt and 1.26 ns at ff, 85 C, 0.95 V, so 11 points are used.
 
-``tclsh bin/bitsiz fit latch --output build/runs/latchfit/latch.tcl --runs build/runs/latchfit/runs --workers 2`` took 257 s on two workers and gives:
+``tclsh bin/bitsiz fit latch --output build/runs/latchfit/latch.tcl --runs build/runs/latchfit/runs --workers 2``, with the code of commit 8fc0704, took 257 s on two workers and gives:
 
 .. list-table::
    :header-rows: 1

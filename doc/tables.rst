@@ -103,7 +103,7 @@ Stage 1 is evaluated at all 15 process and temperature pairs of the tables, each
 Stage 1 predicted from the tables
 ---------------------------------
 
-From the tables alone, ``bitsiz::zcd::stage_point`` solves stage 1's bias at a corner: the diode at 630 nA, the tail node by iteration between the tail's current and the pair's VGS at half of it (with the pair's VSB at the tail node), the loads at the pair's current, and the CMFB's tail, sense pair, reference device and diode load. It takes both outputs at VCM. The output conductance is the pair's and a load's gds, and the output capacitance their drain capacitances, the gate of one CMFB sense device and the 5 fF load.
+From the tables alone, ``bitsiz::zcd::stage_point`` solves a stage's bias at a corner: the diode at the reference current it is given (630 nA, as the stage benches' ideal source, in the comparisons below, and the DAC's predicted top code in the block, ``doc/sizing.rst``), the tail node by iteration between the tail's current and the pair's VGS at half of it (with the pair's VSB at the tail node), the loads at the pair's current, and the CMFB's tail, sense pair, reference device and diode load. It takes both outputs at VCM. The output conductance is the pair's and a load's gds, and the output capacitance their drain capacitances, the gate of one CMFB sense device and the 5 fF load.
 
 The measured figures are an operating point of the schematic netlist (``benches/stage_op.sp``) and ``benches/stage_ac.sp``, both on the netlist that ``bitsiz views`` writes. CI printed the same table at commit 10f4f05. The ratio of the gain is taken on the linear gain.
 
@@ -211,7 +211,7 @@ The file holds the kit, the corner, the seed, the count, the width and the bias,
    * - correlation
      - correlation of the threshold and beta shares
 
-The figures below are those of ``tclsh bin/bitsiz tables --processes '' --directory build/runs/mismatch/full``, which builds the coefficient file alone, as the command's own worker does. ``tclsh bin/bitsiz tables --processes 'tt ss' --workers 2 --directory build/runs/mismatch/cmd2``, which runs it after two table processes, wrote the same file byte for byte. The run took 22.1 s of one core (20.4 s user and 1.7 s system, three runs between 21 and 24 s) and 1.5 GB of memory, measured with ``/usr/bin/time``. Its cost grows with the square of the instance count, because the kit's model cards are copied into every instance, and 400 instances a length (``::bitsiz::mismatch::build -count 400``) took 39 s.
+The figures below are those of ``tclsh bin/bitsiz tables --processes '' --directory build/runs/mismatch/full`` with the code of commit 8fc0704, which builds the coefficient file alone, as the command's own worker does. ``make tables`` in CI at that commit wrote the same figures. ``tclsh bin/bitsiz tables --processes 'tt ss' --workers 2 --directory build/runs/mismatch/cmd2``, which runs it after two table processes, wrote the same file byte for byte. The run took 22.1 s of one core (20.4 s user and 1.7 s system, three runs between 21 and 24 s) and 1.5 GB of memory, measured with ``/usr/bin/time``. Its cost grows with the square of the instance count, because the kit's model cards are copied into every instance, and 400 instances a length (``::bitsiz::mismatch::build -count 400``) took 39 s.
 
 .. list-table::
    :header-rows: 1
