@@ -24,7 +24,7 @@ namespace eval ::bitsiz::cells {
     # drawn yet, so they have no views
     variable copies {zcd_stage2 zcd_stage1 zcd_stage3 zcd_stage1}
 
-    # cells whose sizes are designed by hand and kept apart from the sizer's
+    # cells whose sizes come from their own design pages and stay apart from the sizer's
     variable designed {zcd_latch zcd_bias}
 
     # instance, role, drain, gate, source, bulk

@@ -1,4 +1,4 @@
-# hand-written in the layout of build/tables/mismatch.tcl, round figures
+# test fixture in the layout of build/tables/mismatch.tcl, with round made-up figures
 kind {bitsiz mismatch 1}
 kit sky130A
 process tt
