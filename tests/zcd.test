@@ -260,5 +260,51 @@ test zcd-5.4 {a sizes file that holds the designed cells keeps its own} -body {
     dict get [::bitsiz::cells::read_sizes $path] zcd_latch pair fingers
 } -result 3
 
+# sign-off corners and the comparison's inputs
+test zcd-6.1 {the locked limits give the seven sign-off corners} -body {
+    set corners [::bitsiz::zcd::signoff_corners [file join $root signoff zcd.limits.toml]]
+    list [dict keys $corners] [dict get $corners slow_cold]
+} -result {{tt slow_cold slow_hot fast_cold fast_hot slow_fast fast_slow} {process ss vdd 0.95 temp -40}}
+
+test zcd-6.2 {a corner without its supply fails} -body {
+    set path [file join $scratch limits.toml]
+    set channel [open $path w]
+    puts $channel "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n\n\[\[spec\]\]\nvdd = 1.0"
+    close $channel
+    fails_naming {::bitsiz::zcd::signoff_corners $path} "a corner has no vdd"
+} -result fails
+
+test zcd-6.3 {a limits file without corners, or a missing one, fails and names it} -body {
+    set path [file join $scratch empty.toml]
+    set channel [open $path w]
+    puts $channel "kind = \"analog\""
+    close $channel
+    list [fails_naming {::bitsiz::zcd::signoff_corners $path} "$path holds no corner"] \
+        [fails_naming {::bitsiz::zcd::signoff_corners [file join $scratch none.toml]} none.toml]
+} -result {fails fails}
+
+test zcd-6.4 {a comparison without signoff's figures fails and names the file} -body {
+    set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+    fails_naming {::bitsiz::zcd::stage1_comparison $sizes $request {} $scratch {tt {process tt temp 27 vdd 1.0}}} \
+        [file join $scratch values.csv]
+} -result fails
+
+test zcd-6.5 {a comparison without a corner's offset fails and names the corner} -body {
+    set runs [file join $scratch runs]
+    foreach {bench text} {stage_ac "gain_db = 24.5\nbw_mhz = 5.0\ntail_vds_mv = 211" \
+            stage_transfer "vsw_mv = 521\nvlin_mv = 81" bias_code "top_na = 633"} {
+        file mkdir [file join $runs $bench tt]
+        set channel [open [file join $runs $bench tt run.log] w]
+        puts $channel $text
+        close $channel
+    }
+    set channel [open [file join $runs values.csv] w]
+    puts $channel "row,where,value,unit,netlist\nstage1_alone_offset,\"slow_cold, sigma of 40 samples\",3.7,mV,layout"
+    close $channel
+    set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+    fails_naming {::bitsiz::zcd::stage1_comparison $sizes $request {} $runs {tt {process tt temp 27 vdd 1.0}}} \
+        "has no stage 1 offset at tt"
+} -result fails
+
 file delete -force $scratch
 cleanupTests

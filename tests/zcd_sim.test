@@ -65,7 +65,9 @@ proc renamed_stage {name sizes cell} {
 }
 
 # R16: stage 1 driving a stage 2, measured on the schematic, beside the
-# chain's own prediction with stage 2's Miller input through its own pole
+# chain's own prediction with stage 2's Miller input through its own pole.
+# Stage 1 is simulated from the build's netlist, so its sizes are the
+# default file's and only stage 2 is changed.
 proc two_stage {name sizes corners} {
     set second [renamed_stage zcd_stage2 $sizes zcd_stage2]
     set bench [text_of [file join $::cases zcd two_stage.sp]]
@@ -98,13 +100,13 @@ proc two_stage {name sizes corners} {
 }
 
 test zcd_sim-1.1 {stage 1's bandwidth driving a small stage 2, within 10 % at tt and slow_hot} -body {
-    set small [::bitsiz::cells::read_sizes [file join $cases sizes two_stage.tcl]]
+    set small [dict merge $sizes [::bitsiz::data::read_dict [file join $cases sizes small_stage2.tcl]]]
     lmap ratio [two_stage small $small {tt slow_hot}] {expr {abs($ratio - 1) < 0.1}}
 } -result {1 1}
 
 test zcd_sim-1.2 {stage 1 driving a full copy of itself, within 10 % at tt} -body {
-    set copy [::bitsiz::cells::read_sizes [file join $cases sizes two_stage.tcl]]
-    dict set copy zcd_stage2 [dict get $copy zcd_stage1]
+    set copy $sizes
+    dict set copy zcd_stage2 [dict get $sizes zcd_stage1]
     lmap ratio [two_stage copy $copy {tt}] {expr {abs($ratio - 1) < 0.1}}
 } -result {1}
 
