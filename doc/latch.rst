@@ -153,9 +153,9 @@ Tracking, the latch draws its tail current. Held at the crossing it draws the ta
 Speed
 -----
 
-X carries the sense device's gate and the drains of M1 and M3. At the crossing the sense gate is 4.75 fF (``cd doc/latch && ngspice -b node_x.sp`` after ``make views``, at commit 369fb63), well under its oxide capacitance of about 17 fF because the device sits in weak inversion, and with the drains' junctions X comes to about 6 fF. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 6 fF, gm = 1.35 uS and a = 1.65 V/us this is 49 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 6 fF, so 0.45 V takes about 28 ns. The fit below gives 99.0 ns at 1.65 V/us and 76.6 ns at 36.9 V/us at tt on the schematic, so X accounts for about half of the delay. Most of the rest is Y, which must rise against the limit stack while M10's current is still growing, and which carries the NOR gate's 1 x 1 um PMOS input, in inversion while Y is low. The logic after Y adds a few nanoseconds.
+X carries the sense device's gate and the drains of M1 and M3. At the crossing the sense gate is 4.75 fF (``cd doc/latch && ngspice -b node_x.sp`` after ``make views``, at commit 369fb63), well under its oxide capacitance of about 17 fF because the device sits in weak inversion, and with the drains' junctions X comes to about 6 fF. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 6 fF, gm = 1.35 uS and a = 1.65 V/us this is 49 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 6 fF, so 0.45 V takes about 28 ns. The fit below, read with ``::bitsiz::latch::delay``, gives 99.0 ns at 1.65 V/us and 76.6 ns at 36.9 V/us at tt on the schematic, so X accounts for about half of the delay. Most of the rest is Y, which must rise against the limit stack while M10's current is still growing, and which carries the NOR gate's 1 x 1 um PMOS input, in inversion while Y is low. The logic after Y adds a few nanoseconds.
 
-The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. Over the ends that stage 1 delivers, the fit below gives 3.2 ns at ss, -40 C (2.69 to 34.4 V/us) and 36.5 ns at ff, 85 C (1.08 to 36 V/us) on the schematic, and extraction gives 2.3 ns at slow_cold and 38.1 ns at fast_hot. Between the ends of the fit's whole range, 0.3393 and 100 V/us, the delay falls by 59.2 ns at ss, -40 C and by 80.0 ns at ff, 85 C, 1.05 V, so the chain must hand the latch slopes well above the range's slow end. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
+The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. Over the ends that stage 1 delivers, the fit below, read the same way, gives 3.2 ns at ss, -40 C (2.69 to 34.4 V/us) and 36.5 ns at ff, 85 C (1.08 to 36 V/us) on the schematic, and extraction gives 2.3 ns at slow_cold and 38.1 ns at fast_hot. Between the ends of the fit's whole range, 0.3393 and 100 V/us, the delay falls by 59.2 ns at ss, -40 C and by 80.0 ns at ff, 85 C, 1.05 V, so the chain must hand the latch slopes well above the range's slow end. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
 
 Layout
 ------

@@ -67,12 +67,12 @@ Stages
    * - headroom
      - tail VDS, CMFB tail VDS and load VSD, each less four thermal voltages and 30 mV
 
-Past its input range the pair's far side falls to the tail node while the CMFB, now steered by the higher output alone, holds that output near VCM. The DC transfer of stage 1's schematic shows both (``tclsh doc/sizing/transfer_nodes.tcl`` at commit 8fc0704, at tt, slow_cold, fast_hot, slow_fast and fast_slow): at 0.15 V of input the low output sits 0.8 to 3.5 mV above the tail node, the tail node 55 to 58 mV below its level at balance, and the high output 21 to 39 mV above VCM. VSW is therefore read as VCM less the tail node at balance, plus Vlin, which stands for the tail node's fall and the high side's rise together. The comparison with ``stage_transfer`` after extraction is in the last table.
+Past its input range the pair's far side falls to the tail node while the CMFB, now steered by the higher output alone, holds that output near VCM. The DC transfer of stage 1's schematic shows both (``tclsh doc/sizing/transfer_nodes.tcl`` at commit 6dfb6fa, at tt, slow_cold, fast_hot, slow_fast and fast_slow): at 0.15 V of input the low output sits 0.8 to 3.5 mV above the tail node, the tail node 55 to 58 mV below its level at balance, and the high output 21 to 39 mV above VCM. VSW is therefore read as VCM less the tail node at balance, plus Vlin, which stands for the tail node's fall and the high side's rise together. The comparison with ``stage_transfer`` after extraction is in the last table.
 
 Loads
 -----
 
-Each output carries its stage's own drains (pair and load drains, and the gate of one CMFB sense device), what the layout adds, and the next stage's input (finding R16). The tables' drain capacitance is that of a one-finger device with 0.29 um of diffusion on each side, as the schematic netlists draw it. Stage 1's layout shares the diffusion between the fingers of its pair and loads, so it saves part of that junction, and adds its wiring. Its extraction (``signoff extract signoff/zcd.toml zcd_stage1`` at commit 8fc0704) puts 3.48 fF of wiring on OUTP (0.533 fF to VDD, 1.023 fF to VSS, 0.181 fF to the CMFB tail, 0.186 fF to the tail, 0.407 fF to VP, and 0.576 fF to OUTN, counted twice for a differential signal) and 3.22 fF on OUTN, yet the extracted stage is faster than its schematic (5.00 against 4.87 MHz at tt). The net adder is read from the extracted stage's bandwidth at each sign-off corner, as gout / (2 pi BW) less the tables' drains and the bench's 5 fF, from the ``stage_ac`` runs of ``signoff run signoff/zcd.toml`` at commit 8fc0704:
+Each output carries its stage's own drains (pair and load drains, and the gate of one CMFB sense device), what the layout adds, and the next stage's input (finding R16). The tables' drain capacitance is that of a one-finger device with 0.29 um of diffusion on each side, as the schematic netlists draw it. Stage 1's layout shares the diffusion between the fingers of its pair and loads, so it saves part of that junction, and adds its wiring. Its extraction (``signoff extract signoff/zcd.toml zcd_stage1`` at commit 6dfb6fa) puts 3.48 fF of wiring on OUTP (0.533 fF to VDD, 1.023 fF to VSS, 0.181 fF to the CMFB tail, 0.186 fF to the tail, 0.407 fF to VP, and 0.576 fF to OUTN, counted twice for a differential signal) and 3.22 fF on OUTN, yet the extracted stage is faster than its schematic (5.00 against 4.87 MHz at tt). The net adder is read from the extracted stage's bandwidth at each sign-off corner, as gout / (2 pi BW) less the tables' drains and the bench's 5 fF. The table below is the measured output node of the comparison in the last section (signoff's runs at commit 4cd39cb) less the predicted one, plus the -0.45 fF that the prediction holds:
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ The loads were checked against a schematic run of stage 1 driving a stage 2 (``t
      - 1.013
      - 0.800
 
-The figures are printed by ``tclsh tests/all.tcl -files zcd_sim.test`` at commit 9515463. zcd_sim-1.1 holds the first two within 10 %, and zcd_sim-1.2 the third. Stage 1 alone into 5 fF has 4.87 MHz at tt on the schematic (``doc/stage1.rst``), so the small stage 2 costs it 45 % of its bandwidth. The last column takes the next stage's input as a fixed capacitance, Cgs + Cgb + (1 + AV) Cgd at its DC gain. It reads 11 % high with the small stage 2, whose own pole lies close to stage 1's, and 11 % high with the copy.
+The figures are printed by ``tclsh tests/all.tcl -files zcd_sim.test`` at commits 9515463 and 6dfb6fa, alike. zcd_sim-1.1 holds the first two within 10 %, and zcd_sim-1.2 the third. Stage 1 alone into 5 fF has 4.87 MHz at tt on the schematic (``doc/stage1.rst``), so the small stage 2 costs it 45 % of its bandwidth. The last column takes the next stage's input as a fixed capacitance, Cgs + Cgb + (1 + AV) Cgd at its DC gain. It reads 11 % high with the small stage 2, whose own pole lies close to stage 1's, and 11 % high with the copy.
 
 Dispersion
 ----------
