@@ -6,28 +6,48 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
 endif
 
-SIZES = designs/zcd/sizes.tcl $(wildcard sizes/*.tcl)
 PACKAGE = $(filter-out lib/bitsiz/layout.tcl,$(wildcard lib/bitsiz/*.tcl))
+DESIGNED_SIZES = $(wildcard sizes/*.tcl)
 STAGES = zcd_stage1
-CELLS = $(STAGES) zcd_latch zcd_bias
+DESIGNED = zcd_latch zcd_bias
+CELLS = $(STAGES) $(DESIGNED)
 
+# the sizer's choice; every stage view and layout follows from it
+SIZED = build/views/zcd/sizes.tcl build/views/zcd/predicted.tcl
+
+views_of = $(foreach cell,$(1),build/views/zcd/$(cell).sch build/views/zcd/$(cell).sym build/netlist/$(cell).spice)
+DESIGNED_VIEWS = $(call views_of,$(DESIGNED))
+STAGE_VIEWS = $(call views_of,$(STAGES))
 VIEWS = $(foreach cell,$(CELLS),build/views/zcd/$(cell).sch build/views/zcd/$(cell).sym)
-NETLISTS = $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
 LAYOUTS = $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 ABSTRACTS = $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 
-.PHONY: all views layout tables fits recompute predict test unit signoff designs clean
+# stage 1 as committed, for the latch fit's deck and the recomputation,
+# which the sizer reads and so must come before it
+COMMITTED = build/committed/netlist/zcd_stage1.spice
 
-all: views layout
+.PHONY: all views layout tables fits recompute size predict test unit signoff designs clean
 
-views: $(VIEWS) $(NETLISTS)
+# the ZCD is sized before anything of its stages is drawn
+all: size views layout
 
-$(VIEWS) $(NETLISTS) &: $(SIZES) $(PACKAGE) bin/bitsiz
-	$(TCLSH) bin/bitsiz views --sizes designs/zcd/sizes.tcl
+views: $(DESIGNED_VIEWS) $(STAGE_VIEWS)
+
+$(DESIGNED_VIEWS) &: $(DESIGNED_SIZES) $(PACKAGE) bin/bitsiz
+	$(TCLSH) bin/bitsiz views --cells "$(DESIGNED)"
+
+$(STAGE_VIEWS) &: $(SIZED) $(PACKAGE) bin/bitsiz
+	$(TCLSH) bin/bitsiz views --sizes build/views/zcd/sizes.tcl --cells "$(STAGES)"
+
+$(COMMITTED): designs/zcd/sizes.tcl $(PACKAGE) bin/bitsiz
+	$(TCLSH) bin/bitsiz views --sizes designs/zcd/sizes.tcl --cells zcd_stage1 --build build/committed
 
 layout: $(LAYOUTS) $(ABSTRACTS)
 
-build/gds/%.gds build/lef/%.lef: layout/%.tcl lib/bitsiz/layout.tcl $(SIZES) $(PACKAGE)
+$(foreach cell,$(STAGES),build/gds/$(cell).gds build/lef/$(cell).lef): $(SIZED)
+$(foreach cell,$(DESIGNED),build/gds/$(cell).gds build/lef/$(cell).lef): $(DESIGNED_SIZES)
+
+build/gds/%.gds build/lef/%.lef: layout/%.tcl lib/bitsiz/layout.tcl $(PACKAGE)
 	$(MAGIC) layout/$*.tcl < /dev/null
 
 # gm/ID tables, five processes side by side; the tests read them
@@ -43,16 +63,29 @@ FITS = build/fits/latch.tcl
 
 fits: $(FITS)
 
-$(FITS): $(NETLISTS) benches/latch_fire.sp benches/latch_current.sp benches/latch_input.sp \
-		specs/zcd.tcl lib/bitsiz/latch.tcl lib/bitsiz/ngspice.tcl bin/bitsiz
+$(FITS): build/netlist/zcd_latch.spice $(COMMITTED) benches/latch_fire.sp benches/latch_current.sp \
+		benches/latch_input.sp specs/zcd.tcl lib/bitsiz/latch.tcl lib/bitsiz/ngspice.tcl bin/bitsiz
 	$(TCLSH) bin/bitsiz fit latch
 
-unit: tables fits
-	$(TCLSH) tests/all.tcl
+# the thesis's figure 3.11, with the committed stage 1's own Vlin
+RECOMPUTE = build/recompute.tcl
 
-# the thesis's figure 3.11, with stage 1's own Vlin from its schematic netlist
-recompute: views
+recompute: $(RECOMPUTE)
+
+$(RECOMPUTE): $(COMMITTED) benches/stage_transfer.sp lib/bitsiz/delay.tcl bin/bitsiz
 	$(TCLSH) bin/bitsiz recompute
+
+# The three stages for least area within every constraint. The default
+# request is out of reach of the stage circuit (doc/sizing.rst, Reach), so
+# the build takes the candidate of least shortfall, which the sizer prints,
+# and the rows it misses stay in signoff/pending.
+size: $(SIZED)
+
+$(SIZED) &: $(TABLES) $(FITS) $(RECOMPUTE) specs/zcd.tcl $(DESIGNED_SIZES) $(PACKAGE) bin/bitsiz
+	$(TCLSH) bin/bitsiz size --best 1
+
+unit: tables fits views
+	$(TCLSH) tests/all.tcl
 
 # the second run goes ahead when the first fails, so both verdicts are printed
 signoff: all
@@ -62,15 +95,15 @@ signoff: all
 	done; \
 	exit $$status
 
-# every figure of the default sizes at every evaluation corner
+# every figure of the committed sizes at every evaluation corner
 predict: tables fits
 	$(TCLSH) bin/bitsiz predict --output build/predicted.tcl
 
 test: unit recompute predict signoff
 
-# refresh the committed copies of the generated views
-designs: views layout
-	cp $(VIEWS) $(ABSTRACTS) designs/zcd/
+# refresh the committed copies of the sizer's choice and the generated views
+designs: size views layout
+	cp $(SIZED) $(VIEWS) $(ABSTRACTS) designs/zcd/
 
 clean:
 	rm -rf build

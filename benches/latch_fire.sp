@@ -22,6 +22,9 @@ Xstage vdd 0 sp sn s1p s1n vcm bias zcd_stage1
 .param fastest=0
 .csparam slowest={slowest}
 .csparam fastest={fastest}
+* the level the ramp starts from in V, stage 1's clamp where it is 0
+.param start=0
+.csparam start={start}
 .param vstart=0.5
 .param slope=1e6
 .param tstart=400n
@@ -72,7 +75,12 @@ if fastest > 0
 end
 let gain_db = 60 * log10($av)
 echo "chain_gain_db = $&gain_db"
-alterparam vstart = $vsw
+let from = $vsw
+if start > 0
+  let from = start
+end
+set from = $&from
+alterparam vstart = $from
 
 let k = 0
 while k < points
@@ -80,7 +88,7 @@ while k < points
   let slope = least * (greatest / least)^(k / (points - 1))
   alterparam slope = $&slope
   reset
-  let tcross = 400e-9 + $vsw / slope
+  let tcross = 400e-9 + $from / slope
   let tstop = tcross + 1e-6
   tran 0.5n $&tstop 0 0.5n
 

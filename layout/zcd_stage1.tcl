@@ -147,6 +147,17 @@ proc ::bitsiz::layout::zcd_stage1::draw {devices} {
     foreach x $walls {
         tap_strip p $x $pair_bar [expr {$x + $rule(tap)}] $ceiling
     }
+
+    # an outer side that falls just short of its wall would leave a gap
+    # under the tap spacing, so one strip spans both
+    set inner [expr {[lindex $walls 0] - ($ring_left + $rule(tap))}]
+    if {$inner > 0 && $inner < $rule(tap_space)} {
+        tap_strip p $ring_left $pair_bar [expr {[lindex $walls 0] + $rule(tap)}] $ceiling
+    }
+    set inner [expr {($ring_right - $rule(tap)) - ([lindex $walls 1] + $rule(tap))}]
+    if {$inner > 0 && $inner < $rule(tap_space)} {
+        tap_strip p [lindex $walls 1] $pair_bar $ring_right $ceiling
+    }
     set sides [lmap x $walls {expr {$x + $rule(tap) / 2}}]
     tie_dummy [lindex $pair 0] left [lindex $sides 0]
     tie_dummy [lindex $pair end] right [lindex $sides 1]
@@ -289,6 +300,13 @@ proc ::bitsiz::layout::zcd_stage1::draw {devices} {
     set y [expr {($vp_bottom + $vp_top) / 2}]
     riser $x [dict get $tracks VP] [expr {$y + $pad}]
     strip_via $x $y
+
+    # a tail row that reaches past the load rows leaves the riser beyond the
+    # VP bar, which is then carried on to it
+    lassign [dict get $lower_bars VP] bar_left - bar_right -
+    if {$x > $bar_right} {
+        paint_rect m1 $bar_right $vp_bottom $x $vp_top
+    }
 
     set ports [dict create]
     dict for {net bus} $buses {

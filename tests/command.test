@@ -59,6 +59,22 @@ test command-1.5 {views refuses an unknown option} -body {
     list $status [regexp {unknown option '--size'} $output]
 } -result {1 1}
 
+test command-1.6 {views of the designed cells alone need no sizes file} -body {
+    set build [file join $scratch build-3]
+    lassign [bitsiz views --cells "zcd_latch zcd_bias" --sizes [file join $scratch absent.tcl] \
+        --build $build] status output
+    list $status [files_under $build]
+} -result {0 {build-3/netlist/zcd_bias.spice build-3/netlist/zcd_latch.spice build-3/views/zcd/zcd_bias.sch build-3/views/zcd/zcd_bias.sym build-3/views/zcd/zcd_latch.sch build-3/views/zcd/zcd_latch.sym}}
+
+test command-1.7 {views of a stage need its sizes file, and an unknown cell fails} -body {
+    set build [file join $scratch build-4]
+    lassign [bitsiz views --cells zcd_stage1 --sizes [file join $scratch absent.tcl] --build $build] \
+        first message
+    lassign [bitsiz views --cells "zcd_stage1 zcd_frob" --build $build] second other
+    list $first [string match "*cannot read*absent.tcl*" $message] $second \
+        [string match "*unknown cell 'zcd_frob'*" $other] [file exists $build]
+} -result {1 1 1 1 0}
+
 test command-2.1 {recompute writes one dict with the thesis's figures} -body {
     set build [file join $scratch build-3]
     lassign [bitsiz recompute --ratio 2.6 --build $build] status output

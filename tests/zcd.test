@@ -70,6 +70,11 @@ test zcd-1.7 {area just inside its limit is accepted, just past it refused} -bod
     list [verdict $inside area] [verdict $past area]
 } -result {accepted refused}
 
+test zcd-1.9 {stage 1's own bandwidth row just inside its limit is accepted, just past it refused} -body {
+    list [verdict [with_figure {stage1_alone_bw_mhz} 3.5001] stage1_alone] \
+        [verdict [with_figure {stage1_alone_bw_mhz} 3.4999] stage1_alone]
+} -result {accepted refused}
+
 test zcd-1.8 {the margin moves the bound inward} -body {
     set margins $zero
     dict set margins gain_db 3
@@ -232,7 +237,7 @@ test zcd-5.5 {a sizes file that is not a dict fails and names it} -body {
 } -result fails
 
 test zcd-5.2 {the designed cells are filled in from their own files} -body {
-    set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+    set sizes [::bitsiz::cells::read_sizes [file join $cases sizes stages.tcl]]
     list [dict exists $sizes zcd_latch pair] [dict exists $sizes zcd_bias diode] \
         [llength [::bitsiz::cells::devices zcd_stage3 $sizes]]
 } -result {1 1 10}
@@ -244,9 +249,17 @@ test zcd-5.3 {an own sizes file holding another cell fails} -body {
     puts $channel "zcd_bias {}"
     close $channel
     file copy -force [file join $root sizes zcd_bias.tcl] $folder
-    fails_naming {::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl] $folder} \
+    fails_naming {::bitsiz::cells::read_sizes [file join $cases sizes stages.tcl] $folder} \
         "must hold zcd_latch alone"
 } -result fails
+
+test zcd-5.6 {the designed cells alone come from their own files, and a missing one fails naming it} -body {
+    set folder [file join $scratch designed]
+    file mkdir $folder
+    file copy -force [file join $root sizes zcd_latch.tcl] $folder
+    list [lsort [dict keys [::bitsiz::cells::designed_sizes]]] \
+        [fails_naming {::bitsiz::cells::designed_sizes $folder} [file join $folder zcd_bias.tcl]]
+} -result {{zcd_bias zcd_latch} fails}
 
 test zcd-5.4 {a sizes file that holds the designed cells keeps its own} -body {
     set sizes [::bitsiz::data::read_dict [file join $cases sizes zcd.tcl]]

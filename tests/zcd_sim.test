@@ -239,6 +239,17 @@ test zcd_sim-4.8 {a 1 x 0.15 um pair cannot be evaluated at ss, -40 C, and the e
     list $outcome [string match "at ss -40 C 0.95 V: zcd_stage3: *" $message]
 } -result {1 1}
 
+# R20: the stage's tail keeps four thermal voltages and 30 mV, the CMFB
+# tail four thermal voltages, both at -40 C where they are 80 mV
+test zcd_sim-4.9 {the tail's headroom counts 30 mV more than the CMFB tail's} -body {
+    set corner {process ss temp -40 vdd 0.95}
+    set point [::bitsiz::zcd::stage_point $sizes zcd_stage1 $corner -reference 630e-9]
+    set vt [::bitsiz::gmid::thermal_voltage -40]
+    list [expr {abs([dict get $point tail_headroom] - ([dict get $point vtail] - 4 * $vt - 0.03)) < 1e-12}] \
+        [expr {abs([dict get $point cmfb_headroom] - ([dict get $point vctail] - 4 * $vt)) < 1e-12}] \
+        [expr {abs(4 * $vt - 0.0803) < 0.0005}]
+} -result {1 1 1}
+
 # the command on the default sizes
 test zcd_sim-5.1 {bitsiz predict prints the worst corner of every constraint and writes its file} -body {
     set output [file join $scratch predicted.tcl]

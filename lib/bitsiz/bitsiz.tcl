@@ -19,7 +19,7 @@ proc ::bitsiz::options {arguments defaults} {
     return $options
 }
 
-foreach module {data spec cells xschem delay ngspice gmid mismatch latch zcd} {
+foreach module {data spec cells xschem delay ngspice gmid mismatch latch zcd size} {
     source [file join $::bitsiz::libdir $module.tcl]
 }
 

@@ -113,23 +113,37 @@ namespace eval ::bitsiz::cells {
     }
 }
 
-# A sizes file with the designed cells filled in from their own files
-# (sizes/CELL.tcl) where it does not hold them.
-proc ::bitsiz::cells::read_sizes {path {folder ""}} {
-    variable designed
+# one designed cell's sizes from its own file, sizes/CELL.tcl
+proc ::bitsiz::cells::own_sizes {cell folder} {
     if {$folder eq ""} {
         set folder [file join $::bitsiz::root sizes]
     }
+    set own [::bitsiz::data::read_dict [file join $folder $cell.tcl]]
+    if {[dict keys $own] ne [list $cell]} {
+        error "[file join $folder $cell.tcl] must hold $cell alone, not [dict keys $own]"
+    }
+    dict get $own $cell
+}
+
+# A sizes file with the designed cells filled in from their own files
+# where it does not hold them.
+proc ::bitsiz::cells::read_sizes {path {folder ""}} {
+    variable designed
     set sizes [::bitsiz::data::read_dict $path]
     foreach cell $designed {
-        if {[dict exists $sizes $cell]} {
-            continue
+        if {![dict exists $sizes $cell]} {
+            dict set sizes $cell [own_sizes $cell $folder]
         }
-        set own [::bitsiz::data::read_dict [file join $folder $cell.tcl]]
-        if {[dict keys $own] ne [list $cell]} {
-            error "[file join $folder $cell.tcl] must hold $cell alone, not [dict keys $own]"
-        }
-        dict set sizes $cell [dict get $own $cell]
+    }
+    return $sizes
+}
+
+# the designed cells alone, each from its own file
+proc ::bitsiz::cells::designed_sizes {{folder ""}} {
+    variable designed
+    set sizes [dict create]
+    foreach cell $designed {
+        dict set sizes $cell [own_sizes $cell $folder]
     }
     return $sizes
 }

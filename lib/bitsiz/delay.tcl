@@ -186,6 +186,30 @@ proc ::bitsiz::delay::rates {stages slope t outputs} {
     return $rates
 }
 
+# the same rates from each stage's av, tau, vsw and vlin as a plain list,
+# which the integration calls four times a step
+proc ::bitsiz::delay::rates_of {limits slope t outputs} {
+    set rates {}
+    set input [expr {$slope * $t}]
+    foreach limit $limits output $outputs {
+        lassign $limit av tau vsw vlin
+        if {$input > $vlin} {
+            set drive [expr {$av * $vlin}]
+        } elseif {$input < -$vlin} {
+            set drive [expr {-$av * $vlin}]
+        } else {
+            set drive [expr {$av * $input}]
+        }
+        set rate [expr {($drive - $output) / $tau}]
+        if {($output >= $vsw && $rate > 0) || ($output <= -$vsw && $rate < 0)} {
+            set rate 0.0
+        }
+        lappend rates $rate
+        set input $output
+    }
+    return $rates
+}
+
 # stage 1 from its exact ramp response (equation 3.2), every later stage
 # tracking its input or held at its lower clamp
 proc ::bitsiz::delay::start_state {stages slope t} {
@@ -267,21 +291,24 @@ proc ::bitsiz::delay::cascade {stages slope {latch ""}} {
         }
     }
     set crossings [lrepeat $count ""]
-    set rates [rates $stages $slope $start $outputs]
+    set limits [lmap stage $stages {
+        list [dict get $stage av] [dict get $stage tau] [dict get $stage vsw] [dict get $stage vlin]
+    }]
+    set clamps [lmap stage $stages {dict get $stage vsw}]
+    set rates [rates_of $limits $slope $start $outputs]
 
     for {set n 0} {$n < $steps} {incr n} {
         set t [expr {$start + $n * $h}]
         set k1 $rates
-        set k2 [rates $stages $slope [expr {$t + $h / 2}] [axpy $outputs [expr {$h / 2}] $k1]]
-        set k3 [rates $stages $slope [expr {$t + $h / 2}] [axpy $outputs [expr {$h / 2}] $k2]]
-        set k4 [rates $stages $slope [expr {$t + $h}] [axpy $outputs $h $k3]]
+        set k2 [rates_of $limits $slope [expr {$t + $h / 2}] [axpy $outputs [expr {$h / 2}] $k1]]
+        set k3 [rates_of $limits $slope [expr {$t + $h / 2}] [axpy $outputs [expr {$h / 2}] $k2]]
+        set k4 [rates_of $limits $slope [expr {$t + $h}] [axpy $outputs $h $k3]]
         set next {}
-        foreach value $outputs a $k1 b $k2 c $k3 d $k4 stage $stages {
+        foreach value $outputs a $k1 b $k2 c $k3 d $k4 vsw $clamps {
             set value [expr {$value + $h / 6 * ($a + 2 * $b + 2 * $c + $d)}]
-            set vsw [dict get $stage vsw]
             lappend next [expr {max(-$vsw, min($vsw, $value))}]
         }
-        set next_rates [rates $stages $slope [expr {$t + $h}] $next]
+        set next_rates [rates_of $limits $slope [expr {$t + $h}] $next]
 
         for {set k 0} {$k < $count} {incr k} {
             if {[lindex $crossings $k] eq "" && [lindex $next $k] >= 0} {

@@ -16,6 +16,10 @@ namespace eval ::bitsiz::latch {
     # V/s; the sizer refuses a stage 3 whose slew would pass it
     variable greatest_slew 100e6
 
+    # V; the fit's ramps start here, not at stage 1's clamp, so that the fit
+    # does not follow stage 1's sizes, which the sizer chooses after it
+    variable start 0.5
+
     # a slope this close outside a corner's range is round-off, read at the end
     variable tolerance 1e-9
 
@@ -100,10 +104,11 @@ proc ::bitsiz::latch::slopes {least greatest count} {
 }
 
 # The fire bench at more slopes than sign-off's two. Ends of 0 leave them to
-# the bench, which takes them from stage 1.
-proc ::bitsiz::latch::fire_deck {corner netlists count {slowest 0} {fastest 0}} {
+# the bench, which takes them from stage 1, and so does a start of 0.
+proc ::bitsiz::latch::fire_deck {corner netlists count {slowest 0} {fastest 0} {start 0}} {
     set bench [::bitsiz::ngspice::bench latch_fire]
-    set values [list points $count slowest [format %.10g $slowest] fastest [format %.10g $fastest]]
+    set values [list points $count slowest [format %.10g $slowest] fastest [format %.10g $fastest] \
+        start [format %.10g $start]]
     foreach {name value} $values {
         if {![regsub -line "^\\.param $name=\\S+\$" $bench ".param $name=$value" bench]} {
             error "latch_fire has no '.param $name=' line"
@@ -177,8 +182,9 @@ proc ::bitsiz::latch::fit {args} {
     variable kind
     variable request
     variable greatest_slew
+    variable start
     set options [::bitsiz::options $args [dict create \
-        -stage [file join $::bitsiz::root build netlist zcd_stage1.spice] \
+        -stage [file join $::bitsiz::root build committed netlist zcd_stage1.spice] \
         -latch [file join $::bitsiz::root build netlist zcd_latch.spice] \
         -output $path -runs [file join $::bitsiz::root build runs fit_latch] \
         -request $request -points $points -workers "" -corners ""]]
@@ -188,7 +194,7 @@ proc ::bitsiz::latch::fit {args} {
     }
     foreach netlist [list ${-stage} ${-latch}] {
         if {![file readable $netlist]} {
-            error "no netlist $netlist; run 'make views' first"
+            error "no netlist $netlist; 'make fits' builds it"
         }
     }
     set least [least_slope ${-request}]
@@ -205,7 +211,7 @@ proc ::bitsiz::latch::fit {args} {
     foreach corner $corners {
         set name [join [lmap key {process temp vdd} {dict get $corner $key}] _]
         lappend jobs [list [file join ${-runs} fire_$name] \
-            [fire_deck $corner [list ${-stage} ${-latch}] ${-points} $least $greatest_slew]]
+            [fire_deck $corner [list ${-stage} ${-latch}] ${-points} $least $greatest_slew $start]]
         lappend jobs [list [file join ${-runs} current_$name] [current_deck $corner ${-latch}]]
         lappend jobs [list [file join ${-runs} input_$name] [input_deck $corner ${-latch}]]
     }

@@ -685,7 +685,12 @@ proc ::bitsiz::layout::generate {cell} {
 
     # a failure must end magic, which otherwise waits on its console
     if {[catch {
-        set sizes [bitsiz::cells::read_sizes designs/zcd/sizes.tcl sizes]
+        # a stage is drawn from the sizer's choice, a designed cell from its own sizes
+        if {$cell in $::bitsiz::cells::designed} {
+            set sizes [bitsiz::cells::designed_sizes sizes]
+        } else {
+            set sizes [bitsiz::cells::read_sizes build/views/zcd/sizes.tcl sizes]
+        }
         set devices [dict create]
         foreach device [bitsiz::cells::devices $cell $sizes] {
             dict set devices [dict get $device name] $device

@@ -128,14 +128,18 @@ proc ::bitsiz::zcd::stage_point {sizes cell corner args} {
     set vlin [expr {$itail / $gm}]
     set vsw [expr {${-vcm} - $vtail + $vlin}]
 
-    # headroom left on the tail and on a load beyond saturation
-    set need [expr {[dict get $settings headroom_vt] * [::bitsiz::gmid::thermal_voltage \
-        [dict get $corner temp]] + [dict get $settings headroom_v]}]
+    # Headroom left on the tail and on a load beyond saturation. The CMFB
+    # tail carries no signal current, and its current sets only the CMFB
+    # loop's gain, so it is held in saturation, four thermal voltages,
+    # without the 30 mV that the stage's tail and loads keep (R20).
+    set saturation [expr {[dict get $settings headroom_vt] * [::bitsiz::gmid::thermal_voltage \
+        [dict get $corner temp]]}]
+    set need [expr {$saturation + [dict get $settings headroom_v]}]
     dict create vbias $vbias vtail $vtail vctail $vctail vp $vp itail $itail icmfb $icmfb \
         gm $gm gout $gout drains $drains cout $cout gain $gain gain_db [expr {20 * log10($gain)}] \
         bandwidth [expr {$gout / (2 * acos(-1) * $cout)}] vlin $vlin vsw $vsw \
         headroom_need $need tail_headroom [expr {$vtail - $need}] \
-        cmfb_headroom [expr {$vctail - $need}] \
+        cmfb_headroom [expr {$vctail - $saturation}] \
         load_headroom [expr {$vdd - ${-vcm} - $need}] devices $points
 }
 
@@ -216,6 +220,10 @@ namespace eval ::bitsiz::zcd {
     variable footprint_margin_um 0.58
     variable top_level_um2 400
     variable drawn_folder [file join $::bitsiz::root designs zcd]
+
+    # operating points already found, by stage, corner and bias (cached_point)
+    variable point_cache [dict create]
+    variable dac_cache [dict create]
 }
 
 proc ::bitsiz::zcd::corner_label {corner} {
@@ -260,6 +268,15 @@ proc ::bitsiz::zcd::dac_current {sizes corner iref} {
         set vbias $next
     }
     error "bias DAC output did not settle in [dict get $settings settle_iterations] steps"
+}
+
+proc ::bitsiz::zcd::cached_dac {sizes corner iref} {
+    variable dac_cache
+    set key [list [dict get $sizes zcd_bias] $corner $iref]
+    if {![dict exists $dac_cache $key]} {
+        dict set dac_cache $key [dac_current $sizes $corner $iref]
+    }
+    dict get $dac_cache $key
 }
 
 # The load on one side of a stage at frequency f: a capacitance c, and a
@@ -309,6 +326,21 @@ proc ::bitsiz::zcd::stage_bandwidth {gout drains loads} {
     expr {sqrt($low * $high)}
 }
 
+# A stage's operating point depends only on its own devices, the bias
+# diode, the corner, the bias line's current and VCM, so each is kept and
+# reused by every chain that holds the same stage. Failures are not kept.
+proc ::bitsiz::zcd::cached_point {sizes cell corner reference vcm} {
+    variable point_cache
+    set key [list [dict get $sizes $cell] [dict get $sizes zcd_bias diode] $corner $reference $vcm]
+    if {![dict exists $point_cache $key]} {
+        if {[dict size $point_cache] >= 200000} {
+            set point_cache [dict create]
+        }
+        dict set point_cache $key [stage_point $sizes $cell $corner -reference $reference -vcm $vcm -load_f 0]
+    }
+    dict get $point_cache $key
+}
+
 # The stages at one corner, last first, because each stage's load holds
 # the next pair's input: Cgs + Cgb, and Cgd with the next stage's gain
 # across it through that stage's own pole. The last stage drives its own
@@ -321,7 +353,7 @@ proc ::bitsiz::zcd::chain_points {sizes corner reference vcm last args} {
     set points [dict create]
     set next ""
     foreach cell [lreverse ${-cells}] {
-        if {[catch {stage_point $sizes $cell $corner -reference $reference -vcm $vcm -load_f 0} point]} {
+        if {[catch {cached_point $sizes $cell $corner $reference $vcm} point]} {
             error "$cell: $point"
         }
         if {$next eq ""} {
@@ -406,24 +438,27 @@ proc ::bitsiz::zcd::spread {chain fit corner slopes} {
 
 # every figure at one corner; a corner that cannot be evaluated is an error
 # that names it
-proc ::bitsiz::zcd::predict_corner {sizes corner request inputs} {
-    if {[catch {predict_at $sizes $corner $request $inputs} result]} {
+proc ::bitsiz::zcd::predict_corner {sizes corner request inputs {spread 1}} {
+    if {[catch {predict_at $sizes $corner $request $inputs $spread} result]} {
         error "at [corner_label $corner]: $result"
     }
     return $result
 }
 
-proc ::bitsiz::zcd::predict_at {sizes corner request inputs} {
+# Without the spread, the figures leave out the delays and the dispersion,
+# which cost most of the time, so that a search can screen on the rest.
+proc ::bitsiz::zcd::predict_at {sizes corner request inputs {with_spread 1}} {
     variable slope_count
     variable bench_reference
     variable stages
+    variable layout_f
     set fit [dict get $inputs fit]
     set mismatch [dict get $inputs mismatch]
     set iref [expr {[dict get $request bias iref_na] * 1e-9}]
     set vcm [dict get $request vcm_v]
 
     # bias line and stages
-    set dac [dac_current $sizes $corner $iref]
+    set dac [cached_dac $sizes $corner $iref]
     set reference [dict get $dac current]
     set points [chain_points $sizes $corner $reference $vcm [::bitsiz::latch::input $fit $corner]]
 
@@ -438,7 +473,9 @@ proc ::bitsiz::zcd::predict_at {sizes corner request inputs} {
     }
     set slopes [::bitsiz::delay::log_slopes [expr {[dict get $request slope_v_per_ms min] * 1e3}] \
         [expr {[dict get $request slope_v_per_ms max] * 1e3}] $slope_count]
-    set spread [spread $chain $fit $corner $slopes]
+    if {$with_spread} {
+        set spread [spread $chain $fit $corner $slopes]
+    }
 
     # supply current at the top code, the latch's following the bias line
     set stage_current 0.0
@@ -460,9 +497,16 @@ proc ::bitsiz::zcd::predict_at {sizes corner request inputs} {
     }
     set variance [expr {$variance + ([latch_offset $mismatch $sizes] / $before) ** 2}]
 
+    # stage 1 alone as its own bench runs it: an ideal source on the bias
+    # line and the request's load on each output, with its layout's adder
+    set alone [cached_point $sizes zcd_stage1 $corner $bench_reference $vcm]
+    set alone_f [expr {[dict get $request load_ff] * 1e-15 + $layout_f}]
+    set alone_bw [expr {[dict get $alone gout] / (2 * acos(-1) * ([dict get $alone drains] + $alone_f))}]
+
     set figures [dict create process [dict get $corner process] temp [dict get $corner temp] \
-        vdd [dict get $corner vdd] crossing [crossing $corner] \
-        dac_na [expr {$reference * 1e9}] vbias_v [dict get $dac vbias]]
+        vdd [dict get $corner vdd] crossing [crossing $corner] spread $with_spread \
+        dac_na [expr {$reference * 1e9}] vbias_v [dict get $dac vbias] \
+        stage1_alone_bw_mhz [expr {$alone_bw / 1e6}]]
     set k 0
     dict for {cell point} $points {
         dict set figures stages $cell [dict create \
@@ -484,12 +528,14 @@ proc ::bitsiz::zcd::predict_at {sizes corner request inputs} {
     }
     dict set figures gain_db [expr {20 * log10($gain)}]
     dict set figures slopes_v_per_us [lmap slope $slopes {expr {$slope / 1e6}}]
-    foreach {key name scale} {chain chain_ns 1e9 latch_slopes latch_slopes_v_per_us 1e-6
-            latch latch_ns 1e9 delays delays_ns 1e9} {
-        dict set figures $name [lmap value [dict get $spread $key] {expr {$value * $scale}}]
-    }
-    foreach key {dispersion chain_dispersion latch_dispersion} {
-        dict set figures ${key}_ns [expr {[dict get $spread $key] * 1e9}]
+    if {$with_spread} {
+        foreach {key name scale} {chain chain_ns 1e9 latch_slopes latch_slopes_v_per_us 1e-6
+                latch latch_ns 1e9 delays delays_ns 1e9} {
+            dict set figures $name [lmap value [dict get $spread $key] {expr {$value * $scale}}]
+        }
+        foreach key {dispersion chain_dispersion latch_dispersion} {
+            dict set figures ${key}_ns [expr {[dict get $spread $key] * 1e9}]
+        }
     }
     dict set figures current_ua [expr {$current * 1e6}]
     dict set figures latch_ua [expr {$latch_current * 1e6}]
@@ -536,26 +582,33 @@ proc ::bitsiz::zcd::area {sizes args} {
     variable stages
     variable top_level_um2
     variable drawn_folder
-    set options [::bitsiz::options $args [list -folder $drawn_folder -drawn ""]]
+    set options [::bitsiz::options $args [list -folder $drawn_folder -drawn "" -packing ""]]
     dict with options {}
-    if {${-drawn} eq ""} {
+    if {${-drawn} eq "" && ${-packing} eq ""} {
         set -drawn [::bitsiz::cells::read_sizes [file join ${-folder} sizes.tcl]]
     }
     set drawn_total 0.0
     set footprint_total 0.0
     set rows [dict create]
     foreach cell [list {*}$stages zcd_latch zcd_bias] {
-        set drawn [drawn_area $cell ${-folder}]
+        # with a packing factor given, the stages' drawn areas are not read
+        set drawn [expr {$cell in $stages && ${-packing} ne "" ? "" : [drawn_area $cell ${-folder}]}]
         dict set rows $cell [dict create footprint_um2 [footprint $sizes $cell] drawn_um2 $drawn]
-        if {$drawn ne "" && $cell in $stages} {
+        if {$drawn ne "" && $cell in $stages && ${-packing} eq ""} {
             set drawn_total [expr {$drawn_total + $drawn}]
             set footprint_total [expr {$footprint_total + [footprint ${-drawn} $cell]}]
         }
     }
-    if {$footprint_total == 0} {
+    if {${-packing} ne ""} {
+        if {![string is double -strict ${-packing}] || ${-packing} < 1} {
+            error "packing factor '${-packing}' is not a number of at least 1"
+        }
+        set packing ${-packing}
+    } elseif {$footprint_total == 0} {
         error "no drawn stage in ${-folder} to calibrate the packing factor on"
+    } else {
+        set packing [expr {$drawn_total / $footprint_total}]
     }
-    set packing [expr {$drawn_total / $footprint_total}]
     set total $top_level_um2
     dict for {cell row} $rows {
         if {$cell in $stages} {
@@ -599,6 +652,7 @@ proc ::bitsiz::zcd::constraints {request margins} {
     list \
         [list gain min [dict get $request gain_db min] [dict get $margins gain_db] dB] \
         [list bandwidth min [dict get $request stage_bandwidth_mhz] [dict get $margins bandwidth_mhz] MHz] \
+        [list stage1_alone min [dict get $request stage_bandwidth_mhz] [dict get $margins bandwidth_mhz] MHz] \
         [list dispersion max [dict get $request dispersion_ns] [dict get $margins dispersion_ns] ns] \
         [list current max [dict get $request current_ua] [dict get $margins current_ua] uA] \
         [list offset max [dict get $request offset_sigma_mv] [dict get $margins offset_mv] mV] \
@@ -620,12 +674,18 @@ proc ::bitsiz::zcd::judged {name figures} {
             return [::bitsiz::gmid::least $pairs]
         }
         dispersion {
+            if {[dict exists $figures spread] && ![dict get $figures spread]} {
+                return {}
+            }
             return [list [dict get $figures dispersion_ns] \
                 [format "chain %.1f ns, latch %.1f ns" [dict get $figures chain_dispersion_ns] \
                     [dict get $figures latch_dispersion_ns]]]
         }
         current {
             return [list [dict get $figures current_ua] block]
+        }
+        stage1_alone {
+            return [list [dict get $figures stage1_alone_bw_mhz] "zcd_stage1 into its bench's load"]
         }
         offset {
             return [list [dict get $figures offset_mv] block]
@@ -650,10 +710,13 @@ proc ::bitsiz::zcd::slack {sense bound margin value} {
     expr {$sense eq "min" ? $value - ($bound + $margin) : ($bound - $margin) - $value}
 }
 
-proc ::bitsiz::zcd::checks {prediction request margins} {
+proc ::bitsiz::zcd::checks {prediction request margins {names ""}} {
     set rows {}
     foreach constraint [constraints $request $margins] {
         lassign $constraint name sense bound margin unit
+        if {$names ne "" && $name ni $names} {
+            continue
+        }
         if {$name eq "area"} {
             set value [dict get $prediction area area_um2]
             lappend rows [dict create constraint $name corner - crossing 0 value $value \
@@ -667,7 +730,11 @@ proc ::bitsiz::zcd::checks {prediction request margins} {
                 if {[dict get $figures crossing] != $group} {
                     continue
                 }
-                lassign [judged $name $figures] value what
+                set judged [judged $name $figures]
+                if {![llength $judged]} {
+                    continue
+                }
+                lassign $judged value what
                 set row [dict create constraint $name corner $label crossing $group value $value \
                     bound $bound margin $margin unit $unit sense $sense what $what \
                     slack [slack $sense $bound $margin $value]]
@@ -676,7 +743,7 @@ proc ::bitsiz::zcd::checks {prediction request margins} {
                 }
             }
             if {$worst eq "" && !$group} {
-                error "the prediction holds no table corner"
+                error "the prediction holds no table corner that judges $name"
             }
             if {$worst ne ""} {
                 lappend rows $worst

@@ -1,0 +1,28 @@
+# stages 1 to 3 without the designed cells, so that these are filled in from their own files
+zcd_stage1 {
+    pair       {model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4}
+    tail       {model nfet_01v8_lvt w_um 1 l_um 1 fingers 4}
+    load       {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 4}
+    cmfb_load  {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 1}
+    cmfb_sense {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
+    cmfb_ref   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
+    cmfb_tail  {model nfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+}
+zcd_stage2 {
+    pair       {model nfet_01v8_lvt w_um 5 l_um 0.5 fingers 1}
+    tail       {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4}
+    load       {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 4}
+    cmfb_load  {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 1}
+    cmfb_sense {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
+    cmfb_ref   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
+    cmfb_tail  {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
+}
+zcd_stage3 {
+    pair       {model nfet_01v8_lvt w_um 5 l_um 0.5 fingers 1}
+    tail       {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4}
+    load       {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 4}
+    cmfb_load  {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 1}
+    cmfb_sense {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
+    cmfb_ref   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
+    cmfb_tail  {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
+}
