@@ -13,7 +13,7 @@ C {devices/opin.sym} -240 40 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -240 80 0 0 {name=p7 lab=VCM}
 C {devices/ipin.sym} -240 120 0 0 {name=p8 lab=BIAS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M1
-L=0.18
+L=0.15
 W=7
 nf=1
 mult=4
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 160 0 0 {name=M2
-L=0.18
+L=0.15
 W=7
 nf=1
 mult=4
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 220 160 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 260 190 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 260 160 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 160 0 0 {name=M3
-L=1
+L=2
 W=1
 nf=1
 mult=4
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 460 160 0 0 {name=l10 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 500 190 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 160 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=M4
-L=1.5
+L=1
 W=1
 nf=1
 mult=4
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} -20 -160 0 0 {name=l14 sig_type=std_logic lab=VP}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -160 0 0 {name=M5
-L=1.5
+L=1
 W=1
 nf=1
 mult=4
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 220 -160 0 0 {name=l18 sig_type=std_logic lab=VP}
 C {devices/lab_pin.sym} 260 -190 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 260 -160 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -160 0 0 {name=M6
-L=1.5
+L=1
 W=1
 nf=1
 mult=1
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 1180 160 0 0 {name=l34 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1220 190 0 1 {name=l35 sig_type=std_logic lab=CTAIL}
 C {devices/lab_pin.sym} 1220 160 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 160 0 0 {name=M10
-L=1
+L=2
 W=1
 nf=1
 mult=1
