@@ -184,11 +184,15 @@ proc driving {records next bandwidths} {
     }
 }
 
+# stage 2's bandwidths are kept by stage 2 and stage 3, and a chain that
+# cannot pass the best so far is left before its bandwidths are found
 set best ""
 set chains 0
 foreach first $firsts {
     lassign $first c1 r1
+    set second_index -1
     foreach second $seconds {
+        incr second_index
         lassign $second c2 r2
         set index -1
         foreach third $stages {
@@ -210,7 +214,16 @@ foreach first $firsts {
             }
             incr chains
             set b3 [third_bandwidths $index]
-            set b2 [driving $r2 $r3 $b3]
+            if {$best ne "" && [tcl::mathfunc::min {*}$b3] <= [lindex $best 0]} {
+                continue
+            }
+            if {![info exists bandwidth2($second_index,$index)]} {
+                set bandwidth2($second_index,$index) [driving $r2 $r3 $b3]
+            }
+            set b2 $bandwidth2($second_index,$index)
+            if {$best ne "" && [tcl::mathfunc::min {*}$b2] <= [lindex $best 0]} {
+                continue
+            }
             set b1 [driving $r1 $r2 $b2]
             set worst [tcl::mathfunc::min {*}$b1 {*}$b2 {*}$b3]
             if {$best eq "" || $worst > [lindex $best 0]} {
