@@ -183,11 +183,12 @@ test zcd_sim-4.4 {a garbled coefficient file fails and names the file} -body {
 } -result fails
 
 # a table folder of links to the build's tables at tt, 27 C, with stage 1's
-# pair table left out or garbled in one row
+# stage 1's pair table left out or garbled in one row
 proc table_folder {name change} {
     set folder [file join $::scratch $name]
     set source [file join $::bitsiz::gmid::directory tt 27]
-    set pair [file tail [::bitsiz::gmid::path tt 27 nfet_01v8_lvt 0.18 7]]
+    set pair [dict get $::sizes zcd_stage1 pair]
+    set pair [file tail [::bitsiz::gmid::path tt 27 nfet_01v8_lvt [dict get $pair l_um] [dict get $pair w_um]]]
     file mkdir [file join $folder tt 27]
     foreach path [glob -directory $source *.tsv] {
         set target [file join $folder tt 27 [file tail $path]]

@@ -272,7 +272,7 @@ proc ::bitsiz::zcd::dac_current {sizes corner iref} {
 
 proc ::bitsiz::zcd::cached_dac {sizes corner iref} {
     variable dac_cache
-    set key [list [dict get $sizes zcd_bias] $corner $iref]
+    set key [list [dict get $sizes zcd_bias] $corner $iref $::bitsiz::gmid::directory]
     if {![dict exists $dac_cache $key]} {
         dict set dac_cache $key [dac_current $sizes $corner $iref]
     }
@@ -327,11 +327,13 @@ proc ::bitsiz::zcd::stage_bandwidth {gout drains loads} {
 }
 
 # A stage's operating point depends only on its own devices, the bias
-# diode, the corner, the bias line's current and VCM, so each is kept and
-# reused by every chain that holds the same stage. Failures are not kept.
+# diode, the corner, the bias line's current, VCM and the tables it is
+# read from, so each is kept and reused by every chain that holds the same
+# stage. Failures are not kept.
 proc ::bitsiz::zcd::cached_point {sizes cell corner reference vcm} {
     variable point_cache
-    set key [list [dict get $sizes $cell] [dict get $sizes zcd_bias diode] $corner $reference $vcm]
+    set key [list [dict get $sizes $cell] [dict get $sizes zcd_bias diode] $corner $reference $vcm \
+        $::bitsiz::gmid::directory]
     if {![dict exists $point_cache $key]} {
         if {[dict size $point_cache] >= 200000} {
             set point_cache [dict create]
