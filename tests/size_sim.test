@@ -123,5 +123,33 @@ test size_sim-3.5 {a garbled request fails and names the key} -body {
     list $status [string match "*current_ua*" $message] [file exists [file join $scratch garbled]]
 } -result {1 1 0}
 
+# the quick screen's claim: over some of the corners a candidate can only
+# miss less than over all, so a move that loses there would lose in full
+test size_sim-4.1 {a quick screen never ranks a candidate worse than its screen at every table corner} -body {
+    set request [::bitsiz::spec::read [file join $root specs zcd.tcl]]
+    set context [::bitsiz::size::context $request]
+    set state 11
+    set worse {}
+    set evaluated 0
+    set labels [::bitsiz::size::labels [dict get $context corners]]
+    set present [dict create]
+    foreach cell $::bitsiz::zcd::stages {
+        dict set present $cell $::bitsiz::size::present
+    }
+    set chosen [dict get [::bitsiz::data::read_dict [file join $root designs zcd predicted.tcl]] choice]
+    foreach candidate [list $present $chosen [::bitsiz::size::neighbour state $chosen]] {
+        set whole [::bitsiz::size::evaluate $candidate $context]
+        if {[dict exists $whole rows]} {
+            incr evaluated
+        }
+        set some [list [lindex $labels [::bitsiz::size::draw state 15]] [lindex $labels [::bitsiz::size::draw state 15]]]
+        set quick [::bitsiz::size::evaluate $candidate $context 0 $some]
+        if {[::bitsiz::size::better $whole $quick]} {
+            lappend worse [list $candidate [dict get $quick rank] [dict get $whole rank]]
+        }
+    }
+    list $worse [expr {$evaluated >= 2}]
+} -result {{} 1}
+
 file delete -force $scratch
 cleanupTests
