@@ -113,6 +113,31 @@ The request reader, the mismatch coefficients, the latch fit over its whole rang
 
 The whole of CI was timed at commit 4cd39cb, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 1107 s wall and 1812 CPU-seconds on two cores, and exited 0. The tables took 155 s of it and the fit 240 s (the lines that each command prints), and ``bitsiz predict`` 46.7 s. On eight cores, at commit 8fc0704, CI took 535 s.
 
+Run with the sizer
+------------------
+
+``make`` now runs ``bitsiz size`` before drawing the stages, and ``tests/size_sim.test`` runs it three more times with small counts. The sizer is one process, so the cores count only for what else runs beside it. Its work is counted in evaluations of the predictor: at CI's counts (seed 1, 4 starts, 60 moves, 2 finalists, 1 round) it makes 357 quick screens at the corners that decide the present candidate, 28 screens at the 15 table corners and 2 full evaluations at all 17 corners with the dispersion, then predicts the tail-quarter fault at the 17 corners. The counts are the same on every machine, since the search is bounded by them alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - search
+     - whole command
+   * - one core of the 8-core machine, nothing else on it (``/usr/bin/time taskset -c 4 tclsh bin/bitsiz size --output /tmp/sz8 --best 1`` at commit 92df360)
+     - 224.5 s
+     - 279.6 s wall, 274.5 CPU-seconds
+   * - CI on two cores (``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 444a27f)
+     - 241.5 s
+     - not timed apart
+   * - CI on two cores, as above, at commit 92df360
+     - 161.1 s
+     - not timed apart
+
+The rest of the whole command is reading the tables that the 17 corners need and the fault's prediction. The run on one core wrote the same two files as the committed ones, byte for byte. The two CI runs differ by 80 s for the same counts: the machine's cores do not all run at one speed, and the first run shared the machine with the reach study (``doc/sizing.rst``).
+
+The whole of CI was timed at commit 92df360, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 1732 s wall (``ci time`` 1732 s) and 2435 CPU-seconds (2372 user and 63 system) on two cores, and exited 0, where commit 4cd39cb took 1107 s and 1812 CPU-seconds. Most of the 623 CPU-seconds more are the sizer, about 275 CPU-seconds (the run on one core above), and its tests, about 310 CPU-seconds (``tests/size_sim.test`` alone on the 8-core machine at commit 444a27f, which runs the sizer twice side by side with small counts and once more for the refusal). The largest resident set was 2.9 GB.
+
 Scaled to the whole block
 -------------------------
 
@@ -130,7 +155,7 @@ Scaled to the whole block
    * - latch fit, recompute, sizing, tests
      - about 20
      - 8
-     - 8
+     - 18
    * - latch benches at 7 corners, measured
      - 21
      - none
@@ -166,8 +191,8 @@ Scaled to the whole block
    * - total
      - about 570
      - 95
-     - 69
+     - 79
 
 The revision keeps the plan's simulation time for every transient bench (delay, jitter, the stage 2 tail faults and the StrongARM's decision and power), since none of them exists yet, and replaces 10 s of loading a process by the measured 1.4 s. The block's offset runs are taken at four times the stage's 1.4 s, for a netlist of about four times the stage's devices. DRC, LVS and extraction scale the measured 18 s by the block's area, about ten times the stage's, and add the StrongARM.
 
-At 69 CPU-minutes, both cores kept busy give about 35 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. ``stage_delay`` is the first transient bench: five ramps of stage 1 alone take 3.5 CPU-seconds a corner, where the plan allows 35 CPU-minutes for the block's ac, delay, current and jitter benches at eight supplies and corners. The block's delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.
+At 79 CPU-minutes, both cores kept busy give about 40 minutes, so the 60-minute budget on 2 cores still closes when scaled to the whole block. The sizing row is measured since commit 92df360: 8 CPU-minutes as before and the 10.4 that the sizer and its tests added. The margin rests on the transient benches, whose length is the plan's estimate and not a measurement. ``stage_delay`` is the first transient bench: five ramps of stage 1 alone take 3.5 CPU-seconds a corner, where the plan allows 35 CPU-minutes for the block's ac, delay, current and jitter benches at eight supplies and corners. The block's delay bench (step 7 of the order of work) is to be timed the same way, and this page revised.

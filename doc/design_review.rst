@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the tool and the ZCD was read in three reviews. The first gave findings R1 to R9, each with a failing case taken from single-device ngspice runs and model calculations. The second gave two cases found by reading the plan, with nothing simulated (S1 and S2). The third read the delay model, the tables and the latch before they were built, and worked its cases on stage 1 rebuilt from its written sizes in ngspice (R10 to R14). The fourth read the sizer, the whole block and its benches before they were built, and worked its cases on the project's own netlists and decks (R15 to R19). The table records each finding, the fix taken, and the test or run that covers it. Where the part is not built yet, the step of the order of work that builds it is named, and the part stands in ``signoff/pending``.
+The plan of the tool and the ZCD was read in three reviews. The first gave findings R1 to R9, each with a failing case taken from single-device ngspice runs and model calculations. The second gave two cases found by reading the plan, with nothing simulated (S1 and S2). The third read the delay model, the tables and the latch before they were built, and worked its cases on stage 1 rebuilt from its written sizes in ngspice (R10 to R14). The fourth read the sizer, the whole block and its benches before they were built, and worked its cases on the project's own netlists and decks (R15 to R19). R20 to R22 were found while the sizer was built. The table records each finding, the fix taken, and the test or run that covers it. Where the part is not built yet, the step of the order of work that builds it is named, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - At ss, -40 C, 0.95 V a short or small input pair leaves its tail under four thermal voltages, and the tables had no VSB axis.
      - high
      - vcm_v of 0.65 V, a VSB axis in the tables, tail and load headroom held by the sizer, tail VDS printed by the ac bench.
-     - Stage 1 is sized in ``doc/stage1.rst`` for 114 mV of tail VDS at ss, -40 C, 0.95 V (117.6 mV after extraction at slow_cold), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The tables hold VSB to 0.5 V (``doc/tables.rst``). The predictor checks the rule for every stage's tail, CMFB tail and loads at every evaluation corner (``tests/zcd.test``, zcd-1.6 and zcd-2.6, ``doc/sizing.rst``), and a 1 x 0.15 um pair at ss, -40 C, 0.95 V pushes its tail off the tables, an error that names the corner and the stage (``tests/zcd_sim.test``, zcd_sim-4.8). The sizer that holds the rule in its search is not built yet (step 5).
+     - Stage 1 is sized in ``doc/stage1.rst`` for 114 mV of tail VDS at ss, -40 C, 0.95 V (117.6 mV after extraction at slow_cold), and ``stage_ac`` prints ``tail_vds_mv`` at every corner. The tables hold VSB to 0.5 V (``doc/tables.rst``). The predictor checks the rule for every stage's tail, CMFB tail and loads at every evaluation corner (``tests/zcd.test``, zcd-1.6 and zcd-2.6, ``doc/sizing.rst``), and a 1 x 0.15 um pair at ss, -40 C, 0.95 V pushes its tail off the tables, an error that names the corner and the stage (``tests/zcd_sim.test``, zcd_sim-4.8). The sizer holds it for every candidate at the 15 table corners, in the first part of its rank, and the CMFB tail in saturation alone (R20). A 1 x 0.15 um pair is not in the search's reach without breaking it (``doc/sizing.rst``, Reach).
    * - R3
      - A pair sized at 25 per volt of gm/ID at tt has no gm/ID entry in the 85 C tables.
      - high
@@ -31,17 +31,17 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - With a fixed load conductance, quartering stage 2's tail costs gain and leaves bandwidth almost unchanged, so neither fault entry is caught.
      - high
      - Output conductance that scales with the tail current; no fixed load. The sizer predicts the patched figures; the dispersion entry stays pending where it is not caught.
-     - Stage 1's output conductance is the pair's and the loads' own (``doc/stage1.rst``). The fault entries are not built yet (step 7).
+     - Every stage's output conductance is the pair's and the loads' own (``doc/stage1.rst``, ``doc/sizing.rst``). ``predicted.tcl`` holds the chosen design with stage 2's tail quartered at every corner, stage 2's bandwidth and the dispersion (``doc/sizing.rst``, The chosen sizes). The fault entries are not built yet (steps 7 and 8).
    * - R5
      - The sizer needs a latch fit that a clean build does not have.
      - medium
      - Latch and bias cells before the sizer; ``bitsiz fit latch`` writes its own decks; ``bitsiz size`` fails without the fit.
-     - ``bitsiz fit latch`` writes its own decks from the schematic netlists and ``make fits`` runs before the unit tests (``doc/latch.rst``). ``bitsiz predict`` fails and names the file when the fit is missing (``tests/zcd_sim.test``, zcd_sim-4.1); the sizer's own refusal is not built yet (step 5).
+     - ``bitsiz fit latch`` writes its own decks from the schematic netlists and ``make fits`` runs before the unit tests (``doc/latch.rst``). ``bitsiz predict`` fails and names the file when the fit is missing (``tests/zcd_sim.test``, zcd_sim-4.1), and so does ``bitsiz size``, before any search, for the fit, the recomputation, the mismatch coefficients and the tables (``tests/size_sim.test``, size_sim-3.1 to 3.4). The fit's deck takes stage 1 as committed and its ramps start at a fixed 0.5 V, so the fit comes before the sizer that may change stage 1 (``doc/sizing.rst``, The search).
    * - R6
      - Views written in place were compared with themselves by the rebuilt check.
      - medium
      - Everything is built into ``build/``; ``designs/`` holds committed copies; ``[[rebuilt]]`` compares them.
-     - The ``rebuilt`` check of every ``signoff run signoff/zcd.toml`` on the schematic and symbol of ``zcd_stage1``. The same-seed sizing test is not built yet (step 5).
+     - The ``rebuilt`` check of every ``signoff run signoff/zcd.toml`` on the schematics, symbols and LEFs, and on the sizer's ``sizes.tcl`` and ``predicted.tcl``, which ``bitsiz size`` writes into ``build/views/zcd/`` and ``designs/zcd/`` holds. ``tests/size_sim.test``, size_sim-1.1: two runs of the sizer with the same request and seed, side by side, write the same bytes.
    * - R7
      - An operating point may put the latch tracking or fired, so the current row depends on the solver's choice.
      - medium
@@ -96,7 +96,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - The latch fit's slow end was stage 1's gain cubed, and a slower slope was clamped to it, so a chain of less gain read the latch's shorter delay and looked better than it was.
      - high
      - The fit spans from the request's slowest slope times the 60 dB limit to the greatest stage 3 slew, at every evaluation corner, and a slope outside is refused. The dispersion is read at the slope that the cascade hands the latch.
-     - ``bitsiz fit latch`` over 0.3393 to 100 V/us at 17 corners (``doc/latch.rst``). ``tests/zcd_sim.test``: zcd_sim-2.1 (5 dB less chain gain raises the predicted dispersion at ff, 85 C) and zcd_sim-2.2 (a chain that hands the latch a slope outside the fit is refused). Predicted against measured dispersion waits for the delay bench (step 8).
+     - ``bitsiz fit latch`` over 0.3393 to 100 V/us at 17 corners (``doc/latch.rst``); the sizer's dispersion reads the latch at the cascade's output slope and a candidate whose slope falls outside the fit cannot be evaluated (``doc/sizing.rst``). ``tests/zcd_sim.test``: zcd_sim-2.1 (5 dB less chain gain raises the predicted dispersion at ff, 85 C) and zcd_sim-2.2 (a chain that hands the latch a slope outside the fit is refused). Predicted against measured dispersion waits for the delay bench (step 8).
    * - R16
      - The next stage's input was taken without Miller, so stage 1 designed into 5 fF loses most of its bandwidth into a real stage 2 (0.72 MHz driving a full copy of itself).
      - high
@@ -106,7 +106,7 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - A quartered stage 2 tail of two or three 1 x 1 um units gives a W below the kit's smallest device, so the fault entries fail for a reason other than the design.
      - medium
      - Stage 2's tail is a multiple of four equal fingers, so the patch quarters the finger count.
-     - Not built yet: the sizer's constraint and the patch come with the sizer and the block (steps 5 and 7).
+     - The sizer draws stage 2's tail from four or eight fingers only (``tests/size.test``, size-1.6), quarters it in whole fingers of the same device (size-2.1, size-2.2), and evaluates the quartered design's operating points at every corner for each finalist; ``predicted.tcl`` holds the patched stage 2's current and bandwidth and the dispersion at every corner (size_sim-1.3). The patch and its operating-point test come with the ac bench (step 7).
    * - R18
      - At balance the latch's state is undefined, and its input capacitance moves stage 3's INP-side pole by about 29 % with the solver's choice.
      - medium
@@ -117,3 +117,18 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - medium
      - The hand check is (gds of the pair + gds of the load) / (2 pi C).
      - Not built yet: the written check comes with the block's ac bench (step 7).
+   * - R20
+     - Found while building the sizer: the predictor held the CMFB tail to the stage tail's rule of four thermal voltages and 30 mV. Its sense pair of 1 x 0.5 um devices carries the CMFB tail's whole current. A scan of stages made while the sizer was built, and not kept in the project, found the best CMFB tail 5.9 mV short of the rule at fs, -40 C, 1.0 V (one 1 x 2 um finger), so no stage kept it with the 10 mV margin.
+     - medium
+     - The CMFB tail carries no signal current and its current sets only the loop's gain, so it is held in saturation, four thermal voltages. The stage's tail and loads keep the 30 mV, as the plan's headroom rule names them.
+     - ``tests/zcd_sim.test``, zcd_sim-4.9: the tail's headroom counts 30 mV more than the CMFB tail's, 80 mV of four thermal voltages at -40 C.
+   * - R21
+     - Found while building the sizer: one 1 um finger on the bias line carries 0.26 to 0.28 uA (four 1 x 1 um fingers 1.11 uA and four 1 x 2 um fingers 1.04 uA at tt), so a CMFB tail of a quarter of the tail in whole fingers needs a tail of four. Three such stages, stage 1 as drawn in every place, with the DAC, IREF and the latch draw 5.37 uA at ff, 85 C, 1.05 V (the sizer's prediction of its present chain), against the 5 uA row.
+     - medium
+     - The CMFB tail is a quarter of the tail's fingers, rounded down and at least one finger, so tails of two fingers are drawable; each load finger carries the CMFB diode's current.
+     - ``tests/size.test``, size-1.2 (the CMFB tail and load fingers for tails of 1 to 8 fingers) and size-1.7 (every value of the search's space is a device the cells accept).
+   * - R22
+     - Found while building the sizer: the request is out of reach of the stage circuit. The headroom rule at fs, -40 C forces wide, low-density pairs, whose gate-drain capacitance times the next stage's gain loads the stage before; within the current row no chain of the grid keeps 3.85 MHz in every stage at every table corner.
+     - high
+     - None within this circuit: the limit is never revised. ``bitsiz size`` refuses the request without ``--best``; ``make`` takes the candidate of least shortfall, and the bandwidth, dispersion and current rows stay in ``signoff/pending`` with the predicted figures.
+     - ``doc/sizing.rst``, Reach: ``tclsh doc/sizing/reach.tcl`` over a grid of 1440 stages, and the sizer's search at CI's counts.

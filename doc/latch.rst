@@ -239,7 +239,7 @@ Fit
 
 The slope range is the same at every corner, from 0.3393 V/us to 100 V/us. The slow end is the request's slowest slope (``slope_v_per_ms`` min, 0.3393 V/ms) times the least chain gain that a design may have (``gain_db`` min, 60 dB), both read from ``specs/zcd.tcl``. The fast end is ``greatest_slew`` in ``lib/bitsiz/latch.tcl``, the greatest stage 3 slew that the sizer will consider. The earlier fit took both ends from stage 1, its gain cubed and its slew, so at ff, 85 C it began at 1.08 V/us, and a chain of less gain handed the latch slopes outside the fit where its delay is longest (findings R14 and R15). The range no longer depends on any chain.
 
-``latch_fire`` runs 11 slopes spread evenly in log slope, a ratio of 1.77 between neighbours. The fit sets ``.param slowest`` and ``.param fastest`` (V/s) in the deck. Where they are 0, as sign-off runs the bench, each end is taken from stage 1 as described under Benches. Each transient ends 1 us after the crossing, so at the slow end at tt, where the ramp takes 1.54 us from stage 1's clamp to the crossing, it runs for 2.94 us. The fit keeps the slopes it asked for, and fails on a wrong decision or a missing delay at any slope, and where a slope that the bench printed differs from the one asked for by more than 1e-5. ``latch_current`` is run as before.
+``latch_fire`` runs 11 slopes spread evenly in log slope, a ratio of 1.77 between neighbours. The fit sets ``.param slowest`` and ``.param fastest`` (V/s) in the deck, and ``.param start``, the level the ramp starts from, to 0.5 V (``start`` in ``lib/bitsiz/latch.tcl``). Where they are 0, as sign-off runs the bench, each is taken from stage 1 as described under Benches. The fit comes before the sizer, which may change stage 1, so its deck takes stage 1 as committed (``build/committed/netlist/zcd_stage1.spice``, from ``designs/zcd/sizes.tcl``), and the fixed start keeps stage 1's clamp out of the latch's ramps; stage 1 is still in the deck, on the shared bias line, and its gain cubed is still printed as ``chain_gain_db``. Each transient ends 1 us after the crossing, so at the slow end at tt, where the ramp takes 1.47 us from 0.5 V to the crossing, it runs for 2.87 us. The fit keeps the slopes it asked for, and fails on a wrong decision or a missing delay at any slope, and where a slope that the bench printed differs from the one asked for by more than 1e-5. ``latch_current`` is run as before.
 
 ``benches/latch_input.sp`` holds RST high, so the latch stays in one state through the operating point, and biases INP and INN at VCM (0.65 V). An AC run at 1 MHz drives both inputs in antiphase, 0.5 V each, as stage 3 drives them, and each side's capacitance is Im(I) / (2 pi f V) of its own source (``cin_inp_ff``, ``cin_inn_ff``). The bench prints ``rst_state`` (RST over the supply) and ``out_frac`` (OUT over the supply), and the fit fails a run that was not in reset. INP's figure is mostly the gate-drain capacitance of M1 multiplied by the gain to X, which follows the difference of the inputs. With INN held at VCM and INP driven alone, X moves half as far, and the bench's ``cin_inp_alone_ff`` and ``cin_inn_alone_ff`` give 5.40 and 1.59 fF at tt. The sizer takes the antiphase figures, which agree with finding R18 (9.9 and 2.3 fF at tt).
 
