@@ -124,7 +124,7 @@ Run with the sizer
    * - run
      - search
      - whole command
-   * - one core of the 8-core machine, nothing else on it (``/usr/bin/time taskset -c 4 tclsh bin/bitsiz size --output /tmp/sz8 --best 1`` at commit 92df360)
+   * - one core of the 8-core machine, while CI ran on two others (``/usr/bin/time taskset -c 4 tclsh bin/bitsiz size --output FOLDER --best 1`` on the tree of commit 92df360)
      - 224.5 s
      - 279.6 s wall, 274.5 CPU-seconds
    * - CI on two cores (``taskset -c 0,1 bash .ci/run`` on a fresh clone at commit 444a27f)
