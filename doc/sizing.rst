@@ -419,7 +419,7 @@ The second asks whether any chain of the stage circuit does better than the sear
 
 So no chain meets even the circuit's own constraints together, before its bandwidth is asked. The chain step takes no area and no dispersion, and refers only stages 1 and 2 to the offset, so it admits more chains than the sizer would.
 
-The third drops the sizer's 0.5 uA margin on the current and holds the 5 uA row itself, ``tclsh doc/sizing/reach.tcl chains FOLDER 0`` at commit 444a27f. Then 46951 chains meet the gain, the current, the offset and stage 1's own row at every table corner, and the best of them keeps 0.744 MHz in its slowest stage at its worst corner, against 3.85 MHz: stage 1 a 7 x 0.15 um pair of six fingers a side on four 1 x 1 um tail fingers, stage 2 a 7 x 0.5 um pair of two fingers on four, stage 3 six 1 x 1 um fingers a side on two 1 x 2 um tail fingers, every load 1 um long. The current's margin is not what keeps the bandwidth out of reach.
+The third drops the sizer's 0.5 uA margin on the current and holds the 5 uA row itself, ``tclsh doc/sizing/reach.tcl chains FOLDER 0`` at commit 444a27f. Then 46951 chains meet the gain, the current, the offset and stage 1's own row at every table corner, and the best of them keeps 0.744 MHz in its slowest stage at its worst corner, against 3.85 MHz: stage 1 a 7 x 0.15 um pair of six fingers a side on four 1 x 1 um tail fingers, stage 2 a 7 x 0.5 um pair of two fingers on four, stage 3 six 1 x 1 um fingers a side on two 1 x 2 um tail fingers, every load 1 um long. Leaving out stage 1's own row as well (``tclsh doc/sizing/reach.tcl chains FOLDER 0 0`` at commit 444a27f), 3749637 chains meet the rest, and the best keeps 0.745 MHz. Neither the current's margin nor stage 1's own row is what keeps the bandwidth out of reach.
 
 The cause is the headroom at fs, -40 C, 1.0 V. A pair must sit at a low current density for its source to stay four thermal voltages and 30 mV above its tail's ground, so the pairs that keep it are wide (5 or 7 um fingers, or many 1 um ones). A wide pair's gate-drain capacitance, times one plus its stage's gain, is the load of the stage before it: in the chosen design at tt, stage 2's input is 117 fF at its DC gain and stage 3's 80 fF. Stage 2's tail is at least four bias-line fingers, about 1 uA, so its pair must be among the widest of the three, and stage 1 drives it. Each stage's bandwidth is its output conductance over that capacitance, and at about 0.5 uA a side, with the gain that the chain needs, that is 0.5 to 3 MHz, not 3.85. More current per stage would raise it, but the chosen design, two stages at four tail fingers and one at two, already draws 4.71 uA at fs, 85 C with the DAC, IREF and the latch. The 3.5 MHz row and the 5 uA row cannot both be met by this circuit with the headroom that its cold corners need, fs and ss at -40 C.
 
