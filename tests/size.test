@@ -164,6 +164,11 @@ test size-4.2 {bandwidth, dispersion and the crossings each count apart} -body {
         [row bandwidth -0.5 1]]
 } -result {2.0 2.0 2.0 5.0}
 
+test size-4.9 {a whole-number slack counts its fraction of a unit, in the shortfall and in the refusal} -body {
+    list [::bitsiz::size::shortfall [list [row headroom -1]]] \
+        [dict get [::bitsiz::size::deciding_row [list [row area -1]]] constraint]
+} -result {{0.2 0.0 0.0 0.0} area}
+
 test size-4.3 {a row of an unknown constraint fails} -body {
     fails_naming {::bitsiz::size::shortfall [list [row noise -1.0]]} "noise"
 } -result fails
@@ -186,6 +191,16 @@ test size-4.6 {a refusal names the request's key, the corner and the best figure
     ::bitsiz::size::refusal $evaluation
 } -result {no candidate meets current (current_ua): the best gives 5.37 uA at ff 85 C 1.05 V, against at most 4.5 uA (the limit 5 uA with a margin of 0.5)}
 
+test size-4.8 {every constraint of the predictor has a request key for a refusal to name} -body {
+    set request [::bitsiz::spec::read [file join $root specs zcd.tcl]]
+    lmap constraint [::bitsiz::zcd::constraints $request $::bitsiz::zcd::margins] {
+        set name [lindex $constraint 0]
+        set evaluation [dict create rows [list [dict create constraint $name corner "tt 27 C 1.0 V" \
+            crossing 0 value 1 bound 2 margin 0 unit u sense min what x slack -1]]]
+        regexp -inline {^no candidate meets \S+ \(([^)]+)\)} [::bitsiz::size::refusal $evaluation]
+    }
+} -result {{{no candidate meets gain (gain_db.min)} gain_db.min} {{no candidate meets bandwidth (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets stage1_alone (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets dispersion (dispersion_ns)} dispersion_ns} {{no candidate meets current (current_ua)} current_ua} {{no candidate meets offset (offset_sigma_mv)} offset_sigma_mv} {{no candidate meets headroom (vcm_v and supply_v.low)} {vcm_v and supply_v.low}} {{no candidate meets area (area_um2)} area_um2}}
+
 test size-4.7 {every row met decides nothing} -body {
     ::bitsiz::size::deciding_row [list [row current 0.1] [row bandwidth -1.0 1]]
 } -result {}
@@ -207,6 +222,7 @@ test size-5.2 {a move changes one variable of one stage to a neighbouring value 
     set candidate [dict create zcd_stage1 $::bitsiz::size::present zcd_stage2 $::bitsiz::size::present \
         zcd_stage3 $::bitsiz::size::present]
     set bad {}
+    set single 0
     for {set k 0} {$k < 200} {incr k} {
         set moved [::bitsiz::size::neighbour state $candidate]
         set changes 0
@@ -225,9 +241,10 @@ test size-5.2 {a move changes one variable of one stage to a neighbouring value 
         if {$changes > 1} {
             lappend bad "$changes changes"
         }
+        incr single [expr {$changes == 1}]
     }
-    set bad
-} -result {}
+    list $bad [expr {$single > 150}]
+} -result {{} 1}
 
 test size-5.3 {a move from the end of a range turns back into it} -body {
     set state 3
@@ -235,10 +252,15 @@ test size-5.3 {a move from the end of a range turns back into it} -body {
     set candidate [dict create zcd_stage1 $edge]
     set out {}
     for {set k 0} {$k < 100} {incr k} {
+        set changes 0
         dict for {key value} [dict get [::bitsiz::size::neighbour state $candidate] zcd_stage1] {
             if {[lsearch -exact [dict get [::bitsiz::size::space zcd_stage1] $key] $value] < 0} {
                 lappend out "$key $value"
             }
+            incr changes [expr {$value ne [dict get $edge $key]}]
+        }
+        if {$changes != 1} {
+            lappend out "$changes changes"
         }
     }
     set out

@@ -151,5 +151,24 @@ test size_sim-4.1 {a quick screen never ranks a candidate worse than its screen 
     list $worse [expr {$evaluated >= 2}]
 } -result {{} 1}
 
+# a screen that meets the rest takes the dispersion at the deciding
+# corners, and one with no deciding corner has not met it
+test size_sim-4.2 {a screen without deciding corners leaves the dispersion unmet, and with one judges it} -body {
+    set request [::bitsiz::spec::read [file join $root specs zcd.tcl]]
+    set context [::bitsiz::size::context $request]
+    foreach {key value} {gain_db {min 20 stretch 80} stage_bandwidth_mhz 0.1 current_ua 20 offset_sigma_mv 50
+            area_um2 5000} {
+        dict set context request $key $value
+    }
+    dict set context margins [dict map {key value} [dict get $context margins] {expr 0}]
+    set chosen [dict get [::bitsiz::data::read_dict [file join $root designs zcd predicted.tcl]] choice]
+    set without [::bitsiz::size::evaluate $chosen $context]
+    dict set context deciding [list "tt 27 C 1.0 V"]
+    set with [::bitsiz::size::evaluate $chosen $context]
+    list [dict exists $without problem] [lrange [dict get $without rank] 0 2] \
+        [lrange [dict get $with rank] 0 1] [expr {[lindex [dict get $with rank] 2] > 0}] \
+        [llength [lmap row [dict get $with rows] {expr {[dict get $row constraint] eq "dispersion" ? 1 : [continue]}}]]
+} -result {0 {0.0 0.0 Inf} {0.0 0.0} 1 1}
+
 file delete -force $scratch
 cleanupTests

@@ -138,6 +138,26 @@ foreach path [lsort [glob [file join $folder stages_*.tcl]]] {
 }
 puts "$count stages on the grid, [llength $stages] keep their headroom at every table corner"
 
+# the CMFB tail under the stage tail's rule, 30 mV above saturation, which
+# the predictor held it to before finding R20
+set cmfb_best -Inf
+foreach path [lsort [glob [file join $folder stages_*.tcl]]] {
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        if {$line eq "" || [lindex $line 1] eq ""} {
+            continue
+        }
+        set least Inf
+        foreach record [lindex $line 1] {
+            set least [expr {min($least, [dict get $record cmfb] - 0.030)}]
+        }
+        set cmfb_best [expr {max($cmfb_best, $least)}]
+    }
+    close $channel
+}
+puts [format "the best CMFB tail keeps %.1f mV at its worst table corner under the stage tail's rule" \
+    [expr {$cmfb_best * 1e3}]]
+
 # the latch's share of the current, following the bias line, at each corner
 set fixed {}
 foreach corner $corners record [lindex $stages 0 1] {

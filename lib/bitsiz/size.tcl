@@ -168,7 +168,7 @@ proc ::bitsiz::size::shortfall {rows} {
     set parts [dict create hard 0.0 bandwidth 0.0 dispersion 0.0 crossings 0.0]
     foreach row $rows {
         set constraint [dict get $row constraint]
-        set missing [expr {max(0.0, -[dict get $row slack]) / [dict get $scales $constraint]}]
+        set missing [expr {max(0.0, -double([dict get $row slack])) / [dict get $scales $constraint]}]
         if {[dict get $row crossing]} {
             set part crossings
         } elseif {$constraint in {bandwidth dispersion}} {
@@ -243,6 +243,7 @@ proc ::bitsiz::size::evaluate {candidate context {full 0} {only ""}} {
     set corners [dict get $context corners]
     set result [dict create candidate $candidate full $full]
     set cheap {gain bandwidth stage1_alone current offset headroom area}
+    set judged $full
     if {[catch {
         set sizes [sizes_of $candidate [dict get $context designed]]
         set area [::bitsiz::zcd::area $sizes -packing $packing -folder [dict get $context folder]]
@@ -255,18 +256,21 @@ proc ::bitsiz::size::evaluate {candidate context {full 0} {only ""}} {
             set figures [predict $sizes $context [expr {$only eq "" ? [labels $corners] : $only}] 0]
             set prediction [dict create corners $figures area $area]
             set rows [::bitsiz::zcd::checks $prediction $request $margins $cheap]
-            if {[lindex [shortfall $rows] 0] + [lindex [shortfall $rows] 1] == 0} {
-                dict for {label spread} [predict $sizes $context [dict get $context deciding] 1] {
+            set deciding [dict get $context deciding]
+            if {[lindex [shortfall $rows] 0] + [lindex [shortfall $rows] 1] == 0 && [llength $deciding]} {
+                dict for {label spread} [predict $sizes $context $deciding 1] {
                     dict set prediction corners $label $spread
                 }
                 lappend rows {*}[::bitsiz::zcd::checks $prediction $request $margins dispersion]
+                set judged 1
             }
         }
     } problem]} {
         return [dict merge $result [dict create rank {Inf Inf Inf Inf Inf} problem $problem]]
     }
+    # a screen that did not judge the dispersion has not met it
     lassign [shortfall $rows] hard bandwidth dispersion crossings
-    if {!$full && $hard + $bandwidth > 0} {
+    if {!$judged} {
         set dispersion Inf
     }
     dict merge $result [dict create rank [list $hard $bandwidth $dispersion $crossings \
@@ -414,8 +418,9 @@ proc ::bitsiz::size::order {first second} {
 # the request's key behind each constraint, which a refusal names
 namespace eval ::bitsiz::size {
     variable keys {
-        gain gain_db.min bandwidth stage_bandwidth_mhz dispersion dispersion_ns current current_ua
-        offset offset_sigma_mv area area_um2 headroom "vcm_v and supply_v.low"
+        gain gain_db.min bandwidth stage_bandwidth_mhz stage1_alone stage_bandwidth_mhz
+        dispersion dispersion_ns current current_ua offset offset_sigma_mv area area_um2
+        headroom "vcm_v and supply_v.low"
     }
 }
 
@@ -433,7 +438,7 @@ proc ::bitsiz::size::deciding_row {rows} {
                     || ($part eq "hard" ? $constraint in {bandwidth dispersion} : $constraint ne $part)} {
                 continue
             }
-            set missing [expr {-[dict get $row slack] / [dict get $scales $constraint]}]
+            set missing [expr {-double([dict get $row slack]) / [dict get $scales $constraint]}]
             if {$missing > $most} {
                 set most $missing
                 set worst $row
