@@ -118,12 +118,12 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - The hand check is (gds of the pair + gds of the load) / (2 pi C).
      - Not built yet: the written check comes with the block's ac bench (step 7).
    * - R20
-     - Found while building the sizer: the predictor held the CMFB tail to the stage tail's rule of four thermal voltages and 30 mV. Its sense pair of 1 x 0.5 um devices carries the CMFB tail's whole current. A scan of stages made while the sizer was built, and not kept in the project, found the best CMFB tail 5.9 mV short of the rule at fs, -40 C, 1.0 V (one 1 x 2 um finger), so no stage kept it with the 10 mV margin.
+     - Found while building the sizer: the predictor held the CMFB tail to the stage tail's rule of four thermal voltages and 30 mV. Its sense pair of 1 x 0.5 um devices carries the CMFB tail's whole current. Of the 1440 stages of ``doc/sizing/reach.tcl``'s grid (``tclsh doc/sizing/reach.tcl chains FOLDER`` at commit 8acc07f, on the stage step of ``doc/sizing.rst``, Reach), the best CMFB tail falls 5.9 mV short of that rule at its worst table corner, so no stage kept it, let alone with the 10 mV margin.
      - medium
      - The CMFB tail carries no signal current and its current sets only the loop's gain, so it is held in saturation, four thermal voltages. The stage's tail and loads keep the 30 mV, as the plan's headroom rule names them.
      - ``tests/zcd_sim.test``, zcd_sim-4.9: the tail's headroom counts 30 mV more than the CMFB tail's, 80 mV of four thermal voltages at -40 C.
    * - R21
-     - Found while building the sizer: one 1 um finger on the bias line carries 0.26 to 0.28 uA (four 1 x 1 um fingers 1.11 uA and four 1 x 2 um fingers 1.04 uA at tt), so a CMFB tail of a quarter of the tail in whole fingers needs a tail of four. Three such stages, stage 1 as drawn in every place, with the DAC, IREF and the latch draw 5.37 uA at ff, 85 C, 1.05 V (the sizer's prediction of its present chain), against the 5 uA row.
+     - Found while building the sizer: one 1 um finger on the bias line carries about a quarter of a microampere: four 1 x 1 um fingers carry 1.136 uA at tt (``doc/stage1.rst``), and four 1 x 2 um fingers 1.038 uA (stage 1 in ``designs/zcd/predicted.tcl``). So a CMFB tail of a quarter of the tail in whole fingers needs a tail of four. Three tails of four fingers with their CMFB tails, the DAC, IREF and the latch are predicted at 5.379 uA at fs, 85 C, 1.0 V (``doc/sizing.rst``, The sizes before the sizer), against the 5 uA row.
      - medium
      - The CMFB tail is a quarter of the tail's fingers, rounded down and at least one finger, so tails of two fingers are drawable; each load finger carries the CMFB diode's current.
      - ``tests/size.test``, size-1.2 (the CMFB tail and load fingers for tails of 1 to 8 fingers) and size-1.7 (every value of the search's space is a device the cells accept).

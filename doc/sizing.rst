@@ -386,7 +386,7 @@ The rest follows. The CMFB tail is a quarter of the tail's fingers, rounded down
 
 Candidates are ranked by what they miss, in four parts and then by area. The first part is the circuit's own constraints at the 15 table corners: gain, current, offset, headroom, area, and stage 1's own bandwidth row into its bench's 5 fF (``stage1_alone_bandwidth``, which the stage 1 cell must keep after the sizer changes it). The second is the chain's bandwidth, the third the dispersion, and the last the two crossings. Each part is the sum over its constraints of what the worst corner misses, counted in units of 1 dB, 0.1 MHz, 2 ns, 0.1 uA, 0.2 mV, 5 mV and 50 um2. A candidate that meets every constraint at every table corner has nothing in the first three parts, so among those the crossings and then the least area decide, as the plan asks. A candidate that cannot be evaluated, with a device off the tables' grid, a node that does not settle or a latch slope outside the fit, ranks after all others. tests/size.test holds the ranking with unequal candidates in both orders (size-3.1 to 3.7) and each part of the shortfall just inside and just past its bound (size-4.1 to 4.7).
 
-The search is seeded and bounded by counts, never by time. Its own generator, a linear congruential one, draws the starts and the moves, so the same seed gives the same candidates whatever else uses ``rand()`` (size-5.1). It climbs from the present chain, stage 1 as drawn in all three places, and from ``starts`` random chains (4), each by ``moves`` single-variable moves to a neighbouring value (60). A move is kept when it ranks better. Each move is first screened at the table corners that decide the present candidate's constraints, and screened at all 15 only when it wins there: a candidate's shortfall over some corners cannot exceed its shortfall over all, so a move that loses the quick screen loses (size_sim-4.1 holds this on the present chain, the committed choice and a neighbour of it). A screen leaves out the delays, which cost most of the time, and takes the dispersion at the corners that decide the present chain's bandwidth and gain once the rest is met. The ``finalists`` best screened candidates (2) get the full evaluation, every figure at all 17 corners with the dispersion, and the tail-quarter fault's operating points at every corner, which must lie inside the tables (R17). Up to ``rounds`` more climbs (1) start from the best finalist with the corners where its dispersion is greatest added to the screen. A candidate met twice is evaluated once, and every stage's operating point is kept by its devices, corner and bias, so a move pays only for the stage it changes.
+The search is seeded and bounded by counts, never by time. Its own generator, a linear congruential one, draws the starts and the moves, so the same seed gives the same candidates whatever else uses ``rand()`` (size-5.1). It climbs from the present chain, stage 1 as drawn in all three places, and from ``starts`` random chains (4), each by ``moves`` single-variable moves to a neighbouring value (60). A move is kept when it ranks better. Each move is first screened at the table corners that decide the present candidate's constraints, and screened at all 15 only when it wins there: a candidate's shortfall over some corners cannot exceed its shortfall over all, so a move that loses the quick screen loses (size_sim-4.1 holds this on the present chain, the committed choice and a neighbour of it). A screen leaves out the delays, which cost most of the time, and takes the dispersion at the corners that decide the present chain's bandwidth and gain once the rest is met; a screen that did not take it counts the dispersion as unmet (size_sim-4.2). The ``finalists`` best screened candidates (2) get the full evaluation, every figure at all 17 corners with the dispersion, and the tail-quarter fault's operating points at every corner, which must lie inside the tables (R17). Up to ``rounds`` more climbs (1) start from the best finalist with the corners where its dispersion is greatest added to the screen. A candidate met twice is evaluated once, and every stage's operating point is kept by its devices, corner and bias, so a move pays only for the stage it changes.
 
 A request that no candidate meets is refused: ``bitsiz size`` exits 1, names the constraint, the request's key, the corner and the best figure found, and writes nothing (size_sim-2.1, a request for 1 uA). With ``--best 1`` it writes the candidate of least shortfall instead, prints the same line, and records it in ``predicted.tcl`` (``met 0`` and the line). ``make`` passes ``--best 1``, because the default request is out of reach of the stage circuit (next section), so that the block can be drawn and measured, and the rows it misses stay in ``signoff/pending``.
 
