@@ -134,7 +134,7 @@ Run with the sizer
      - 161.1 s
      - not timed apart
 
-The rest of the whole command is reading the tables that the 17 corners need and the fault's prediction. The run on one core wrote the same two files as the committed ones, byte for byte. The two CI runs differ by 80 s for the same counts; the first shared the machine with the reach study (``doc/sizing.rst``), the second did not.
+The rest of the whole command is reading the tables that the 17 corners need and the fault's prediction. The run on one core wrote the same two files as the committed ones, byte for byte. The two CI runs differ by 80 s for the same counts. Both shared the machine with other runs on its other cores (the reach study of ``doc/sizing.rst``, and for the second the one-core run above), so neither is a clean figure of the sizer alone.
 
 The whole of CI was timed at commit 92df360, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 1732 s wall (``ci time`` 1732 s) and 2435 CPU-seconds (2372 user and 63 system) on two cores, and exited 0, where commit 4cd39cb took 1107 s and 1812 CPU-seconds. Most of the 623 CPU-seconds more are the sizer, about 275 CPU-seconds (the run on one core above), and its tests, about 310 CPU-seconds (``tests/size_sim.test`` alone on the 8-core machine at commit 444a27f, which runs the sizer twice side by side with small counts and once more for the refusal). The largest resident set was 2.9 GB.
 
