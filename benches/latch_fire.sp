@@ -2,8 +2,8 @@ zcd latch, delay from the input crossing to OUT at the ends of the slope range t
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.65
-Iref vdd bias 630n
-Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Iref vdd bias 252n
+Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 
 * stage 1 stands in for stages 2 and 3, which are not sized yet, and sets the
 * slope range at this corner: its gain cubed for the slow end, its slew for the fast

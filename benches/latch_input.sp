@@ -2,8 +2,8 @@ zcd latch, input capacitance of each side in reset, at the common mode
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.65
-Iref vdd bias 630n
-Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Iref vdd bias 252n
+Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 
 * RST stays high, so the latch holds one state through the operating point
 Vinp inp vcm dc 0 ac 0.5

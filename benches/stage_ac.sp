@@ -1,10 +1,10 @@
 zcd stage 1 alone, differential gain, bandwidth and tail headroom
 
-* bias line as the bias DAC drives it at the top code (63 units of 10 nA)
+* bias line as the bias DAC drives it at the top code (63 units of 4 nA)
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.65
-Iref vdd bias 630n
-Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Iref vdd bias 252n
+Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 
 Vinp inp 0 dc 0.65 ac 0.5
 Vinn inn 0 dc 0.65 ac -0.5

@@ -2,8 +2,8 @@ zcd stage 1 alone, delay against input slope
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.65
-Iref vdd bias 630n
-Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Iref vdd bias 252n
+Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 
 * the ramp starts at -0.15 V, just outside the stage's linear range of about
 * +-80 mV, so that the pair's current and the output both start saturated

@@ -4,8 +4,8 @@ zcd stage 1 schematic, operating point of every device
 * schematic only and is not one of signoff's
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.65
-Iref vdd bias 630n
-Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Iref vdd bias 252n
+Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 Vinp inp 0 0.65
 Vinn inn 0 0.65
 Cloadp outp 0 5f

@@ -5,20 +5,25 @@ namespace eval ::bitsiz::layout::zcd_bias {
     namespace path ::bitsiz::layout
 
     # the unit array, bottom row first, in cells of two fingers that share
-    # their drain, one-finger dummies, and branch0's lone finger.  "|" breaks
-    # the diffusion, and the broken rows break in one place.  rows pair off
-    # about the gate bars; a dummy must face a dummy or nothing.
+    # their drain, one-finger dummies, and branch0's lone finger; {role 1}
+    # is one finger of a device that has more.  "|" breaks the diffusion,
+    # and the broken rows break in one place.  rows pair off about the gate
+    # bars; a dummy must face a dummy or nothing.  the broken pair sits at
+    # the bottom, so that the units a gradient moves off their centre are
+    # the reference's, which only scale the code, and branches 0 and 1.
     variable plan {
-        {dummy branch5 branch4   branch4   branch5 dummy}
-        {dummy branch3 branch5   branch5   branch3 dummy}
-        {dummy branch5 reference reference branch5 dummy}
-        {dummy branch4 branch5   branch5   branch4 dummy}
-        {dummy branch0 | dummy branch2 reference dummy}
-        {| dummy branch1 branch2 dummy}
-        {dummy branch4 branch5   branch5   branch4 dummy}
-        {dummy branch5 reference reference branch5 dummy}
-        {dummy branch3 branch5   branch5   branch3 dummy}
-        {dummy branch5 branch4   branch4   branch5 dummy}
+        {dummy branch0 | dummy reference branch1 dummy}
+        {dummy {reference 1} | dummy reference}
+        {dummy branch5   branch4   branch4   branch5   dummy}
+        {dummy branch3   branch5   branch5   branch3   dummy}
+        {dummy branch5   reference reference branch5   dummy}
+        {dummy branch4   reference reference branch4   dummy}
+        {dummy reference branch5   branch5   branch2   dummy}
+        {dummy branch2   branch5   branch5   reference dummy}
+        {dummy branch4   reference reference branch4   dummy}
+        {dummy branch5   reference reference branch5   dummy}
+        {dummy branch3   branch5   branch5   branch3   dummy}
+        {dummy branch5   branch4   branch4   branch5   dummy}
     }
     variable units {reference branch0 branch1 branch2 branch3 branch4 branch5}
 
@@ -31,12 +36,17 @@ proc ::bitsiz::layout::zcd_bias::check {devices} {
     variable units
     set counts [dict create]
     foreach roles $plan {
-        foreach role $roles {
+        foreach token $roles {
+            lassign $token role count
+            if {$count ni {{} 1}} {
+                error "array cell {$token} is not a single finger"
+            }
             if {$role ni {dummy |}} {
-                dict incr counts $role [llength [cell_slots $devices $role top]]
+                dict incr counts $role [llength [cell_slots $devices $token top]]
             }
         }
-        if {[llength [lsort -unique [lsearch -all -inline -glob $roles branch*]]] > 2} {
+        set names [lmap token $roles {lindex $token 0}]
+        if {[llength [lsort -unique [lsearch -all -inline -glob $names branch*]]] > 2} {
             error "array row {$roles} holds more branches than its two tracks"
         }
         if {[llength [lsearch -all $roles |]] > 1} {
@@ -104,24 +114,26 @@ proc ::bitsiz::layout::zcd_bias::named {fingers name} {
 # they face dummies and share them; a pad on the far side would push the
 # ring out.  the first finger of a cell is turned so that the cell starts at
 # VDD after a break as well as beside a neighbour.
-proc ::bitsiz::layout::zcd_bias::cell_slots {devices role pads} {
+proc ::bitsiz::layout::zcd_bias::cell_slots {devices token pads} {
+    lassign $token role count
     if {$role eq "dummy"} {
         return [list [dummy [pick $devices reference] VDD $pads]]
     }
-    set slot [slot [pick $devices $role] $pads]
-    if {[dict get [pick $devices $role] fingers] == 1} {
-        return [list $slot]
+    set device [pick $devices $role]
+    if {$count eq {}} {
+        set count [expr {min(2, [dict get $device fingers])}]
     }
-    return [list [turned $slot] $slot]
+    set slot [slot $device $pads]
+    return [lrange [list [turned $slot] $slot] 0 $count-1]
 }
 
 proc ::bitsiz::layout::zcd_bias::unit_row {devices roles pads} {
     set segments {{}}
-    foreach role $roles {
-        if {$role eq "|"} {
+    foreach token $roles {
+        if {$token eq "|"} {
             lappend segments {}
         } else {
-            lset segments end [concat [lindex $segments end] [cell_slots $devices $role $pads]]
+            lset segments end [concat [lindex $segments end] [cell_slots $devices $token $pads]]
         }
     }
     return $segments

@@ -1,6 +1,6 @@
 # designed sizes of the bias DAC, doc/bias.rst
 zcd_bias {
-    reference  {model pfet_01v8_lvt w_um 1 l_um 4 fingers 10}
+    reference  {model pfet_01v8_lvt w_um 1 l_um 4 fingers 25}
     branch0    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 1}
     branch1    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 2}
     branch2    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 4}
@@ -16,5 +16,5 @@ zcd_bias {
     shunt      {model nfet_01v8 w_um 1 l_um 0.5 fingers 1}
     inverter_p {model pfet_01v8 w_um 1 l_um 0.5 fingers 1}
     inverter_n {model nfet_01v8 w_um 1 l_um 0.5 fingers 1}
-    diode      {model nfet_01v8_lvt w_um 1 l_um 1 fingers 2}
+    diode      {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
 }

@@ -329,5 +329,88 @@ test benches-8.8 {bias_code prints no step or zero figure where the top code is 
         [dict exists [lindex $result 1] zero_lsb]
 } -result {64 0 0}
 
+# The stage and latch benches stand an ideal source and one diode in for the
+# bias DAC at its top code, so they must follow the DAC as drawn.
+proc text_of {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc bench_bias {path} {
+    set found [dict create]
+    foreach line [split [text_of $path] \n] {
+        if {[string match "Iref vdd bias *" $line]} {
+            if {![regexp {^Iref vdd bias ([0-9.]+)n$} $line - value]} {
+                error "$path: cannot read '$line'"
+            }
+            dict set found reference_na $value
+        } elseif {[string match "Xdiode *" $line]} {
+            if {![regexp {^Xdiode bias bias 0 0 sky130_fd_pr__(\S+) L=(\S+) W=(\S+) nf=1 mult=(\d+) m=(\d+)$} \
+                    $line - model l w mult m] || $mult != $m} {
+                error "$path: cannot read '$line'"
+            }
+            dict set found diode [dict create model $model w_um $w l_um $l fingers $m]
+        }
+    }
+    foreach key {reference_na diode} {
+        if {![dict exists $found $key]} {
+            error "$path: no $key"
+        }
+    }
+    return $found
+}
+
+proc drawn_bias {} {
+    set request [::bitsiz::spec::read [file join $::root specs zcd.tcl]]
+    set dac [dict get [::bitsiz::cells::designed_sizes] zcd_bias]
+    set units 0
+    foreach k {0 1 2 3 4 5} {
+        incr units [dict get $dac branch$k fingers]
+    }
+    set top [expr {$units * [dict get $request bias iref_na] / double([dict get $dac reference fingers])}]
+    dict create reference_na $top diode [dict get $dac diode]
+}
+
+test benches-9.1 {every bench's bias line is the DAC's top code into one diode as drawn} -body {
+    set drawn [drawn_bias]
+    set wrong {}
+    foreach deck [glob [file join $root benches *.sp]] {
+        if {[string first "\nIref vdd bias " [text_of $deck]] < 0} {
+            continue
+        }
+        set bench [bench_bias $deck]
+        if {abs([dict get $bench reference_na] - [dict get $drawn reference_na]) > 1e-9
+                || [dict get $bench diode] ne [dict get $drawn diode]} {
+            lappend wrong [file tail $deck]
+        }
+    }
+    list $wrong [dict get $drawn reference_na] [expr {abs($::bitsiz::zcd::bench_reference * 1e9 - 252) < 1e-6}]
+} -result {{} 252.0 1}
+
+test benches-9.2 {the bias line of the first DAC reads back as something else} -body {
+    set old [bench_bias [file join $cases bias_line_old.sp]]
+    list [dict get $old reference_na] [expr {[dict get $old diode] eq [dict get [drawn_bias] diode]}]
+} -result {630 0}
+
+test benches-9.3 {a bench whose bias line cannot be read fails, naming the line} -body {
+    set path [file join $scratch garbled.sp]
+    set channel [open $path w]
+    puts $channel "title\nIref vdd bias 252nA\nXdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1"
+    close $channel
+    set outcome [catch {bench_bias $path} message]
+    list $outcome [string match "*cannot read 'Iref vdd bias 252nA'" $message]
+} -result {1 1}
+
+test benches-9.4 {a bench without its diode fails} -body {
+    set path [file join $scratch nodiode.sp]
+    set channel [open $path w]
+    puts $channel "title\nIref vdd bias 252n"
+    close $channel
+    set outcome [catch {bench_bias $path} message]
+    list $outcome [string match "*no diode" $message]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests

@@ -16,7 +16,7 @@ file mkdir [file join $env(HOME) .xschem]
 
 set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
 # the stage benches' ideal source on the bias line
-set bench_reference 630e-9
+set bench_reference $::bitsiz::zcd::bench_reference
 
 set corners {
     tt {process tt temp 27 vdd 1.0}

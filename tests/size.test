@@ -24,40 +24,54 @@ proc ranked {name rank} {
     dict create candidate $name rank $rank
 }
 
+# one finger of the bias diode, the unit of every tail
+set unit [dict get [::bitsiz::cells::designed_sizes] zcd_bias diode]
+
 # the devices of a stage from its variables
 
 test size-1.1 {stage 1 as drawn is one candidate, device for device} -body {
-    set devices [::bitsiz::size::stage_devices $::bitsiz::size::present]
+    set devices [::bitsiz::size::stage_devices $::bitsiz::size::present $::unit]
     list [dict get $devices pair] [dict get $devices tail] [dict get $devices load] \
         [dict get $devices cmfb_load] [dict get $devices cmfb_tail]
-} -result {{model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4} {model nfet_01v8_lvt w_um 1 l_um 1 fingers 4} {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 4} {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 1} {model nfet_01v8_lvt w_um 1 l_um 1 fingers 1}}
+} -result {{model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4} {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4} {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 4} {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 1} {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}}
 
 test size-1.2 {the CMFB tail is a quarter of the tail, at least one finger, and each load finger carries its current} -body {
     lmap fingers {1 2 3 4 6 8} {
-        set devices [::bitsiz::size::stage_devices [dict replace $::bitsiz::size::present tail_fingers $fingers]]
+        set devices [::bitsiz::size::stage_devices [dict replace $::bitsiz::size::present tail_fingers $fingers] $::unit]
         list $fingers [dict get $devices cmfb_tail fingers] [dict get $devices load fingers]
     }
 } -result {{1 1 1} {2 1 2} {3 1 3} {4 1 4} {6 1 6} {8 2 4}}
 
 test size-1.3 {a tail that is not whole CMFB tails fails} -body {
-    fails_naming {::bitsiz::size::stage_devices [dict replace $::bitsiz::size::present tail_fingers 9]} \
+    fails_naming {::bitsiz::size::stage_devices [dict replace $::bitsiz::size::present tail_fingers 9] $::unit} \
         "not a whole number of CMFB tails"
 } -result fails
 
 test size-1.4 {a choice without one of the variables fails and names it} -body {
-    fails_naming {::bitsiz::size::stage_devices [dict remove $::bitsiz::size::present load_l]} "no load_l"
+    fails_naming {::bitsiz::size::stage_devices [dict remove $::bitsiz::size::present load_l] $::unit} "no load_l"
 } -result fails
 
 test size-1.5 {a garbled tail count fails} -body {
-    fails_naming {::bitsiz::size::stage_devices [dict replace $::bitsiz::size::present tail_fingers four]} \
+    fails_naming {::bitsiz::size::stage_devices [dict replace $::bitsiz::size::present tail_fingers four] $::unit} \
         "not a positive integer"
 } -result fails
 
-test size-1.6 {stage 2's tail is four or eight fingers; other stages' pairs are even; tails are 1 um or longer} -body {
+test size-1.6 {stage 2's tail is four or eight fingers; other stages' pairs are even; no stage chooses its tail's length} -body {
     list [dict get [::bitsiz::size::space zcd_stage2] tail_fingers] \
         [dict get [::bitsiz::size::space zcd_stage1] pair_fingers] \
-        [dict get [::bitsiz::size::space zcd_stage3] tail_l]
-} -result {{4 8} {2 4 6 8} {1 1.5 2}}
+        [dict exists [::bitsiz::size::space zcd_stage3] tail_l]
+} -result {{4 8} {2 4 6 8} 0}
+
+test size-1.9 {both tails take the bias diode's unit, whatever it is} -body {
+    set devices [::bitsiz::size::stage_devices $::bitsiz::size::present \
+        {model nfet_01v8_lvt w_um 5 l_um 1 fingers 1}]
+    list [dict get $devices tail] [dict get $devices cmfb_tail] $::unit
+} -result {{model nfet_01v8_lvt w_um 5 l_um 1 fingers 4} {model nfet_01v8_lvt w_um 5 l_um 1 fingers 1} {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}}
+
+test size-1.10 {a tail unit without its length fails and names it} -body {
+    fails_naming {::bitsiz::size::stage_devices $::bitsiz::size::present {model nfet_01v8_lvt w_um 1 fingers 1}} \
+        "has no l_um"
+} -result fails
 
 test size-1.8 {stage 1's ranges are those its generator draws, within the others'} -body {
     set inside 1
@@ -77,7 +91,7 @@ test size-1.7 {every value of the space is one the tables and the cell checks ac
     foreach cell $::bitsiz::zcd::stages {
         dict for {key values} [::bitsiz::size::space $cell] {
             foreach value $values {
-                set devices [::bitsiz::size::stage_devices [dict replace $::bitsiz::size::present $key $value]]
+                set devices [::bitsiz::size::stage_devices [dict replace $::bitsiz::size::present $key $value] $::unit]
                 if {[catch {::bitsiz::cells::devices $cell [dict create $cell $devices]} problem]} {
                     lappend bad "$cell $key $value: $problem"
                 }
@@ -91,13 +105,13 @@ test size-1.7 {every value of the space is one the tables and the cell checks ac
 
 test size-2.1 {quartering keeps whole fingers of the same device} -body {
     set sizes [dict create zcd_stage2 [::bitsiz::size::stage_devices \
-        [dict replace $::bitsiz::size::present tail_fingers 8 tail_l 2]]]
+        [dict replace $::bitsiz::size::present tail_fingers 8] $::unit]]
     dict get [::bitsiz::size::quartered $sizes] zcd_stage2 tail
 } -result {model nfet_01v8_lvt w_um 1 l_um 2 fingers 2}
 
 test size-2.2 {a tail that is not a multiple of four cannot be quartered} -body {
     set sizes [dict create zcd_stage2 [::bitsiz::size::stage_devices \
-        [dict replace $::bitsiz::size::present tail_fingers 6]]]
+        [dict replace $::bitsiz::size::present tail_fingers 6] $::unit]]
     fails_naming {::bitsiz::size::quartered $sizes} "cannot be quartered"
 } -result fails
 

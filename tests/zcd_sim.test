@@ -244,7 +244,7 @@ test zcd_sim-4.8 {a 1 x 0.15 um pair cannot be evaluated at ss, -40 C, and the e
 # tail four thermal voltages, both at -40 C where they are 80 mV
 test zcd_sim-4.9 {the tail's headroom counts 30 mV more than the CMFB tail's} -body {
     set corner {process ss temp -40 vdd 0.95}
-    set point [::bitsiz::zcd::stage_point $sizes zcd_stage1 $corner -reference 630e-9]
+    set point [::bitsiz::zcd::stage_point $sizes zcd_stage1 $corner -reference $::bitsiz::zcd::bench_reference]
     set vt [::bitsiz::gmid::thermal_voltage -40]
     list [expr {abs([dict get $point tail_headroom] - ([dict get $point vtail] - 4 * $vt - 0.03)) < 1e-12}] \
         [expr {abs([dict get $point cmfb_headroom] - ([dict get $point vctail] - 4 * $vt)) < 1e-12}] \

@@ -9,7 +9,7 @@ zcd_stage1 {
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
 }
 zcd_stage2 {
-    pair         {model nfet_01v8_lvt w_um 1 l_um 1.5 fingers 8}
+    pair         {model nfet_01v8_lvt w_um 7 l_um 0.25 fingers 4}
     tail         {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4}
     load         {model pfet_01v8_lvt w_um 1 l_um 1 fingers 4}
     cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
@@ -18,10 +18,10 @@ zcd_stage2 {
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
 }
 zcd_stage3 {
-    pair         {model nfet_01v8_lvt w_um 5 l_um 0.25 fingers 2}
+    pair         {model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4}
     tail         {model nfet_01v8_lvt w_um 1 l_um 2 fingers 2}
-    load         {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 2}
-    cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 1}
+    load         {model pfet_01v8_lvt w_um 1 l_um 1 fingers 2}
+    cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
     cmfb_sense   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
     cmfb_ref     {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
@@ -40,7 +40,7 @@ zcd_latch {
     logic_n      {model nfet_01v8_lvt w_um 1 l_um 0.15 fingers 1}
 }
 zcd_bias {
-    reference    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 10}
+    reference    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 25}
     branch0      {model pfet_01v8_lvt w_um 1 l_um 4 fingers 1}
     branch1      {model pfet_01v8_lvt w_um 1 l_um 4 fingers 2}
     branch2      {model pfet_01v8_lvt w_um 1 l_um 4 fingers 4}
@@ -56,5 +56,5 @@ zcd_bias {
     shunt        {model nfet_01v8 w_um 1 l_um 0.5 fingers 1}
     inverter_p   {model pfet_01v8 w_um 1 l_um 0.5 fingers 1}
     inverter_n   {model nfet_01v8 w_um 1 l_um 0.5 fingers 1}
-    diode        {model nfet_01v8_lvt w_um 1 l_um 1 fingers 2}
+    diode        {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
 }

@@ -18,7 +18,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=M1
 L=4
 W=1
 nf=1
-mult=10
+mult=25
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -459,10 +459,10 @@ C {devices/lab_pin.sym} 2620 160 0 0 {name=l146 sig_type=std_logic lab=B5}
 C {devices/lab_pin.sym} 2660 190 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2660 160 0 1 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 160 0 0 {name=M38
-L=1
+L=2
 W=1
 nf=1
-mult=2
+mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }

@@ -24,7 +24,7 @@ Xh e vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 mult=1 m=1
 
 Vdd vdd 0 {vdd}
 Iref g 0 100n
-Xref g g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 mult=10 m=10
+Xref g g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 mult=25 m=25
 
 Xa0 g a vdd single n=1 s=1
 Xa1 g a vdd single n=2 s=1
@@ -32,7 +32,7 @@ Xa2 g a vdd single n=4 s=1
 Xa3 g a vdd single n=8 s=1
 Xa4 g a vdd single n=16 s=2
 Xa5 g a vdd single n=32 s=4
-Xda a a sa 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Xda a a sa 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 Va sa 0 0
 
 Xb0 g b vdd stacked n=1 s=1
@@ -41,7 +41,7 @@ Xb2 g b vdd stacked n=4 s=1
 Xb3 g b vdd stacked n=8 s=1
 Xb4 g b vdd stacked n=16 s=2
 Xb5 g b vdd stacked n=32 s=4
-Xdb b b sb 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Xdb b b sb 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 Vb sb 0 0
 
 Xc0 g c vdd shunted n=1 s=1
@@ -50,7 +50,7 @@ Xc2 g c vdd shunted n=4 s=1
 Xc3 g c vdd shunted n=8 s=1
 Xc4 g c vdd shunted n=16 s=2
 Xc5 g c vdd shunted n=32 s=4
-Xdc c c sc 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Xdc c c sc 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 Vc sc 0 0
 
 .control

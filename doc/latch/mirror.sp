@@ -1,5 +1,5 @@
 * pfet_01v8_lvt diode at half the latch's tail, W 1 um, against length and fingers, and the tail
-* of three 1 x 1 um units in series against two units in parallel at 630 nA; shared by the corner decks
+* of three 1 x 1 um units in series against the bias diode, one 1 x 2 um finger at 252 nA; shared by the corner decks
 Vdd vdd 0 {vdd}
 Xa a a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
 Xb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
@@ -7,8 +7,8 @@ Xc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 mult=2 m=2
 Ia a 0 52n
 Ib b 0 52n
 Ic c 0 52n
-Iref vdd bias 630n
-Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Iref vdd bias 252n
+Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 Vtail tail 0 0.2
 Xt1 tail bias t1 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=1 m=1
 Xt2 t1 bias t2 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=1 m=1

@@ -21,14 +21,12 @@ set iref [expr {[dict get $request bias iref_na] * 1e-9}]
 proc grid {} {
     set choices {}
     foreach tail_fingers {2 4 6 8} {
-        foreach tail_l {1 2} {
-            foreach pair_w {1 5 7} {
-                foreach pair_l {0.15 0.18 0.25 0.5 1} {
-                    foreach pair_fingers {2 4 6} {
-                        foreach load_l {0.5 1 1.5 2} {
-                            lappend choices [dict create tail_fingers $tail_fingers tail_l $tail_l \
-                                pair_w $pair_w pair_l $pair_l pair_fingers $pair_fingers load_l $load_l]
-                        }
+        foreach pair_w {1 5 7} {
+            foreach pair_l {0.15 0.18 0.25 0.5 1} {
+                foreach pair_fingers {2 4 6} {
+                    foreach load_l {0.5 1 1.5 2} {
+                        lappend choices [dict create tail_fingers $tail_fingers \
+                            pair_w $pair_w pair_l $pair_l pair_fingers $pair_fingers load_l $load_l]
                     }
                 }
             }
@@ -42,7 +40,8 @@ proc grid {} {
 # offset, and stage 1's own bench figure at the bench's ideal source
 proc stage_figures {choice} {
     global corners designed vcm iref context request
-    set sizes [dict merge $designed [dict create zcd_stage1 [::bitsiz::size::stage_devices $choice]]]
+    set sizes [dict merge $designed [dict create zcd_stage1 [::bitsiz::size::stage_devices $choice \
+        [dict get $designed zcd_bias diode]]]]
     set mismatch [dict get $context inputs mismatch]
     set records {}
     foreach corner $corners {

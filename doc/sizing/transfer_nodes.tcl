@@ -17,8 +17,8 @@ set corners {
     tt {process tt temp 27 vdd 1.0}
     slow_cold {process ss temp -40 vdd 0.95}
     fast_hot {process ff temp 85 vdd 1.05}
-    slow_fast {process sf temp 27 vdd 1.0}
-    fast_slow {process fs temp 27 vdd 1.0}
+    slow_fast {process fs temp 27 vdd 1.0}
+    fast_slow {process sf temp 27 vdd 1.0}
 }
 set jobs {}
 dict for {name corner} $corners {

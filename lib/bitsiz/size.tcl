@@ -13,7 +13,7 @@ namespace eval ::bitsiz::size {
     variable packing 2.5466
 
     # stage 1 as drawn (doc/stage1.rst), in the search's variables
-    variable present {tail_fingers 4 tail_l 1 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 1.5}
+    variable present {tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 1.5}
 
     # the CMFB's sense and reference devices are kept at stage 1's sizes
     variable cmfb {
@@ -24,7 +24,7 @@ namespace eval ::bitsiz::size {
     # the amount of each constraint that counts as one unit of shortfall
     variable scales {gain 1 bandwidth 0.1 stage1_alone 0.1 dispersion 2 current 0.1 offset 0.2 headroom 5 area 50}
 
-    variable variables {tail_fingers tail_l pair_w pair_l pair_fingers load_l}
+    variable variables {tail_fingers pair_w pair_l pair_fingers load_l}
 
     # Stage 1 is drawn by layout/zcd_stage1.tcl, which draws these ranges
     # clean in DRC and LVS; outside them it refuses (two load fingers a
@@ -39,17 +39,16 @@ namespace eval ::bitsiz::size {
 }
 
 # What the search may choose for one stage. Tails are whole fingers of the
-# bias line's 1 um unit at that length or longer, an even count, so that
-# each load's fingers split evenly between its two rows; stage 2's tail is
-# four or eight equal fingers, so that the tail-quarter fault keeps whole
-# fingers (R17). Pair fingers are even, for common centroid.
+# bias diode's unit, an even count, so that each load's fingers split
+# evenly between its two rows; stage 2's tail is four or eight fingers, so
+# that the tail-quarter fault keeps whole fingers (R17). Pair fingers are
+# even, for common centroid.
 proc ::bitsiz::size::space {cell} {
     variable drawn
     set nfet [dict get $::bitsiz::gmid::lengths nfet_01v8_lvt]
     set pfet [dict get $::bitsiz::gmid::lengths pfet_01v8_lvt]
     set space [dict create \
         tail_fingers [expr {$cell eq "zcd_stage2" ? {4 8} : {2 4 6 8}}] \
-        tail_l [lmap l $nfet {expr {$l >= 1 ? $l : [continue]}}] \
         pair_w $::bitsiz::cells::finger_widths \
         pair_l $nfet \
         pair_fingers {2 4 6 8} \
@@ -60,11 +59,12 @@ proc ::bitsiz::size::space {cell} {
     return $space
 }
 
-# The devices of one stage from its variables. The CMFB tail is a quarter
-# of the tail's fingers, rounded down, and at least one finger, at the
-# tail's length. Each load finger carries the CMFB diode's current, so a
-# load has as many fingers as the tail has CMFB tails.
-proc ::bitsiz::size::stage_devices {choice} {
+# The devices of one stage from its variables. Both tails are fingers of
+# the bias diode's unit, so each mirrors the diode finger for finger. The
+# CMFB tail is a quarter of the tail's fingers, rounded down, and at least
+# one finger. Each load finger carries the CMFB diode's current, so a load
+# has as many fingers as the tail has CMFB tails.
+proc ::bitsiz::size::stage_devices {choice unit} {
     variable cmfb
     variable variables
     foreach key $variables {
@@ -73,6 +73,11 @@ proc ::bitsiz::size::stage_devices {choice} {
         }
     }
     dict with choice {}
+    foreach key {model w_um l_um} {
+        if {![dict exists $unit $key]} {
+            error "tail unit '$unit' has no $key"
+        }
+    }
     if {![string is integer -strict $tail_fingers] || $tail_fingers < 1} {
         error "tail_fingers '$tail_fingers' is not a positive integer"
     }
@@ -82,19 +87,21 @@ proc ::bitsiz::size::stage_devices {choice} {
     }
     dict create \
         pair [list model nfet_01v8_lvt w_um $pair_w l_um $pair_l fingers $pair_fingers] \
-        tail [list model nfet_01v8_lvt w_um 1 l_um $tail_l fingers $tail_fingers] \
+        tail [dict create model [dict get $unit model] w_um [dict get $unit w_um] \
+            l_um [dict get $unit l_um] fingers $tail_fingers] \
         load [list model pfet_01v8_lvt w_um 1 l_um $load_l fingers [expr {$tail_fingers / $cmfb_fingers}]] \
         cmfb_load [list model pfet_01v8_lvt w_um 1 l_um $load_l fingers 1] \
         cmfb_sense [dict get $cmfb cmfb_sense] \
         cmfb_ref [dict get $cmfb cmfb_ref] \
-        cmfb_tail [list model nfet_01v8_lvt w_um 1 l_um $tail_l fingers $cmfb_fingers]
+        cmfb_tail [dict create model [dict get $unit model] w_um [dict get $unit w_um] \
+            l_um [dict get $unit l_um] fingers $cmfb_fingers]
 }
 
 # a candidate is a dict of stage choices; its sizes hold the designed cells too
 proc ::bitsiz::size::sizes_of {candidate designed} {
     set sizes $designed
     dict for {cell choice} $candidate {
-        dict set sizes $cell [stage_devices $choice]
+        dict set sizes $cell [stage_devices $choice [dict get $designed zcd_bias diode]]
     }
     return $sizes
 }

@@ -202,7 +202,7 @@ namespace eval ::bitsiz::zcd {
     variable layout_f -0.45e-15
 
     # the ideal source on the bias line of the stage and latch benches, and so of the latch fit
-    variable bench_reference 630e-9
+    variable bench_reference 252e-9
 
     # constraint margins, inside each limit of the request
     variable margins {
