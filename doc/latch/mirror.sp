@@ -4,9 +4,9 @@ Vdd vdd 0 {vdd}
 Xa a a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
 Xb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 Xc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1 nf=1 mult=2 m=2
-Ia a 0 52n
-Ib b 0 52n
-Ic c 0 52n
+Ia a 0 43.5n
+Ib b 0 43.5n
+Ic c 0 43.5n
 Iref vdd bias 252n
 Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 Vtail tail 0 0.2

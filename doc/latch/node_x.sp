@@ -3,8 +3,8 @@ latch at the crossing, tt, 27 C, 1.0 V: capacitance of node X from its devices
 .include ../../build/netlist/zcd_latch.spice
 .temp 27
 Vdd vdd 0 1.0
-Iref vdd bias 630n
-Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=2 m=2
+Iref vdd bias 252n
+Xdiode bias bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 mult=1 m=1
 Vinp inp 0 0.65
 Vinn inn 0 0.65
 Vrst rst 0 0
