@@ -81,7 +81,10 @@ $(RECOMPUTE): $(COMMITTED) benches/stage_transfer.sp lib/bitsiz/delay.tcl bin/bi
 # and the rows it misses stay in signoff/pending.
 size: $(SIZED)
 
-$(SIZED) &: $(TABLES) $(FITS) $(RECOMPUTE) specs/zcd.tcl $(DESIGNED_SIZES) $(PACKAGE) bin/bitsiz
+# the designed cells' committed LEFs give their drawn area to the sizer's area constraint
+DRAWN_LEFS = $(foreach cell,$(DESIGNED),designs/zcd/$(cell).lef)
+
+$(SIZED) &: $(TABLES) $(FITS) $(RECOMPUTE) specs/zcd.tcl $(DESIGNED_SIZES) $(DRAWN_LEFS) $(PACKAGE) bin/bitsiz
 	$(TCLSH) bin/bitsiz size --best 1
 
 unit: tables fits views

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the tool and the ZCD was read in three reviews. The first gave findings R1 to R9, each with a failing case taken from single-device ngspice runs and model calculations. The second gave two cases found by reading the plan, with nothing simulated (S1 and S2). The third read the delay model, the tables and the latch before they were built, and worked its cases on stage 1 rebuilt from its written sizes in ngspice (R10 to R14). The fourth read the sizer, the whole block and its benches before they were built, and worked its cases on the project's own netlists and decks (R15 to R19). R20 to R22 were found while the sizer was built. The table records each finding, the fix taken, and the test or run that covers it. Where the part is not built yet, the step of the order of work that builds it is named, and the part stands in ``signoff/pending``.
+The plan of the tool and the ZCD was read in three reviews. The first gave findings R1 to R9, each with a failing case taken from single-device ngspice runs and model calculations. The second gave two cases found by reading the plan, with nothing simulated (S1 and S2). The third read the delay model, the tables and the latch before they were built, and worked its cases on stage 1 rebuilt from its written sizes in ngspice (R10 to R14). The fourth read the sizer, the whole block and its benches before they were built, and worked its cases on the project's own netlists and decks (R15 to R19). R20 to R22 were found while the sizer was built. A fifth review read the stage circuit's reach and the latch (R23 to R29). Its findings on the stage circuit and the latch (R23 to R28) are entered with the stage and latch revisions of the order of work (steps 6 and 7), and R29 with the bias branch. The table records each finding, the fix taken, and the test or run that covers it. Where the part is not built yet, the step of the order of work that builds it is named, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,8 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - high
      - None within this circuit: the limit is never revised. ``bitsiz size`` refuses the request without ``--best``; ``make`` takes the candidate of least shortfall, and the bandwidth, dispersion and current rows stay in ``signoff/pending`` with the predicted figures.
      - ``doc/sizing.rst``, Reach: ``tclsh doc/sizing/reach.tcl`` over a grid of 1440 stages, and the sizer's search at CI's counts.
+   * - R29
+     - The sign-off corners slow_fast and fast_slow named the kit's sections the other way round. In this kit's parameters the ``sf`` section moves the LVT NMOS threshold by -27 mV and the LVT PMOS threshold's magnitude up by 149 mV (fast NMOS, slow PMOS), and ``fs`` moves them by +27 and -155 mV (``sw_vth0`` in the kit's ``parameters_fet_sf.spice`` and ``parameters_fet_fs.spice``), so the corner named slow_fast ran fast NMOS.
+     - low
+     - The locked limits map slow_fast to ``fs`` and fast_slow to ``sf``. Both sections were run before and are run now, under the other name.
+     - The locked corners in ``signoff/zcd.limits.toml`` and ``signoff/strongarm.limits.toml``, held to the lock by signoff's lock check. ``signoff run signoff/zcd.toml`` at commit 98d3504 ran every slow_fast bench on ``corners/fs.spice`` and ``parameters_fet_fs.spice`` (``build/signoff/zcd/spec/*/slow_fast/run.sp``). ``doc/sizing/transfer_nodes.tcl`` and the corner decks of ``doc/bias/`` follow the new names. Tables at earlier commits that name slow_fast or fast_slow ran the old sections, and the pages that carry them say so.

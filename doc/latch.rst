@@ -93,16 +93,42 @@ Circuit
 
 Every device is LVT. M1, M2 and the mirror form a five-transistor amplifier whose output X sits near VDD while INP is below INN. X drives the gate of the sense device M10, which feeds the set node Y against the limit stack, a current sink from the bias line. While INP is below INN, M10 is off and the limit stack holds Y low. When INP passes INN, X falls, M10 outruns the limit stack and Y rises. The NOR pair is a set-reset latch with reset winning: Y sets Q, RST clears it. Once Q is high, EN falls: the tail switch M8 opens, the limit stack loses its path to ground through M8, and the hold device M14 pulls Y to VDD, so the latch keeps its decision with no bias current. OUT is EN inverted, so the latch's own nodes do not carry the output load.
 
-While RST is high, Q is held low, so EN is high and the tail runs. The sense switch M9 is open, so M10 cannot pull Y up, and the clear device M15 holds Y low. With INP above INN during reset the supply current is the tail's alone: no device pulls against another. When RST falls with INP still above INN, M9 closes onto an X that is already low, and OUT rises without waiting for a new crossing (finding S2): after extraction 16.8 ns after RST falls at tt and 29.7 ns at slow_cold, the slowest corner (``release_ns`` of ``latch_reset``, in the run of commit 05b9996 below).
+While RST is high, Q is held low, so EN is high and the tail runs. The sense switch M9 is open, so M10 cannot pull Y up, and the clear device M15 holds Y low. With INP above INN during reset the supply current is the tail's alone: no device pulls against another. When RST falls with INP still above INN, M9 closes onto an X that is already low, and OUT rises without waiting for a new crossing (finding S2): after extraction 16.9 ns after RST falls at tt and 29.9 ns at slow_cold, the slowest corner (``release_ns`` of ``latch_reset``, in the run of commit 98d3504 under Measured after extraction).
 
 Sizing
 ------
 
-The bias line carries 630 nA into two units of 1 x 1 um at the top code, 315 nA a unit. The tail is three such units in series, so it follows the diode's unit at every corner, where a single longer device would follow it less closely. With 0.2 V across it, the decks ``doc/latch/mirror_*.sp`` (run as ``cd doc/latch && ngspice -b mirror_tt.sp`` and so on, at commit d27437a) give 94.9 nA at tt, 91.6 nA at ss, -40 C, 98.0 nA at ff, 85 C and 96.2 nA at fs, 85 C. The limit stack is the same three units and sinks about the same current.
+At the top code the bias DAC sinks 252 nA into one 1 x 2 um ``nfet_01v8_lvt`` finger, which is also the unit finger of every stage tail ("The ZCD's bias current DAC", ``doc/bias.rst``). The first bias line sank 630 nA into two 1 x 1 um units. The latch's tail is three 1 x 1 um units in series on the bias line, as before. The decks ``doc/latch/mirror_*.sp`` give the tail's current with 0.2 V across it, and the bias line's voltage:
 
-At the crossing each side of the pair carries half the tail, about 47 nA, in weak inversion, so its gm is about 47 nA / (1.35 x 25.9 mV) = 1.35 uS at tt.
+.. list-table::
+   :header-rows: 1
 
-The PMOS devices are long because the LVT PMOS leaks heavily at short lengths. ``doc/latch/leakage.sp`` (``ngspice -b leakage.sp`` in the same folder and commit) at ff, 85 C, 1.05 V gives the off current of a 1 um wide ``pfet_01v8_lvt`` with its gate at its source:
+   * - corner
+     - BIAS (V)
+     - tail (nA)
+     - tail on the first bias line (nA)
+   * - tt, 27 C, 1.0 V
+     - 0.494
+     - 87.0
+     - 94.9
+   * - ss, -40 C, 0.95 V
+     - 0.567
+     - 83.1
+     - 91.6
+   * - ff, 85 C, 1.05 V
+     - 0.432
+     - 91.4
+     - 98.0
+   * - fs, 85 C, 1.0 V
+     - 0.489
+     - 84.1
+     - 96.2
+
+The first two columns come from ``cd doc/latch && ngspice -b mirror_tt.sp`` (and ``mirror_ss_cold.sp``, ``mirror_ff_hot.sp``, ``mirror_fs_hot.sp``) at commit 98d3504, the last from the same decks at commit d27437a. With the same three units the tail draws about 8 % less at tt on the new line, and between 7 % (ff, 85 C) and 13 % (fs, 85 C) less at the other corners. The three-unit tail is kept because its current stays further inside the latch's 0.2 uA share, and the fit that the sizer reads is made on the new line (see Fit), so the sizer sees the slower latch. The tail's units are no longer the diode's own, and its current spreads a little more over the corners, 83.1 to 91.4 nA against 91.6 to 98.0 nA. The limit stack is the same three units and sinks about the same current.
+
+At the crossing each side of the pair carries half the tail, about 43.5 nA, in weak inversion, so its gm is about 43.5 nA / (1.35 x 25.9 mV) = 1.24 uS at tt.
+
+The PMOS devices are long because the LVT PMOS leaks heavily at short lengths. ``doc/latch/leakage.sp`` (``ngspice -b leakage.sp`` in the same folder, at commit d27437a) at ff, 85 C, 1.05 V gives the off current of a 1 um wide ``pfet_01v8_lvt`` with its gate at its source:
 
 .. list-table::
    :header-rows: 1
@@ -118,9 +144,9 @@ The PMOS devices are long because the LVT PMOS leaks heavily at short lengths. `
      - 4.70 nA
      - 0.90 nA
 
-A 1 x 0.15 um ``nfet_01v8_lvt`` leaks 0.14 nA there, so the logic NMOS stay short. The sense and hold devices sit on Y against a 95 nA limit and are 2 um long (0.9 nA each). The logic PMOS are 1 um long, which keeps the leakage of the fired latch to a few nanoamperes.
+A 1 x 0.15 um ``nfet_01v8_lvt`` leaks 0.14 nA there, so the logic NMOS stay short. The sense and hold devices sit on Y against an 87 nA limit and are 2 um long (0.9 nA each). The logic PMOS are 1 um long, which keeps the leakage of the fired latch to a few nanoamperes.
 
-The mirror must stay saturated at the fast PMOS corners, where a diode at half the tail needs little VSG. From the same decks, at 52 nA, its VSG is:
+The mirror must stay saturated at the fast PMOS corners, where a diode at half the tail needs little VSG. The mirror decks at commit 567252e give its VSG at 43.5 nA, half the tail on the new line:
 
 .. list-table::
    :header-rows: 1
@@ -131,38 +157,38 @@ The mirror must stay saturated at the fast PMOS corners, where a diode at half t
      - ff, 85 C
      - fs, 85 C
    * - 1 x 1 um, 2 fingers
-     - 0.328 V
-     - 0.563 V
-     - 0.125 V
-     - 0.075 V
+     - 0.319 V
+     - 0.554 V
+     - 0.116 V
+     - 0.067 V
    * - 1 x 2 um, 2 fingers
-     - 0.399 V
-     - 0.622 V
-     - 0.200 V
-     - 0.142 V
+     - 0.389 V
+     - 0.614 V
+     - 0.189 V
+     - 0.131 V
 
-A diode in weak inversion saturates from about four thermal voltages, 0.123 V at 85 C. With 1 um the fs, 85 C diode sits under that, the amplifier's gain collapses, and a trial of that size did not fire at 10 mV of input. With 2 um it sits above. At ss, -40 C, 0.95 V the diode leaves A at 0.33 V, above the pair's source.
+A diode in weak inversion saturates from about four thermal voltages, 0.123 V at 85 C. With 1 um the fs, 85 C diode sits under that, the amplifier's gain collapses, and a trial of that size did not fire at 10 mV of input. With 2 um it sits 8 mV above it, where it kept 19 mV at 52 nA on the first bias line (0.142 V, the same deck at commit d27437a). The margin is thin. The latch still fires at fs, 85 C at every slope of the fit, and its fire rows pass at fast_hot and at slow_fast (fs, 27 C) in the run below. At ss, -40 C, 0.95 V the diode leaves A at 0.34 V, above the pair's source.
 
-The sense device is one finger of the mirror's size against the mirror's two, so at the crossing it carries half of one side's current, about 24 nA. The limit stack's 95 nA then holds Y low with a margin of four, and the latch fires once X has fallen far enough for M10 to carry four times that, a small fraction of a millivolt of input at the amplifier's gain. A sense device as wide as the mirror would leave a margin of two. At ff, 85 C leakage eats into that margin, and a trial at it sat at its threshold with the input held at the crossing, where Y stood half high and the NOR gate drew several times the latch's budget.
+The sense device is one finger of the mirror's size against the mirror's two, so at the crossing it carries half of one side's current, about 22 nA. The limit stack's 87 nA then holds Y low with a margin of four, and the latch fires once X has fallen far enough for M10 to carry four times that, a small fraction of a millivolt of input at the amplifier's gain. A sense device as wide as the mirror would leave a margin of two. At ff, 85 C leakage eats into that margin, and a trial at it sat at its threshold with the input held at the crossing, where Y stood half high and the NOR gate drew several times the latch's budget.
 
 Current
 -------
 
-Tracking, the latch draws its tail current. Held at the crossing it draws the tail plus the sense current that the limit stack sinks, about 94.9 + 24 = 119 nA at tt from the figures above. Fired, it draws only leakage, and with RST high and INP above INN it draws the tail alone. The architecture gives the latch 0.2 uA at the top code. After extraction the largest of the three states is 0.114 uA at tt and 0.137 uA at fast_hot, where the PMOS leak most, so the row is met with 32 % to spare at its worst corner (table below). The fit's figure on the schematic at tt is 0.117 uA.
+Tracking, the latch draws its tail current. Held at the crossing it draws the tail plus the sense current that the limit stack sinks, about 87 + 22 = 109 nA at tt from the figures above. Fired, it draws only leakage, and with RST high and INP above INN it draws the tail alone. The architecture gives the latch 0.2 uA at the top code. After extraction the largest of the three states is 0.104 uA at tt and 0.130 uA at fast_hot, where the PMOS leak most, and the row is met with 35 % to spare at its worst corner (``signoff run signoff/zcd.toml`` at commit 98d3504, under Measured after extraction). On the schematic the fit gives 0.107 uA at tt and 0.140 uA at fs, 85 C, its largest (``make fits`` at commit 98d3504, under Fit).
 
 Speed
 -----
 
-X carries the sense device's gate and the drains of M1 and M3. At the crossing the sense gate is 4.75 fF (``cd doc/latch && ngspice -b node_x.sp`` after ``make views``, at commit 369fb63), well under its oxide capacitance of about 17 fF because the device sits in weak inversion, and with the drains' junctions X comes to about 6 fF. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 6 fF, gm = 1.35 uS and a = 1.65 V/us this is 49 ns at tt. At the fast end the pair is steered at once and X slews at the tail current over C, 95 nA / 6 fF, so 0.45 V takes about 28 ns. The fit below, read with ``::bitsiz::latch::delay``, gives 99.0 ns at 1.65 V/us and 76.6 ns at 36.9 V/us at tt on the schematic, so X accounts for about half of the delay. Most of the rest is Y, which must rise against the limit stack while M10's current is still growing, and which carries the NOR gate's 1 x 1 um PMOS input, in inversion while Y is low. The logic after Y adds a few nanoseconds.
+X carries the sense device's gate and the drains of M1 and M3. At the crossing the sense gate is 4.70 fF (``cd doc/latch && ngspice -b node_x.sp`` after ``make views``, at commit 567252e, 4.75 fF on the first bias line), well under its oxide capacitance of about 17 fF because the device sits in weak inversion, and with the drains' junctions X comes to about 6 fF. Near the crossing the amplifier integrates the pair's current into that node, and X must fall about 0.45 V, from VDD to the point where M10 outruns the limit stack. At the slow end of the range the pair works as a transconductor on a ramp, and the time to move X by dV is about sqrt(2 C dV / (gm a)): with C = 6 fF, gm = 1.24 uS and a = 0.481 V/us (the slow end at tt in the sign-off run of commit 98d3504) this is 95 ns. At the fast end the pair is steered at once and X slews at the tail current over C, 87 nA / 6 fF, and 0.45 V takes about 31 ns. The fit of commit 98d3504 (``make fits``, under Fit), read with ``::bitsiz::latch::delay``, gives 145.8 ns at 0.481 V/us and 80.7 ns at 28.6 V/us at tt on the schematic. X therefore accounts for about two thirds of the delay at the slow end and about two fifths at the fast end. Most of the rest is Y, which must rise against the limit stack while M10's current is still growing, and which carries the NOR gate's 1 x 1 um PMOS input, in inversion while Y is low. The logic after Y adds a few nanoseconds.
 
-The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. Over the ends that stage 1 delivers, the fit below, read the same way, gives 3.2 ns at ss, -40 C (2.69 to 34.4 V/us) and 36.5 ns at ff, 85 C (1.08 to 36 V/us) on the schematic, and extraction gives 2.3 ns at slow_cold and 38.1 ns at fast_hot. Between the ends of the fit's whole range, 0.3393 and 100 V/us, the delay falls by 59.2 ns at ss, -40 C and by 80.0 ns at ff, 85 C, 1.05 V, so the chain must hand the latch slopes well above the range's slow end. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
+The delay falls from the slow end of the range to the fast end, and that spread adds to the chain's dispersion. Over the ends that stage 1 delivers at slow_cold in the sign-off run (0.939 to 27.4 V/us), the fit, read the same way at ss, -40 C, gives 25.2 ns on the schematic, and extraction gives 24.6 ns. At the fast corners stage 1's gain cubed is under 60 dB (53.3 dB at ff, 85 C, 1.05 V in the fit), and its slow end lies below the fit's range, at 0.193 V/us at fast_cold and 0.158 V/us at fast_hot. The fit cannot be read there. Extraction gives a spread of 112.1 ns at fast_cold and 142.6 ns at fast_hot between the two ends, with 201.6 and 225.8 ns at the slow end, the longest delays of the run. Between the ends of the fit's whole range, 0.3393 and 100 V/us, the delay falls by 61.2 ns at ss, -40 C and by 80.8 ns at ff, 85 C, 1.05 V, so the chain must hand the latch slopes well above the range's slow end. With three stages near 4 MHz the chain's own dispersion is already close to the 60 ns row (``doc/delay_model.rst``), so the sizer has to count the latch's share through the fit, and may buy it back with chain gain, which raises the slow end of the latch's range. A shorter sense device would shrink X's capacitance, but it leaks (table above) at the fast hot corners, where the latch then fires late or not at all.
 
 Layout
 ------
 
 ``layout/zcd_latch.tcl`` draws the cell over the package's primitives with the same ``check`` and ``draw`` procs as stage 1. From the bottom: the tail and limit units in one diffusion run with one BIAS bar over the VSS rail, the pair with a dummy at each end in a closed p-tap ring and the tail switch beside it, the hold device and the mirror under the VDD rail, the logic PMOS row with the sense device beside its switch, and the logic NMOS under a second VSS rail. X climbs in one column from the pair's drain through the mirror's shared drain to the sense gate, which has a single poly contact in place of the kit's full-length pad. The pair has one finger a side, so it cannot be placed in common centroid. Its offset divides by the chain's gain before it reaches the block's input.
 
-X carries 1.67 fF of wiring and Y 4.44 fF, of 36.0 fF in the whole cell (the coupling and ground capacitors on each net in the netlist that ``signoff run signoff/zcd.toml`` extracts at commit 05b9996). X is the sensitive node: a first floorplan that ran X 5.5 um along the mirror on met2 put 2.90 fF on it, and the delay at tt at 127.9 ns where it is now 117.6 ns (``signoff run signoff/zcd.toml`` at commits ad3a767 and 05b9996).
+X carries 1.67 fF of wiring and Y 4.44 fF, of 36.0 fF in the whole cell (the coupling and ground capacitors on each net in the netlist that ``signoff run signoff/zcd.toml`` extracts at commit 05b9996). X is the sensitive node: a first floorplan that ran X 5.5 um along the mirror on met2 put 2.90 fF on it, and the delay at tt at 127.9 ns against 117.6 ns with the present floorplan (``signoff run signoff/zcd.toml`` at commits ad3a767 and 05b9996, both on the first bias line).
 
 The cell measures 166.1 um2 (13.68 by 11.90 um), 16 um2 over the 150 um2 that the architecture budgets for the latch. The mirror's 2 um devices set the length of its row, and the logic row the cell's width. The block's budget sums to 2250 um2 against the 2500 um2 row, so the overrun leaves 234 um2 of the remaining margin.
 
@@ -182,7 +208,7 @@ Every bench runs at the seven sign-off corners on the netlist that Magic extract
 Measured after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/zcd.toml -j 8`` at commit 05b9996, on the netlist that Magic extracts from the layout:
+``signoff run signoff/zcd.toml`` at commit 98d3504, on eight cores and on the netlist that Magic extracts from the layout, gives:
 
 .. list-table::
    :header-rows: 1
@@ -193,42 +219,44 @@ Measured after extraction
      - largest current (uA)
      - current in reset (nA)
    * - tt
-     - 1.65, 36.9
-     - 117.6, 96.1
-     - 0.114
-     - 89.4
+     - 0.481, 28.6
+     - 169.8, 101.4
+     - 0.104
+     - 82.5
    * - slow_cold
-     - 2.69, 34.4
-     - 133.2, 130.8
-     - 0.106
-     - 52.1
+     - 0.939, 27.4
+     - 165.1, 140.5
+     - 0.094
+     - 49.2
    * - slow_hot
-     - 1.42, 34.3
-     - 133.2, 106.8
-     - 0.115
-     - 91.6
+     - 0.640, 26.5
+     - 173.5, 114.7
+     - 0.101
+     - 82.0
    * - fast_cold
-     - 1.56, 39.0
-     - 109.1, 87.9
-     - 0.113
-     - 84.4
+     - 0.193, 30.2
+     - 201.6, 89.4
+     - 0.109
+     - 82.4
    * - fast_hot
-     - 1.08, 37.0
-     - 118.1, 80.0
-     - 0.137
-     - 108.1
+     - 0.158, 28.6
+     - 225.8, 83.2
+     - 0.130
+     - 103.1
    * - slow_fast
-     - 1.56, 39.8
-     - 129.7, 113.6
-     - 0.116
-     - 93.4
+     - 0.493, 26.0
+     - 165.4, 93.2
+     - 0.103
+     - 74.3
    * - fast_slow
-     - 1.71, 34.1
-     - 111.3, 85.7
-     - 0.119
-     - 83.0
+     - 0.463, 31.3
+     - 177.6, 115.3
+     - 0.112
+     - 90.5
 
-Every fire and reset row is met at every corner. OUT stays under 7e-6 of the supply before the crossing and under 4e-5 in reset, and ends at the rail after the crossing and after release. In reset with INP 0.25 V above INN the latch draws between 52 nA (slow_cold) and 108 nA (fast_hot).
+Every fire and reset row is met at every corner. ``latch_current`` is met with 0.130 uA at worst (fast_hot) against 0.2 uA, and ``latch_reset_current`` with 103.1 nA at worst (fast_hot) against 200 nA. OUT stays under 7e-6 of the supply before the crossing and under 4e-5 in reset, and ends within 4e-6 of the rail after the crossing and after release. In reset with INP 0.25 V above INN the latch draws between 49 nA (slow_cold) and 103 nA (fast_hot).
+
+In this run slow_fast runs the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow runs ``sf`` (``signoff/zcd.limits.toml``, finding R29 of ``doc/design_review.rst``). The run of commit 05b9996 on the first bias line ran them the other way round, so its figures for those two corners cannot be compared with these.
 
 The benches are held to a behavioural stand-in in ``tests/benches.test`` (benches-5.x to 7.x): a known decision and delay at both ends, a latch that fires early, one that never fires, one that ignores RST, and each of the three currents as the largest in turn. One weakness is listed in ``tests/misses``: a decision only slightly ahead of the crossing at the fast end does not reach OUT before the crossing, so the early row cannot see it (benches-5.6).
 
@@ -241,7 +269,7 @@ The slope range is the same at every corner, from 0.3393 V/us to 100 V/us. The s
 
 ``latch_fire`` runs 11 slopes spread evenly in log slope, a ratio of 1.77 between neighbours. The fit sets ``.param slowest`` and ``.param fastest`` (V/s) in the deck, and ``.param start``, the level the ramp starts from, to 0.5 V (``start`` in ``lib/bitsiz/latch.tcl``). Where they are 0, as sign-off runs the bench, each is taken from stage 1 as described under Benches. The fit comes before the sizer, which may change stage 1, so its deck takes stage 1 as committed (``build/committed/netlist/zcd_stage1.spice``, from ``designs/zcd/sizes.tcl``), and the fixed start keeps stage 1's clamp out of the latch's ramps; stage 1 is still in the deck, on the shared bias line, and its gain cubed is still printed as ``chain_gain_db``. Each transient ends 1 us after the crossing, so at the slow end at tt, where the ramp takes 1.47 us from 0.5 V to the crossing, it runs for 2.87 us. The fit keeps the slopes it asked for, and fails on a wrong decision or a missing delay at any slope, and where a slope that the bench printed differs from the one asked for by more than 1e-5. ``latch_current`` is run as before.
 
-``benches/latch_input.sp`` holds RST high, so the latch stays in one state through the operating point, and biases INP and INN at VCM (0.65 V). An AC run at 1 MHz drives both inputs in antiphase, 0.5 V each, as stage 3 drives them, and each side's capacitance is Im(I) / (2 pi f V) of its own source (``cin_inp_ff``, ``cin_inn_ff``). The bench prints ``rst_state`` (RST over the supply) and ``out_frac`` (OUT over the supply), and the fit fails a run that was not in reset. INP's figure is mostly the gate-drain capacitance of M1 multiplied by the gain to X, which follows the difference of the inputs. With INN held at VCM and INP driven alone, X moves half as far, and the bench's ``cin_inp_alone_ff`` and ``cin_inn_alone_ff`` give 5.40 and 1.59 fF at tt. The sizer takes the antiphase figures, which agree with finding R18 (9.9 and 2.3 fF at tt).
+``benches/latch_input.sp`` holds RST high, so the latch stays in one state through the operating point, and biases INP and INN at VCM (0.65 V). An AC run at 1 MHz drives both inputs in antiphase, 0.5 V each, as stage 3 drives them, and each side's capacitance is Im(I) / (2 pi f V) of its own source (``cin_inp_ff``, ``cin_inn_ff``). The bench prints ``rst_state`` (RST over the supply) and ``out_frac`` (OUT over the supply), and the fit fails a run that was not in reset. INP's figure is mostly the gate-drain capacitance of M1 multiplied by the gain to X, which follows the difference of the inputs. With INN held at VCM and INP driven alone, X moves half as far, and the bench's ``cin_inp_alone_ff`` and ``cin_inn_alone_ff`` gave 5.40 and 1.59 fF at tt with the code of commit 8fc0704, on the first bias line. The sizer takes the antiphase figures, 8.93 and 2.28 fF at tt in the fit of commit 98d3504, against 9.9 and 2.3 fF in finding R18.
 
 The file holds one entry a corner:
 
@@ -281,9 +309,9 @@ The reader checks every key of every corner, and fails, naming the file, on a mi
 
 A slope outside the fit is refused with an error that names the slope, the corner and the range. It is never read at the nearer end. Only round-off of one part in 10^9 is read at the end, so both ends are accepted exactly. The delay model's latch term (``delay::latch_term``) takes a corner in the same form and reads the fit at the chain's output slope, and where no fit exists the chain keeps its flag.
 
-The delay is convex in log slope, so linear interpolation reads high between points. ``tests/latch_sim.test`` runs ``latch_fire`` at tt at 21 slopes over the same range, every second one halfway in log slope between fitted points, and holds the fit within 1 ns of it (latch_sim-1.2). The fit reads 0.82 ns high at 0.451 V/us, 0.41 ns at 4.38 V/us and at most 0.25 ns above 7 V/us. The same comparison at ff, 85 C, 0.95 V gave at most 0.85 ns. With 9 points, against runs at 17 slopes, it gave 1.33 ns at tt and 1.26 ns at ff, 85 C, 0.95 V, so 11 points are used.
+The delay is convex in log slope, so linear interpolation reads high between points. ``tests/latch_sim.test`` runs ``latch_fire`` at tt at 21 slopes over the same range, every second one halfway in log slope between fitted points, and holds the fit within 1 ns of it (latch_sim-1.2). With the code of commit 8fc0704, on the first bias line, the fit read 0.82 ns high at 0.451 V/us, 0.41 ns at 4.38 V/us and at most 0.25 ns above 7 V/us. The same comparison at ff, 85 C, 0.95 V gave at most 0.85 ns. With 9 points, against runs at 17 slopes, it gave 1.33 ns at tt and 1.26 ns at ff, 85 C, 0.95 V, so 11 points are used.
 
-``tclsh bin/bitsiz fit latch --output build/runs/latchfit/latch.tcl --runs build/runs/latchfit/runs --workers 2``, with the code of commit 8fc0704, took 257 s on two workers and gives:
+``make fits`` (``tclsh bin/bitsiz fit latch``) at commit 98d3504, on the new bias line, took 72 s on eight cores and gives:
 
 .. list-table::
    :header-rows: 1
@@ -299,142 +327,142 @@ The delay is convex in log slope, so linear interpolation reads high between poi
    * - tt
      - -40
      - 1.0
-     - 150.2
-     - 84.2
-     - 0.112
-     - 12.02
-     - 2.24
-   * - tt
-     - 27
-     - 1.0
-     - 156.5
-     - 79.2
-     - 0.117
-     - 9.87
-     - 2.26
-   * - tt
-     - 85
-     - 1.0
-     - 159.8
-     - 76.1
-     - 0.123
-     - 8.56
-     - 2.24
-   * - ss
-     - -40
-     - 0.95
-     - 165.0
-     - 105.8
-     - 0.109
-     - 11.76
-     - 2.19
-   * - ss
-     - 27
-     - 0.95
-     - 169.1
-     - 95.0
-     - 0.113
-     - 9.61
-     - 2.23
-   * - ss
-     - 85
-     - 0.95
-     - 172.8
-     - 88.8
-     - 0.117
-     - 8.07
-     - 2.23
-   * - ff
-     - -40
-     - 1.05
-     - 140.2
-     - 71.3
-     - 0.116
-     - 12.65
+     - 155.0
+     - 87.6
+     - 0.104
+     - 11.21
      - 2.27
-   * - ff
+   * - tt
      - 27
+     - 1.0
+     - 162.4
+     - 84.0
+     - 0.107
+     - 8.93
+     - 2.28
+   * - tt
+     - 85
+     - 1.0
+     - 165.4
+     - 80.4
+     - 0.113
+     - 7.73
+     - 2.26
+   * - ss
+     - -40
+     - 0.95
+     - 173.1
+     - 111.9
+     - 0.097
+     - 10.56
+     - 2.24
+   * - ss
+     - 27
+     - 0.95
+     - 178.2
+     - 102.7
+     - 0.099
+     - 8.35
+     - 2.26
+   * - ss
+     - 85
+     - 0.95
+     - 181.6
+     - 96.2
+     - 0.104
+     - 6.98
+     - 2.26
+   * - ff
+     - -40
      - 1.05
-     - 145.6
-     - 69.4
-     - 0.121
-     - 10.42
+     - 141.8
+     - 73.0
+     - 0.112
+     - 12.29
      - 2.28
    * - ff
+     - 27
+     - 1.05
+     - 148.4
+     - 71.8
+     - 0.115
+     - 9.83
+     - 2.29
+   * - ff
      - 85
      - 1.05
-     - 147.4
-     - 67.4
-     - 0.137
-     - 9.58
-     - 2.23
+     - 150.0
+     - 69.1
+     - 0.130
+     - 9.13
+     - 2.24
    * - sf
      - -40
      - 1.0
-     - 162.0
-     - 103.4
-     - 0.116
-     - 14.30
-     - 2.05
+     - 162.3
+     - 102.8
+     - 0.115
+     - 14.22
+     - 2.06
    * - sf
      - 27
      - 1.0
-     - 163.0
-     - 92.7
-     - 0.119
-     - 11.22
-     - 2.16
+     - 165.3
+     - 95.3
+     - 0.115
+     - 10.84
+     - 2.18
    * - sf
      - 85
      - 1.0
-     - 166.5
-     - 86.2
-     - 0.122
-     - 9.31
-     - 2.19
+     - 169.1
+     - 89.5
+     - 0.117
+     - 8.89
+     - 2.21
    * - fs
      - -40
      - 1.0
-     - 147.2
-     - 73.2
-     - 0.110
-     - 11.13
+     - 155.9
+     - 82.1
+     - 0.096
+     - 9.63
+     - 2.35
+   * - fs
+     - 27
+     - 1.0
+     - 160.3
+     - 80.0
+     - 0.104
+     - 8.27
      - 2.31
    * - fs
-     - 27
-     - 1.0
-     - 151.6
-     - 72.2
-     - 0.120
-     - 9.64
-     - 2.28
-   * - fs
      - 85
      - 1.0
-     - 154.4
-     - 70.3
-     - 0.155
-     - 7.51
+     - 162.4
+     - 76.5
+     - 0.140
+     - 6.82
      - 2.27
    * - ff
      - 85
      - 0.95
-     - 147.6
-     - 68.4
-     - 0.136
-     - 9.66
+     - 150.3
+     - 70.4
+     - 0.130
+     - 9.21
      - 2.23
    * - fs
      - 85
      - 0.95
-     - 154.8
-     - 71.0
-     - 0.154
-     - 7.52
+     - 162.8
+     - 77.1
+     - 0.139
+     - 6.83
      - 2.27
 
-The least delay lies at 18 or 32 V/us, about 2 to 4 ns under the figure at 100 V/us. Over the whole range the delay spans 61 ns (sf, -40 C) to 88 ns (fs, 85 C), more than the 60 ns dispersion row, so a chain near the 60 dB limit, which hands the latch slopes from 0.34 to 34 V/us, cannot meet the row with this latch. The two low-supply crossings differ from the same processes at their sign-off supplies by at most 1.0 ns at either end.
+The least delay lies at 18 or 32 V/us, about 2 to 5 ns under the figure at 100 V/us. Over the whole range the delay spans 62 ns (sf, -40 C) to 91 ns (fs, 85 C), more than the 60 ns dispersion row, so a chain near the 60 dB limit, which hands the latch slopes from 0.34 to 34 V/us, cannot meet the row with this latch. The two low-supply corners differ from the same processes at their sign-off supplies by at most 1.3 ns at either end.
 
-The fit's own benches are held to it by ``tests/latch_sim.test``. Besides the interpolation check, fresh runs at four slopes over the fit's range put their second slope between fitted points, where the fit reads 107.81 ns against 107.21 ns at ss, -40 C (ratio 1.0056) and 84.72 ns against 84.27 ns at ff, 85 C, 0.95 V (1.0053), both at 2.258 V/us. ``latch_input`` at tt gives 9.87 fF on INP and 2.26 fF on INN, with RST at the supply and OUT at 4.1e-8 of it.
+The fit's own benches are held to it by ``tests/latch_sim.test``. Besides the interpolation check, fresh runs at four slopes over the fit's range put their second slope between fitted points. With the code of commit 8fc0704, on the first bias line, the fit read 107.81 ns against 107.21 ns at ss, -40 C (ratio 1.0056) and 84.72 ns against 84.27 ns at ff, 85 C, 0.95 V (1.0053), both at 2.258 V/us, and ``latch_input`` at tt gave 9.87 fF on INP and 2.26 fF on INN, with RST at the supply and OUT at 4.1e-8 of it.
 
-The fit is made on the schematic, as the sizer needs it before any layout exists, so it leaves out the layout's wiring. At tt it gives 99.0 ns at 1.650 V/us where ``latch_fire`` on the extracted netlist gives 117.6 ns at the same slope, a ratio of 0.842, and 76.6 ns against 96.1 ns at 36.9 V/us (0.797). The sizer must allow for that until the fit can read an extracted netlist.
+The fit is made on the schematic, as the sizer needs it before any layout exists, so it leaves out the layout's wiring. At tt the fit of commit 98d3504 gives 145.8 ns at 0.481 V/us where ``latch_fire`` on the extracted netlist gives 169.8 ns at the same slope in the sign-off run of the same commit, a ratio of 0.859, and 80.7 ns against 101.4 ns at 28.6 V/us (0.796). The sizer must allow for that until the fit can read an extracted netlist.

@@ -47,7 +47,7 @@ The 15 table corners (tt, ss, ff, sf and fs at -40, 27 and 85 C) are each evalua
 Bias
 ----
 
-Each corner runs at the current that the DAC delivers there (finding R13). The reference diode carries IREF (``bias.iref_na`` of the request), every one of the 63 branch units sits at its VSG with the NMOS diode's VGS below it, and the diode's VGS is solved at the branches' total current. The switches' drop is left out, because 4 um units barely move with VSD. The stage tails and the latch are mirrored from that diode, so every tail current follows the DAC's corner.
+Each corner runs at the current that the DAC delivers there (finding R13). The DAC's PMOS reference diode of 25 units carries IREF (``bias.iref_na`` of the request), so a branch unit carries IREF/25, 4 nA at 100 nA, and the 63 units of the top code put 252 nA into the NMOS diode. Every branch unit sits at the reference's VSG with the NMOS diode's VGS below it, and the diode's VGS is solved at the branches' total current. The switches' drop is left out, because units 4 um long barely move with VSD. The NMOS diode is one 1 x 2 um ``nfet_01v8_lvt`` finger, the unit of every stage tail and CMFB tail, so a tail mirrors the diode finger for finger. The latch is mirrored from the same diode, and every tail current follows the DAC's corner.
 
 Stages
 ------
@@ -70,12 +70,12 @@ Stages
    * - headroom
      - tail VDS, CMFB tail VDS and load VSD, each less four thermal voltages and 30 mV
 
-Past its input range the pair's far side falls to the tail node while the CMFB, now steered by the higher output alone, holds that output near VCM. The DC transfer of stage 1's schematic shows both (``tclsh doc/sizing/transfer_nodes.tcl`` at commit 6dfb6fa, at tt, slow_cold, fast_hot, slow_fast and fast_slow): at 0.15 V of input the low output sits 0.8 to 3.5 mV above the tail node, the tail node 55 to 58 mV below its level at balance, and the high output 21 to 39 mV above VCM. VSW is therefore read as VCM less the tail node at balance, plus Vlin, which stands for the tail node's fall and the high side's rise together. The comparison with ``stage_transfer`` after extraction is in the last table.
+Past its input range the pair's far side falls to the tail node while the CMFB, now steered by the higher output alone, holds that output near VCM. The DC transfer of stage 1's schematic shows both (``tclsh doc/sizing/transfer_nodes.tcl`` at commit 6dfb6fa, at tt, slow_cold, fast_hot, slow_fast and fast_slow): at 0.15 V of input the low output sits 0.8 to 3.5 mV above the tail node, the tail node 55 to 58 mV below its level at balance, and the high output 21 to 39 mV above VCM. In that run slow_fast took the kit's ``sf`` section and fast_slow ``fs``. The script maps slow_fast to ``fs`` from commit 98d3504 on (design review R29). VSW is therefore read as VCM less the tail node at balance, plus Vlin, which stands for the tail node's fall and the high side's rise together. The comparison with ``stage_transfer`` after extraction is in the last table.
 
 Loads
 -----
 
-Each output carries its stage's own drains (pair and load drains, and the gate of one CMFB sense device), what the layout adds, and the next stage's input (finding R16). The tables' drain capacitance is that of a one-finger device with 0.29 um of diffusion on each side, as the schematic netlists draw it. Stage 1's layout shares the diffusion between the fingers of its pair and loads, so it saves part of that junction, and adds its wiring. Its extraction (``signoff extract signoff/zcd.toml zcd_stage1`` at commit 6dfb6fa) puts 3.48 fF of wiring on OUTP (0.533 fF to VDD, 1.023 fF to VSS, 0.181 fF to the CMFB tail, 0.186 fF to the tail, 0.407 fF to VP, and 0.576 fF to OUTN, counted twice for a differential signal) and 3.22 fF on OUTN, yet the extracted stage is faster than its schematic (5.00 against 4.87 MHz at tt). The net adder is read from the extracted stage's bandwidth at each sign-off corner, as gout / (2 pi BW) less the tables' drains and the bench's 5 fF. The table below is the measured output node of the comparison in the last section (signoff's runs at commit 4cd39cb) less the predicted one, plus the -0.45 fF that the prediction holds:
+Each output carries its stage's own drains (pair and load drains, and the gate of one CMFB sense device), what the layout adds, and the next stage's input (finding R16). The tables' drain capacitance is that of a one-finger device with 0.29 um of diffusion on each side, as the schematic netlists draw it. Stage 1's layout shares the diffusion between the fingers of its pair and loads, so it saves part of that junction, and adds its wiring. Its extraction (``signoff extract signoff/zcd.toml zcd_stage1`` at commit 6dfb6fa) puts 3.48 fF of wiring on OUTP (0.533 fF to VDD, 1.023 fF to VSS, 0.181 fF to the CMFB tail, 0.186 fF to the tail, 0.407 fF to VP, and 0.576 fF to OUTN, counted twice for a differential signal) and 3.22 fF on OUTN, yet the extracted stage is faster than its schematic (5.00 against 4.87 MHz at tt). The net adder is read from the extracted stage's bandwidth at each sign-off corner, as gout / (2 pi BW) less the tables' drains and the bench's 5 fF. The table below is the measured output node of ``bitsiz compare`` on signoff's runs at commit 4cd39cb, on stage 1 as first drawn, less the predicted one, plus the -0.45 fF that the prediction holds. In those runs slow_fast took the kit's ``sf`` section and fast_slow ``fs``, the reverse of the present corners (design review R29).
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ Each output carries its stage's own drains (pair and load drains, and the gate o
      - 0.19
      - -1.32
 
-The predictor takes their mean, -0.45 fF a node (``layout_f``). Stage 1's predicted bandwidth is therefore fitted to these runs, not checked against them. Stages 2 and 3 will be drawn by the same generator, but a pair of one finger a side shares no diffusion, so for such a pair the adder is likely nearer the wiring alone, about 3.4 fF. The block's ac bench will show it.
+The predictor takes their mean, -0.45 fF a node (``layout_f``). Stage 1's predicted bandwidth is therefore fitted to these runs, not checked against them. Stage 1 as drawn from the sizer's choice measures 3.6 to 4.2 fF a node above the prediction in signoff's runs at commit 98d3504 (Stage 1 as drawn), so the first drawing's adder does not carry over to it. Stages 2 and 3 will be drawn by the same generator, but a pair of one finger a side shares no diffusion, so for such a pair the adder is likely nearer the wiring alone, about 3.4 fF. The block's ac bench will show it.
 
 The next pair's input is Cgs + Cgb, and Cgd with the next stage's gain across it. That gain is not the DC gain at the frequencies that matter. A stage 2 whose own pole lies near stage 1's bandwidth presents less Miller capacitance than (1 + AV) Cgd, and a conductance beside it. So each side's load is taken as an admittance, j w (Cgs + Cgb) + j w Cgd (1 + AV / (1 + j f / f2)), with f2 the next stage's own bandwidth, and a stage's bandwidth is the frequency where its differential response falls by 3 dB. The chain is evaluated from stage 3 back to stage 1, so that each stage's load knows the next stage's gain and pole.
 
@@ -145,7 +145,7 @@ Less chain gain hands the latch slower slopes, where its delay is longest. With 
 Current
 -------
 
-The supply current at the top code is the three tails and their CMFB tails, the DAC's output and IREF, and the latch's largest current from its fit. The fit's current was read with 630 nA on the bias line, so it is scaled by the DAC's current at the corner over 630 nA.
+The supply current at the top code is the three tails and their CMFB tails, the DAC's output and IREF, and the latch's largest current from its fit. The fit's current was read with 252 nA on the bias line (``bench_reference`` in ``lib/bitsiz/zcd.tcl``), so it is scaled by the DAC's current at the corner over 252 nA.
 
 Offset
 ------
@@ -156,12 +156,12 @@ Each stage's input-referred offset is the pair's mismatch and the load's, referr
 
 at its own gm/ID, with rho the correlation of the two shares in the kit's models. The stages' offsets add in power, each divided by the gain before it, and the latch's pair by the whole chain's gain.
 
-Stage 1 as drawn, with 630 nA on its bias line, is predicted at 4.43 to 4.65 mV over the seven sign-off corners, of which its pair gives 3.53 mV (7.93 mV um over the square root of 5.04 um2) and its loads most of the rest. Signoff's 40-sample Monte Carlo after extraction gives 3.62 to 3.86 mV (``stage1_alone_offset``, the last table). A sigma from 40 samples has a standard error of 11 %, so the measurement lies 1.5 to 1.6 standard errors under the prediction. The 40 samples are the same seeds at every corner, so the corners share one draw and move together. A larger draw settles it: 200 copies of stage 1's schematic netlist in one deck, each with its own mismatch draw (``tclsh doc/sizing/offset_copies.tcl 200 1 build/runs/offset/deck.sp``, then ``ngspice -b deck.sp`` in that folder with the kit's spinit as ``.spiceinit``, 10 CPU-minutes on the netlist of commit 8fc0704), give 4.545 mV with a standard error of 0.228 mV at tt, against 4.535 mV predicted for the schematic.
+Stage 1 as first drawn (a 7 x 0.18 um pair of four fingers a side), with 630 nA on its bias line, is predicted at 4.43 to 4.65 mV over the seven sign-off corners, of which its pair gives 3.53 mV (7.93 mV um over the square root of 5.04 um2) and its loads most of the rest. Signoff's 40-sample Monte Carlo after extraction at commit 4cd39cb gives 3.62 to 3.86 mV (``stage1_alone_offset``). A sigma from 40 samples has a standard error of 11 %, so the measurement lies 1.5 to 1.6 standard errors under the prediction. The 40 samples are the same seeds at every corner, so the corners share one draw and move together. A larger draw settles it: 200 copies of stage 1's schematic netlist in one deck, each with its own mismatch draw (``tclsh doc/sizing/offset_copies.tcl 200 1 build/runs/offset/deck.sp``, then ``ngspice -b deck.sp`` in that folder with the kit's spinit as ``.spiceinit``, 10 CPU-minutes on the netlist of commit 8fc0704), give 4.545 mV with a standard error of 0.228 mV at tt, against 4.535 mV predicted for the schematic. Stage 1 as drawn from the sizer's choice is predicted 3 to 6 % under signoff's 40 samples at commit 98d3504 (Stage 1 as drawn).
 
 Area
 ----
 
-A device's footprint is its fingers times (W + 0.58 um) by (L + 0.58 um), the 0.58 um being the 0.29 um of diffusion on each side of a gate. A stage's area is its footprint times a packing factor, the drawn stages' area over the footprints of the sizes they were drawn from, so that common centroid, dummies and guard ring carry over to every stage. Stage 1 as first drawn (commit ac0d0fc) took 241.9 um2 against 95.0 um2 of footprint, a factor of 2.547. ``bitsiz predict`` calibrates the factor on the committed stage 1 and its sizes; ``bitsiz size`` keeps the first drawing's factor, 2.5466, so that its output never feeds back into its input. The stage 1 drawn from the sizer's choice takes 290.7 um2 against 93.9 um2, a factor of 3.09 (The chosen sizes). The latch and the DAC keep their own designs, so their drawn areas are taken, 162.7 and 954.3 um2. The top level's routing and ring are an allowance of 400 um2 until the top cell is drawn. Stages 2 and 3 of a smaller footprint carry relatively more ring and dummies than stage 1, so their estimate is likely low.
+A device's footprint is its fingers times (W + 0.58 um) by (L + 0.58 um), the 0.58 um being the 0.29 um of diffusion on each side of a gate. A stage's area is its footprint times a packing factor, the drawn stages' area over the footprints of the sizes they were drawn from, so that common centroid, dummies and guard ring carry over to every stage. Stage 1 as first drawn (commit ac0d0fc) took 241.9 um2 against 95.0 um2 of footprint, a factor of 2.547. ``bitsiz predict`` calibrates the factor on the committed stage 1 and its sizes; ``bitsiz size`` keeps the first drawing's factor, 2.5466, so that its output never feeds back into its input. The stage 1 drawn from the sizer's choice takes 290.7 um2 against 93.9 um2, a factor of 3.09 (The chosen sizes). The latch and the DAC keep their own designs, so their drawn areas are taken from their LEFs. At commit 98d3504 these are 162.7 um2 for the latch and 1094.0 um2 (44.93 by 24.35 um) for the DAC with its 25-unit reference. The top level's routing and ring are an allowance of 400 um2 until the top cell is drawn. Stages 2 and 3 of a smaller footprint carry relatively more ring and dummies than stage 1, so their estimate is likely low.
 
 Constraints
 -----------
@@ -214,7 +214,7 @@ Commands
 Stage 1 as drawn
 ----------------
 
-``bitsiz compare`` predicts stage 1 alone as its own benches run it, 630 nA on the bias line and 5 fF a side with the layout's net adder, and prints it beside signoff's runs on the extracted cell. The DAC's top code is predicted at IREF beside ``bias_code``, and the measured output node is the predicted output conductance over 2 pi times the measured bandwidth. Each cell reads predicted / measured (ratio); the ratio of the gain is taken on the linear gain. The runs are those of ``signoff run signoff/zcd.toml`` in CI at commit 4cd39cb (a fresh clone on two cores), read with ``bitsiz compare --runs`` at the same commit.
+``bitsiz compare`` predicts stage 1 alone as its own benches run it, 252 nA on the bias line into the DAC's diode finger and 5 fF a side with the layout's net adder, and prints it beside signoff's runs on the extracted cell. The DAC's top code is predicted at IREF beside ``bias_code``, and the measured output node is the predicted output conductance over 2 pi times the measured bandwidth. Each cell reads predicted / measured (ratio). The ratio of the gain is taken on the linear gain. The runs are those of ``signoff run signoff/zcd.toml`` at commit 98d3504 on eight cores, read with ``bitsiz compare`` at the same commit, on stage 1 as drawn from the sizer's choice (The chosen sizes). In these runs slow_fast takes the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow ``sf`` (design review R29).
 
 .. list-table::
    :header-rows: 1
@@ -228,75 +228,77 @@ Stage 1 as drawn
      - slow_fast
      - fast_slow
    * - gain (dB)
-     - 24.54 / 24.58 (0.996)
-     - 25.86 / 25.99 (0.985)
-     - 23.98 / 24.15 (0.981)
-     - 24.4 / 24.41 (0.999)
-     - 23.34 / 23.34 (1.001)
-     - 24.38 / 24.42 (0.994)
-     - 24.67 / 24.69 (0.998)
+     - 20.99 / 21.01 (0.998)
+     - 22.86 / 22.95 (0.990)
+     - 21.75 / 21.84 (0.990)
+     - 18.36 / 18.37 (1.000)
+     - 17.78 / 17.78 (1.000)
+     - 21.09 / 21.08 (1.000)
+     - 20.88 / 20.9 (0.998)
    * - bandwidth (MHz)
-     - 4.978 / 5 (0.996)
-     - 4.734 / 4.749 (0.997)
-     - 4.327 / 4.384 (0.987)
-     - 6.552 / 6.418 (1.021)
-     - 5.357 / 5.302 (1.010)
-     - 5.748 / 5.607 (1.025)
-     - 4.377 / 4.507 (0.971)
+     - 5.977 / 5.267 (1.135)
+     - 5.512 / 4.815 (1.145)
+     - 4.445 / 3.925 (1.132)
+     - 10.74 / 9.365 (1.147)
+     - 7.97 / 6.987 (1.141)
+     - 5.32 / 4.731 (1.124)
+     - 6.815 / 5.949 (1.146)
    * - output node (fF)
-     - 27.69 / 27.57 (1.004)
-     - 29.03 / 28.94 (1.003)
-     - 29.61 / 29.23 (1.013)
-     - 25.63 / 26.17 (0.980)
-     - 26.05 / 26.32 (0.990)
-     - 25.22 / 25.85 (0.975)
-     - 29.98 / 29.11 (1.030)
+     - 27.54 / 31.26 (0.881)
+     - 28.93 / 33.12 (0.874)
+     - 29.5 / 33.4 (0.883)
+     - 25.38 / 29.11 (0.872)
+     - 25.84 / 29.48 (0.877)
+     - 29.83 / 33.54 (0.889)
+     - 25.07 / 28.72 (0.873)
    * - VSW (mV)
-     - 516 / 521.6 (0.989)
-     - 592.6 / 607.8 (0.975)
-     - 499.3 / 491.6 (1.016)
-     - 544.9 / 565 (0.964)
-     - 447.5 / 447.7 (0.999)
-     - 474.3 / 474.5 (1.000)
-     - 557.6 / 569 (0.980)
+     - 494.4 / 495.5 (0.998)
+     - 592.3 / 604.9 (0.979)
+     - 490.5 / 479.5 (1.023)
+     - 495.3 / 507.9 (0.975)
+     - 393.9 / 385.7 (1.021)
+     - 540.8 / 548.1 (0.987)
+     - 447.9 / 443.4 (1.010)
    * - Vlin (mV)
-     - 77.83 / 80.98 (0.961)
-     - 60.58 / 64.62 (0.937)
-     - 91.61 / 94.47 (0.970)
-     - 61.56 / 64.98 (0.947)
-     - 93.66 / 96.36 (0.972)
-     - 77.61 / 80.56 (0.963)
-     - 78.09 / 81.58 (0.957)
+     - 81.52 / 83.7 (0.974)
+     - 62.75 / 65.91 (0.952)
+     - 95.1 / 97.05 (0.980)
+     - 65.05 / 67.27 (0.967)
+     - 99 / 100.6 (0.984)
+     - 81.88 / 84.31 (0.971)
+     - 81.22 / 83.25 (0.976)
    * - tail VDS (mV)
-     - 211.8 / 211.5 (1.002)
-     - 118 / 117.6 (1.004)
-     - 242.3 / 241.9 (1.002)
-     - 166.7 / 166.4 (1.002)
-     - 296.2 / 296.2 (1.000)
-     - 253.3 / 252.7 (1.002)
-     - 170.5 / 170.4 (1.001)
+     - 237.1 / 236.6 (1.002)
+     - 120.5 / 119.8 (1.006)
+     - 254.6 / 254.1 (1.002)
+     - 219.8 / 219.1 (1.003)
+     - 355.1 / 355.5 (0.999)
+     - 191 / 191 (1.000)
+     - 283.3 / 282.4 (1.003)
    * - offset sigma (mV)
-     - 4.535 / 3.729 (1.216)
-     - 4.514 / 3.73 (1.210)
-     - 4.648 / 3.862 (1.204)
-     - 4.433 / 3.622 (1.224)
-     - 4.606 / 3.777 (1.220)
-     - 4.626 / 3.82 (1.211)
-     - 4.429 / 3.644 (1.215)
+     - 5.627 / 5.896 (0.955)
+     - 5.491 / 5.691 (0.965)
+     - 5.818 / 6.182 (0.941)
+     - 5.446 / 5.617 (0.970)
+     - 5.853 / 6.221 (0.941)
+     - 5.493 / 5.745 (0.956)
+     - 5.737 / 6.047 (0.949)
    * - DAC top code (nA)
-     - 638.4 / 633.1 (1.008)
-     - 610.1 / 593.2 (1.028)
-     - 636.8 / 631.9 (1.008)
-     - 637.8 / 631.1 (1.011)
-     - 666.7 / 665 (1.003)
-     - 630.4 / 613.8 (1.027)
-     - 649.8 / 648.4 (1.002)
+     - 258.1 / 256.7 (1.006)
+     - 244.3 / 238.5 (1.024)
+     - 257.4 / 256.1 (1.005)
+     - 257.7 / 255.7 (1.008)
+     - 274.6 / 275.4 (0.997)
+     - 264.8 / 264.6 (1.001)
+     - 254 / 247.9 (1.024)
 
-The gain and the tail node agree within 2 % at every corner, and Vlin reads 3 to 6 % low, because the pair's current swing takes in the tail's rise at a high input (1.18 uA at tt against 1.14 uA at balance). VSW agrees within 4 %. The bandwidth rests on the layout's net adder, which these runs set. The DAC's top code agrees within 3 %. It reads 2.7 and 2.8 % high at slow_fast and slow_cold, where the slow NMOS diode's larger VGS leaves the branches least VSD, so the switches' drop, which the model leaves out, most likely costs them most there.
+The gain agrees within 0.1 dB and the tail VDS within 0.6 % at every corner. VSW agrees within 2.5 %, and Vlin reads 2 to 5 % low. The bandwidth reads 12 to 15 % high at every corner, and the measured output node is 3.6 to 4.2 fF a node above the predicted one. The layout's net adder of -0.45 fF was fitted on the first stage 1 drawing (Loads), and this cell is the drawing of the sizer's choice. The least measured bandwidth, 3.925 MHz at slow_hot, still keeps ``stage1_alone_bandwidth`` (3.5 MHz) with more than the sizer's 0.35 MHz margin.
 
-The offset reads 20 to 22 % above signoff's 40 samples at every corner. Those samples use the same 40 seeds at every corner, so their sigmas move together, and one draw of 40 sits 1.5 to 1.6 standard errors (11 % of the predicted sigma each) under the prediction. The 200-copy run of the Offset section agrees with the prediction within 0.2 %.
+The DAC's top code agrees within 2.4 %. It reads 2.4 % high at slow_cold and fast_slow, the corners that run the kit's slow PMOS (``ss`` and ``sf``). The branches' switches are PMOS, so their drop, which the model leaves out, most likely costs the branches most there. The run at commit 4cd39cb, whose slow_fast took ``sf``, read highest at the same two sections, 2.8 % at slow_cold and 2.7 % at slow_fast.
 
-Stage 1 as drawn does not keep its tail's headroom at fs, -40 C, 1.0 V, a table corner and not a sign-off one. Its tail node sits 8.5 mV under four thermal voltages and 30 mV there.
+The offset reads 3 to 6 % under signoff's 40 samples at every corner, within the 11 % standard error of a sigma from 40 samples. Those samples use the same 40 seeds at every corner, so their sigmas move together.
+
+Stage 1 as drawn keeps its tail's headroom rule at fs, -40 C, 1.0 V, a table corner and not a sign-off one, by 6.9 mV, which is short of the sizer's 10 mV margin (The chosen sizes).
 
 The sizes before the sizer
 --------------------------
@@ -360,7 +362,7 @@ Stage 2 carries stage 3's Miller input, 55 fF at tt, on 1.0 uA of tail, so it ha
 The search
 ----------
 
-``bitsiz size [--request FILE] [--seed N] [--output DIR] [--best 1]`` reads the request, the tables, ``build/recompute.tcl``, the latch fit and the mismatch coefficients, fails naming any that is missing (size_sim-3.1 to 3.5, finding R5), and chooses each stage from six variables:
+``bitsiz size [--request FILE] [--seed N] [--output DIR] [--best 1]`` reads the request, the tables, ``build/recompute.tcl``, the latch fit and the mismatch coefficients, fails naming any that is missing (size_sim-3.1 to 3.5, finding R5), and chooses each stage from five variables:
 
 .. list-table::
    :header-rows: 1
@@ -368,9 +370,7 @@ The search
    * - variable
      - range
    * - tail fingers
-     - 2, 4, 6 or 8 fingers of the bias line's 1 um unit; stage 2 four or eight, so that the tail-quarter fault keeps whole fingers (R17)
-   * - tail length
-     - 1, 1.5 or 2 um, the unit's length or longer
+     - 2, 4, 6 or 8 fingers of the bias diode's 1 x 2 um unit, stage 2 four or eight, so that the tail-quarter fault keeps whole fingers (R17)
    * - pair finger width
      - 1, 5 or 7 um, the tables' widths
    * - pair length
@@ -382,11 +382,11 @@ The search
 
 Stage 1 is drawn, so its ranges are those that ``layout/zcd_stage1.tcl`` draws clean in DRC and LVS: tails of 4 or 8 fingers, pair fingers of 5 or 7 um at 0.15 to 0.5 um, loads of 1 to 2 um (``drawn`` in ``lib/bitsiz/size.tcl``). Outside them the generator refuses (two or six load fingers a side, a 1 um pair finger, 0.35 um loads) or shorts nets (a 2 um pair, 4 um loads), as its runs on each shape showed. The generator was mended in this step for two shapes that the chosen stage 1 needs: a tail row longer than the load rows, whose VP riser then lies past the load rows' VP bar, and a ring side that falls short of its wall by less than the tap spacing. Stages 2 and 3 are not drawn yet, so their ranges are the tables', and their generator (``layout/zcd_stage.tcl``) has to draw what the sizer chose, or narrow the ranges as stage 1's are.
 
-The rest follows. The CMFB tail is a quarter of the tail's fingers, rounded down and at least one finger, at the tail's length (finding R21). Each load finger carries the CMFB diode's current, so a load has as many 1 um fingers as the tail has CMFB tails, which is how the load's W follows from its current density. The CMFB's sense and reference devices keep stage 1's 1 x 0.5 um. The latch and the DAC keep their own sizes. Stage 1 as drawn (4 tail fingers of 1 x 1 um, a 7 x 0.18 um pair of 4 fingers a side, 1 x 1.5 um loads) is a point of this space, and the search starts from it.
+The rest follows. Both tails are fingers of the bias diode's own unit (``stage_devices CHOICE UNIT``), so each mirrors the diode finger for finger. The CMFB tail is a quarter of the tail's fingers, rounded down and at least one finger (finding R21). Each load finger carries the CMFB diode's current, so a load has as many 1 um fingers as the tail has CMFB tails, which is how the load's W follows from its current density. The CMFB's sense and reference devices keep stage 1's 1 x 0.5 um. The latch and the DAC keep their own sizes. The search starts from the present chain, stage 1 as first drawn in the search's variables (``{tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 1.5}``), whose tail is now four fingers of the diode's unit.
 
 Candidates are ranked by what they miss, in four parts and then by area. The first part is the circuit's own constraints at the 15 table corners: gain, current, offset, headroom, area, and stage 1's own bandwidth row into its bench's 5 fF (``stage1_alone_bandwidth``, which the stage 1 cell must keep after the sizer changes it). The second is the chain's bandwidth, the third the dispersion, and the last the two crossings. Each part is the sum over its constraints of what the worst corner misses, counted in units of 1 dB, 0.1 MHz, 2 ns, 0.1 uA, 0.2 mV, 5 mV and 50 um2. A candidate that meets every constraint at every table corner has nothing in the first three parts, so among those the crossings and then the least area decide, as the plan asks. A candidate that cannot be evaluated, with a device off the tables' grid, a node that does not settle or a latch slope outside the fit, ranks after all others. tests/size.test holds the ranking with unequal candidates in both orders (size-3.1 to 3.7) and each part of the shortfall just inside and just past its bound (size-4.1 to 4.7).
 
-The search is seeded and bounded by counts, never by time. Its own generator, a linear congruential one, draws the starts and the moves, so the same seed gives the same candidates whatever else uses ``rand()`` (size-5.1). It climbs from the present chain, stage 1 as drawn in all three places, and from ``starts`` random chains (4), each by ``moves`` single-variable moves to a neighbouring value (60). A move is kept when it ranks better. Each move is first screened at the table corners that decide the present candidate's constraints, and screened at all 15 only when it wins there: a candidate's shortfall over some corners cannot exceed its shortfall over all, so a move that loses the quick screen loses (size_sim-4.1 holds this on the present chain, the committed choice and a neighbour of it). A screen leaves out the delays, which cost most of the time, and takes the dispersion at the corners that decide the present chain's bandwidth and gain once the rest is met; a screen that did not take it counts the dispersion as unmet (size_sim-4.2). The ``finalists`` best screened candidates (2) get the full evaluation, every figure at all 17 corners with the dispersion, and the tail-quarter fault's operating points at every corner, which must lie inside the tables (R17). Up to ``rounds`` more climbs (1) start from the best finalist with the corners where its dispersion is greatest added to the screen. A candidate met twice is evaluated once, and every stage's operating point is kept by its devices, corner and bias, so a move pays only for the stage it changes.
+The search is seeded and bounded by counts, never by time. Its own generator, a linear congruential one, draws the starts and the moves, so the same seed gives the same candidates whatever else uses ``rand()`` (size-5.1). It climbs from the present chain, in all three places, and from ``starts`` random chains (4), each by ``moves`` single-variable moves to a neighbouring value (60). A move is kept when it ranks better. Each move is first screened at the table corners that decide the present candidate's constraints, and screened at all 15 only when it wins there: a candidate's shortfall over some corners cannot exceed its shortfall over all, so a move that loses the quick screen loses (size_sim-4.1 holds this on the present chain, the committed choice and a neighbour of it). A screen leaves out the delays, which cost most of the time, and takes the dispersion at the corners that decide the present chain's bandwidth and gain once the rest is met; a screen that did not take it counts the dispersion as unmet (size_sim-4.2). The ``finalists`` best screened candidates (2) get the full evaluation, every figure at all 17 corners with the dispersion, and the tail-quarter fault's operating points at every corner, which must lie inside the tables (R17). Up to ``rounds`` more climbs (1) start from the best finalist with the corners where its dispersion is greatest added to the screen. A candidate met twice is evaluated once, and every stage's operating point is kept by its devices, corner and bias, so a move pays only for the stage it changes.
 
 A request that no candidate meets is refused: ``bitsiz size`` exits 1, names the constraint, the request's key, the corner and the best figure found, and writes nothing (size_sim-2.1, a request for 1 uA). With ``--best 1`` it writes the candidate of least shortfall instead, prints the same line, and records it in ``predicted.tcl`` (``met 0`` and the line). ``make`` passes ``--best 1``, because the default request is out of reach of the stage circuit (next section), so that the block can be drawn and measured, and the rows it misses stay in ``signoff/pending``.
 
@@ -399,9 +399,9 @@ Reach
 
 The default request is out of reach of this stage circuit at the table corners. Three attempts, recorded here, show it.
 
-The first is the search itself, at CI's counts (The chosen sizes): its best candidate keeps the headroom rule in every stage, stage 2's tail by 3.5 mV where the sizer asks for 10, keeps stage 1's own row, the gain and the offset, draws 4.71 uA where the sizer asks for 4.5, and misses every stage's bandwidth (stage 2 at 0.53 MHz at ff, -40 C, against 3.85 MHz) and so the dispersion (210 ns at fs, -40 C).
+The first is the search itself, at its default counts (The chosen sizes). Its best candidate at commit 98d3504 keeps stage 1's own row, the gain, the current and the offset. It keeps the headroom rule in every stage, but stage 1's tail by 6.9 mV where the sizer asks for 10. It misses every stage's bandwidth (stage 2 at 0.38 MHz at fs, -40 C, against 3.85 MHz) and so the dispersion (304.5 ns at fs, -40 C).
 
-The second asks whether any chain of the stage circuit does better than the search found. ``doc/sizing/reach.tcl`` evaluates every stage of a grid over the sizer's variables (tails of 2, 4, 6 and 8 fingers at 1 and 2 um, pairs of 1, 5 and 7 um fingers at 0.15, 0.18, 0.25, 0.5 and 1 um, 2, 4 and 6 fingers a side, loads of 0.5, 1, 1.5 and 2 um) at the 15 table corners, as the sizer's chain sees each one, and then every chain of three of them. Its stage step was run at commit 3761696 as ``tclsh doc/sizing/reach.tcl stages K 6 FOLDER`` for K from 0 to 5 side by side, with FOLDER outside the checkout (about 20 minutes on six cores shared with the sizer), and its chain step at commit 444a27f, which changed only that step, as ``tclsh doc/sizing/reach.tcl chains FOLDER``:
+The second asks whether any chain of the stage circuit does better than the search found. ``doc/sizing/reach.tcl`` evaluates every stage of a grid over the sizer's variables (tails of 2, 4, 6 and 8 fingers at 1 and 2 um, pairs of 1, 5 and 7 um fingers at 0.15, 0.18, 0.25, 0.5 and 1 um, 2, 4 and 6 fingers a side, loads of 0.5, 1, 1.5 and 2 um) at the 15 table corners, as the sizer's chain sees each one, and then every chain of three of them. Its stage step was run at commit 3761696 as ``tclsh doc/sizing/reach.tcl stages K 6 FOLDER`` for K from 0 to 5 side by side, with FOLDER outside the checkout (about 20 minutes on six cores shared with the sizer), and its chain step at commit 444a27f, which changed only that step, as ``tclsh doc/sizing/reach.tcl chains FOLDER``. These runs, and the third attempt's, were made on the first bias line (630 nA into two 1 x 1 um diode units, tails of 1 um wide fingers at 1 or 2 um), and ``reach.tcl``, whose grid at commit 98d3504 has no tail length and holds 720 stages in place of 1440, has not been run on the present one.
 
 .. list-table::
    :header-rows: 1
@@ -421,14 +421,14 @@ So no chain meets even the circuit's own constraints together, before its bandwi
 
 The third drops the sizer's 0.5 uA margin on the current and holds the 5 uA row itself, ``tclsh doc/sizing/reach.tcl chains FOLDER 0`` at commit 444a27f. Then 46951 chains meet the gain, the current, the offset and stage 1's own row at every table corner, and the best of them keeps 0.744 MHz in its slowest stage at its worst corner, against 3.85 MHz: stage 1 a 7 x 0.15 um pair of six fingers a side on four 1 x 1 um tail fingers, stage 2 a 7 x 0.5 um pair of two fingers on four, stage 3 six 1 x 1 um fingers a side on two 1 x 2 um tail fingers, every load 1 um long. Leaving out stage 1's own row as well (``tclsh doc/sizing/reach.tcl chains FOLDER 0 0`` at commit 444a27f), 3749637 chains meet the rest, and the best keeps 0.745 MHz. Neither the current's margin nor stage 1's own row is what keeps the bandwidth out of reach.
 
-The cause is the headroom at fs, -40 C, 1.0 V. A pair must sit at a low current density for its source to stay four thermal voltages and 30 mV above its tail's ground, so the pairs that keep it are wide (5 or 7 um fingers, or many 1 um ones). A wide pair's gate-drain capacitance, times one plus its stage's gain, is the load of the stage before it: in the chosen design at tt, stage 2's input is 117 fF at its DC gain and stage 3's 80 fF. Stage 2's tail is at least four bias-line fingers, about 1 uA, so its pair must be among the widest of the three, and stage 1 drives it. Each stage's bandwidth is its output conductance over that capacitance, and at about 0.5 uA a side, with the gain that the chain needs, that is 0.5 to 3 MHz, not 3.85. More current per stage would raise it, but the chosen design, two stages at four tail fingers and one at two, already draws 4.71 uA at fs, 85 C with the DAC, IREF and the latch. The 3.5 MHz row and the 5 uA row cannot both be met by this circuit with the headroom that its cold corners need, fs and ss at -40 C.
+The cause is the headroom at fs, -40 C, 1.0 V. A pair must sit at a low current density for its source to stay four thermal voltages and 30 mV above its tail's ground, so the pairs that keep it are wide (5 or 7 um fingers, or many 1 um ones). A wide pair's gate-drain capacitance, times one plus its stage's gain, is the load of the stage before it: in the chosen design at tt, 27 C, stage 2's input is 223 fF at its DC gain and stage 3's 146 fF. Stage 2's tail is at least four bias-line fingers, about 1 uA, so its pair must be among the widest of the three, and stage 1 drives it. Each stage's bandwidth is its output conductance over that capacitance, and at about 0.5 uA a side, with the gain that the chain needs, that is 0.4 to 3 MHz, not 3.85. More current per stage would raise it, but the chosen design, two stages at four tail fingers and one at two, already draws 4.31 uA at fs, 85 C with the DAC, IREF and the latch. The 3.5 MHz row and the 5 uA row cannot both be met by this circuit with the headroom that its cold corners need, fs and ss at -40 C.
 
-The dispersion follows from the bandwidth. The chain's own spread is 103 to 201 ns at the evaluation corners, and the latch adds 2 to 32 ns. Even a latch that added nothing would leave the chain at two to three times the 60 ns row, so no revision of the latch (a smaller integrating node, more tail units, an earlier trip of the sense device) can meet it, and none was made. The limit is never revised: the rows stay in ``signoff/pending`` with their predicted figures, and a circuit that reaches them is a change of the plan (a cascoded stage, or a pair whose body follows its source), not of the sizer.
+The dispersion follows from the bandwidth. In the chosen design the chain's own spread is 126 to 292 ns at the evaluation corners, and the latch adds 6 to 56 ns. Even a latch that added nothing would leave the chain at two to five times the 60 ns row, so no revision of the latch (a smaller integrating node, more tail units, an earlier trip of the sense device) can meet it, and none was made. The limit is never revised: the rows stay in ``signoff/pending`` with their predicted figures, and a circuit that reaches them is a change of the plan (a cascoded stage, or a pair whose body follows its source), not of the sizer.
 
 The chosen sizes
 ----------------
 
-``make size`` at commit 3761696 ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 357 quick screens, 28 screens and 2 full evaluations in 232.8 s of search, and took 6 min 48 s in all with the recomputation, the tables' loading and the fault's prediction, on eight cores shared with other runs. ``designs/zcd/sizes.tcl`` and ``designs/zcd/predicted.tcl`` at commit 3b4a6e4 are its output, and every figure below is read from that ``predicted.tcl``. CI at commit 92df360, on a fresh clone and two cores, wrote the same two files again (signoff's ``rebuilt`` check).
+``make size`` at commit 98d3504 ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 354 quick screens, 24 screens and 2 full evaluations in 117.4 s of search. ``designs/zcd/sizes.tcl`` and ``designs/zcd/predicted.tcl`` at commit 98d3504 are its output, and every figure below is read from that ``predicted.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -439,8 +439,8 @@ The chosen sizes
      - stage 3
    * - pair (W x L um, fingers a side)
      - 7 x 0.15, 4
-     - 1 x 1.5, 8
-     - 5 x 0.25, 2
+     - 7 x 0.25, 4
+     - 7 x 0.18, 4
    * - tail
      - 1 x 2, 4
      - 1 x 2, 4
@@ -448,11 +448,11 @@ The chosen sizes
    * - loads
      - 1 x 1, 4
      - 1 x 1, 4
-     - 1 x 1.5, 2
+     - 1 x 1, 2
    * - CMFB diode load
      - 1 x 1, 1
      - 1 x 1, 1
-     - 1 x 1.5, 1
+     - 1 x 1, 1
    * - CMFB tail
      - 1 x 2, 1
      - 1 x 2, 1
@@ -462,7 +462,7 @@ The chosen sizes
      - 1 x 0.5, 1 and 2
      - 1 x 0.5, 1 and 2
 
-Stage 1 keeps the drawn pair's width and fingers at 0.15 um, with longer tail fingers and shorter loads. Stage 2 has a long, narrow pair: eight 1 x 1.5 um fingers a side keep its source up on its four-finger tail, and its narrow fingers keep the gate-drain share of its input lower than a wide pair's would.
+In the search's variables the choice is ``{tail_fingers 4 pair_w 7 pair_l 0.15 pair_fingers 4 load_l 1}`` for stage 1, ``{tail_fingers 4 pair_w 7 pair_l 0.25 pair_fingers 4 load_l 1}`` for stage 2 and ``{tail_fingers 2 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 1}`` for stage 3. Stage 1 is the one chosen before and drawn at commit 3b4a6e4, unchanged. Stages 2 and 3 now have wide pairs of four 7 um fingers a side. The earlier choice (``make size`` at commit 3761696, on the first bias line) gave stage 2 a long, narrow pair of eight 1 x 1.5 um fingers a side and stage 3 a 5 x 0.25 um pair of two fingers on 1.5 um loads.
 
 Each constraint at its worst table corner and at its worst crossing, with its margin:
 
@@ -477,54 +477,56 @@ Each constraint at its worst table corner and at its worst crossing, with its ma
      - value
    * - gain (63 dB)
      - ff 85 C 1.05 V
-     - 75.40 dB
-     - 12.40 dB
+     - 67.54 dB
+     - 4.54 dB
      - ff 85 C 0.95 V
-     - 71.75 dB
+     - 65.12 dB
    * - bandwidth (3.85 MHz)
-     - ff -40 C 1.05 V
-     - 0.534 MHz (stage 2)
-     - -3.32 MHz
-     - ff 85 C 0.95 V
-     - 0.792 MHz (stage 2)
+     - fs -40 C 1.0 V
+     - 0.379 MHz (stage 2)
+     - -3.47 MHz
+     - fs 85 C 0.95 V
+     - 0.538 MHz (stage 2)
    * - stage 1's own row (3.85 MHz)
      - ss 85 C 0.95 V
-     - 4.960 MHz
-     - 1.11 MHz
+     - 4.445 MHz
+     - 0.59 MHz
      - fs 85 C 0.95 V
-     - 5.719 MHz
+     - 5.043 MHz
    * - dispersion (54 ns)
      - fs -40 C 1.0 V
-     - 210.1 ns (chain 200.6, latch 9.5)
-     - -156.1 ns
+     - 304.5 ns (chain 287.1, latch 17.4)
+     - -250.5 ns
      - fs 85 C 0.95 V
-     - 139.4 ns (chain 116.2, latch 23.7)
+     - 217.2 ns (chain 176.9, latch 40.3)
    * - current (4.5 uA)
      - fs 85 C 1.0 V
-     - 4.711 uA
-     - -0.211 uA
+     - 4.307 uA
+     - 0.193 uA
      - fs 85 C 0.95 V
-     - 4.690 uA
+     - 4.283 uA
    * - offset (7.2 mV)
      - sf 85 C 1.0 V
-     - 5.949 mV
-     - 1.25 mV
+     - 5.967 mV
+     - 1.23 mV
      - ff 85 C 0.95 V
-     - 5.804 mV
+     - 5.822 mV
    * - headroom (10 mV)
      - fs -40 C 1.0 V
-     - 3.5 mV (stage 2 tail)
-     - -6.5 mV
+     - 6.9 mV (stage 1 tail)
+     - -3.1 mV
      - fs 85 C 0.95 V
-     - 39.6 mV (stage 2 tail)
+     - 70.8 mV (stage 1 CMFB tail)
    * - area (2250 um2)
      - none
-     - 2154 um2
-     - 95.8 um2
+     - 2208.6 um2
+     - 41.4 um2
      - none
      -
 
-Every stage's bandwidth and the dispersion fall far short, the current and stage 2's headroom by little: the current is inside the 5 uA row and stage 2's tail keeps four thermal voltages and 30 mV, but not the sizer's margins on them.
+Every stage's bandwidth and the dispersion fall far short. Stage 1's tail keeps four thermal voltages and 30 mV at fs, -40 C, but not the sizer's 10 mV margin on it, and no candidate of the search met that margin. The gain, the current, the offset, stage 1's own row and the area as estimated are met with their margins.
+
+Against the earlier choice, which was predicted on the first bias line at commit 3b4a6e4, this one draws less and is slower. The current at fs, 85 C falls from 4.711 to 4.307 uA, and 0.377 uA of the 0.404 uA is the DAC's own output (0.681 uA then, 0.304 uA now). Stage 2's bandwidth falls from 0.534 MHz (at ff, -40 C, 1.05 V) to 0.379 MHz (at fs, -40 C, 1.0 V), and the dispersion at fs, -40 C rises from 210.1 to 304.5 ns. The earlier choice missed the headroom margin by 6.5 mV in stage 2's tail and the current margin by 0.211 uA. The search ranks the circuit's own constraints ahead of the bandwidth (The search), and this choice misses only the headroom margin among them.
 
 The dispersion at each corner, split into the chain's own spread and the latch's, each over its own five delays, and the slowest slope the chain hands the latch:
 
@@ -538,109 +540,109 @@ The dispersion at each corner, split into the chain's own spread and the latch's
      - latch's slowest slope V/us
      - least stage bandwidth MHz
    * - tt -40 C 1.0 V
-     - 198.9
-     - 193.0
-     - 5.9
-     - 3.68
-     - 0.56
+     - 275.1
+     - 262.4
+     - 12.7
+     - 2.09
+     - 0.411
    * - tt 27 C 1.0 V
-     - 193.0
-     - 182.2
-     - 10.8
-     - 3.13
-     - 0.59
+     - 276.6
+     - 253.3
+     - 23.3
+     - 1.61
+     - 0.425
    * - tt 85 C 1.0 V
-     - 185.5
-     - 168.9
-     - 16.9
-     - 2.57
-     - 0.62
+     - 271.6
+     - 237.8
+     - 33.8
+     - 1.27
+     - 0.446
    * - ss -40 C 0.95 V
-     - 172.8
-     - 169.9
-     - 3.0
-     - 3.83
-     - 0.63
+     - 297.6
+     - 292.0
+     - 5.6
+     - 2.56
+     - 0.385
    * - ss 27 C 0.95 V
-     - 162.0
-     - 154.4
-     - 7.6
-     - 3.11
-     - 0.69
+     - 290.2
+     - 275.3
+     - 14.9
+     - 1.90
+     - 0.410
    * - ss 85 C 0.95 V
-     - 152.1
-     - 137.3
-     - 15.0
-     - 2.45
-     - 0.74
+     - 278.3
+     - 250.7
+     - 27.6
+     - 1.44
+     - 0.440
    * - ff -40 C 1.05 V
-     - 199.8
-     - 187.7
-     - 12.1
-     - 2.75
-     - 0.53
+     - 212.7
+     - 186.4
+     - 26.3
+     - 1.25
+     - 0.489
    * - ff 27 C 1.05 V
-     - 196.0
-     - 179.2
-     - 16.9
-     - 2.38
-     - 0.56
+     - 220.7
+     - 183.8
+     - 36.9
+     - 1.00
+     - 0.496
    * - ff 85 C 1.05 V
-     - 189.6
-     - 167.6
-     - 22.2
-     - 1.99
-     - 0.59
+     - 219.9
+     - 172.6
+     - 47.3
+     - 0.81
+     - 0.517
    * - sf -40 C 1.0 V
-     - 189.5
-     - 187.9
-     - 1.8
-     - 3.34
-     - 0.58
+     - 246.9
+     - 239.6
+     - 7.2
+     - 1.93
+     - 0.445
    * - sf 27 C 1.0 V
-     - 184.5
-     - 178.0
-     - 6.5
-     - 2.89
-     - 0.61
-   * - sf 85 C 1.0 V
-     - 177.9
-     - 165.1
-     - 12.9
-     - 2.38
-     - 0.64
-   * - fs -40 C 1.0 V
-     - 210.1
-     - 200.6
-     - 9.5
-     - 4.01
-     - 0.54
-   * - fs 27 C 1.0 V
-     - 198.7
-     - 186.0
-     - 12.8
-     - 3.35
-     - 0.58
-   * - fs 85 C 1.0 V
-     - 180.7
-     - 163.2
+     - 249.2
+     - 231.3
      - 17.9
-     - 2.73
-     - 0.64
+     - 1.50
+     - 0.459
+   * - sf 85 C 1.0 V
+     - 245.9
+     - 216.1
+     - 29.8
+     - 1.16
+     - 0.480
+   * - fs -40 C 1.0 V
+     - 304.5
+     - 287.1
+     - 17.4
+     - 2.25
+     - 0.379
+   * - fs 27 C 1.0 V
+     - 298.9
+     - 273.6
+     - 25.3
+     - 1.73
+     - 0.399
+   * - fs 85 C 1.0 V
+     - 256.0
+     - 221.8
+     - 34.2
+     - 1.37
+     - 0.468
    * - ff 85 C 0.95 V (crossing)
-     - 134.2
-     - 102.8
-     - 31.5
-     - 1.31
-     - 0.79
+     - 182.0
+     - 125.8
+     - 56.2
+     - 0.61
+     - 0.616
    * - fs 85 C 0.95 V (crossing)
-     - 139.4
-     - 116.2
-     - 23.7
-     - 2.01
-     - 0.79
+     - 217.2
+     - 176.9
+     - 40.3
+     - 1.10
+     - 0.538
 
-The chain's gain of 72 to 82 dB hands the latch 1.3 to 4.0 V/us at the slowest input slope, where the fit puts the latch's delay within 2 to 32 ns of its least. The chain's spread is that of a 0.5 to 0.8 MHz stage 2, whose time constant of about 270 ns sets most of each delay.
+The chain's gain of 65 to 78 dB hands the latch 0.61 to 2.56 V/us at the slowest input slope, where the fit puts the latch's delay within 6 to 56 ns of its least. The chain's spread is that of stage 2, the slowest stage at every corner at 0.38 to 0.62 MHz, whose time constant is about 370 ns at tt, 27 C. Stage 2's input, 176 to 259 fF at its DC gain, loads stage 1, which runs at 0.56 to 1.81 MHz in the chain.
 
 The current at the top code, as predicted at tt, 27 C and at the worst corner, fs, 85 C, 1.0 V:
 
@@ -651,28 +653,30 @@ The current at the top code, as predicted at tt, 27 C and at the worst corner, f
      - tt 27 C uA
      - fs 85 C uA
    * - stage 1, tail and CMFB tail
-     - 1.038 + 0.256
-     - 1.169 + 0.288
+     - 0.968 + 0.239
+     - 1.153 + 0.284
    * - stage 2, tail and CMFB tail
-     - 1.023 + 0.256
-     - 1.151 + 0.288
+     - 0.965 + 0.239
+     - 1.150 + 0.284
    * - stage 3, tail and CMFB tail
-     - 0.515 + 0.256
-     - 0.579 + 0.288
+     - 0.485 + 0.239
+     - 0.578 + 0.284
    * - DAC output
-     - 0.638
-     - 0.681
+     - 0.258
+     - 0.304
    * - IREF
      - 0.100
      - 0.100
    * - latch, from its fit
-     - 0.118
-     - 0.168
+     - 0.109
+     - 0.169
    * - total
-     - 4.202
-     - 4.711
+     - 3.601
+     - 4.307
 
-The area as estimated: stage footprints times stage 1's packing factor of 2.5466, the latch's and DAC's drawn areas, and 400 um2 for the top level.
+The DAC puts 304 nA into the bias line at fs, 85 C, 21 % over its 252 nA at the top code, and every tail and the latch's share follow it.
+
+The area as estimated, stage footprints times stage 1's packing factor of 2.5466, the latch's and DAC's drawn areas, and 400 um2 for the top level:
 
 .. list-table::
    :header-rows: 1
@@ -684,28 +688,30 @@ The area as estimated: stage footprints times stage 1's packing factor of 2.5466
      - 93.9
      - 239.2
    * - zcd_stage2
-     - 102.3
-     - 260.4
+     - 100.0
+     - 254.7
    * - zcd_stage3
-     - 54.0
-     - 137.6
+     - 77.6
+     - 197.7
    * - zcd_latch
      - 69.6
      - 162.7 (drawn)
    * - zcd_bias
-     - 613.9
+     - 721.5
      - 954.3 (drawn)
    * - top level
      -
      - 400
    * - total
      -
-     - 2154.2
+     - 2208.6
 
-Stage 1 drawn from these sizes takes 15.84 by 18.35 um, 290.7 um2 (``designs/zcd/zcd_stage1.lef``), 22 % over its estimate: its four 2 um tail fingers widen the tail row beyond the pair's ring, and the packing factor is stage 1's first drawing, not this one.
+The run took the DAC's drawn area from the LEF of its ten-unit reference, 44.93 by 21.24 um, 954.3 um2. The DAC as committed at 98d3504, with its 25-unit reference, is 44.93 by 24.35 um, 1094.0 um2 (``designs/zcd/zcd_bias.lef``). With that area the sizer's estimate becomes 2348.3 um2, inside the 2500 um2 row but 98.3 um2 past the sizer's margin, and the area is in the first part of the search's ranking, so the choice has not been searched against the DAC's present drawing. ``bitsiz predict`` at commit 98d3504, which reads that LEF and calibrates the packing factor on the drawn stage 1 (3.094), estimates 2497 um2.
 
-At the crossings, ff and fs at 85 C and 0.95 V, the choice misses what it misses at the table corners, by less: stage 2 at 0.79 MHz, 134.2 and 139.4 ns of dispersion, 4.40 and 4.69 uA. They stand in ``signoff/pending`` under ``bitsiz:crossings`` with these figures.
+Stage 1 keeps its drawing of commit 3b4a6e4, 15.84 by 18.35 um, 290.7 um2 (``designs/zcd/zcd_stage1.lef``), 22 % over its estimate. Its four 2 um tail fingers widen the tail row beyond the pair's ring, and the packing factor is stage 1's first drawing, not this one.
 
-The tail-quarter fault, stage 2's tail cut from four fingers to one of the same 1 x 2 um, predicted on that geometry at every corner (``faults stage2_tail`` in ``predicted.tcl``): stage 2's tail falls to 0.23 to 0.29 uA, its bandwidth to 0.18 to 0.25 MHz (from 0.53 to 0.79), the gain stays within 1 dB of the design's, and the dispersion rises to 453 to 632 ns. Both would fail their rows, but so does the design itself, so the two fault entries, which come with the ac and delay benches, cannot be caught against these rows until the design meets them.
+At the crossings, ff and fs at 85 C and 0.95 V, the choice misses the bandwidth and the dispersion by less than at the table corners and keeps the headroom margin. Stage 2 runs at 0.62 and 0.54 MHz, with 182.0 and 217.2 ns of dispersion, and the block draws 3.95 and 4.28 uA. The crossings stand in ``signoff/pending`` under ``bitsiz:crossings`` with the figures at fs.
 
-Stage 1 as drawn from the choice, from ``signoff run signoff/zcd.toml`` on the build whose views commit 3b4a6e4 holds: DRC, LVS, extraction, LEF and rebuilt pass. ``stage1_alone_bandwidth`` after extraction is 4.38 MHz at slow_hot to 9.61 MHz at fast_cold, against 3.5 MHz, and the predictor gave 4.96 MHz at ss, 85 C, 0.95 V, 13 % high there; the layout adder was fitted on the stage 1 drawn before. ``stage1_alone_offset`` is 5.60 to 6.18 mV over 40 samples, against 8 mV, and the predictor gave 5.58 mV at tt for the stage alone.
+The tail-quarter fault cuts stage 2's tail from four fingers to one of the same 1 x 2 um unit, and ``predicted.tcl`` predicts it on that geometry at every corner (``faults stage2_tail``). Stage 2's tail falls to 0.22 to 0.29 uA and its bandwidth to 0.12 to 0.18 MHz (from 0.38 to 0.62). The gain falls by 0.35 to 0.93 dB, and the dispersion rises to 609 to 956 ns. Both would fail their rows, but so does the design itself, so the two fault entries, which come with the ac and delay benches, cannot be caught against these rows until the design meets them.
+
+``signoff run signoff/zcd.toml`` at commit 98d3504 on eight cores checks stage 1 as drawn on the 252 nA bias line. DRC, LVS, extraction, LEF and rebuilt pass. ``stage1_alone_bandwidth`` after extraction is 3.925 MHz at slow_hot to 9.37 MHz at fast_cold, against 3.5 MHz, and the predictor gives 4.445 MHz at ss, 85 C, 0.95 V, 13 % high there (Stage 1 as drawn). ``stage1_alone_offset`` is 5.62 to 6.22 mV over 40 samples, greatest at fast_hot, against 8 mV, and the predictor gives 5.63 mV at tt for the stage alone. Signoff gives the cell 297.26 um2 (``zcd_stage1.area_um2``). On the first bias line, the run on the build whose views commit 3b4a6e4 holds gave the same cell 4.38 to 9.61 MHz and 5.60 to 6.18 mV.

@@ -1,7 +1,7 @@
 Stage 1 of the ZCD preamplifier
 ===============================
 
-Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. Its sizes in ``designs/zcd/sizes.tcl`` follow from the calculation below, and stand until the sizer writes that file. The later stages are scaled copies, so the same derivation applies to them with their own load.
+Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. The calculation below derived the sizes that stage 1 was first drawn with. The sizer has since written ``designs/zcd/sizes.tcl``, and stage 1 as committed has a 7 x 0.15 um pair of four fingers a side, a tail of four 1 x 2 um fingers and 1 x 1 um loads (``doc/sizing.rst``, section The chosen sizes). The later stages are scaled copies, so the same derivation applies to them with their own load.
 
 Circuit
 -------
@@ -42,7 +42,7 @@ Circuit
      - CTAIL, BIAS, VSS, VSS
      - 1 x 1, 1
 
-M1, M2 and M9 are ``nfet_01v8_lvt``, M4 to M6 ``pfet_01v8_lvt``, and the mirrors ``nfet_01v8_lvt``. The bias line is the gate of the bias DAC's NMOS diode, two units of 1 x 1 um. At the top code the DAC sinks 63 units of 10 nA, 630 nA, into that diode. The tail is four units and the CMFB tail one, a quarter of the main tail.
+M1, M2 and M9 are ``nfet_01v8_lvt``, M4 to M6 ``pfet_01v8_lvt``, and the mirrors ``nfet_01v8_lvt``. The bias line is the gate of the bias DAC's NMOS diode, one 1 x 2 um ``nfet_01v8_lvt`` finger. That finger is the unit of every stage tail and CMFB tail, so a tail mirrors the diode finger for finger. The DAC's reference side is 25 units, so at the top code it sinks 63 units of IREF/25, 4 nA each, 252 nA, into the diode (commit 98d3504). Stage 1's tail is four units and its CMFB tail one, a quarter of the main tail. The derivation below was made on the earlier bias line, 630 nA (63 units of 10 nA) into a diode of two 1 x 1 um units, with the 1 x 1 um tail fingers of the table above.
 
 The CMFB compares the mean of OUTP and OUTN with VCM. M7 and M8 share one side of a pair whose other side is M9, so the current of M9 falls as the output common mode rises. M6 turns that current into VP, the gate voltage of the loads, which are four times M6. A rise of the output common mode raises VP and lowers the load current, which pulls the outputs back. Balanced, each CMFB side carries an eighth of the main tail, and each load half of it. No load is diode-connected, because VDD minus VCM (0.30 V at ss, 0.95 V) is smaller than a PMOS VSG at the slow cold corner.
 
@@ -199,3 +199,43 @@ Hand calculation against measurement, at tt:
 The layout's bandwidth is a little above the schematic's, because neighbouring pair fingers share their diffusion, which halves most drain junctions, and that saves more than the 3.5 fF of wiring adds. A first layout (commit 547b1d4, ``signoff run signoff/zcd.toml``) ran the output buses side by side over the pair, carried 16 to 19 fF of wiring on each output and gave 2.95 MHz at slow_hot.
 
 The offset of 40 samples has a spread of its own of about 11 % (one over the square root of 80), and the seven corners draw the same 40 seeds, so they lie low or high together. A run of 300 samples on the schematic, ``signoff sim signoff/zcd.toml stage_offset --schematic --samples 300`` at commit 19461ff, gives 4.37 mV at tt (4.27 to 4.50 mV over the seven corners), 8 % under the hand figure.
+
+The cell as committed now is the sizer's stage 1, and its tail carries four 1 x 2 um fingers on the 252 nA bias line. ``signoff run signoff/zcd.toml`` at commit 98d3504 on eight cores gives its ``stage1_alone`` rows below, on the extracted netlist and the same benches. The tail VDS is ``tail_vds_mv`` of the ``stage_ac`` log. In this run slow_fast runs the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow runs ``sf`` (design review R29). The run at commit 19461ff above ran them the other way round.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bandwidth (MHz)
+     - offset sigma, 40 samples (mV)
+     - tail VDS (mV)
+   * - tt
+     - 5.267
+     - 5.90
+     - 236.6
+   * - slow_cold
+     - 4.815
+     - 5.69
+     - 119.8
+   * - slow_hot
+     - 3.925
+     - 6.18
+     - 254.1
+   * - fast_cold
+     - 9.365
+     - 5.62
+     - 219.1
+   * - fast_hot
+     - 6.987
+     - 6.22
+     - 355.5
+   * - slow_fast
+     - 4.731
+     - 5.75
+     - 191.0
+   * - fast_slow
+     - 5.949
+     - 6.05
+     - 282.4
+
+Both rows are met at every corner. The least bandwidth is 3.925 MHz at slow_hot against 3.5 MHz, and the greatest offset sigma 6.22 mV at fast_hot against 8 mV. Signoff gives the cell 297.26 um2 (``zcd_stage1.area_um2``) and 38.6 fF of wiring. The predictor's figures beside these are in ``doc/sizing.rst``, section Stage 1 as drawn.

@@ -103,7 +103,7 @@ Stage 1 is evaluated at all 15 process and temperature pairs of the tables, each
 Stage 1 predicted from the tables
 ---------------------------------
 
-From the tables alone, ``bitsiz::zcd::stage_point`` solves a stage's bias at a corner: the diode at the reference current it is given (630 nA, as the stage benches' ideal source, in the comparisons below, and the DAC's predicted top code in the block, ``doc/sizing.rst``), the tail node by iteration between the tail's current and the pair's VGS at half of it (with the pair's VSB at the tail node), the loads at the pair's current, and the CMFB's tail, sense pair, reference device and diode load. It takes both outputs at VCM. The output conductance is the pair's and a load's gds, and the output capacitance their drain capacitances, the gate of one CMFB sense device and the 5 fF load.
+From the tables alone, ``bitsiz::zcd::stage_point`` solves a stage's bias at a corner: the diode at the reference current it is given (the stage benches' ideal source, 630 nA into two 1 x 1 um units in the comparisons below at commit 10f4f05 and 252 nA into one 1 x 2 um finger since the bias branch of ``doc/bias.rst``, and the DAC's predicted top code in the block, ``doc/sizing.rst``), the tail node by iteration between the tail's current and the pair's VGS at half of it (with the pair's VSB at the tail node), the loads at the pair's current, and the CMFB's tail, sense pair, reference device and diode load. It takes both outputs at VCM. The output conductance is the pair's and a load's gds, and the output capacitance their drain capacitances, the gate of one CMFB sense device and the 5 fF load.
 
 The measured figures are an operating point of the schematic netlist (``benches/stage_op.sp``) and ``benches/stage_ac.sp``, both on the netlist that ``bitsiz views`` writes. CI printed the same table at commit 10f4f05. The ratio of the gain is taken on the linear gain.
 

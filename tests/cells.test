@@ -82,7 +82,7 @@ test cells-3.1 {devices carry the netlist and the sizes} -body {
         [dict get $first s] [dict get $first w_um] [dict get $first fingers]
 } -result {10 M1 OUTN INP TAIL 5 4}
 
-test cells-3.2 {the bias DAC has 73 units of one size and switches that grow with the branch} -body {
+test cells-3.2 {the bias DAC has 88 units of one size and switches that grow with the branch} -body {
     set sizes [bitsiz::cells::read_sizes [file join [file dirname $here] designs zcd sizes.tcl]]
     set units 0
     set shapes {}
@@ -97,6 +97,6 @@ test cells-3.2 {the bias DAC has 73 units of one size and switches that grow wit
         }
     }
     list $units [lsort -unique $shapes] $switches
-} -result {73 {{pfet_01v8_lvt 1 4}} {1 1 1 1 2 4}}
+} -result {88 {{pfet_01v8_lvt 1 4}} {1 1 1 1 2 4}}
 
 cleanupTests

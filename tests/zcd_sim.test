@@ -142,17 +142,22 @@ test zcd_sim-2.2 {a chain that hands the latch a slope outside its fit is refuse
     fails_naming {::bitsiz::zcd::spread $weak $fit $corner {339.3 33930}} "outside the latch fit"
 } -result fails
 
-# R13: the DAC's top code from the tables against its own bench
-test zcd_sim-3.1 {the DAC's top-code current within 3 % of bias_code on the schematic at tt} -body {
-    set corner [dict get $corners tt]
-    set deck [::bitsiz::ngspice::deck [::bitsiz::ngspice::bench bias_code] -corner $corner \
-        -include [list [file join $netlists zcd_bias.spice]]]
-    set result [::bitsiz::ngspice::run [file join $scratch bias_code] $deck]
-    set measured [dict get [::bitsiz::ngspice::require $result {top_na} "bias_code at tt"] top_na]
-    set predicted [expr {[dict get [::bitsiz::zcd::dac_current $sizes $corner 100e-9] current] * 1e9}]
-    puts [format "DAC top code at tt: %.1f nA predicted, %.1f nA measured" $predicted $measured]
-    expr {abs($predicted / $measured - 1) < 0.03}
-} -result 1
+# R13: the DAC's top code from the tables against its own bench, at tt
+# and at the two sign-off corners where the switches' drop, which the
+# model leaves out, is largest
+test zcd_sim-3.1 {the DAC's top-code current within 3 % of bias_code on the schematic at tt, slow_cold and fast_slow} -body {
+    set signoff [::bitsiz::zcd::signoff_corners [file join $root signoff zcd.limits.toml]]
+    lmap name {tt slow_cold fast_slow} {
+        set corner [dict get $signoff $name]
+        set deck [::bitsiz::ngspice::deck [::bitsiz::ngspice::bench bias_code] -corner $corner \
+            -include [list [file join $netlists zcd_bias.spice]]]
+        set result [::bitsiz::ngspice::run [file join $scratch bias_code_$name] $deck]
+        set measured [dict get [::bitsiz::ngspice::require $result {top_na} "bias_code at $name"] top_na]
+        set predicted [expr {[dict get [::bitsiz::zcd::dac_current $sizes $corner 100e-9] current] * 1e9}]
+        puts [format "DAC top code at %s: %.1f nA predicted, %.1f nA measured" $name $predicted $measured]
+        expr {abs($predicted / $measured - 1) < 0.03}
+    }
+} -result {1 1 1}
 
 # inputs
 test zcd_sim-4.1 {a missing fit fails and names the file} -body {

@@ -1,6 +1,6 @@
 # written by bitsiz size from zcd.tcl, seed 1, starts 4, moves 60, finalists 2, rounds 1; the latch and the bias DAC are copied from sizes/
 zcd_stage1 {
-    pair         {model nfet_01v8_lvt w_um 7 l_um 0.15 fingers 4}
+    pair         {model nfet_01v8_lvt w_um 5 l_um 0.15 fingers 6}
     tail         {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4}
     load         {model pfet_01v8_lvt w_um 1 l_um 1 fingers 4}
     cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
@@ -9,7 +9,7 @@ zcd_stage1 {
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
 }
 zcd_stage2 {
-    pair         {model nfet_01v8_lvt w_um 7 l_um 0.25 fingers 4}
+    pair         {model nfet_01v8_lvt w_um 5 l_um 0.5 fingers 2}
     tail         {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4}
     load         {model pfet_01v8_lvt w_um 1 l_um 1 fingers 4}
     cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
@@ -18,7 +18,7 @@ zcd_stage2 {
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
 }
 zcd_stage3 {
-    pair         {model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4}
+    pair         {model nfet_01v8_lvt w_um 5 l_um 0.15 fingers 4}
     tail         {model nfet_01v8_lvt w_um 1 l_um 2 fingers 2}
     load         {model pfet_01v8_lvt w_um 1 l_um 1 fingers 2}
     cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}

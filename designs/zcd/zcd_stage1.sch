@@ -14,9 +14,9 @@ C {devices/ipin.sym} -240 80 0 0 {name=p7 lab=VCM}
 C {devices/ipin.sym} -240 120 0 0 {name=p8 lab=BIAS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M1
 L=0.15
-W=7
+W=5
 nf=1
-mult=4
+mult=6
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -26,9 +26,9 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 160 0 0 {name=M2
 L=0.15
-W=7
+W=5
 nf=1
-mult=4
+mult=6
 model=nfet_01v8_lvt
 spiceprefix=X
 }

@@ -894,7 +894,7 @@ proc ::bitsiz::zcd::signoff_corners {path} {
     return $corners
 }
 
-# Stage 1 as its own benches run it, an ideal 630 nA on the bias line and
+# Stage 1 as its own benches run it, an ideal 252 nA on the bias line and
 # 5 fF a side, with its layout's net adder, beside signoff's
 # measurements of the extracted cell. The measured output node is the
 # predicted output conductance over 2 pi times the measured bandwidth. The
