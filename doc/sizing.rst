@@ -97,7 +97,7 @@ Each output carries its stage's own drains (pair and load drains, and the gate o
      - 0.19
      - -1.32
 
-The predictor takes their mean, -0.45 fF a node (``layout_f``). Stage 1's predicted bandwidth is therefore fitted to these runs, not checked against them. Stage 1 as drawn from the sizer's choice measures 3.6 to 4.2 fF a node above the prediction in signoff's runs at commit 98d3504 (Stage 1 as drawn), so the first drawing's adder does not carry over to it. Stages 2 and 3 will be drawn by the same generator, but a pair of one finger a side shares no diffusion, so for such a pair the adder is likely nearer the wiring alone, about 3.4 fF. The block's ac bench will show it.
+The predictor takes their mean, -0.45 fF a node (``layout_f``). Stage 1's predicted bandwidth is therefore fitted to these runs, not checked against them. Stage 1 as redrawn from the sizer's present choice measures 4.3 to 4.9 fF a node above the prediction in signoff's runs at commit 7c899fb (Stage 1 as drawn), a net adder of 3.8 to 4.4 fF a node on the definition above, so the first drawing's adder does not carry over to it. Stages 2 and 3 will be drawn by the same generator, but a pair of one finger a side shares no diffusion, so for such a pair the adder is likely nearer the wiring alone, about 3.4 fF. The block's ac bench will show it.
 
 The next pair's input is Cgs + Cgb, and Cgd with the next stage's gain across it. That gain is not the DC gain at the frequencies that matter. A stage 2 whose own pole lies near stage 1's bandwidth presents less Miller capacitance than (1 + AV) Cgd, and a conductance beside it. So each side's load is taken as an admittance, j w (Cgs + Cgb) + j w Cgd (1 + AV / (1 + j f / f2)), with f2 the next stage's own bandwidth, and a stage's bandwidth is the frequency where its differential response falls by 3 dB. The chain is evaluated from stage 3 back to stage 1, so that each stage's load knows the next stage's gain and pole.
 
@@ -156,12 +156,12 @@ Each stage's input-referred offset is the pair's mismatch and the load's, referr
 
 at its own gm/ID, with rho the correlation of the two shares in the kit's models. The stages' offsets add in power, each divided by the gain before it, and the latch's pair by the whole chain's gain.
 
-Stage 1 as first drawn (a 7 x 0.18 um pair of four fingers a side), with 630 nA on its bias line, is predicted at 4.43 to 4.65 mV over the seven sign-off corners, of which its pair gives 3.53 mV (7.93 mV um over the square root of 5.04 um2) and its loads most of the rest. Signoff's 40-sample Monte Carlo after extraction at commit 4cd39cb gives 3.62 to 3.86 mV (``stage1_alone_offset``). A sigma from 40 samples has a standard error of 11 %, so the measurement lies 1.5 to 1.6 standard errors under the prediction. The 40 samples are the same seeds at every corner, so the corners share one draw and move together. A larger draw settles it: 200 copies of stage 1's schematic netlist in one deck, each with its own mismatch draw (``tclsh doc/sizing/offset_copies.tcl 200 1 build/runs/offset/deck.sp``, then ``ngspice -b deck.sp`` in that folder with the kit's spinit as ``.spiceinit``, 10 CPU-minutes on the netlist of commit 8fc0704), give 4.545 mV with a standard error of 0.228 mV at tt, against 4.535 mV predicted for the schematic. Stage 1 as drawn from the sizer's choice is predicted 3 to 6 % under signoff's 40 samples at commit 98d3504 (Stage 1 as drawn).
+Stage 1 as first drawn (a 7 x 0.18 um pair of four fingers a side), with 630 nA on its bias line, is predicted at 4.43 to 4.65 mV over the seven sign-off corners, of which its pair gives 3.53 mV (7.93 mV um over the square root of 5.04 um2) and its loads most of the rest. Signoff's 40-sample Monte Carlo after extraction at commit 4cd39cb gives 3.62 to 3.86 mV (``stage1_alone_offset``). A sigma from 40 samples has a standard error of 11 %, so the measurement lies 1.5 to 1.6 standard errors under the prediction. The 40 samples are the same seeds at every corner, so the corners share one draw and move together. A larger draw settles it: 200 copies of stage 1's schematic netlist in one deck, each with its own mismatch draw (``tclsh doc/sizing/offset_copies.tcl 200 1 build/runs/offset/deck.sp``, then ``ngspice -b deck.sp`` in that folder with the kit's spinit as ``.spiceinit``, 10 CPU-minutes on the netlist of commit 8fc0704), give 4.545 mV with a standard error of 0.228 mV at tt, against 4.535 mV predicted for the schematic. Stage 1 as redrawn from the sizer's present choice is predicted 9 to 10 % under signoff's 40 samples at commit 7c899fb (Stage 1 as drawn).
 
 Area
 ----
 
-A device's footprint is its fingers times (W + 0.58 um) by (L + 0.58 um), the 0.58 um being the 0.29 um of diffusion on each side of a gate. A stage's area is its footprint times a packing factor, the drawn stages' area over the footprints of the sizes they were drawn from, so that common centroid, dummies and guard ring carry over to every stage. Stage 1 as first drawn (commit ac0d0fc) took 241.9 um2 against 95.0 um2 of footprint, a factor of 2.547. ``bitsiz predict`` calibrates the factor on the committed stage 1 and its sizes; ``bitsiz size`` keeps the first drawing's factor, 2.5466, so that its output never feeds back into its input. The stage 1 drawn from the sizer's choice takes 290.7 um2 against 93.9 um2, a factor of 3.09 (The chosen sizes). The latch and the DAC keep their own designs, so their drawn areas are taken from their LEFs. At commit 98d3504 these are 162.7 um2 for the latch and 1094.0 um2 (44.93 by 24.35 um) for the DAC with its 25-unit reference. The top level's routing and ring are an allowance of 400 um2 until the top cell is drawn. Stages 2 and 3 of a smaller footprint carry relatively more ring and dummies than stage 1, so their estimate is likely low.
+A device's footprint is its fingers times (W + 0.58 um) by (L + 0.58 um), the 0.58 um being the 0.29 um of diffusion on each side of a gate. A stage's area is its footprint times a packing factor, the drawn stages' area over the footprints of the sizes they were drawn from, so that common centroid, dummies and guard ring carry over to every stage. Stage 1 as first drawn (commit ac0d0fc) took 241.9 um2 against 95.0 um2 of footprint, a factor of 2.547. ``bitsiz predict`` calibrates the factor on the committed stage 1 and its sizes; ``bitsiz size`` keeps the first drawing's factor, 2.5466, so that its output never feeds back into its input. Stage 1 as redrawn at commit 7c899fb from the sizer's present choice takes 271.7 um2 in its LEF against 98.6 um2 of footprint, a factor of 2.76 (The chosen sizes). The latch and the DAC keep their own designs, so their drawn areas are taken from their committed LEFs in ``designs/zcd/``, on which the sizer's files depend in ``make``. At commit 7c899fb these are 162.7 um2 for the latch and 1094.0 um2 (44.93 by 24.35 um) for the DAC with its 25-unit reference. The top level's routing and ring are an allowance of 400 um2 until the top cell is drawn. Stages 2 and 3 of a smaller footprint carry relatively more ring and dummies than stage 1, so their estimate is likely low.
 
 Constraints
 -----------
@@ -214,7 +214,7 @@ Commands
 Stage 1 as drawn
 ----------------
 
-``bitsiz compare`` predicts stage 1 alone as its own benches run it, 252 nA on the bias line into the DAC's diode finger and 5 fF a side with the layout's net adder, and prints it beside signoff's runs on the extracted cell. The DAC's top code is predicted at IREF beside ``bias_code``, and the measured output node is the predicted output conductance over 2 pi times the measured bandwidth. Each cell reads predicted / measured (ratio). The ratio of the gain is taken on the linear gain. The runs are those of ``signoff run signoff/zcd.toml`` at commit 98d3504 on eight cores, read with ``bitsiz compare`` at the same commit, on stage 1 as drawn from the sizer's choice (The chosen sizes). In these runs slow_fast takes the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow ``sf`` (design review R29).
+``bitsiz compare`` predicts stage 1 alone as its own benches run it, 252 nA on the bias line into the DAC's diode finger and 5 fF a side with the layout's net adder, and prints it beside signoff's runs on the extracted cell. The DAC's top code is predicted at IREF beside ``bias_code``, and the measured output node is the predicted output conductance over 2 pi times the measured bandwidth. Each cell reads predicted / measured (ratio). The ratio of the gain is taken on the linear gain. The runs are those of ``signoff run signoff/zcd.toml`` at commit 7c899fb on eight cores, read with ``bitsiz compare`` at the same commit, on stage 1 as redrawn from the sizer's present choice (The chosen sizes). In these runs slow_fast takes the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow ``sf`` (design review R29).
 
 .. list-table::
    :header-rows: 1
@@ -228,61 +228,61 @@ Stage 1 as drawn
      - slow_fast
      - fast_slow
    * - gain (dB)
-     - 20.99 / 21.01 (0.998)
-     - 22.86 / 22.95 (0.990)
-     - 21.75 / 21.84 (0.990)
-     - 18.36 / 18.37 (1.000)
-     - 17.78 / 17.78 (1.000)
-     - 21.09 / 21.08 (1.000)
-     - 20.88 / 20.9 (0.998)
+     - 21.98 / 21.99 (0.999)
+     - 23.14 / 23.23 (0.990)
+     - 21.9 / 21.98 (0.991)
+     - 21.68 / 21.68 (1.000)
+     - 20.4 / 20.4 (0.999)
+     - 22.16 / 22.15 (1.001)
+     - 21.78 / 21.79 (0.999)
    * - bandwidth (MHz)
-     - 5.977 / 5.267 (1.135)
-     - 5.512 / 4.815 (1.145)
-     - 4.445 / 3.925 (1.132)
-     - 10.74 / 9.365 (1.147)
-     - 7.97 / 6.987 (1.141)
-     - 5.32 / 4.731 (1.124)
-     - 6.815 / 5.949 (1.146)
+     - 5.255 / 4.569 (1.150)
+     - 5.16 / 4.448 (1.160)
+     - 4.255 / 3.71 (1.147)
+     - 7.192 / 6.18 (1.164)
+     - 5.891 / 5.085 (1.159)
+     - 4.622 / 4.06 (1.138)
+     - 6.07 / 5.222 (1.162)
    * - output node (fF)
-     - 27.54 / 31.26 (0.881)
-     - 28.93 / 33.12 (0.874)
-     - 29.5 / 33.4 (0.883)
-     - 25.38 / 29.11 (0.872)
-     - 25.84 / 29.48 (0.877)
-     - 29.83 / 33.54 (0.889)
-     - 25.07 / 28.72 (0.873)
+     - 28.94 / 33.29 (0.869)
+     - 30.37 / 35.23 (0.862)
+     - 30.97 / 35.52 (0.872)
+     - 26.77 / 31.15 (0.859)
+     - 27.19 / 31.5 (0.863)
+     - 31.41 / 35.77 (0.878)
+     - 26.27 / 30.53 (0.860)
    * - VSW (mV)
-     - 494.4 / 495.5 (0.998)
-     - 592.3 / 604.9 (0.979)
-     - 490.5 / 479.5 (1.023)
-     - 495.3 / 507.9 (0.975)
-     - 393.9 / 385.7 (1.021)
-     - 540.8 / 548.1 (0.987)
-     - 447.9 / 443.4 (1.010)
+     - 498 / 503.3 (0.989)
+     - 590.6 / 604.2 (0.977)
+     - 492.2 / 483.9 (1.017)
+     - 507 / 526 (0.964)
+     - 410.2 / 412.7 (0.994)
+     - 545.6 / 557.4 (0.979)
+     - 450.4 / 449.8 (1.001)
    * - Vlin (mV)
-     - 81.52 / 83.7 (0.974)
-     - 62.75 / 65.91 (0.952)
-     - 95.1 / 97.05 (0.980)
-     - 65.05 / 67.27 (0.967)
-     - 99 / 100.6 (0.984)
-     - 81.88 / 84.31 (0.971)
-     - 81.22 / 83.25 (0.976)
+     - 78.61 / 80.78 (0.973)
+     - 61.8 / 64.89 (0.952)
+     - 92.88 / 94.84 (0.979)
+     - 62.58 / 64.84 (0.965)
+     - 93.66 / 95.4 (0.982)
+     - 78.89 / 81.35 (0.970)
+     - 78.38 / 80.41 (0.975)
    * - tail VDS (mV)
-     - 237.1 / 236.6 (1.002)
-     - 120.5 / 119.8 (1.006)
-     - 254.6 / 254.1 (1.002)
-     - 219.8 / 219.1 (1.003)
-     - 355.1 / 355.5 (0.999)
-     - 191 / 191 (1.000)
-     - 283.3 / 282.4 (1.003)
+     - 230.6 / 230.2 (1.002)
+     - 121.2 / 120.6 (1.005)
+     - 250.7 / 250.2 (1.002)
+     - 205.6 / 205.2 (1.002)
+     - 333.5 / 333.7 (0.999)
+     - 183.3 / 183.3 (1.000)
+     - 278 / 277.2 (1.003)
    * - offset sigma (mV)
-     - 5.627 / 5.896 (0.955)
-     - 5.491 / 5.691 (0.965)
-     - 5.818 / 6.182 (0.941)
-     - 5.446 / 5.617 (0.970)
-     - 5.853 / 6.221 (0.941)
-     - 5.493 / 5.745 (0.956)
-     - 5.737 / 6.047 (0.949)
+     - 5.433 / 5.998 (0.906)
+     - 5.359 / 5.902 (0.908)
+     - 5.659 / 6.308 (0.897)
+     - 5.254 / 5.751 (0.914)
+     - 5.592 / 6.21 (0.900)
+     - 5.302 / 5.858 (0.905)
+     - 5.541 / 6.142 (0.902)
    * - DAC top code (nA)
      - 258.1 / 256.7 (1.006)
      - 244.3 / 238.5 (1.024)
@@ -292,13 +292,15 @@ Stage 1 as drawn
      - 264.8 / 264.6 (1.001)
      - 254 / 247.9 (1.024)
 
-The gain agrees within 0.1 dB and the tail VDS within 0.6 % at every corner. VSW agrees within 2.5 %, and Vlin reads 2 to 5 % low. The bandwidth reads 12 to 15 % high at every corner, and the measured output node is 3.6 to 4.2 fF a node above the predicted one. The layout's net adder of -0.45 fF was fitted on the first stage 1 drawing (Loads), and this cell is the drawing of the sizer's choice. The least measured bandwidth, 3.925 MHz at slow_hot, still keeps ``stage1_alone_bandwidth`` (3.5 MHz) with more than the sizer's 0.35 MHz margin.
+The gain agrees within 0.1 dB and the tail VDS within 0.5 % at every corner. VSW agrees within 3.6 %, and Vlin reads 2 to 5 % low. The bandwidth reads 14 to 16 % high at every corner, and the measured output node is 4.3 to 4.9 fF a node above the predicted one. The layout's net adder of -0.45 fF was fitted on the first stage 1 drawing (Loads), and this cell is the drawing of the sizer's present choice. In signoff's runs at commit 98d3504 the stage 1 drawn from the choice made then (a 7 x 0.15 um pair of four fingers a side) read 12 to 15 % high.
+
+The sizer holds ``stage1_alone_bandwidth`` with a margin of 0.35 MHz, 10 % of the 3.5 MHz row, which is smaller than the predictor's present bandwidth error of 14 to 16 %. The chosen stage 1 was predicted at 4.255 MHz at slow_hot (ss, 85 C, 0.95 V) and measures 3.71 MHz there, so the row is met after extraction with 0.21 MHz, 6 %, to spare. A choice that kept the margin by less could fail the row after extraction.
 
 The DAC's top code agrees within 2.4 %. It reads 2.4 % high at slow_cold and fast_slow, the corners that run the kit's slow PMOS (``ss`` and ``sf``). The branches' switches are PMOS, so their drop, which the model leaves out, most likely costs the branches most there. The run at commit 4cd39cb, whose slow_fast took ``sf``, read highest at the same two sections, 2.8 % at slow_cold and 2.7 % at slow_fast.
 
-The offset reads 3 to 6 % under signoff's 40 samples at every corner, within the 11 % standard error of a sigma from 40 samples. Those samples use the same 40 seeds at every corner, so their sigmas move together.
+The offset reads 9 to 10 % under signoff's 40 samples at every corner, within the 11 % standard error of a sigma from 40 samples. Those samples use the same 40 seeds at every corner, so their sigmas move together.
 
-Stage 1 as drawn keeps its tail's headroom rule at fs, -40 C, 1.0 V, a table corner and not a sign-off one, by 6.9 mV, which is short of the sizer's 10 mV margin (The chosen sizes).
+At fs, -40 C, 1.0 V, a table corner and not a sign-off one, stage 1's tail is predicted to keep its headroom rule by 3.2 mV, short of the sizer's 10 mV margin (The chosen sizes).
 
 The sizes before the sizer
 --------------------------
@@ -399,7 +401,7 @@ Reach
 
 The default request is out of reach of this stage circuit at the table corners. Three attempts, recorded here, show it.
 
-The first is the search itself, at its default counts (The chosen sizes). Its best candidate at commit 98d3504 keeps stage 1's own row, the gain, the current and the offset. It keeps the headroom rule in every stage, but stage 1's tail by 6.9 mV where the sizer asks for 10. It misses every stage's bandwidth (stage 2 at 0.38 MHz at fs, -40 C, against 3.85 MHz) and so the dispersion (304.5 ns at fs, -40 C).
+The first is the search itself, at its default counts (The chosen sizes). Its best candidate at commit 7c899fb keeps stage 1's own row, the gain, the current and the offset. It keeps the headroom rule in every stage, but stage 1's tail by 3.2 mV where the sizer asks for 10, and its area estimate of 2258.9 um2 lies 8.9 um2 past the sizer's margin. It misses every stage's bandwidth (stage 2 at 0.563 MHz at fs, -40 C, against 3.85 MHz) and so the dispersion (206.3 ns at fs, 27 C).
 
 The second asks whether any chain of the stage circuit does better than the search found. ``doc/sizing/reach.tcl`` evaluates every stage of a grid over the sizer's variables (tails of 2, 4, 6 and 8 fingers at 1 and 2 um, pairs of 1, 5 and 7 um fingers at 0.15, 0.18, 0.25, 0.5 and 1 um, 2, 4 and 6 fingers a side, loads of 0.5, 1, 1.5 and 2 um) at the 15 table corners, as the sizer's chain sees each one, and then every chain of three of them. Its stage step was run at commit 3761696 as ``tclsh doc/sizing/reach.tcl stages K 6 FOLDER`` for K from 0 to 5 side by side, with FOLDER outside the checkout (about 20 minutes on six cores shared with the sizer), and its chain step at commit 444a27f, which changed only that step, as ``tclsh doc/sizing/reach.tcl chains FOLDER``. These runs, and the third attempt's, were made on the first bias line (630 nA into two 1 x 1 um diode units, tails of 1 um wide fingers at 1 or 2 um), and ``reach.tcl``, whose grid at commit 98d3504 has no tail length and holds 720 stages in place of 1440, has not been run on the present one.
 
@@ -421,14 +423,14 @@ So no chain meets even the circuit's own constraints together, before its bandwi
 
 The third drops the sizer's 0.5 uA margin on the current and holds the 5 uA row itself, ``tclsh doc/sizing/reach.tcl chains FOLDER 0`` at commit 444a27f. Then 46951 chains meet the gain, the current, the offset and stage 1's own row at every table corner, and the best of them keeps 0.744 MHz in its slowest stage at its worst corner, against 3.85 MHz: stage 1 a 7 x 0.15 um pair of six fingers a side on four 1 x 1 um tail fingers, stage 2 a 7 x 0.5 um pair of two fingers on four, stage 3 six 1 x 1 um fingers a side on two 1 x 2 um tail fingers, every load 1 um long. Leaving out stage 1's own row as well (``tclsh doc/sizing/reach.tcl chains FOLDER 0 0`` at commit 444a27f), 3749637 chains meet the rest, and the best keeps 0.745 MHz. Neither the current's margin nor stage 1's own row is what keeps the bandwidth out of reach.
 
-The cause is the headroom at fs, -40 C, 1.0 V. A pair must sit at a low current density for its source to stay four thermal voltages and 30 mV above its tail's ground, so the pairs that keep it are wide (5 or 7 um fingers, or many 1 um ones). A wide pair's gate-drain capacitance, times one plus its stage's gain, is the load of the stage before it: in the chosen design at tt, 27 C, stage 2's input is 223 fF at its DC gain and stage 3's 146 fF. Stage 2's tail is at least four bias-line fingers, about 1 uA, so its pair must be among the widest of the three, and stage 1 drives it. Each stage's bandwidth is its output conductance over that capacitance, and at about 0.5 uA a side, with the gain that the chain needs, that is 0.4 to 3 MHz, not 3.85. More current per stage would raise it, but the chosen design, two stages at four tail fingers and one at two, already draws 4.31 uA at fs, 85 C with the DAC, IREF and the latch. The 3.5 MHz row and the 5 uA row cannot both be met by this circuit with the headroom that its cold corners need, fs and ss at -40 C.
+The cause is the headroom at fs, -40 C, 1.0 V. A pair must sit at a low current density for its source to stay four thermal voltages and 30 mV above its tail's ground, so the pairs that keep it are wide (5 or 7 um fingers, or many 1 um ones). A wide pair's gate-drain capacitance, times one plus its stage's gain, is the load of the stage before it. In the chosen design at tt, 27 C, stage 2's input is 107 fF at its DC gain and stage 3's 81 fF. Stage 2's tail is at least four bias-line fingers, about 1 uA, and its pair, the largest of the three in gate area (two 5 x 0.5 um fingers a side) and in gain (30.2 dB at tt, 27 C), is the load of stage 1. Each stage's bandwidth is its output conductance over its load, and at about 0.5 uA a side, with the gain that the chain needs, the chosen design keeps 1.44 to 2.12 MHz in stage 1, 0.56 to 0.65 MHz in stage 2 and 3.07 to 4.50 MHz in stage 3, which drives only the latch, at the table corners. More current per stage would raise them, but the chosen design, two stages at four tail fingers and one at two, already draws 4.30 uA at fs, 85 C with the DAC, IREF and the latch. The 3.5 MHz row and the 5 uA row cannot both be met by this circuit with the headroom that its cold corners need, fs and ss at -40 C.
 
-The dispersion follows from the bandwidth. In the chosen design the chain's own spread is 126 to 292 ns at the evaluation corners, and the latch adds 6 to 56 ns. Even a latch that added nothing would leave the chain at two to five times the 60 ns row, so no revision of the latch (a smaller integrating node, more tail units, an earlier trip of the sense device) can meet it, and none was made. The limit is never revised: the rows stay in ``signoff/pending`` with their predicted figures, and a circuit that reaches them is a change of the plan (a cascoded stage, or a pair whose body follows its source), not of the sizer.
+The dispersion follows from the bandwidth. In the chosen design the chain's own spread is 102 to 184 ns at the evaluation corners, and the latch adds 7 to 45 ns. Even a latch that added nothing would leave the chain at 1.7 to 3.1 times the 60 ns row, so no revision of the latch (a smaller integrating node, more tail units, an earlier trip of the sense device) can meet it, and none was made. The limit is never revised: the rows stay in ``signoff/pending`` with their predicted figures, and a circuit that reaches them is a change of the plan (a cascoded stage, or a pair whose body follows its source), not of the sizer.
 
 The chosen sizes
 ----------------
 
-``make size`` at commit 98d3504 ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 354 quick screens, 24 screens and 2 full evaluations in 117.4 s of search. ``designs/zcd/sizes.tcl`` and ``designs/zcd/predicted.tcl`` at commit 98d3504 are its output, and every figure below is read from that ``predicted.tcl``.
+``make size`` at commit 7c899fb ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 350 quick screens, 23 screens and 3 full evaluations in 162.3 s of search. ``designs/zcd/sizes.tcl`` and ``designs/zcd/predicted.tcl`` at commit 7c899fb are its output, and every predicted figure below is read from that ``predicted.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -438,9 +440,9 @@ The chosen sizes
      - stage 2
      - stage 3
    * - pair (W x L um, fingers a side)
-     - 7 x 0.15, 4
-     - 7 x 0.25, 4
-     - 7 x 0.18, 4
+     - 5 x 0.15, 6
+     - 5 x 0.5, 2
+     - 5 x 0.15, 4
    * - tail
      - 1 x 2, 4
      - 1 x 2, 4
@@ -462,7 +464,9 @@ The chosen sizes
      - 1 x 0.5, 1 and 2
      - 1 x 0.5, 1 and 2
 
-In the search's variables the choice is ``{tail_fingers 4 pair_w 7 pair_l 0.15 pair_fingers 4 load_l 1}`` for stage 1, ``{tail_fingers 4 pair_w 7 pair_l 0.25 pair_fingers 4 load_l 1}`` for stage 2 and ``{tail_fingers 2 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 1}`` for stage 3. Stage 1 is the one chosen before and drawn at commit 3b4a6e4, unchanged. Stages 2 and 3 now have wide pairs of four 7 um fingers a side. The earlier choice (``make size`` at commit 3761696, on the first bias line) gave stage 2 a long, narrow pair of eight 1 x 1.5 um fingers a side and stage 3 a 5 x 0.25 um pair of two fingers on 1.5 um loads.
+In the search's variables the choice is ``{tail_fingers 4 pair_w 5 pair_l 0.15 pair_fingers 6 load_l 1}`` for stage 1, ``{tail_fingers 4 pair_w 5 pair_l 0.5 pair_fingers 2 load_l 1}`` for stage 2 and ``{tail_fingers 2 pair_w 5 pair_l 0.15 pair_fingers 4 load_l 1}`` for stage 3. Stage 1 was redrawn from it at the same commit by ``layout/zcd_stage1.tcl``.
+
+At commit 98d3504, on the DAC's old drawn area of 954.3 um2, the search chose pairs of four 7 um fingers a side in every stage (7 x 0.15, 7 x 0.25 and 7 x 0.18 um) on the same tails and loads, estimated at 2208.6 um2. The choice changed because the DAC's drawn area of 1094.0 um2 entered the area constraint, and with it that choice would be estimated at 2348.3 um2, 98.3 um2 past the sizer's margin. The present choice has 5 um pair fingers and only two a side in stage 2, so the three stages' footprints fall from 271.6 to 236.5 um2. Its smaller pairs in stages 2 and 3 also load the stage before less. Stage 3's input, which stage 2 drives, falls at tt, 27 C from 146 to 81 fF, and stage 2's bandwidth at fs, -40 C rises from 0.379 to 0.563 MHz. Stage 1's tail keeps less headroom at fs, -40 C, 3.2 mV over the rule against 6.9 mV. The choice before that (``make size`` at commit 3761696, on the first bias line) gave stage 2 a long, narrow pair of eight 1 x 1.5 um fingers a side and stage 3 a 5 x 0.25 um pair of two fingers on 1.5 um loads, and as predicted at commit 3b4a6e4 it missed the current margin by 0.211 uA and the headroom margin by 6.5 mV in stage 2's tail.
 
 Each constraint at its worst table corner and at its worst crossing, with its margin:
 
@@ -477,56 +481,54 @@ Each constraint at its worst table corner and at its worst crossing, with its ma
      - value
    * - gain (63 dB)
      - ff 85 C 1.05 V
-     - 67.54 dB
-     - 4.54 dB
+     - 70.92 dB
+     - 7.92 dB
      - ff 85 C 0.95 V
-     - 65.12 dB
+     - 68.01 dB
    * - bandwidth (3.85 MHz)
      - fs -40 C 1.0 V
-     - 0.379 MHz (stage 2)
-     - -3.47 MHz
+     - 0.563 MHz (stage 2)
+     - -3.29 MHz
      - fs 85 C 0.95 V
-     - 0.538 MHz (stage 2)
+     - 0.761 MHz (stage 2)
    * - stage 1's own row (3.85 MHz)
      - ss 85 C 0.95 V
-     - 4.445 MHz
-     - 0.59 MHz
+     - 4.255 MHz
+     - 0.40 MHz
      - fs 85 C 0.95 V
-     - 5.043 MHz
+     - 4.498 MHz
    * - dispersion (54 ns)
-     - fs -40 C 1.0 V
-     - 304.5 ns (chain 287.1, latch 17.4)
-     - -250.5 ns
+     - fs 27 C 1.0 V
+     - 206.3 ns (chain 182.8, latch 23.5)
+     - -152.2 ns
      - fs 85 C 0.95 V
-     - 217.2 ns (chain 176.9, latch 40.3)
+     - 153.9 ns (chain 115.8, latch 38.4)
    * - current (4.5 uA)
      - fs 85 C 1.0 V
-     - 4.307 uA
-     - 0.193 uA
+     - 4.295 uA
+     - 0.205 uA
      - fs 85 C 0.95 V
-     - 4.283 uA
+     - 4.271 uA
    * - offset (7.2 mV)
      - sf 85 C 1.0 V
-     - 5.967 mV
-     - 1.23 mV
+     - 5.753 mV
+     - 1.45 mV
      - ff 85 C 0.95 V
-     - 5.822 mV
+     - 5.554 mV
    * - headroom (10 mV)
      - fs -40 C 1.0 V
-     - 6.9 mV (stage 1 tail)
-     - -3.1 mV
+     - 3.2 mV (stage 1 tail)
+     - -6.8 mV
      - fs 85 C 0.95 V
-     - 70.8 mV (stage 1 CMFB tail)
+     - 59.0 mV (stage 2 tail)
    * - area (2250 um2)
      - none
-     - 2208.6 um2
-     - 41.4 um2
+     - 2258.9 um2
+     - -8.9 um2
      - none
      -
 
-Every stage's bandwidth and the dispersion fall far short. Stage 1's tail keeps four thermal voltages and 30 mV at fs, -40 C, but not the sizer's 10 mV margin on it, and no candidate of the search met that margin. The gain, the current, the offset, stage 1's own row and the area as estimated are met with their margins.
-
-Against the earlier choice, which was predicted on the first bias line at commit 3b4a6e4, this one draws less and is slower. The current at fs, 85 C falls from 4.711 to 4.307 uA, and 0.377 uA of the 0.404 uA is the DAC's own output (0.681 uA then, 0.304 uA now). Stage 2's bandwidth falls from 0.534 MHz (at ff, -40 C, 1.05 V) to 0.379 MHz (at fs, -40 C, 1.0 V), and the dispersion at fs, -40 C rises from 210.1 to 304.5 ns. The earlier choice missed the headroom margin by 6.5 mV in stage 2's tail and the current margin by 0.211 uA. The search ranks the circuit's own constraints ahead of the bandwidth (The search), and this choice misses only the headroom margin among them.
+Every stage's bandwidth and the dispersion fall far short. Stage 1's tail keeps four thermal voltages and 30 mV at fs, -40 C, but not the sizer's 10 mV margin on it, and no candidate of the search met that margin. The area estimate is inside the 2500 um2 row but 8.9 um2 past the sizer's margin. The gain, the current, the offset and stage 1's own row are met with their margins. The search ranks the circuit's own constraints ahead of the bandwidth (The search), and among them this choice misses only the headroom and area margins.
 
 The dispersion at each corner, split into the chain's own spread and the latch's, each over its own five delays, and the slowest slope the chain hands the latch:
 
@@ -540,109 +542,109 @@ The dispersion at each corner, split into the chain's own spread and the latch's
      - latch's slowest slope V/us
      - least stage bandwidth MHz
    * - tt -40 C 1.0 V
-     - 275.1
-     - 262.4
-     - 12.7
-     - 2.09
-     - 0.411
+     - 183.1
+     - 170.4
+     - 12.6
+     - 2.13
+     - 0.599
    * - tt 27 C 1.0 V
-     - 276.6
-     - 253.3
-     - 23.3
-     - 1.61
-     - 0.425
+     - 193.5
+     - 172.1
+     - 21.4
+     - 1.74
+     - 0.596
    * - tt 85 C 1.0 V
-     - 271.6
-     - 237.8
-     - 33.8
-     - 1.27
-     - 0.446
+     - 196.0
+     - 164.8
+     - 31.2
+     - 1.39
+     - 0.609
    * - ss -40 C 0.95 V
-     - 297.6
-     - 292.0
-     - 5.6
-     - 2.56
-     - 0.385
+     - 179.0
+     - 171.7
+     - 7.3
+     - 2.24
+     - 0.597
    * - ss 27 C 0.95 V
-     - 290.2
-     - 275.3
-     - 14.9
-     - 1.90
-     - 0.410
+     - 184.8
+     - 168.4
+     - 16.4
+     - 1.79
+     - 0.608
    * - ss 85 C 0.95 V
-     - 278.3
-     - 250.7
-     - 27.6
-     - 1.44
-     - 0.440
+     - 186.3
+     - 158.1
+     - 28.3
+     - 1.41
+     - 0.630
    * - ff -40 C 1.05 V
-     - 212.7
-     - 186.4
-     - 26.3
-     - 1.25
-     - 0.489
-   * - ff 27 C 1.05 V
-     - 220.7
-     - 183.8
-     - 36.9
-     - 1.00
-     - 0.496
-   * - ff 85 C 1.05 V
-     - 219.9
-     - 172.6
-     - 47.3
-     - 0.81
-     - 0.517
-   * - sf -40 C 1.0 V
-     - 246.9
-     - 239.6
-     - 7.2
-     - 1.93
-     - 0.445
-   * - sf 27 C 1.0 V
-     - 249.2
-     - 231.3
+     - 174.7
+     - 156.8
      - 17.9
+     - 1.84
+     - 0.630
+   * - ff 27 C 1.05 V
+     - 185.4
+     - 159.0
+     - 26.4
      - 1.50
-     - 0.459
+     - 0.622
+   * - ff 85 C 1.05 V
+     - 184.2
+     - 149.3
+     - 34.9
+     - 1.19
+     - 0.644
+   * - sf -40 C 1.0 V
+     - 165.1
+     - 158.0
+     - 7.1
+     - 1.96
+     - 0.638
+   * - sf 27 C 1.0 V
+     - 176.0
+     - 159.9
+     - 16.1
+     - 1.61
+     - 0.632
    * - sf 85 C 1.0 V
-     - 245.9
-     - 216.1
-     - 29.8
-     - 1.16
-     - 0.480
+     - 179.8
+     - 152.4
+     - 27.3
+     - 1.27
+     - 0.645
    * - fs -40 C 1.0 V
-     - 304.5
-     - 287.1
+     - 201.4
+     - 184.0
      - 17.4
-     - 2.25
-     - 0.379
+     - 2.29
+     - 0.563
    * - fs 27 C 1.0 V
-     - 298.9
-     - 273.6
-     - 25.3
-     - 1.73
-     - 0.399
+     - 206.3
+     - 182.8
+     - 23.5
+     - 1.86
+     - 0.568
    * - fs 85 C 1.0 V
-     - 256.0
-     - 221.8
-     - 34.2
-     - 1.37
-     - 0.468
+     - 182.6
+     - 151.3
+     - 31.5
+     - 1.51
+     - 0.649
    * - ff 85 C 0.95 V (crossing)
-     - 182.0
-     - 125.8
-     - 56.2
-     - 0.61
-     - 0.616
+     - 147.1
+     - 102.4
+     - 44.7
+     - 0.85
+     - 0.800
    * - fs 85 C 0.95 V (crossing)
-     - 217.2
-     - 176.9
-     - 40.3
-     - 1.10
-     - 0.538
+     - 153.9
+     - 115.8
+     - 38.4
+     - 1.18
+     - 0.761
 
-The chain's gain of 65 to 78 dB hands the latch 0.61 to 2.56 V/us at the slowest input slope, where the fit puts the latch's delay within 6 to 56 ns of its least. The chain's spread is that of stage 2, the slowest stage at every corner at 0.38 to 0.62 MHz, whose time constant is about 370 ns at tt, 27 C. Stage 2's input, 176 to 259 fF at its DC gain, loads stage 1, which runs at 0.56 to 1.81 MHz in the chain.
+The chain's gain of 68 to 77 dB hands the latch 0.85 to 2.29 V/us at the slowest input slope, where the fit puts the latch's delay within 7 to 45 ns of its least. The chain's spread is that of stage 2, the slowest stage at every corner at 0.56 to 0.80 MHz, whose time constant is about 267 ns at tt, 27 C. Stage 2's input, 89 to 123 fF at its DC gain, loads stage 1, which runs at 1.44 to 2.12 MHz in the chain.
 
 The current at the top code, as predicted at tt, 27 C and at the worst corner, fs, 85 C, 1.0 V:
 
@@ -653,14 +655,14 @@ The current at the top code, as predicted at tt, 27 C and at the worst corner, f
      - tt 27 C uA
      - fs 85 C uA
    * - stage 1, tail and CMFB tail
-     - 0.968 + 0.239
-     - 1.153 + 0.284
-   * - stage 2, tail and CMFB tail
-     - 0.965 + 0.239
+     - 0.967 + 0.239
      - 1.150 + 0.284
+   * - stage 2, tail and CMFB tail
+     - 0.959 + 0.239
+     - 1.143 + 0.284
    * - stage 3, tail and CMFB tail
      - 0.485 + 0.239
-     - 0.578 + 0.284
+     - 0.577 + 0.284
    * - DAC output
      - 0.258
      - 0.304
@@ -671,12 +673,12 @@ The current at the top code, as predicted at tt, 27 C and at the worst corner, f
      - 0.109
      - 0.169
    * - total
-     - 3.601
-     - 4.307
+     - 3.594
+     - 4.295
 
 The DAC puts 304 nA into the bias line at fs, 85 C, 21 % over its 252 nA at the top code, and every tail and the latch's share follow it.
 
-The area as estimated, stage footprints times stage 1's packing factor of 2.5466, the latch's and DAC's drawn areas, and 400 um2 for the top level:
+The area as estimated, stage footprints times stage 1's packing factor of 2.5466, the latch's and DAC's drawn areas from their committed LEFs, and 400 um2 for the top level:
 
 .. list-table::
    :header-rows: 1
@@ -685,33 +687,31 @@ The area as estimated, stage footprints times stage 1's packing factor of 2.5466
      - footprint um2
      - estimate um2
    * - zcd_stage1
-     - 93.9
-     - 239.2
+     - 98.6
+     - 251.0
    * - zcd_stage2
-     - 100.0
-     - 254.7
+     - 73.8
+     - 187.9
    * - zcd_stage3
-     - 77.6
-     - 197.7
+     - 64.1
+     - 163.3
    * - zcd_latch
      - 69.6
      - 162.7 (drawn)
    * - zcd_bias
      - 721.5
-     - 954.3 (drawn)
+     - 1094.0 (drawn)
    * - top level
      -
      - 400
    * - total
      -
-     - 2208.6
+     - 2258.9
 
-The run took the DAC's drawn area from the LEF of its ten-unit reference, 44.93 by 21.24 um, 954.3 um2. The DAC as committed at 98d3504, with its 25-unit reference, is 44.93 by 24.35 um, 1094.0 um2 (``designs/zcd/zcd_bias.lef``). With that area the sizer's estimate becomes 2348.3 um2, inside the 2500 um2 row but 98.3 um2 past the sizer's margin, and the area is in the first part of the search's ranking, so the choice has not been searched against the DAC's present drawing. ``bitsiz predict`` at commit 98d3504, which reads that LEF and calibrates the packing factor on the drawn stage 1 (3.094), estimates 2497 um2.
+Stage 1 as redrawn at commit 7c899fb is 16.62 by 16.35 um, 271.7 um2 (``designs/zcd/zcd_stage1.lef``), 8 % over its estimate. The packing factor is that of stage 1's first drawing, not of this one.
 
-Stage 1 keeps its drawing of commit 3b4a6e4, 15.84 by 18.35 um, 290.7 um2 (``designs/zcd/zcd_stage1.lef``), 22 % over its estimate. Its four 2 um tail fingers widen the tail row beyond the pair's ring, and the packing factor is stage 1's first drawing, not this one.
+At the crossings, ff and fs at 85 C and 0.95 V, the choice misses the bandwidth and the dispersion by less than at the table corners and keeps the headroom margin. Stage 2 runs at 0.80 and 0.76 MHz, with 147.1 and 153.9 ns of dispersion, and the block draws 3.94 and 4.27 uA. The crossings stand in ``signoff/pending`` under ``bitsiz:crossings`` with the figures at fs.
 
-At the crossings, ff and fs at 85 C and 0.95 V, the choice misses the bandwidth and the dispersion by less than at the table corners and keeps the headroom margin. Stage 2 runs at 0.62 and 0.54 MHz, with 182.0 and 217.2 ns of dispersion, and the block draws 3.95 and 4.28 uA. The crossings stand in ``signoff/pending`` under ``bitsiz:crossings`` with the figures at fs.
+The tail-quarter fault cuts stage 2's tail from four fingers to one of the same 1 x 2 um unit, and ``predicted.tcl`` predicts it on that geometry at every corner (``faults stage2_tail``). Stage 2's tail falls to 0.22 to 0.29 uA and its bandwidth to 0.18 to 0.24 MHz (from 0.56 to 0.80). The gain falls by 0.19 to 0.92 dB, and the dispersion rises to 504 to 685 ns. Both would fail their rows, but so does the design itself, so the two fault entries, which come with the ac and delay benches, cannot be caught against these rows until the design meets them.
 
-The tail-quarter fault cuts stage 2's tail from four fingers to one of the same 1 x 2 um unit, and ``predicted.tcl`` predicts it on that geometry at every corner (``faults stage2_tail``). Stage 2's tail falls to 0.22 to 0.29 uA and its bandwidth to 0.12 to 0.18 MHz (from 0.38 to 0.62). The gain falls by 0.35 to 0.93 dB, and the dispersion rises to 609 to 956 ns. Both would fail their rows, but so does the design itself, so the two fault entries, which come with the ac and delay benches, cannot be caught against these rows until the design meets them.
-
-``signoff run signoff/zcd.toml`` at commit 98d3504 on eight cores checks stage 1 as drawn on the 252 nA bias line. DRC, LVS, extraction, LEF and rebuilt pass. ``stage1_alone_bandwidth`` after extraction is 3.925 MHz at slow_hot to 9.37 MHz at fast_cold, against 3.5 MHz, and the predictor gives 4.445 MHz at ss, 85 C, 0.95 V, 13 % high there (Stage 1 as drawn). ``stage1_alone_offset`` is 5.62 to 6.22 mV over 40 samples, greatest at fast_hot, against 8 mV, and the predictor gives 5.63 mV at tt for the stage alone. Signoff gives the cell 297.26 um2 (``zcd_stage1.area_um2``). On the first bias line, the run on the build whose views commit 3b4a6e4 holds gave the same cell 4.38 to 9.61 MHz and 5.60 to 6.18 mV.
+``signoff run signoff/zcd.toml`` at commit 7c899fb on eight cores checks stage 1 as redrawn, on the 252 nA bias line. The lock, rebuilt, extraction, LVS, DRC, LEF and faults checks pass. The spec check stays open on the rows whose benches and top-level layout are not built yet (``signoff/pending``). ``stage1_alone_bandwidth`` after extraction is 3.710 MHz at slow_hot to 6.18 MHz at fast_cold, against 3.5 MHz, and the predictor gives 4.255 MHz at ss, 85 C, 0.95 V, 15 % high there (Stage 1 as drawn). ``stage1_alone_offset`` is 5.75 to 6.31 mV over 40 samples, greatest at slow_hot, against 8 mV, and the predictor gives 5.43 mV at tt for the stage alone. Signoff gives the cell 277.93 um2 (``zcd_stage1.area_um2``). The same command at commit 98d3504 gave the stage 1 drawn then 3.925 to 9.37 MHz, 5.62 to 6.22 mV and 297.26 um2. On the first bias line, the run on the build whose views commit 3b4a6e4 holds gave that cell 4.38 to 9.61 MHz and 5.60 to 6.18 mV.
