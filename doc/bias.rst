@@ -202,7 +202,7 @@ Layout
 
 Rows 3 to 12 hold branches 2 to 5 and 20 of the reference's 25 fingers, symmetric about the centre of those rows in both directions. Branch 2's two cells and the reference's two single cells of rows 7 and 8 sit at opposite corners of the centre. The broken pair at the bottom holds branch 0, branch 1 and the reference's other five fingers, so a gradient moves the small branches and the reference most. The reference sets only the scale of every code, and branch 1 is 2 of the 63 units. The reference's odd finger is a one-finger cell (``{reference 1}`` in the plan), and it faces branch 0's lone finger. Three diffusion ends have no dummy beside them, because a dummy there would face a live finger: branch 0's drain and the reference's single finger at the break, and the last reference cell of row 2. A dummy faces only a dummy or nothing, so no live gate pad meets a tied-off one, and ``check`` refuses a plan that breaks this, that holds more than two branches in a row, or that does not hold each device's finger count. Each row carries at most two branch drains on met2 tracks, and one met3 spine a branch drops to its switches' D column. The band holds each branch's switches beside its inverter's PMOS, in the order 4, 1, 5, 0, 2, 3, with the shunts and the inverters' NMOS under them and the diode at the right end. BIAS is the met1 rail over the switch row, IREF the lowest gate bar, B0..B5 the straps that join each inverter's two gates, VDD the top of the ring and VSS the bottom rail. The wiring comes to 276.4 fF in all (``zcd_bias.wiring_fF`` in the run below). It sets how fast BIAS settles after a code change, not its level.
 
-The cell measures 1099.7 um2 (44.93 by 24.48 um, its layout's bounding box, with the VSS tap's implant 0.125 um below the LEF's origin) in ``signoff run signoff/zcd.toml`` at commit 98d3504. The architecture budgets 1000 um2 for the DAC, so the cell is 99.7 um2 (10 %) over. The first design measured 959.9 um2 (commit 04d3355), and the two rows that hold the reference's 15 new units add 2.98 um of height at the same width. The array of 113 fingers (88 units and 25 dummies) and its ring take 897 um2, and the band and the VSS rail the rest. With stage 1 and the latch as drawn (297.3 and 166.1 um2 in the same run) and the architecture's 400 um2 for stages 2 and 3 and 400 um2 for the top level, the block comes to about 2363 um2 against its 2500 um2 row. Units of 1 x 2 um would halve the array, at the mirror error of the table under Unit length.
+The cell measures 1099.7 um2 (44.93 by 24.48 um, its layout's bounding box, with the VSS tap's implant 0.125 um below the LEF's origin) in ``signoff run signoff/zcd.toml`` at commit 98d3504. The architecture budgets 1000 um2 for the DAC, so the cell is 99.7 um2 (10 %) over. The first design measured 959.9 um2 (commit 04d3355), and the two rows that hold the reference's 15 new units add 2.98 um of height at the same width. The array of 113 fingers (88 units and 25 dummies) and its ring take 897 um2, and the band and the VSS rail the rest. With stage 1 and the latch as drawn (277.9 and 166.1 um2 in ``signoff run signoff/zcd.toml`` at commit 7c899fb, where stage 1 was redrawn from the sizer's choice) and the architecture's 400 um2 for stages 2 and 3 and 400 um2 for the top level, the block comes to about 2344 um2 against its 2500 um2 row. Units of 1 x 2 um would halve the array, at the mirror error of the table under Unit length.
 
 Benches
 -------

@@ -190,7 +190,7 @@ Layout
 
 X carries 1.67 fF of wiring and Y 4.44 fF, of 36.0 fF in the whole cell (the coupling and ground capacitors on each net in the netlist that ``signoff run signoff/zcd.toml`` extracts at commit 05b9996). X is the sensitive node: a first floorplan that ran X 5.5 um along the mirror on met2 put 2.90 fF on it, and the delay at tt at 127.9 ns against 117.6 ns with the present floorplan (``signoff run signoff/zcd.toml`` at commits ad3a767 and 05b9996, both on the first bias line).
 
-The cell measures 166.1 um2 (13.68 by 11.90 um), 16 um2 over the 150 um2 that the architecture budgets for the latch. The mirror's 2 um devices set the length of its row, and the logic row the cell's width. The block's budget sums to 2250 um2 against the 2500 um2 row, so the overrun leaves 234 um2 of the remaining margin.
+The cell measures 166.1 um2 in signoff's figure, its layout's bounding box (its LEF outline is 13.68 by 11.90 um, 162.8 um2), within the 170 um2 that the architecture budgets for the latch. The mirror's 2 um devices set the length of its row, and the logic row the cell's width. The architecture's budget for the whole block sums to 2320 um2 against the 2500 um2 row, and the bias DAC now runs 99.7 um2 over its share ("The ZCD's bias current DAC", Layout).
 
 Benches
 -------

@@ -430,7 +430,7 @@ The dispersion follows from the bandwidth. In the chosen design the chain's own 
 The chosen sizes
 ----------------
 
-``make size`` at commit 7c899fb ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 350 quick screens, 23 screens and 3 full evaluations in 162.3 s of search. ``designs/zcd/sizes.tcl`` and ``designs/zcd/predicted.tcl`` at commit 7c899fb are its output, and every predicted figure below is read from that ``predicted.tcl``.
+``make size`` at commit 7c899fb ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 350 quick screens, 23 screens and 3 full evaluations in 162.3 s of search. ``designs/zcd/sizes.tcl`` at commit 7c899fb is its output. That run fitted the latch with the stage 1 committed before it in the fit's deck, and the next build, with the chosen stage 1 there, wrote the same sizes and a ``predicted.tcl`` whose dispersions moved by up to 0.06 ns. That file, committed at 415f11f, is the build's fixed point, which CI's rebuilt check compares, and every predicted figure below is read from it.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Stage 1 of the ZCD preamplifier
 ===============================
 
-Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. The calculation below derived the sizes that stage 1 was first drawn with. The sizer has since written ``designs/zcd/sizes.tcl``, and stage 1 as committed has a 7 x 0.15 um pair of four fingers a side, a tail of four 1 x 2 um fingers and 1 x 1 um loads (``doc/sizing.rst``, section The chosen sizes). The later stages are scaled copies, so the same derivation applies to them with their own load.
+Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. The calculation below derived the sizes that stage 1 was first drawn with. The sizer has since written ``designs/zcd/sizes.tcl``, and stage 1 as committed has a pair of six 5 x 0.15 um fingers a side, a tail of four 1 x 2 um fingers and 1 x 1 um loads (``doc/sizing.rst``, section The chosen sizes). The later stages are scaled copies, so the same derivation applies to them with their own load.
 
 Circuit
 -------
@@ -200,7 +200,7 @@ The layout's bandwidth is a little above the schematic's, because neighbouring p
 
 The offset of 40 samples has a spread of its own of about 11 % (one over the square root of 80), and the seven corners draw the same 40 seeds, so they lie low or high together. A run of 300 samples on the schematic, ``signoff sim signoff/zcd.toml stage_offset --schematic --samples 300`` at commit 19461ff, gives 4.37 mV at tt (4.27 to 4.50 mV over the seven corners), 8 % under the hand figure.
 
-The cell as committed now is the sizer's stage 1, and its tail carries four 1 x 2 um fingers on the 252 nA bias line. ``signoff run signoff/zcd.toml`` at commit 98d3504 on eight cores gives its ``stage1_alone`` rows below, on the extracted netlist and the same benches. The tail VDS is ``tail_vds_mv`` of the ``stage_ac`` log. In this run slow_fast runs the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow runs ``sf`` (design review R29). The run at commit 19461ff above ran them the other way round.
+The cell as committed now is the sizer's present stage 1, redrawn at commit 7c899fb with six 5 x 0.15 um pair fingers a side and a tail of four 1 x 2 um fingers on the 252 nA bias line. ``signoff run signoff/zcd.toml`` at commit 7c899fb on eight cores gives its ``stage1_alone`` rows below, on the extracted netlist and the same benches. The tail VDS is ``tail_vds_mv`` of the ``stage_ac`` log. In this run slow_fast runs the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow runs ``sf`` (design review R29). The run at commit 19461ff above ran them the other way round.
 
 .. list-table::
    :header-rows: 1
@@ -210,32 +210,32 @@ The cell as committed now is the sizer's stage 1, and its tail carries four 1 x 
      - offset sigma, 40 samples (mV)
      - tail VDS (mV)
    * - tt
-     - 5.267
-     - 5.90
-     - 236.6
+     - 4.569
+     - 6.00
+     - 230.2
    * - slow_cold
-     - 4.815
-     - 5.69
-     - 119.8
+     - 4.448
+     - 5.90
+     - 120.6
    * - slow_hot
-     - 3.925
-     - 6.18
-     - 254.1
+     - 3.710
+     - 6.31
+     - 250.2
    * - fast_cold
-     - 9.365
-     - 5.62
-     - 219.1
-   * - fast_hot
-     - 6.987
-     - 6.22
-     - 355.5
-   * - slow_fast
-     - 4.731
+     - 6.180
      - 5.75
-     - 191.0
+     - 205.2
+   * - fast_hot
+     - 5.085
+     - 6.21
+     - 333.7
+   * - slow_fast
+     - 4.060
+     - 5.86
+     - 183.3
    * - fast_slow
-     - 5.949
-     - 6.05
-     - 282.4
+     - 5.222
+     - 6.14
+     - 277.2
 
-Both rows are met at every corner. The least bandwidth is 3.925 MHz at slow_hot against 3.5 MHz, and the greatest offset sigma 6.22 mV at fast_hot against 8 mV. Signoff gives the cell 297.26 um2 (``zcd_stage1.area_um2``) and 38.6 fF of wiring. The predictor's figures beside these are in ``doc/sizing.rst``, section Stage 1 as drawn.
+Both rows are met at every corner. The least bandwidth is 3.710 MHz at slow_hot against 3.5 MHz, 6 % to spare, and the greatest offset sigma 6.31 mV at slow_hot against 8 mV. The LEF outline is 16.62 by 16.35 um (271.7 um2), and signoff gives the cell 277.93 um2 (``zcd_stage1.area_um2``). The extracted netlist carries 40.1 fF of wiring in all, of which 3.7 fF sits on OUTP and 3.8 fF on OUTN, each counting the 0.89 fF between them. The same command at commit 98d3504, on the stage 1 drawn from the sizer's choice of that commit (four 7 x 0.15 um pair fingers a side), gave 3.925 to 9.37 MHz and 5.62 to 6.22 mV. The predictor's figures beside the present run are in ``doc/sizing.rst``, section Stage 1 as drawn.
