@@ -159,6 +159,22 @@ test zcd_sim-3.1 {the DAC's top-code current within 3 % of bias_code on the sche
     }
 } -result {1 1 1}
 
+# The sizer holds stage 1's own row with a margin of 0.35 MHz, a tenth of
+# the limit, so its prediction of the extracted cell must be that close.
+test zcd_sim-3.2 {stage 1's predicted bandwidth within the sizer's 10 % of the extracted cell at slow_hot and slow_fast} -body {
+    set case [::bitsiz::data::read_dict [file join $cases zcd stage1_extracted.tcl]]
+    set drawn [dict replace $sizes zcd_stage1 [dict get $case sizes]]
+    set signoff [::bitsiz::zcd::signoff_corners [file join $root signoff zcd.limits.toml]]
+    lmap name {slow_hot slow_fast} {
+        set point [::bitsiz::zcd::stage_point $drawn zcd_stage1 [dict get $signoff $name] \
+            -reference $::bitsiz::zcd::bench_reference -vcm [dict get $request vcm_v] \
+            -load_f [expr {5e-15 + $::bitsiz::zcd::layout_f}]]
+        set ratio [expr {[dict get $point bandwidth] / 1e6 / [dict get $case bw_mhz $name]}]
+        puts [format "stage 1 alone at %s: predicted over extracted bandwidth %.3f" $name $ratio]
+        expr {abs($ratio - 1) < 0.1}
+    }
+} -result {1 1}
+
 # inputs
 test zcd_sim-4.1 {a missing fit fails and names the file} -body {
     fails_naming {::bitsiz::zcd::predict $sizes $request -fit [file join $scratch none.tcl]} \
