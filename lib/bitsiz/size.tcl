@@ -12,7 +12,7 @@ namespace eval ::bitsiz::size {
     # of the sizer is a file that the sizer itself writes.
     variable packing 2.5466
 
-    # stage 1 as drawn (doc/stage1.rst), in the search's variables
+    # one start of the search: stage 1 as first drawn (doc/stage1.rst), its tail in fingers of the present unit
     variable present {tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 1.5}
 
     # the CMFB's sense and reference devices are kept at stage 1's sizes
