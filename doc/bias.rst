@@ -202,7 +202,7 @@ Layout
 
 Rows 3 to 12 hold branches 2 to 5 and 20 of the reference's 25 fingers, symmetric about the centre of those rows in both directions. Branch 2's two cells and the reference's two single cells of rows 7 and 8 sit at opposite corners of the centre. The broken pair at the bottom holds branch 0, branch 1 and the reference's other five fingers, so a gradient moves the small branches and the reference most. The reference sets only the scale of every code, and branch 1 is 2 of the 63 units. The reference's odd finger is a one-finger cell (``{reference 1}`` in the plan), and it faces branch 0's lone finger. Three diffusion ends have no dummy beside them, because a dummy there would face a live finger: branch 0's drain and the reference's single finger at the break, and the last reference cell of row 2. A dummy faces only a dummy or nothing, so no live gate pad meets a tied-off one, and ``check`` refuses a plan that breaks this, that holds more than two branches in a row, or that does not hold each device's finger count. Each row carries at most two branch drains on met2 tracks, and one met3 spine a branch drops to its switches' D column. The band holds each branch's switches beside its inverter's PMOS, in the order 4, 1, 5, 0, 2, 3, with the shunts and the inverters' NMOS under them and the diode at the right end. BIAS is the met1 rail over the switch row, IREF the lowest gate bar, B0..B5 the straps that join each inverter's two gates, VDD the top of the ring and VSS the bottom rail. The wiring comes to 276.4 fF in all (``zcd_bias.wiring_fF`` in the run below). It sets how fast BIAS settles after a code change, not its level.
 
-The cell measures 1099.7 um2 (44.93 by 24.48 um, its layout's bounding box, with the VSS tap's implant 0.125 um below the LEF's origin) in ``signoff run signoff/zcd.toml`` at commit 98d3504. The architecture budgets 1000 um2 for the DAC, so the cell is 99.7 um2 (10 %) over. The first design measured 959.9 um2 (commit 04d3355), and the two rows that hold the reference's 15 new units add 2.98 um of height at the same width. The array of 113 fingers (88 units and 25 dummies) and its ring take 897 um2, and the band and the VSS rail the rest. With stage 1 and the latch as drawn (277.9 and 166.1 um2 in ``signoff run signoff/zcd.toml`` at commit 7c899fb, where stage 1 was redrawn from the sizer's choice) and the architecture's 400 um2 for stages 2 and 3 and 400 um2 for the top level, the block comes to about 2344 um2 against its 2500 um2 row. Units of 1 x 2 um would halve the array, at the mirror error of the table under Unit length.
+The cell measures 1099.7 um2 (44.93 by 24.48 um, its layout's bounding box, with the VSS tap's implant 0.125 um below the LEF's origin) in ``signoff run signoff/zcd.toml`` at commit 98d3504. The architecture budgets 1000 um2 for the DAC, so the cell is 99.7 um2 (10 %) over. The first design measured 959.9 um2 (commit 04d3355), and the two rows that hold the reference's 15 new units add 2.98 um of height at the same width. The array of 113 fingers (88 units and 25 dummies) and its ring take the cell's width from y 4.39 um, the foot of the n-tap ring, to its top at 24.35 um, the edge of the ring's n-well, about 897 um2 (the tap shapes under the n+ implant in the GDS that ``make build/gds/zcd_bias.gds`` writes at commit 9f31524, read with KLayout's Python module). The band and the VSS rail take the rest. With stage 1 and the latch as drawn (277.9 and 166.1 um2 in ``signoff run signoff/zcd.toml`` at commit 7c899fb, where stage 1 was redrawn from the sizer's choice) and the architecture's 400 um2 for stages 2 and 3 and 400 um2 for the top level, the block comes to about 2344 um2 against its 2500 um2 row. Units of 1 x 2 um would halve the array, at the mirror error of the table under Unit length.
 
 Benches
 -------
@@ -299,6 +299,6 @@ Both binding rows are met at every corner: the least step is 0.937 LSB (slow_col
 
 The hand calculation gives 256.3 nA for the top code at tt, against 256.7 nA measured (ratio 0.999), and 272.9 nA at fast_hot against 275.4 nA (0.991). One step is 4.07 nA by calculation at tt, against a mean step of 4.074 nA (0.999) and a step from code 0 to 1 of 4.136 nA (0.984).
 
-The predictor's DAC model (``::bitsiz::zcd::dac_current``, ``doc/sizing.rst``) follows the reference's 25 units from ``sizes/zcd_bias.tcl``. ``tclsh bin/bitsiz compare`` at the same commit sets its top code beside this run: 258.1 against 256.7 nA at tt, and within 2.4 % at every corner, highest at slow_cold (244.3 against 238.5 nA) and fast_slow (254.0 against 247.9 nA). At those corners the branches keep the least VSD, at slow_cold under the slow NMOS diode's larger VGS and at fast_slow through the slow PMOS switches' larger drop, and the model leaves the switches' drop out. ``tests/zcd_sim.test`` (zcd_sim-3.1) holds it within 3 % of a fresh ``bias_code`` run on the schematic at tt.
+The predictor's DAC model (``::bitsiz::zcd::dac_current``, ``doc/sizing.rst``) follows the reference's 25 units from ``sizes/zcd_bias.tcl``. ``tclsh bin/bitsiz compare`` at the same commit sets its top code beside this run: 258.1 against 256.7 nA at tt, and within 2.4 % at every corner, highest at slow_cold (244.3 against 238.5 nA) and fast_slow (254.0 against 247.9 nA). At those corners the branches keep the least VSD, at slow_cold under the slow NMOS diode's larger VGS and at fast_slow through the slow PMOS switches' larger drop, and the model leaves the switches' drop out. ``tests/zcd_sim.test`` (zcd_sim-3.1) holds it within 3 % of a fresh ``bias_code`` run on the schematic at tt, slow_cold and fast_slow.
 
 Under mismatch, in 40 samples at tt on the same netlist, one unit (code 1 less code 0) has a sigma of 0.42 nA, 10.2 % of its current. The step at the major carry has a mean of 1.00 LSB and a sigma of 0.67 LSB, against 0.82 LSB from the unit's sigma. It runs from -0.43 to 2.24 LSB: 10 of the 40 samples fall under half an LSB, and 3 step down. These figures were read from the run's ``build/signoff/zcd/spec/bias_code/tt_sample_*/run.log``.

@@ -141,7 +141,7 @@ The whole of CI was timed at commit 92df360, on a fresh clone with the shared fo
 Run with the new bias branch
 ----------------------------
 
-The bias branch (``doc/bias.rst``) adds no bench and no process. The DAC's reference grew to 25 units and its diode became one tail finger, every bench's bias line follows, and ``tests/zcd_sim.test`` runs ``bias_code`` at three corners where it ran one (zcd_sim-3.1), two more processes of about 2 CPU-seconds each. The sizer's search at CI's counts made 350 quick screens, 23 screens and 3 full evaluations, where it made 357, 28 and 2.
+The bias branch (``doc/bias.rst``) adds no bench and no process. The DAC's reference grew to 25 units and its diode became one tail finger, every bench's bias line follows, and ``tests/zcd_sim.test`` runs ``bias_code`` at three corners where it ran one (zcd_sim-3.1), two more processes, each about the 1.8 CPU-seconds that one ``bias_code`` process took at commit 04d3355 (Run with the bias DAC). The sizer's search at CI's counts made 350 quick screens, 23 screens and 3 full evaluations, where it made 357, 28 and 2.
 
 The whole of CI was timed at commit fa4885c, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 1733 s wall (``ci time`` 1733 s) and 2721 CPU-seconds (2655 user and 66 system) on two cores, and exited 0. The tables took 166 s, the fit 241 s, the sizer's search 217.6 s and signoff's zcd spec check 546 s (the lines that each prints). The largest resident set was 2.7 GB. Commit 92df360 took 1732 s and 2435 CPU-seconds, so the wall time is unchanged and the CPU time grew by 286 s. The machine ran one test case beside it, twice, for under a minute in all, so the figure is close to, but not exactly, that of CI alone.
 

@@ -376,18 +376,20 @@ proc drawn_bias {} {
 test benches-9.1 {every bench's bias line is the DAC's top code into one diode as drawn} -body {
     set drawn [drawn_bias]
     set wrong {}
-    foreach deck [glob [file join $root benches *.sp]] {
+    set read {}
+    foreach deck [lsort [glob [file join $root benches *.sp]]] {
         if {[string first "\nIref vdd bias " [text_of $deck]] < 0} {
             continue
         }
+        lappend read [file rootname [file tail $deck]]
         set bench [bench_bias $deck]
         if {abs([dict get $bench reference_na] - [dict get $drawn reference_na]) > 1e-9
                 || [dict get $bench diode] ne [dict get $drawn diode]} {
             lappend wrong [file tail $deck]
         }
     }
-    list $wrong [dict get $drawn reference_na] [expr {abs($::bitsiz::zcd::bench_reference * 1e9 - 252) < 1e-6}]
-} -result {{} 252.0 1}
+    list $read $wrong [dict get $drawn reference_na] [expr {abs($::bitsiz::zcd::bench_reference * 1e9 - 252) < 1e-6}]
+} -result {{latch_current latch_fire latch_input latch_reset stage_ac stage_delay stage_offset stage_op stage_transfer} {} 252.0 1}
 
 test benches-9.2 {the bias line of the first DAC reads back as something else} -body {
     set old [bench_bias [file join $cases bias_line_old.sp]]

@@ -166,9 +166,7 @@ test zcd_sim-3.2 {stage 1's predicted bandwidth within the sizer's 10 % of the e
     set drawn [dict replace $sizes zcd_stage1 [dict get $case sizes]]
     set signoff [::bitsiz::zcd::signoff_corners [file join $root signoff zcd.limits.toml]]
     lmap name {slow_hot slow_fast} {
-        set point [::bitsiz::zcd::stage_point $drawn zcd_stage1 [dict get $signoff $name] \
-            -reference $::bitsiz::zcd::bench_reference -vcm [dict get $request vcm_v] \
-            -load_f [expr {5e-15 + $::bitsiz::zcd::layout_f}]]
+        set point [::bitsiz::zcd::alone_point $drawn [dict get $signoff $name] [dict get $request vcm_v]]
         set ratio [expr {[dict get $point bandwidth] / 1e6 / [dict get $case bw_mhz $name]}]
         puts [format "stage 1 alone at %s: predicted over extracted bandwidth %.3f" $name $ratio]
         expr {abs($ratio - 1) < 0.1}

@@ -894,14 +894,20 @@ proc ::bitsiz::zcd::signoff_corners {path} {
     return $corners
 }
 
-# Stage 1 as its own benches run it, an ideal 252 nA on the bias line and
-# 5 fF a side, with its layout's net adder, beside signoff's
+# Stage 1 as its own benches run it: an ideal source on the bias line and
+# 5 fF a side, with its layout's net adder.
+proc ::bitsiz::zcd::alone_point {sizes corner vcm} {
+    variable layout_f
+    variable bench_reference
+    stage_point $sizes zcd_stage1 $corner -reference $bench_reference -vcm $vcm \
+        -load_f [expr {5e-15 + $layout_f}]
+}
+
+# Stage 1 as its own benches run it, beside signoff's
 # measurements of the extracted cell. The measured output node is the
 # predicted output conductance over 2 pi times the measured bandwidth. The
 # DAC's top code is set beside its own bench.
 proc ::bitsiz::zcd::stage1_comparison {sizes request mismatch runs corners} {
-    variable layout_f
-    variable bench_reference
     set values [file join $runs values.csv]
     if {![file readable $values]} {
         error "cannot read $values"
@@ -925,8 +931,7 @@ proc ::bitsiz::zcd::stage1_comparison {sizes request mismatch runs corners} {
         if {![dict exists $offsets $name]} {
             error "$values has no stage 1 offset at $name"
         }
-        set point [stage_point $sizes zcd_stage1 $corner -reference $bench_reference \
-            -vcm [dict get $request vcm_v] -load_f [expr {5e-15 + $layout_f}]]
+        set point [alone_point $sizes $corner [dict get $request vcm_v]]
         set predicted [dict create \
             gain_db [dict get $point gain_db] \
             bw_mhz [expr {[dict get $point bandwidth] / 1e6}] \
