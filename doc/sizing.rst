@@ -500,7 +500,7 @@ Each constraint at its worst table corner and at its worst crossing, with its ma
    * - dispersion (54 ns)
      - fs 27 C 1.0 V
      - 206.3 ns (chain 182.8, latch 23.5)
-     - -152.2 ns
+     - -152.3 ns
      - fs 85 C 0.95 V
      - 153.9 ns (chain 115.8, latch 38.4)
    * - current (4.5 uA)
