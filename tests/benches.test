@@ -329,6 +329,71 @@ test benches-8.8 {bias_code prints no step or zero figure where the top code is 
         [dict exists [lindex $result 1] zero_lsb]
 } -result {64 0 0}
 
+# The low-code benches run the cells on the drawn DAC. The DAC's stand-in puts
+# 100 nA a unit into 100 kOhm, so BIAS reads 10 mV a unit: 0.63 V at the top code.
+set units [dict replace $binary standin_unit 100n]
+set biased [file join $cases standin_stage_biased.spice]
+set following [dict merge $units {standin_gm 10u standin_rout 1.5meg standin_cself 20f standin_top 0.63
+    standin_rise 0.2}]
+
+test benches-10.1 {low_code_stage reads no change from a stage that ignores its bias} -body {
+    set result [run_bench low_code_stage [list $dac $standin] [dict merge $units $linear {code 1}]]
+    list [near [figure $result gain_change_db] 0 0.001] [near [figure $result cm_shift_mv] 0 0.001] \
+        [near [figure $result gain_top_db] 23.52 0.01]
+} -result {1 1 1}
+
+# gm follows BIAS: code 1 against 63 is 20 log10(1/63) and 62/63 of the 0.2 V rise, code 4 the same with 4
+test benches-10.2 {low_code_stage reads the gain and common mode of a stage that follows its bias} -body {
+    set one [run_bench low_code_stage [list $dac $biased] [dict merge $following {code 1}]]
+    set four [run_bench low_code_stage [list $dac $biased] [dict merge $following {code 4}]]
+    list [near [figure $one gain_change_db] [expr {20 * log10(1 / 63.0)}] 0.01] \
+        [near [figure $one cm_shift_mv] [expr {200 * 62 / 63.0}] 0.01] \
+        [near [figure $four gain_change_db] [expr {20 * log10(4 / 63.0)}] 0.01] \
+        [near [figure $four cm_shift_mv] [expr {200 * 59 / 63.0}] 0.01]
+} -result {1 1 1 1}
+
+test benches-10.3 {low_code_stage without the stage prints no figure} -body {
+    set result [run_bench low_code_stage [list $dac] [dict merge $units {code 1}]]
+    lmap name {gain_change_db cm_shift_mv} {dict exists [lindex $result 1] $name}
+} -result {0 0}
+
+set starved [file join $cases standin_latch_starved.spice]
+set holding [dict merge $units {standin_trip 0 standin_r 100k standin_obeys 1 standin_track 100n
+    standin_fired 40n standin_peak 0 standin_starved 0}]
+
+# INP passes INN halfway up the 0.1 us step at 503 us and OUT follows through 100 kOhm on about
+# 7 fF; the bench's 500 ns step cap leaves about 10 ns of play in the reading
+test benches-11.1 {low_code_latch reads a latch that holds and then fires} -body {
+    set result [run_bench low_code_latch [list $dac $latch] [dict merge $holding {code 1}]]
+    list [expr {[figure $result early_frac] < 0.01}] [expr {[figure $result fire_frac] > 0.99}] \
+        [near [figure $result fire_us] 0.05 0.01]
+} -result {1 1 1}
+
+test benches-11.2 {low_code_latch: a latch that fires 100 mV early fails the early row} -body {
+    set result [run_bench low_code_latch [list $dac $latch] [dict merge $holding {code 1 standin_trip -100m}]]
+    list [expr {[figure $result early_frac] > 0.9}] [dict exists [lindex $result 1] fire_us]
+} -result {1 0}
+
+test benches-11.3 {low_code_latch: a latch that never fires fails the fire row} -body {
+    set result [run_bench low_code_latch [list $dac $latch] [dict merge $holding {code 1 standin_trip 10}]]
+    list [expr {[figure $result fire_frac] < 0.1}] [dict exists [lindex $result 1] fire_us]
+} -result {1 0}
+
+# a line under 25 mV, 2.5 units, starves the stand-in: codes 1 and 2 fire early, 3 and 4 hold,
+# and the top code holds before the step
+test benches-11.4 {low_code_latch sets the code on the DAC's bits} -body {
+    lmap code {1 2 3 4} {
+        set result [run_bench low_code_latch [list $dac $starved] [dict merge $holding \
+            [list code $code standin_starved 25m]]]
+        expr {[figure $result early_frac] > 0.9}
+    }
+} -result {1 1 0 0}
+
+test benches-11.5 {low_code_latch without the latch prints no figure} -body {
+    set result [run_bench low_code_latch [list $dac] [dict merge $units {code 1}]]
+    lmap name {early_frac fire_frac} {dict exists [lindex $result 1] $name}
+} -result {0 0}
+
 # The stage and latch benches stand an ideal source and one diode in for the
 # bias DAC at its top code, so they must follow the DAC as drawn.
 proc text_of {path} {
@@ -413,6 +478,25 @@ test benches-9.4 {a bench without its diode fails} -body {
     set outcome [catch {bench_bias $path} message]
     list $outcome [string match "*no diode" $message]
 } -result {1 1}
+
+# the low-code benches bias the cells from the DAC as drawn, with the request's IREF
+test benches-9.5 {every bench on the drawn DAC sinks the request's IREF} -body {
+    set request [::bitsiz::spec::read [file join $::root specs zcd.tcl]]
+    set read {}
+    set wrong {}
+    foreach deck [lsort [glob [file join $root benches *.sp]]] {
+        set text [text_of $deck]
+        if {![regexp {\nXbias vdd 0 iref b0 b1 b2 b3 b4 b5 bias zcd_bias\n} $text]} {
+            continue
+        }
+        lappend read [file rootname [file tail $deck]]
+        if {![regexp {\nIref iref 0 ([0-9.]+)n\n} $text - value]
+                || abs($value - [dict get $request bias iref_na]) > 1e-9} {
+            lappend wrong [file tail $deck]
+        }
+    }
+    list $read $wrong
+} -result {{low_code_latch low_code_stage} {}}
 
 file delete -force $scratch
 cleanupTests
