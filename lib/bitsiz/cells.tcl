@@ -69,6 +69,10 @@ namespace eval ::bitsiz::cells {
             M25 logic_n      EN   Q    VSS  VSS
             M26 logic_p      OUT  EN   VDD  VDD
             M27 logic_n      OUT  EN   VSS  VSS
+            M28 replica      C    VDD  VDD  VDD
+            M29 replica_diode C   C    VSS  VSS
+            M30 set_sink     Y    C    N    VSS
+            M31 tail_sink    T    C    N    VSS
         }
         zcd_bias {
             M1  reference  IREF IREF VDD  VDD
