@@ -34,14 +34,32 @@ proc ::bitsiz::layout::zcd_latch::bare_slot {device} {
         d [dict get $device d] s [dict get $device s] geo [dict get $cells $key]]
 }
 
-# the latch, bottom to top: the tail and limit stack on the VSS rail, the
-# input pair in its p-tap ring with the enable switch beside it, the hold
-# device and the mirror row, the VDD rail, the logic pmos row with the sense
-# device beside the sense switch, and the logic nmos under a second VSS
-# rail.  X climbs in one column from the pair through the mirror's shared
-# drain to the sense gate.  each logic nmos stands over its pmos partner and
-# a met1 strap joins the two gates.  Y crosses the logic on met4.  returns
-# the met1 or met2 rectangle of each port.
+# a bare slot's cell turned a quarter turn about x y, so that its width
+# runs along x.  the generator draws the cell symmetric about its centre, so
+# the turned diffusion is the slot's with x and y exchanged.  returns that
+# diffusion and the heights of the two contact rows.
+proc ::bitsiz::layout::zcd_latch::lay_flat {slot x y} {
+    set geo [dict get $slot geo]
+    box values 0 0 0 0
+    getcell [dict get $geo name] 90 child 0 0 parent $x $y
+    lassign [dict get $geo diff] x0 y0 x1 y1
+    set reach [dict get $geo reach]
+    return [dict create \
+        diff [list [expr {$x + $y0}] [expr {$y + $x0}] [expr {$x + $y1}] [expr {$y + $x1}]] \
+        low [expr {$y - $reach}] high [expr {$y + $reach}]]
+}
+
+# the latch, bottom to top: the tail and limit stack on the VSS rail, with
+# the set sink at its Y end and the replica diode past its T end, the tail
+# sink lying on its side over the stack's left end, the input pair in its
+# p-tap ring with the enable switch beside it, the hold device and the
+# mirror row, the VDD rail, the logic pmos row with the sense device beside
+# the sense switch, and the logic nmos under a second VSS rail, with the
+# leakage replica among them over the sense device.  X climbs in one column
+# from the pair through the mirror's shared drain to the sense gate.  each
+# logic nmos stands over its pmos partner and a met1 strap joins the two
+# gates.  Y crosses the logic on met4, and C comes down the right edge to a
+# track along the VSS rail.  returns the met1 or met2 rectangle of each port.
 proc ::bitsiz::layout::zcd_latch::draw {devices} {
     namespace upvar ::bitsiz::layout rule rule
     set cell [namespace tail [namespace current]]
@@ -112,13 +130,14 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     }
 
     # pair under the mirror's shared drain, the stack's tail end under the
-    # pair's, and the enable switch over the stack's middle
+    # pair's, and the enable switch over the stack's middle.  the set sink
+    # shares the stack's Y column.
     set pair_a [dict get $devices M1]
     set pair_slots [list [dummy $pair_a VSS bottom] {*}[apply $pick $devices bottom {M1 M2}] \
         [dummy $pair_a VSS bottom]]
     set drain [columns $mirror_columns X]
     set pair_left [expr {$drain - [columns [place_row $pair_slots 0 0] X]}]
-    set stack_slots [apply $pick $devices bottom {M13 M12 M11 M7 M6 M5}]
+    set stack_slots [apply $pick $devices bottom {M30 M13 M12 M11 M7 M6 M5}]
     set stack_left [expr {[columns [place_row $pair_slots $pair_left 0] T] \
         - [columns [place_row $stack_slots 0 0] T]}]
     set stack_columns [place_row $stack_slots $stack_left 0]
@@ -126,7 +145,8 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
         error "the stack runs past the left edge of the cell"
     }
     set switch_slots [apply $pick $devices top M8]
-    set switch_left [expr {[columns $stack_columns N] + [lindex [dict get [lindex $switch_slots 0] geo diff] 0] \
+    set switch_column [columns [list [dict get [apply $named $stack_columns] M7]] N]
+    set switch_left [expr {$switch_column + [lindex [dict get [lindex $switch_slots 0] geo diff] 0] \
         + [dict get [lindex $switch_slots 0] geo reach]}]
 
     # logic nmos, each under the gate of its pmos partner
@@ -150,12 +170,22 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
         lappend logic_lefts [expr {$center - $half}]
     }
 
+    # the leakage devices.  the tail sink lies on its side, and the replica
+    # stands over the sense gate's contact, where the kit's full-length pad
+    # would add to X; both are bare and take one poly contact each, made in
+    # draw.
+    set sink [bare_slot [dict get $devices M31]]
+    set diode_slots [list [slot [dict get $devices M29] bottom]]
+    set replica_slot [bare_slot [dict get $devices M28]]
+
     # measuring opened each device cell in turn; draw in the top cell from here
     cellname create $cell
     load $cell
 
-    # stack on the VSS rail, one BIAS bar under it
-    set stack [draw_row [place_row $stack_slots $stack_left [above_tap $stack_slots $rule(tap)]]]
+    # stack on the VSS rail, one BIAS bar under it and the set sink's C pad
+    # beside that
+    set stack_base [above_tap $stack_slots $rule(tap)]
+    set stack [draw_row [place_row $stack_slots $stack_left $stack_base]]
     set stack_bars [gate_bars $stack]
     lassign [apply $quarters $stack] - stack_level
 
@@ -182,6 +212,81 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     if {[row_right $switch] + $rule(tap_space) > [lindex $walls 0]} {
         error "the enable switch crowds the pair's ring"
     }
+
+    # tail sink on its side over the stack's left end, in the place of the
+    # bar.  the lvt implant stands 0.18 um round a gate, and this gate runs
+    # the whole width of the diffusion, so the finger keeps that far from the
+    # cell's edge.  the unturned diffusion's corner gives the centre, its x
+    # and y exchanged.
+    lassign [dict get $sink geo diff] x0 y0 - -
+    set implant [grid 0.18]
+    set flat [lay_flat $sink [expr {$implant - $y0}] [expr {[row_top $stack] + $rule(diff_space) - $x0}]]
+    lassign [dict get $flat diff] - - sink_right -
+    set sink_low [dict get $flat low]
+    set sink_high [dict get $flat high]
+
+    # its gate's contact, at the right end and as low as the low row's li
+    # allows, under the enable switch; the contact keeps the kit's own
+    # distance from diffusion, read off the set sink's pad
+    set geo [dict get [lindex $stack 0] geo]
+    set apart [expr {[lindex [dict get $geo diff] 1] - [lindex [dict get $geo pad contact] 3]}]
+    set sink_gate_x [expr {$sink_right + $apart + $rule(mcon) / 2}]
+    set sink_gate_y [expr {$sink_low + $rule(mcon) + $rule(li_space) + $cut_end}]
+    paint_rect poly $sink_right [expr {$sink_gate_y - $poly_half}] \
+        [expr {$sink_gate_x + $rule(mcon) / 2 + $cut_end}] [expr {$sink_gate_y + $poly_half}]
+    centered pc $sink_gate_x $sink_gate_y $rule(mcon)
+    centered li $sink_gate_x $sink_gate_y $rule(mcon) [expr {$rule(mcon) + 2 * $cut_end}]
+    centered mcon $sink_gate_x $sink_gate_y $rule(mcon)
+    centered m1 $sink_gate_x $sink_gate_y $rule(via1) $rule(via1_m1)
+    set finger [lindex $switch 0]
+    if {$sink_gate_y + $rule(mcon) / 2 + $cut_end + $rule(li_space) >
+            [lindex [at $finger [dict get $finger geo column_li]] 1]} {
+        error "the tail sink's gate contact crowds the enable switch"
+    }
+    set bar_left [expr {$sink_gate_x + $rule(mcon) / 2 + $rule(contact_tap)}]
+
+    # replica diode past the stack's T end, its drain joined to its gate bar
+    set diode [draw_row [place_row $diode_slots [expr {[row_right $stack] + $rule(diff_space)}] $stack_base]]
+    if {[row_right $diode] + $rule(tap_space) > [lindex $walls 1]} {
+        error "the replica diode crowds the pair's ring"
+    }
+    set diode_bar [dict get [gate_bars $diode [dict create C [columns $diode C]]] C]
+    extend_strip $diode [columns $diode C] [lindex [bar_center $diode_bar] 1]
+    extend_strip $diode [columns $diode VSS] [expr {$bar + $rule(tap) / 2}]
+
+    # T: the tail sink's low row to the pair's tail column on met3, across
+    # the C and N risers
+    set riser_column [expr {$switch_column - $rule(track) - $rule(m1_space)}]
+    set x [expr {$riser_column - $pitch}]
+    centered mcon $x $sink_low $rule(mcon)
+    stack $x $sink_low
+    set tail [columns $pair T]
+    run $sink_low $x $tail
+    track_via2 $tail $sink_low
+
+    # N: the set sink's source column up to the tail sink's high row, and li
+    # from that row to the enable switch's N column
+    set x [lindex [columns $stack N] 0]
+    extend_strip $stack $x [expr {$sink_high + $rule(via1_m1) / 2}]
+    centered mcon $x $sink_high $rule(mcon)
+    paint_rect li $sink_right [expr {$sink_high - $rule(mcon) / 2}] \
+        [expr {$switch_column + $rule(mcon) / 2}] [expr {$sink_high + $rule(mcon) / 2}]
+
+    # C: a track along the VSS rail, with risers to the set sink's pad, the
+    # diode's bar and the tail sink's contact; the replica's C joins it at
+    # the right edge
+    set rail_level [expr {$rule(tap) / 2}]
+    set edge [expr {$width - $landing}]
+    strip_via $riser_column $sink_gate_y
+    riser $riser_column $rail_level [expr {$sink_gate_y + $pad}]
+    set xs [list $riser_column $edge]
+    foreach gate_bar [list [dict get $stack_bars C] $diode_bar] {
+        lassign [bar_center $gate_bar] x y
+        strip_via $x $y
+        riser $x $rail_level [expr {$y + $pad}]
+        lappend xs $x
+    }
+    track $rail_level $xs
 
     # hold device and mirror over the ring, pads down
     set lower_base [above_tap [concat $hold_slots $mirror_slots] $ceiling]
@@ -254,7 +359,7 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     trim_contacts $pair [apply $spans [list X $pair_top A $pair_top T $middle_low]]
     trim_contacts $mirror [apply $spans [list X $lower_low]]
     trim_contacts [list $sense] [apply $spans [list S $upper_high Y $upper_high]]
-    trim_contacts [list [lindex $stack 0]] [apply $spans [list Y $stack_level]]
+    trim_contacts [lrange $stack 0 1] [apply $spans [list Y $stack_level]]
     trim_contacts $hold [apply $spans [list Y $lower_high]]
     trim_contacts [list [dict get $logic_named M15]] [apply $spans [list Y $logic_low]]
 
@@ -288,6 +393,70 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
         [expr {$gate + $thin / 2}] [expr {$gap + $thin / 2}]
     paint_rect m2 [expr {$gate - $thin / 2}] [expr {$gap - $thin / 2}] \
         [expr {$gate + $thin / 2}] [expr {$contact + $pad}]
+
+    # leakage replica over the sense device, the same bare cell, with its
+    # well reaching up past the pmos row between the clear and output nmos.
+    # the rail's p-tap keeps 0.13 um from that well.
+    lassign [dict get $replica_slot geo diff] x0 y0 - -
+    set head [lindex [dict get $replica_slot geo bounds] 3]
+    set tap_well [grid 0.13]
+    set replica [draw_row [place_row [list $replica_slot] [expr {[dict get $sense x] + $x0}] \
+        [expr {$top_bottom - $tap_well - $head + $y0}]]]
+    set finger [lindex $replica 0]
+    lassign [at $finger [dict get $finger geo bounds]] well_left - well_right well_head
+    foreach nmos $logic {
+        lassign [at $nmos [dict get $nmos geo diff]] x0 - x1 -
+        if {$x1 + $rule(well_ndiff) > $well_left && $x0 - $rule(well_ndiff) < $well_right} {
+            error "the replica's well crowds logic nmos [dict get $nmos name]"
+        }
+    }
+    lassign [apply $quarters $replica] replica_low
+
+    # its gate's contact at the right end, below the diffusion, far along
+    # from the sense gate's; the contact keeps the kit's distance from
+    # p diffusion, read off the hold device's pad
+    set geo [dict get [lindex $hold 0] geo]
+    set apart [expr {[lindex [dict get $geo diff] 1] - [lindex [dict get $geo pad contact] 3]}]
+    set gate_x [expr {[lindex [at $finger [dict get $finger geo pad poly]] 2] - $poly_half}]
+    lassign [at $finger [dict get $finger geo diff]] - replica_foot - -
+    set gate_y [expr {$replica_foot - $apart - $rule(mcon) / 2}]
+    paint_rect poly [expr {$gate_x - $poly_half}] [expr {$gate_y - $rule(mcon) / 2 - $cut_end}] \
+        [expr {$gate_x + $poly_half}] $replica_foot
+    centered pc $gate_x $gate_y $rule(mcon)
+    centered li $gate_x $gate_y $rule(mcon) [expr {$rule(mcon) + 2 * $cut_end}]
+    centered mcon $gate_x $gate_y $rule(mcon)
+    if {$gate_y - $rule(mcon) / 2 - $cut_end < $contact_high + $cut_end + $rule(poly_space)} {
+        error "the replica's gate contact crowds the sense gate's"
+    }
+
+    # VDD from the replica's source and, on met1, its gate to the rail, on a
+    # met3 spine midway between the sense drain's Y landing and the C spine
+    # at the edge
+    set x [columns $replica VDD]
+    set spine_x [expr {([columns [list $sense] Y] + $edge) / 2}]
+    centered mcon $x $replica_low $rule(mcon)
+    stack $x $replica_low
+    paint_rect m1 [expr {$gate_x - $rule(via1) / 2}] [expr {$gate_y - $rule(via1_m1) / 2}] \
+        [expr {$x + $rule(stack_m1) / 2}] $replica_low
+    run $replica_low $x $spine_x
+    spine $spine_x $rail_middle $replica_low
+    stack $spine_x $rail_middle
+
+    # C from the replica's drain up its column on met3, on met4 along the
+    # top rail to the right edge, and down on met3 to the track along the
+    # VSS rail.  met4 lower down would run beside Y's lane.
+    set x [columns $replica C]
+    centered mcon $x $replica_low $rule(mcon)
+    stack $x $replica_low
+    paint_rect m3 [expr {$x - $landing / 2}] [expr {$replica_low - $landing / 2}] \
+        [expr {$x + $landing / 2}] [expr {$top_middle + $landing / 2}]
+    foreach column [list $x $edge] {
+        apply $lift $column $top_middle $cut $landing $lane
+    }
+    paint_rect m4 [expr {$x - $lane / 2}] [expr {$top_middle - $lane / 2}] \
+        [expr {$edge + $lane / 2}] [expr {$top_middle + $lane / 2}]
+    spine $edge $rail_level $top_middle
+    track_via2 $edge $rail_level
 
     # A up to the mirror's gate bar, which its drains join
     set x [columns $pair A]
@@ -416,7 +585,7 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     set inset [grid 0.125]
     set end [expr {$width - $inset}]
     set vss_rail [tap_strip p $inset 0 $end $rule(tap)]
-    tap_strip p $inset $bar $end $floor
+    tap_strip p $bar_left $bar $end $floor
     tap_strip p $inset $top_bottom $end [expr {$top_bottom + $rule(tap)}]
     lassign $walls wall_left wall_right
     tap_strip p $wall_left $ring_top $ring_right $ceiling
@@ -452,6 +621,7 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
         lindex [at $finger [dict get $finger geo bounds]] 3
     }]]
     paint_rect nwell 0 $well_bottom $width $well_top
+    paint_rect nwell $well_left $well_top $well_right $well_head
 
     set ports [dict create]
     dict set ports VDD [list m1 $vdd_rail]
