@@ -13,6 +13,6 @@ zcd_latch {
     logic_n      {model nfet_01v8_lvt w_um 1 l_um 0.15 fingers 1}
     replica      {model pfet_01v8_lvt w_um 1 l_um 2 fingers 1}
     replica_diode {model nfet_01v8_lvt w_um 1 l_um 1 fingers 1}
-    set_sink     {model nfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+    set_sink     {model nfet_01v8_lvt w_um 1 l_um 1 fingers 2}
     tail_sink    {model nfet_01v8_lvt w_um 5 l_um 1 fingers 1}
 }
