@@ -29,11 +29,11 @@ set unit [dict get [::bitsiz::cells::designed_sizes] zcd_bias diode]
 
 # the devices of a stage from its variables
 
-test size-1.1 {stage 1 as drawn is one candidate, device for device} -body {
+test size-1.1 {stage 1 as first drawn, with loads long enough for the low codes, is one candidate, device for device} -body {
     set devices [::bitsiz::size::stage_devices $::bitsiz::size::present $::unit]
     list [dict get $devices pair] [dict get $devices tail] [dict get $devices load] \
         [dict get $devices cmfb_load] [dict get $devices cmfb_tail]
-} -result {{model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4} {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4} {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 4} {model pfet_01v8_lvt w_um 1 l_um 1.5 fingers 1} {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}}
+} -result {{model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4} {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4} {model pfet_01v8_lvt w_um 1 l_um 4 fingers 4} {model pfet_01v8_lvt w_um 1 l_um 4 fingers 1} {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}}
 
 test size-1.2 {the CMFB tail is a quarter of the tail, at least one finger, and each load finger carries its current} -body {
     lmap fingers {1 2 3 4 6 8} {
@@ -84,7 +84,7 @@ test size-1.8 {stage 1's ranges are those its generator draws, within the others
     }
     list $inside [dict get [::bitsiz::size::space zcd_stage1] tail_fingers] \
         [dict get [::bitsiz::size::space zcd_stage1] load_l]
-} -result {1 {4 8} {1 1.5 2}}
+} -result {1 {4 8} {1 1.5 2 4}}
 
 test size-1.7 {every value of the space is one the tables and the cell checks accept} -body {
     set bad {}
@@ -213,7 +213,7 @@ test size-4.8 {every constraint of the predictor has a request key for a refusal
             crossing 0 value 1 bound 2 margin 0 unit u sense min what x slack -1]]]
         regexp -inline {^no candidate meets \S+ \(([^)]+)\)} [::bitsiz::size::refusal $evaluation]
     }
-} -result {{{no candidate meets gain (gain_db.min)} gain_db.min} {{no candidate meets bandwidth (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets stage1_alone (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets dispersion (dispersion_ns)} dispersion_ns} {{no candidate meets current (current_ua)} current_ua} {{no candidate meets offset (offset_sigma_mv)} offset_sigma_mv} {{no candidate meets headroom (vcm_v and supply_v.low)} {vcm_v and supply_v.low}} {{no candidate meets area (area_um2)} area_um2}}
+} -result {{{no candidate meets gain (gain_db.min)} gain_db.min} {{no candidate meets bandwidth (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets stage1_alone (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets dispersion (dispersion_ns)} dispersion_ns} {{no candidate meets current (current_ua)} current_ua} {{no candidate meets offset (offset_sigma_mv)} offset_sigma_mv} {{no candidate meets headroom (vcm_v and supply_v.low)} {vcm_v and supply_v.low}} {{no candidate meets low_code (bias.bits)} bias.bits} {{no candidate meets area (area_um2)} area_um2}}
 
 test size-4.7 {every row met decides nothing} -body {
     ::bitsiz::size::deciding_row [list [row current 0.1] [row bandwidth -1.0 1]]

@@ -75,6 +75,14 @@ test zcd-1.9 {stage 1's own bandwidth row just inside its limit is accepted, jus
         [verdict [with_figure {stage1_alone_bw_mhz} 3.4999] stage1_alone]
 } -result {accepted refused}
 
+test zcd-1.10 {a stage's low-code ratio just inside its limit is accepted, just past it refused} -body {
+    lmap ratio {0.9999 1.0001} {
+        set rows [::bitsiz::zcd::checks [with_figure {stages zcd_stage2 low_code_ratio} $ratio] \
+            $request $zero low_code]
+        expr {[::bitsiz::zcd::accepted $rows] ? "accepted" : "refused"}
+    }
+} -result {accepted refused}
+
 test zcd-1.8 {the margin moves the bound inward} -body {
     set margins $zero
     dict set margins gain_db 3
@@ -123,6 +131,22 @@ test zcd-2.6 {the headroom row names the device with least headroom, either orde
         list [dict get $row corner] [dict get $row what]
     }
 } -result {{{ss -40 C 0.95 V} {zcd_stage3 tail}} {{tt 27 C 1.0 V} {zcd_stage2 load}}}
+
+# each stage's loads are a row of their own, at that stage's worst corner
+test zcd-2.8 {the low-code rows name each stage at its greatest ratio, either order} -body {
+    lmap order {{0.6 0.8} {0.8 0.6}} {
+        lassign $order first second
+        set prediction [with_figure {stages zcd_stage3 low_code_ratio} 0.2]
+        dict set prediction corners {tt 27 C 1.0 V} stages zcd_stage2 low_code_ratio $first
+        dict set prediction corners {ss -40 C 0.95 V} stages zcd_stage2 low_code_ratio $second
+        lmap row [::bitsiz::zcd::checks $prediction $request $zero low_code] {
+            if {[dict get $row crossing]} {
+                continue
+            }
+            list [dict get $row what] [dict get $row corner] [dict get $row value]
+        }
+    }
+} -result {{{{zcd_stage1 loads} {tt 27 C 1.0 V} 0.5} {{zcd_stage2 loads} {ss -40 C 0.95 V} 0.8} {{zcd_stage3 loads} {tt 27 C 1.0 V} 0.2}} {{{zcd_stage1 loads} {tt 27 C 1.0 V} 0.5} {{zcd_stage2 loads} {tt 27 C 1.0 V} 0.8} {{zcd_stage3 loads} {tt 27 C 1.0 V} 0.2}}}
 
 test zcd-2.7 {a crossing corner is reported apart and does not refuse the design} -body {
     set rows [::bitsiz::zcd::checks $base $request $zero]
@@ -318,6 +342,23 @@ test zcd-6.5 {a comparison without a corner's offset fails and names the corner}
     fails_naming {::bitsiz::zcd::stage1_comparison $sizes $request {} $runs {tt {process tt temp 27 vdd 1.0}}} \
         "has no stage 1 offset at tt"
 } -result fails
+
+# The loads' 4 um length, which the low codes need, raises the CMFB diode's
+# VSG, and VP then comes within a few millivolts of the CMFB tail node at
+# the slow PMOS corners. This reads the committed prediction.
+test zcd-6.1 {every CMFB reference device of the committed choice keeps four thermal voltages of VDS} -body {
+    set prediction [::bitsiz::data::read_dict [file join $root designs zcd predicted.tcl]]
+    set short {}
+    dict for {label figures} [dict get $prediction corners] {
+        set need [expr {4e3 * [::bitsiz::gmid::thermal_voltage [dict get $figures temp]]}]
+        dict for {cell stage} [dict get $figures stages] {
+            if {[dict get $stage cmfb_ref_vds_mv] < $need} {
+                lappend short [format "%s %s %.1f mV" $label $cell [dict get $stage cmfb_ref_vds_mv]]
+            }
+        }
+    }
+    return $short
+} -result {}
 
 file delete -force $scratch
 cleanupTests

@@ -173,6 +173,29 @@ test zcd_sim-3.2 {stage 1's predicted bandwidth within the sizer's 10 % of the e
     }
 } -result {1 1}
 
+# R26: the predictor's low-code ratio of stage 1's loads against one
+# simulation of the drawn DAC at code 1, the tail and one side's loads, at
+# fs, 85 C, where the loads leak most
+test zcd_sim-6.1 {the low-code ratio within 10 % of a simulation on the drawn DAC at fs, 85 C} -body {
+    set corner {process fs temp 85 vdd 1.0}
+    set tail [dict get $sizes zcd_stage1 tail]
+    set load [dict get $sizes zcd_stage1 load]
+    set deck [::bitsiz::ngspice::deck [text_of [file join $cases zcd low_code_ratio.sp]] -corner $corner \
+        -include [list [file join $netlists zcd_bias.spice]] \
+        -params [list tail_l [dict get $tail l_um] tail_w [dict get $tail w_um] \
+            tail_fingers [dict get $tail fingers] load_l [dict get $load l_um] \
+            load_w [dict get $load w_um] load_fingers [dict get $load fingers]]]
+    set figures [::bitsiz::ngspice::require [::bitsiz::ngspice::run [file join $scratch low_code] $deck] \
+        {tail_na leak_na} "low_code_ratio.sp"]
+    set measured [expr {[dict get $figures leak_na] / ([dict get $figures tail_na] / 2)}]
+    set dac [::bitsiz::zcd::dac_current $sizes $corner 100e-9]
+    set predicted [::bitsiz::zcd::low_code_ratio $sizes zcd_stage1 $corner \
+        [expr {[dict get $dac current] / [dict get $dac units]}] [dict get $request vcm_v]]
+    puts [format "stage 1's loads at fs, 85 C: low-code ratio %.3f predicted, %.3f simulated" \
+        $predicted $measured]
+    expr {abs($predicted / $measured - 1) < 0.1}
+} -result 1
+
 # inputs
 test zcd_sim-4.1 {a missing fit fails and names the file} -body {
     fails_naming {::bitsiz::zcd::predict $sizes $request -fit [file join $scratch none.tcl]} \
@@ -276,7 +299,7 @@ test zcd_sim-5.1 {bitsiz predict prints the worst corner of every constraint and
     set printed [exec [info nameofexecutable] [file join $root bin bitsiz] predict --output $output]
     set prediction [::bitsiz::data::read_dict $output]
     set named {}
-    foreach constraint {gain bandwidth dispersion current offset headroom area} {
+    foreach constraint {gain bandwidth dispersion current offset headroom low_code area} {
         lappend named [regexp -line "^$constraint +\\S" $printed]
     }
     list $named [dict size [dict get $prediction corners]] [string match "# written by bitsiz predict*" \

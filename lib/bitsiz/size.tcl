@@ -13,7 +13,8 @@ namespace eval ::bitsiz::size {
     variable packing 2.5466
 
     # one start of the search: stage 1 as first drawn (doc/stage1.rst), its tail in fingers of the present unit
-    variable present {tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 1.5}
+    # and its loads as long as the low-code constraint needs
+    variable present {tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 4}
 
     # the CMFB's sense and reference devices are kept at stage 1's sizes
     variable cmfb {
@@ -21,8 +22,12 @@ namespace eval ::bitsiz::size {
         cmfb_ref   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
     }
 
-    # the amount of each constraint that counts as one unit of shortfall
-    variable scales {gain 1 bandwidth 0.1 stage1_alone 0.1 dispersion 2 current 0.1 offset 0.2 headroom 5 area 50}
+    # the amount of each constraint that counts as one unit of shortfall.
+    # loads that leak past their share at code 1 lose the outputs there,
+    # which no figure at the top code makes up for, so a hundredth of that
+    # ratio is a unit.
+    variable scales {gain 1 bandwidth 0.1 stage1_alone 0.1 dispersion 2 current 0.1 offset 0.2 headroom 5
+        low_code 0.01 area 50}
 
     variable variables {tail_fingers pair_w pair_l pair_fingers load_l}
 
@@ -31,7 +36,7 @@ namespace eval ::bitsiz::size {
     # side, six, a 1 um pair finger, 0.35 um loads) or shorts nets (a 2 um
     # pair, 4 um loads). Stages 2 and 3 are not drawn yet.
     variable drawn {
-        zcd_stage1 {tail_fingers {4 8} pair_w {5 7} pair_l {0.15 0.18 0.25 0.5} load_l {1 1.5 2}}
+        zcd_stage1 {tail_fingers {4 8} pair_w {5 7} pair_l {0.15 0.18 0.25 0.5} load_l {1 1.5 2 4}}
     }
 
     # screens made by the last search
@@ -249,7 +254,7 @@ proc ::bitsiz::size::evaluate {candidate context {full 0} {only ""}} {
     set margins [dict get $context margins]
     set corners [dict get $context corners]
     set result [dict create candidate $candidate full $full]
-    set cheap {gain bandwidth stage1_alone current offset headroom area}
+    set cheap {gain bandwidth stage1_alone current offset headroom low_code area}
     set judged $full
     if {[catch {
         set sizes [sizes_of $candidate [dict get $context designed]]
@@ -427,7 +432,7 @@ namespace eval ::bitsiz::size {
     variable keys {
         gain gain_db.min bandwidth stage_bandwidth_mhz stage1_alone stage_bandwidth_mhz
         dispersion dispersion_ns current current_ua offset offset_sigma_mv area area_um2
-        headroom "vcm_v and supply_v.low"
+        headroom "vcm_v and supply_v.low" low_code bias.bits
     }
 }
 

@@ -69,7 +69,7 @@ proc ::bitsiz::zcd::stage_point {sizes cell corner args} {
         error "stage_point needs -reference, the bias line's current in A, not '${-reference}'"
     }
     set vdd [dict get $corner vdd]
-    foreach role {pair tail load cmfb_load cmfb_sense cmfb_ref cmfb_tail} {
+    foreach role {pair tail load cmfb_load cmfb_sense cmfb_tail} {
         set $role [device_table $sizes $cell $role $corner]
     }
     set diode [device_table $sizes zcd_bias diode $corner]
@@ -108,9 +108,6 @@ proc ::bitsiz::zcd::stage_point {sizes cell corner args} {
     dict set points cmfb_load [::bitsiz::gmid::diode [dict get $cmfb_load table] \
         [expr {$icmfb / 2.0 / [dict get $cmfb_load fingers]}]]
     set vp [expr {$vdd - [dict get $points cmfb_load vgs]}]
-    dict set points cmfb_ref [::bitsiz::gmid::lookup [dict get $cmfb_ref table] \
-        -density [expr {$icmfb / 2.0 / [dict get $cmfb_ref fingers] / [dict get $cmfb_ref w_um]}] \
-        -vds [expr {$vp - $vctail}] -vsb $vctail]
 
     # one output: the pair and a load, the sense device's gate and the load
     set gm [expr {[dict get $pair fingers] * [dict get $points pair gm]}]
@@ -141,6 +138,18 @@ proc ::bitsiz::zcd::stage_point {sizes cell corner args} {
         headroom_need $need tail_headroom [expr {$vtail - $need}] \
         cmfb_headroom [expr {$vctail - $saturation}] \
         load_headroom [expr {$vdd - ${-vcm} - $need}] devices $points
+}
+
+# A load's current at zero gate drive, with its output at VCM, over its
+# share of the tail at code 1, where the tail mirrors the bias diode finger
+# for finger. At 1 the loads pass the tail's whole current with VP at VDD,
+# and the CMFB has lost the outputs (R26).
+proc ::bitsiz::zcd::low_code_ratio {sizes cell corner code1 vcm} {
+    set load [device_table $sizes $cell load $corner]
+    set leak [dict get [::bitsiz::gmid::lookup [dict get $load table] -vgs 0 \
+        -vds [expr {[dict get $corner vdd] - $vcm}]] id]
+    set tail [expr {[dict get $sizes $cell tail fingers] * $code1 / [dict get $sizes zcd_bias diode fingers]}]
+    expr {$leak / ($tail / 2.0 / [dict get $load fingers])}
 }
 
 # what stage_op and stage_ac print, in the keys of stage_point
@@ -213,6 +222,7 @@ namespace eval ::bitsiz::zcd {
         offset_mv 0.8
         area_um2 250
         headroom_mv 10
+        low_code 0.3
     }
 
     # footprint of a finger is (W + margin) by (L + margin), and the top
@@ -462,6 +472,7 @@ proc ::bitsiz::zcd::predict_at {sizes corner request inputs {with_spread 1}} {
     # bias line and stages
     set dac [cached_dac $sizes $corner $iref]
     set reference [dict get $dac current]
+    set code1 [expr {$reference / [dict get $dac units]}]
     set points [chain_points $sizes $corner $reference $vcm [::bitsiz::latch::input $fit $corner]]
 
     # chain and latch over the slope range
@@ -522,6 +533,8 @@ proc ::bitsiz::zcd::predict_at {sizes corner request inputs {with_spread 1}} {
             tail_headroom_mv [expr {[dict get $point tail_headroom] * 1e3}] \
             cmfb_headroom_mv [expr {[dict get $point cmfb_headroom] * 1e3}] \
             load_headroom_mv [expr {[dict get $point load_headroom] * 1e3}] \
+            cmfb_ref_vds_mv [expr {([dict get $point vp] - [dict get $point vctail]) * 1e3}] \
+            low_code_ratio [low_code_ratio $sizes $cell $corner $code1 $vcm] \
             drains_ff [expr {[dict get $point drains] * 1e15}] \
             load_ff [lmap load [dict get $point loads] {expr {[dict get $load c] * 1e15}}] \
             input_ff [expr {[dict get $point input] * 1e15}] \
@@ -645,7 +658,7 @@ proc ::bitsiz::zcd::predict {sizes request args} {
 # corners is the one with least slack, the first of equals, and the worst
 # of the crossings is reported apart.
 proc ::bitsiz::zcd::constraints {request margins} {
-    foreach key {gain_db bandwidth_mhz dispersion_ns current_ua offset_mv area_um2 headroom_mv} {
+    foreach key {gain_db bandwidth_mhz dispersion_ns current_ua offset_mv area_um2 headroom_mv low_code} {
         if {![dict exists $margins $key] || ![string is double -strict [dict get $margins $key]]
                 || [dict get $margins $key] < 0} {
             error "margin $key is missing or not a number of at least 0"
@@ -659,11 +672,13 @@ proc ::bitsiz::zcd::constraints {request margins} {
         [list current max [dict get $request current_ua] [dict get $margins current_ua] uA] \
         [list offset max [dict get $request offset_sigma_mv] [dict get $margins offset_mv] mV] \
         [list headroom min 0 [dict get $margins headroom_mv] mV] \
+        [list low_code max 1 [dict get $margins low_code] ratio] \
         [list area max [dict get $request area_um2] [dict get $margins area_um2] um2]
 }
 
-# the figure a constraint judges at one corner, and what decides it
-proc ::bitsiz::zcd::judged {name figures} {
+# the figure a constraint judges at one corner, and what decides it; the
+# low-code row is judged stage by stage
+proc ::bitsiz::zcd::judged {name figures {stage ""}} {
     switch -- $name {
         gain {
             return [list [dict get $figures gain_db] chain]
@@ -691,6 +706,9 @@ proc ::bitsiz::zcd::judged {name figures} {
         }
         offset {
             return [list [dict get $figures offset_mv] block]
+        }
+        low_code {
+            return [list [dict get $figures stages $stage low_code_ratio] "$stage loads"]
         }
         headroom {
             set pairs {}
@@ -726,29 +744,39 @@ proc ::bitsiz::zcd::checks {prediction request margins {names ""}} {
                 slack [slack $sense $bound $margin $value]]
             continue
         }
-        foreach group {0 1} {
-            set worst ""
-            dict for {label figures} [dict get $prediction corners] {
-                if {[dict get $figures crossing] != $group} {
-                    continue
+
+        # each stage's loads are a low-code row of their own, so that a
+        # search sees every stage it mends
+        set scopes [list ""]
+        if {$name eq "low_code"} {
+            set first [lindex [dict values [dict get $prediction corners]] 0]
+            set scopes [dict keys [dict get $first stages]]
+        }
+        foreach scope $scopes {
+            foreach group {0 1} {
+                set worst ""
+                dict for {label figures} [dict get $prediction corners] {
+                    if {[dict get $figures crossing] != $group} {
+                        continue
+                    }
+                    set judged [judged $name $figures $scope]
+                    if {![llength $judged]} {
+                        continue
+                    }
+                    lassign $judged value what
+                    set row [dict create constraint $name corner $label crossing $group value $value \
+                        bound $bound margin $margin unit $unit sense $sense what $what \
+                        slack [slack $sense $bound $margin $value]]
+                    if {$worst eq "" || [dict get $row slack] < [dict get $worst slack]} {
+                        set worst $row
+                    }
                 }
-                set judged [judged $name $figures]
-                if {![llength $judged]} {
-                    continue
+                if {$worst eq "" && !$group} {
+                    error "the prediction holds no table corner that judges $name"
                 }
-                lassign $judged value what
-                set row [dict create constraint $name corner $label crossing $group value $value \
-                    bound $bound margin $margin unit $unit sense $sense what $what \
-                    slack [slack $sense $bound $margin $value]]
-                if {$worst eq "" || [dict get $row slack] < [dict get $worst slack]} {
-                    set worst $row
+                if {$worst ne ""} {
+                    lappend rows $worst
                 }
-            }
-            if {$worst eq "" && !$group} {
-                error "the prediction holds no table corner that judges $name"
-            }
-            if {$worst ne ""} {
-                lappend rows $worst
             }
         }
     }
