@@ -34,7 +34,7 @@ namespace eval ::bitsiz::size {
     # Stage 1 is drawn by layout/zcd_stage1.tcl, which draws these ranges
     # clean in DRC and LVS; outside them it refuses (two load fingers a
     # side, six, a 1 um pair finger, 0.35 um loads) or shorts nets (a 2 um
-    # pair, 4 um loads). Stages 2 and 3 are not drawn yet.
+    # pair). Stages 2 and 3 are not drawn yet.
     variable drawn {
         zcd_stage1 {tail_fingers {4 8} pair_w {5 7} pair_l {0.15 0.18 0.25 0.5} load_l {1 1.5 2 4}}
     }
