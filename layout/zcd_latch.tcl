@@ -7,7 +7,7 @@ namespace eval ::bitsiz::layout::zcd_latch {
 
 proc ::bitsiz::layout::zcd_latch::check {devices} {
     dict for {name device} $devices {
-        set fingers [expr {$name in {M3 M4} ? 2 : 1}]
+        set fingers [expr {$name in {M3 M4 M30} ? 2 : 1}]
         if {[dict get $device fingers] != $fingers} {
             error "$name has [dict get $device fingers] fingers; the latch rows are drawn for $fingers"
         }
@@ -49,17 +49,38 @@ proc ::bitsiz::layout::zcd_latch::lay_flat {slot x y} {
         low [expr {$y - $reach}] high [expr {$y + $reach}]]
 }
 
+# the foot of the n-well under the hold device and the mirror when the
+# p-tap bar over the stack starts at height bar, found as draw places the
+# rows between, without drawing them
+proc ::bitsiz::layout::zcd_latch::well_foot {bar pair_slots switch_slots lower_slots} {
+    namespace upvar ::bitsiz::layout rule rule
+    set floor [expr {$bar + $rule(tap)}]
+    set base [expr {max([above_tap $pair_slots $floor], [above_tap $switch_slots $floor])}]
+
+    # ring top over the pair, its pads below
+    set edges {}
+    foreach finger [place_row $pair_slots 0 $base] {
+        lassign [at $finger [dict get $finger geo diff]] - - - diff_top
+        lassign [at $finger [dict get $finger geo bounds]] - - - bounds_top
+        lappend edges [expr {$diff_top + $rule(tap_space)}] [expr {$bounds_top + $rule(poly_tap)}]
+    }
+    set ceiling [expr {[tcl::mathfunc::max {*}$edges] + $rule(tap)}]
+    return [expr {[above_tap $lower_slots $ceiling] - $rule(well_pdiff)}]
+}
+
 # the latch, bottom to top: the tail and limit stack on the VSS rail, with
-# the set sink at its Y end and the replica diode past its T end, the tail
-# sink lying on its side over the stack's left end, the input pair in its
-# p-tap ring with the enable switch beside it, the hold device and the
-# mirror row, the VDD rail, the logic pmos row with the sense device beside
-# the sense switch, and the logic nmos under a second VSS rail, with the
-# leakage replica among them over the sense device.  X climbs in one column
-# from the pair through the mirror's shared drain to the sense gate.  each
-# logic nmos stands over its pmos partner and a met1 strap joins the two
-# gates.  Y crosses the logic on met4, and C comes down the right edge to a
-# track along the VSS rail.  returns the met1 or met2 rectangle of each port.
+# one finger of the set sink at its Y end and the replica diode past its T
+# end, the tail sink lying on its side over the stack's left end with the
+# set sink's other finger standing on it under the hold drain, the input
+# pair in its p-tap ring with the enable switch beside it, the hold device
+# and the mirror row, the VDD rail, the logic pmos row with the sense device
+# beside the sense switch, and the logic nmos under a second VSS rail, with
+# the leakage replica among them over the sense device.  X climbs in one
+# column from the pair through the mirror's shared drain to the sense gate.
+# each logic nmos stands over its pmos partner and a met1 strap joins the
+# two gates.  Y crosses the logic on met4, and C comes down the right edge
+# to a track along the VSS rail.  returns the met1 or met2 rectangle of each
+# port.
 proc ::bitsiz::layout::zcd_latch::draw {devices} {
     namespace upvar ::bitsiz::layout rule rule
     set cell [namespace tail [namespace current]]
@@ -130,8 +151,8 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     }
 
     # pair under the mirror's shared drain, the stack's tail end under the
-    # pair's, and the enable switch over the stack's middle.  the set sink
-    # shares the stack's Y column.
+    # pair's, and the enable switch over the stack's middle.  one finger of
+    # the set sink shares the stack's Y column.
     set pair_a [dict get $devices M1]
     set pair_slots [list [dummy $pair_a VSS bottom] {*}[apply $pick $devices bottom {M1 M2}] \
         [dummy $pair_a VSS bottom]]
@@ -173,8 +194,10 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     # the leakage devices.  the tail sink lies on its side, and the replica
     # stands over the sense gate's contact, where the kit's full-length pad
     # would add to X; both are bare and take one poly contact each, made in
-    # draw.
+    # draw.  the set sink's second finger has its pad up and its drain and
+    # source in li.
     set sink [bare_slot [dict get $devices M31]]
+    set second_slot [slot [dict get $devices M30] top 0]
     set diode_slots [list [slot [dict get $devices M29] bottom]]
     set replica_slot [bare_slot [dict get $devices M28]]
 
@@ -189,8 +212,20 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     set stack_bars [gate_bars $stack]
     lassign [apply $quarters $stack] - stack_level
 
-    # pair and enable switch on the p-tap bar over the stack
+    # the set sink's second finger stands on the tail sink, and the well
+    # over the hold device must clear it.  the rows from the bar up keep
+    # their spacing, so the bar rises by what the well would lack.
+    lassign [dict get $sink geo diff] x0 - x1 -
+    set second_base [expr {[row_top $stack] + 2 * $rule(diff_space) + $x1 - $x0}]
+    lassign [dict get $second_slot geo diff] - y0 - y1
+    set second_top [expr {$second_base + $y1 - $y0}]
+    set lower_slots [concat $hold_slots $mirror_slots]
     set bar [tap_edge up]
+    set foot [well_foot $bar $pair_slots $switch_slots $lower_slots]
+    set short [expr {$second_top + $rule(well_ndiff) - $foot}]
+
+    # pair and enable switch on the p-tap bar over the stack
+    set bar [expr {$bar + max(0, $short)}]
     set floor [expr {$bar + $rule(tap)}]
     set base [expr {max([above_tap $pair_slots $floor], [above_tap $switch_slots $floor])}]
     set pair [draw_row [place_row $pair_slots $pair_left $base]]
@@ -213,11 +248,11 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
         error "the enable switch crowds the pair's ring"
     }
 
-    # tail sink on its side over the stack's left end, in the place of the
-    # bar.  the lvt implant stands 0.18 um round a gate, and this gate runs
-    # the whole width of the diffusion, so the finger keeps that far from the
-    # cell's edge.  the unturned diffusion's corner gives the centre, its x
-    # and y exchanged.
+    # tail sink on its side over the stack's left end, beside the bar.  the
+    # lvt implant stands 0.18 um round a gate, and this gate runs the whole
+    # width of the diffusion, so the finger keeps that far from the cell's
+    # edge.  the unturned diffusion's corner gives the centre, its x and y
+    # exchanged.
     lassign [dict get $sink geo diff] x0 y0 - -
     set implant [grid 0.18]
     set flat [lay_flat $sink [expr {$implant - $y0}] [expr {[row_top $stack] + $rule(diff_space) - $x0}]]
@@ -272,13 +307,37 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     paint_rect li $sink_right [expr {$sink_high - $rule(mcon) / 2}] \
         [expr {$switch_column + $rule(mcon) / 2}] [expr {$sink_high + $rule(mcon) / 2}]
 
+    # second finger of the set sink on the tail sink, its drain under the
+    # hold drain, and li down from its source to the high row.  the hold
+    # device's pad poly ends just over the finger's left corner, so the
+    # finger moves right until its diffusion keeps 0.075 um from that poly.
+    set finger [lindex [place_row $hold_slots $left 0] 0]
+    lassign [at $finger [dict get $finger geo pad poly]] - - pad_right -
+    set placed [place_row [list $second_slot] 0 0]
+    set x [expr {max([columns [list $finger] Y] - [columns $placed Y], \
+        $pad_right + [grid 0.075] - [row_left $placed])}]
+    set second [draw_row [place_row [list $second_slot] $x $second_base]]
+    lassign [apply $quarters $second] second_low
+    set x [columns $second N]
+    paint_rect li [expr {$x - $rule(mcon) / 2}] [expr {$sink_high - $rule(mcon) / 2}] \
+        [expr {$x + $rule(mcon) / 2}] [row_middle $second]
+
     # C: a track along the VSS rail, with risers to the set sink's pad, the
-    # diode's bar and the tail sink's contact; the replica's C joins it at
-    # the right edge
+    # diode's bar and the tail sink's contact, that one on up to a met1 run
+    # under the second finger; the run comes down from the end of its pad
+    # away from Y.  the replica's C joins the track at the right edge.
     set rail_level [expr {$rule(tap) / 2}]
     set edge [expr {$width - $landing}]
+    set finger [lindex $second 0]
+    lassign [at $finger [dict get $finger geo pad metal]] - - pad_right pad_top
+    set level [expr {([lindex [dict get $flat diff] 3] + $second_base) / 2}]
+    paint_rect m1 [expr {$pad_right - $rule(via1)}] [expr {$level - $rule(via1_m1) / 2}] \
+        $pad_right $pad_top
+    paint_rect m1 [expr {$pad_right - $rule(via1)}] [expr {$level - $rule(via1_m1) / 2}] \
+        $riser_column [expr {$level + $rule(via1_m1) / 2}]
+    strip_via $riser_column $level
     strip_via $riser_column $sink_gate_y
-    riser $riser_column $rail_level [expr {$sink_gate_y + $pad}]
+    riser $riser_column $rail_level [expr {$level + $pad}]
     set xs [list $riser_column $edge]
     foreach gate_bar [list [dict get $stack_bars C] $diode_bar] {
         lassign [bar_center $gate_bar] x y
@@ -293,6 +352,10 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     set hold [draw_row [place_row $hold_slots $left $lower_base]]
     set mirror [draw_row [place_row $mirror_slots $mirror_left $lower_base]]
     set lower [concat $hold $mirror]
+    set well_bottom [expr {$lower_base - $rule(well_pdiff)}]
+    if {$second_top + $rule(well_ndiff) > $well_bottom} {
+        error "the set sink's second finger crowds the n-well"
+    }
     set hold_bar [dict get [gate_bars $hold] EN]
     set mirror_bar [dict get [gate_bars $mirror [dict create A [columns $mirror A]]] A]
     lassign [bar_center $mirror_bar] - lower_pads
@@ -360,6 +423,7 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     trim_contacts $mirror [apply $spans [list X $lower_low]]
     trim_contacts [list $sense] [apply $spans [list S $upper_high Y $upper_high]]
     trim_contacts [lrange $stack 0 1] [apply $spans [list Y $stack_level]]
+    trim_contacts $second [apply $spans [list Y $second_low]]
     trim_contacts $hold [apply $spans [list Y $lower_high]]
     trim_contacts [list [dict get $logic_named M15]] [apply $spans [list Y $logic_low]]
 
@@ -542,11 +606,22 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     spine $gate $switch_level $logic_high
 
     # Y: a spine up the hold drain from the stack's end to the gate strap's
-    # level, risers from the clear and sense drains, and met4 across
+    # level, risers from the clear and sense drains, and met4 across.  the
+    # second finger's drain comes down in li to a stack onto the spine, as
+    # low as the tail sink's high row allows, under the EN track.
     set column [columns $hold Y]
     set drain [columns $stack Y]
     contact_via $drain $stack_level
     track $stack_level [list $drain $column]
+    set x [columns $second Y]
+    set y [expr {$sink_high + $rule(mcon) + $rule(li_space)}]
+    if {$y + $rule(stack_m2) / 2 + $rule(m1_space) > $switch_level - $rule(track) / 2} {
+        error "the second finger's Y stack crowds the EN track"
+    }
+    paint_rect li [expr {$x - $rule(mcon) / 2}] [expr {$y - $rule(mcon) / 2}] \
+        [expr {$x + $rule(mcon) / 2}] $second_low
+    centered mcon $x $y $rule(mcon)
+    stack $x $y
     contact_via $column $lower_high
     foreach level [list $stack_level $lower_high] {
         track_via2 $column $level
@@ -605,21 +680,25 @@ proc ::bitsiz::layout::zcd_latch::draw {devices} {
     spine $x [expr {$rule(tap) / 2}] $top_middle
 
     # VDD: rail between the pmos rows, sources to it, one n-well round all.
-    # the well spans the pfet cells' own wells from foot to head, or the gap
+    # the well spans the pfet cells' own wells to their heads, or the gap
     # between the hold device and the mirror and the sense gate's contact
-    # leave notches in its edges.
+    # leave notches in its edges.  its foot stands 0.18 um under the hold
+    # device and the mirror, not under their pads as the kit's wells do, to
+    # clear the set sink's second finger; the trim flattened those cells, so
+    # their own wells are cut back to it here.
     set vdd_rail [tap_strip n $rule(well_tap) $rail_bottom [expr {$width - $rule(well_tap)}] $rail_top]
     foreach row [list $lower $upper] {
         foreach x [columns $row VDD] {
             extend_strip $row $x $rail_middle
         }
     }
-    set well_bottom [tcl::mathfunc::min {*}[lmap finger $lower {
-        lindex [at $finger [dict get $finger geo bounds]] 1
-    }]]
     set well_top [tcl::mathfunc::max {*}[lmap finger $upper {
         lindex [at $finger [dict get $finger geo bounds]] 3
     }]]
+    box values 0 [tcl::mathfunc::min {*}[lmap finger $lower {
+        lindex [at $finger [dict get $finger geo bounds]] 1
+    }]] $width $well_bottom
+    erase nwell
     paint_rect nwell 0 $well_bottom $width $well_top
     paint_rect nwell $well_left $well_top $well_right $well_head
 
