@@ -156,8 +156,10 @@ test size_sim-4.1 {a quick screen never ranks a candidate worse than its screen 
 test size_sim-4.2 {a screen without deciding corners leaves the dispersion unmet, and with one judges it} -body {
     set request [::bitsiz::spec::read [file join $root specs zcd.tcl]]
     set context [::bitsiz::size::context $request]
+    # the committed chain's tails fall a few millivolts short of the headroom rule at fs, -40 C,
+    # so the common mode is raised with the rest
     foreach {key value} {gain_db {min 20 stretch 80} stage_bandwidth_mhz 0.1 current_ua 20 offset_sigma_mv 50
-            area_um2 5000} {
+            area_um2 5000 vcm_v 0.7} {
         dict set context request $key $value
     }
     dict set context margins [dict map {key value} [dict get $context margins] {expr 0}]

@@ -304,7 +304,7 @@ test zcd_sim-5.1 {bitsiz predict prints the worst corner of every constraint and
     }
     list $named [dict size [dict get $prediction corners]] [string match "# written by bitsiz predict*" \
         [lindex [split [text_of $output] \n] 0]]
-} -result {{1 1 1 1 1 1 1} 17 1}
+} -result {{1 1 1 1 1 1 1 1} 17 1}
 
 file delete -force $scratch
 cleanupTests

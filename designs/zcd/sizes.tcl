@@ -1,27 +1,27 @@
 # written by bitsiz size from zcd.tcl, seed 1, starts 4, moves 60, finalists 2, rounds 1; the latch and the bias DAC are copied from sizes/
 zcd_stage1 {
-    pair         {model nfet_01v8_lvt w_um 5 l_um 0.15 fingers 6}
+    pair         {model nfet_01v8_lvt w_um 5 l_um 0.15 fingers 4}
     tail         {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4}
-    load         {model pfet_01v8_lvt w_um 1 l_um 1 fingers 4}
-    cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+    load         {model pfet_01v8_lvt w_um 1 l_um 4 fingers 4}
+    cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 1}
     cmfb_sense   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
     cmfb_ref     {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
 }
 zcd_stage2 {
-    pair         {model nfet_01v8_lvt w_um 5 l_um 0.5 fingers 2}
+    pair         {model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4}
     tail         {model nfet_01v8_lvt w_um 1 l_um 2 fingers 4}
-    load         {model pfet_01v8_lvt w_um 1 l_um 1 fingers 4}
-    cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+    load         {model pfet_01v8_lvt w_um 1 l_um 4 fingers 4}
+    cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 1}
     cmfb_sense   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
     cmfb_ref     {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
 }
 zcd_stage3 {
-    pair         {model nfet_01v8_lvt w_um 5 l_um 0.15 fingers 4}
+    pair         {model nfet_01v8_lvt w_um 5 l_um 0.15 fingers 2}
     tail         {model nfet_01v8_lvt w_um 1 l_um 2 fingers 2}
-    load         {model pfet_01v8_lvt w_um 1 l_um 1 fingers 2}
-    cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+    load         {model pfet_01v8_lvt w_um 1 l_um 4 fingers 2}
+    cmfb_load    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 1}
     cmfb_sense   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
     cmfb_ref     {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
@@ -34,10 +34,14 @@ zcd_latch {
     sense_switch {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
     sense        {model pfet_01v8_lvt w_um 1 l_um 2 fingers 1}
     limit        {model nfet_01v8_lvt w_um 1 l_um 1 fingers 1}
-    hold         {model pfet_01v8_lvt w_um 1 l_um 2 fingers 1}
+    hold         {model pfet_01v8 w_um 1 l_um 2 fingers 1}
     clear        {model nfet_01v8_lvt w_um 1 l_um 0.15 fingers 1}
     logic_p      {model pfet_01v8_lvt w_um 1 l_um 1 fingers 1}
     logic_n      {model nfet_01v8_lvt w_um 1 l_um 0.15 fingers 1}
+    replica      {model pfet_01v8_lvt w_um 1 l_um 2 fingers 1}
+    replica_diode {model nfet_01v8_lvt w_um 1 l_um 1 fingers 1}
+    set_sink     {model nfet_01v8_lvt w_um 1 l_um 1 fingers 2}
+    tail_sink    {model nfet_01v8_lvt w_um 5 l_um 1 fingers 1}
 }
 zcd_bias {
     reference    {model pfet_01v8_lvt w_um 1 l_um 4 fingers 25}

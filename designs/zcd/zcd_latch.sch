@@ -167,12 +167,12 @@ C {devices/lab_pin.sym} 1940 130 0 1 {name=l49 sig_type=std_logic lab=L2}
 C {devices/lab_pin.sym} 1900 160 0 0 {name=l50 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 1940 190 0 1 {name=l51 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1940 160 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -160 0 0 {name=M14
+C {sky130_fd_pr/pfet_01v8.sym} 960 -160 0 0 {name=M14
 L=2
 W=1
 nf=1
 mult=1
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 980 -130 0 1 {name=l53 sig_type=std_logic lab=Y}
@@ -335,3 +335,51 @@ C {devices/lab_pin.sym} 3620 130 0 1 {name=l105 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3580 160 0 0 {name=l106 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 3620 190 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 160 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -160 0 0 {name=M28
+L=2
+W=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2660 -130 0 1 {name=l109 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 2620 -160 0 0 {name=l110 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2660 -190 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2660 -160 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3840 160 0 0 {name=M29
+L=1
+W=1
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3860 130 0 1 {name=l113 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 3820 160 0 0 {name=l114 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 3860 190 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3860 160 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4080 160 0 0 {name=M30
+L=1
+W=1
+nf=1
+mult=2
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4100 130 0 1 {name=l117 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 4060 160 0 0 {name=l118 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 4100 190 0 1 {name=l119 sig_type=std_logic lab=N}
+C {devices/lab_pin.sym} 4100 160 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4320 160 0 0 {name=M31
+L=1
+W=5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4340 130 0 1 {name=l121 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 4300 160 0 0 {name=l122 sig_type=std_logic lab=C}
+C {devices/lab_pin.sym} 4340 190 0 1 {name=l123 sig_type=std_logic lab=N}
+C {devices/lab_pin.sym} 4340 160 0 1 {name=l124 sig_type=std_logic lab=VSS}

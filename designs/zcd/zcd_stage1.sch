@@ -16,7 +16,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M1
 L=0.15
 W=5
 nf=1
-mult=6
+mult=4
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -28,7 +28,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 160 0 0 {name=M2
 L=0.15
 W=5
 nf=1
-mult=6
+mult=4
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 460 160 0 0 {name=l10 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 500 190 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 160 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -160 0 0 {name=M4
-L=1
+L=4
 W=1
 nf=1
 mult=4
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} -20 -160 0 0 {name=l14 sig_type=std_logic lab=VP}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 -160 0 0 {name=M5
-L=1
+L=4
 W=1
 nf=1
 mult=4
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 220 -160 0 0 {name=l18 sig_type=std_logic lab=VP}
 C {devices/lab_pin.sym} 260 -190 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 260 -160 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -160 0 0 {name=M6
-L=1
+L=4
 W=1
 nf=1
 mult=1
