@@ -137,3 +137,8 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - low
      - The locked limits map slow_fast to ``fs`` and fast_slow to ``sf``. Both sections were run before and are run now, under the other name.
      - The locked corners in ``signoff/zcd.limits.toml`` and ``signoff/strongarm.limits.toml``, held to the lock by signoff's lock check. ``signoff run signoff/zcd.toml`` at commit 98d3504 ran every slow_fast bench on ``corners/fs.spice`` and ``parameters_fet_fs.spice`` (``build/signoff/zcd/spec/*/slow_fast/run.sp``). ``doc/sizing/transfer_nodes.tcl`` and the corner decks of ``doc/bias/`` follow the new names. Tables at earlier commits that name slow_fast or fast_slow ran the old sections, and the pages that carry them say so.
+   * - R30
+     - At codes 1 to 4, 85 C, fast PMOS, PMOS leakage outran the bias line: the latch fired early; stage 1 lost its outputs.
+     - medium
+     - Latch leakage replica, regular-threshold hold device; 4 um loads by a sizer row.
+     - ``low_code_*`` rows.

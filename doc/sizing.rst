@@ -199,12 +199,18 @@ Each constraint is a check of the prediction, with a margin inside the request's
      - the least of every stage's tail, CMFB tail and load
      - at least 0
      - 10 mV
+   * - low_code, one row a stage
+     - the loads' current at zero gate drive over their share of the tail at code 1
+     - at most 1
+     - 0.3
    * - area
      - the estimate
      - at most ``area_um2``
      - 250 um2
 
-``tests/zcd.test`` holds every check just inside and just past its limit with the margins at zero (zcd-1.1 to 1.7), picks the worst of unequal corners in both orders (zcd-2.1 to 2.6) and keeps a crossing apart (zcd-2.7).
+The low-code row follows finding R26. At code 1 the DAC puts one unit, IREF/25, into the bias diode, and a stage's tail mirrors it finger for finger, so each load finger's share is a sixty-third of its top-code current. The ratio is a load finger's current from the tables at VGS of zero, with its output at VCM, over that share. At 1 the loads pass the tail's whole current with VP at VDD, and the CMFB has lost the outputs. Loads 1 um long give 4.6 at fs, 85 C, 2 um 1.06 and 4 um 0.47, so only 4 um loads pass, in every stage. Each stage is a row of its own, so that a search sees each stage it mends, and the rank counts a hundredth of the ratio as a unit of shortfall, because no figure at the top code makes up for a detector that fails at the low codes. zcd_sim-6.1 holds the ratio of stage 1's loads to a simulation of the drawn DAC at code 1 at fs, 85 C (0.475 predicted, 0.471 simulated at commit 9e0a071). With 4 um loads the CMFB reference device's VDS falls to about 22 mV at sf, -40 C in the prediction; its table point is no longer looked up, because no figure used it and it lay under the tables' least VDS, and the predictor prints the VDS as ``cmfb_ref_vds_mv`` instead (zcd-6.1, a listed miss).
+
+``tests/zcd.test`` holds every check just inside and just past its limit with the margins at zero (zcd-1.1 to 1.7 and zcd-1.10), picks the worst of unequal corners in both orders (zcd-2.1 to 2.6 and zcd-2.8) and keeps a crossing apart (zcd-2.7).
 
 Commands
 --------
@@ -214,7 +220,7 @@ Commands
 Stage 1 as drawn
 ----------------
 
-``bitsiz compare`` predicts stage 1 alone as its own benches run it, 252 nA on the bias line into the DAC's diode finger and 5 fF a side with the layout's net adder, and prints it beside signoff's runs on the extracted cell. The DAC's top code is predicted at IREF beside ``bias_code``, and the measured output node is the predicted output conductance over 2 pi times the measured bandwidth. Each cell reads predicted / measured (ratio). The ratio of the gain is taken on the linear gain. The runs are those of ``signoff run signoff/zcd.toml`` at commit 7c899fb on eight cores, read with ``bitsiz compare`` at the same commit, on stage 1 as redrawn from the sizer's present choice (The chosen sizes). In these runs slow_fast takes the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow ``sf`` (design review R29).
+``bitsiz compare`` predicts stage 1 alone as its own benches run it, 252 nA on the bias line into the DAC's diode finger and 5 fF a side with the layout's net adder, and prints it beside signoff's runs on the extracted cell. The DAC's top code is predicted at IREF beside ``bias_code``, and the measured output node is the predicted output conductance over 2 pi times the measured bandwidth. Each cell reads predicted / measured (ratio). The ratio of the gain is taken on the linear gain. The runs are those of ``signoff run signoff/zcd.toml`` at commit 9e0a071 on eight cores, read with ``bitsiz compare`` at the same commit, on stage 1 as drawn from the sizer's present choice (The chosen sizes). In these runs slow_fast takes the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow ``sf`` (design review R29).
 
 .. list-table::
    :header-rows: 1
@@ -228,61 +234,61 @@ Stage 1 as drawn
      - slow_fast
      - fast_slow
    * - gain (dB)
-     - 21.98 / 21.99 (0.999)
-     - 23.14 / 23.23 (0.990)
-     - 21.9 / 21.98 (0.991)
-     - 21.68 / 21.68 (1.000)
-     - 20.4 / 20.4 (0.999)
-     - 22.16 / 22.15 (1.001)
-     - 21.78 / 21.79 (0.999)
+     - 23.35 / 23.36 (0.999)
+     - 24.76 / 24.81 (0.995)
+     - 23.48 / 23.57 (0.990)
+     - 22.78 / 22.77 (1.001)
+     - 21.56 / 21.54 (1.002)
+     - 23.44 / 23.46 (0.998)
+     - 23.2 / 23.2 (1.001)
    * - bandwidth (MHz)
-     - 5.255 / 4.569 (1.150)
-     - 5.16 / 4.448 (1.160)
-     - 4.255 / 3.71 (1.147)
-     - 7.192 / 6.18 (1.164)
-     - 5.891 / 5.085 (1.159)
-     - 4.622 / 4.06 (1.138)
-     - 6.07 / 5.222 (1.162)
+     - 5.741 / 4.612 (1.245)
+     - 5.462 / 4.388 (1.245)
+     - 4.55 / 3.667 (1.241)
+     - 8.036 / 6.375 (1.261)
+     - 6.555 / 5.227 (1.254)
+     - 5.157 / 4.192 (1.230)
+     - 6.482 / 5.13 (1.263)
    * - output node (fF)
-     - 28.94 / 33.29 (0.869)
-     - 30.37 / 35.23 (0.862)
-     - 30.97 / 35.52 (0.872)
-     - 26.77 / 31.15 (0.859)
-     - 27.19 / 31.5 (0.863)
-     - 31.41 / 35.77 (0.878)
-     - 26.27 / 30.53 (0.860)
+     - 22.34 / 27.81 (0.803)
+     - 23.34 / 29.05 (0.803)
+     - 23.85 / 29.6 (0.806)
+     - 20.79 / 26.21 (0.793)
+     - 21.12 / 26.48 (0.797)
+     - 23.94 / 29.45 (0.813)
+     - 20.61 / 26.03 (0.792)
    * - VSW (mV)
-     - 498 / 503.3 (0.989)
-     - 590.6 / 604.2 (0.977)
-     - 492.2 / 483.9 (1.017)
-     - 507 / 526 (0.964)
-     - 410.2 / 412.7 (0.994)
-     - 545.6 / 557.4 (0.979)
-     - 450.4 / 449.8 (1.001)
+     - 512.1 / 513.8 (0.997)
+     - 601.5 / 617.9 (0.973)
+     - 508.7 / 497.2 (1.023)
+     - 518.4 / 533.7 (0.971)
+     - 427 / 418.8 (1.020)
+     - 559.6 / 564.2 (0.992)
+     - 464.5 / 462 (1.005)
    * - Vlin (mV)
-     - 78.61 / 80.78 (0.973)
-     - 61.8 / 64.89 (0.952)
-     - 92.88 / 94.84 (0.979)
-     - 62.58 / 64.84 (0.965)
-     - 93.66 / 95.4 (0.982)
-     - 78.89 / 81.35 (0.970)
-     - 78.38 / 80.41 (0.975)
+     - 79.33 / 81.57 (0.973)
+     - 62.45 / 65.88 (0.948)
+     - 93.72 / 95.76 (0.979)
+     - 63.3 / 65.63 (0.965)
+     - 94.43 / 96.21 (0.982)
+     - 79.61 / 82.21 (0.968)
+     - 79.11 / 81.18 (0.974)
    * - tail VDS (mV)
-     - 230.6 / 230.2 (1.002)
-     - 121.2 / 120.6 (1.005)
-     - 250.7 / 250.2 (1.002)
-     - 205.6 / 205.2 (1.002)
-     - 333.5 / 333.7 (0.999)
-     - 183.3 / 183.3 (1.000)
-     - 278 / 277.2 (1.003)
+     - 217.3 / 216.8 (1.002)
+     - 111 / 110.5 (1.004)
+     - 235 / 234.5 (1.002)
+     - 194.9 / 194.4 (1.003)
+     - 317.4 / 317 (1.001)
+     - 170 / 169.7 (1.002)
+     - 264.6 / 263.8 (1.003)
    * - offset sigma (mV)
-     - 5.433 / 5.998 (0.906)
-     - 5.359 / 5.902 (0.908)
-     - 5.659 / 6.308 (0.897)
-     - 5.254 / 5.751 (0.914)
-     - 5.592 / 6.21 (0.900)
-     - 5.302 / 5.858 (0.905)
-     - 5.541 / 6.142 (0.902)
+     - 4.676 / 5.379 (0.869)
+     - 4.695 / 5.447 (0.862)
+     - 4.692 / 5.38 (0.872)
+     - 4.663 / 5.39 (0.865)
+     - 4.669 / 5.337 (0.875)
+     - 4.646 / 5.383 (0.863)
+     - 4.703 / 5.381 (0.874)
    * - DAC top code (nA)
      - 258.1 / 256.7 (1.006)
      - 244.3 / 238.5 (1.024)
@@ -292,15 +298,15 @@ Stage 1 as drawn
      - 264.8 / 264.6 (1.001)
      - 254 / 247.9 (1.024)
 
-The gain agrees within 0.1 dB and the tail VDS within 0.5 % at every corner. VSW agrees within 3.6 %, and Vlin reads 2 to 5 % low. The bandwidth reads 14 to 16 % high at every corner, and the measured output node is 4.3 to 4.9 fF a node above the predicted one. The layout's net adder of -0.45 fF was fitted on the first stage 1 drawing (Loads), and this cell is the drawing of the sizer's present choice. In signoff's runs at commit 98d3504 the stage 1 drawn from the choice made then (a 7 x 0.15 um pair of four fingers a side) read 12 to 15 % high.
+The gain agrees within 0.1 dB and the tail VDS within 0.5 % at every corner. VSW agrees within 2.9 %, and Vlin reads 2 to 5 % low. The bandwidth reads 23 to 26 % high at every corner, and the measured output node is 5.4 to 5.8 fF a node above the predicted one. The layout's net adder of -0.45 fF was fitted on the first stage 1 drawing (Loads), and this cell folds its 4 um loads into four rows, where each load finger has a drain of its own, and sets its sense devices beside the pair's ring. The stage 1 drawn before, at commit 7c899fb, with 1 um loads in two rows, read 14 to 16 % high in the same comparison, and its output node 4.3 to 4.9 fF above the prediction.
 
-The sizer holds ``stage1_alone_bandwidth`` with a margin of 0.35 MHz, 10 % of the 3.5 MHz row, which is smaller than the predictor's present bandwidth error of 14 to 16 %. The chosen stage 1 was predicted at 4.255 MHz at slow_hot (ss, 85 C, 0.95 V) and measures 3.71 MHz there, so the row is met after extraction with 0.21 MHz, 6 %, to spare. A choice that kept the margin by less could fail the row after extraction.
+The sizer holds ``stage1_alone_bandwidth`` with a margin of 0.35 MHz, 10 % of the 3.5 MHz row, which is smaller than the predictor's present bandwidth error of 23 to 26 %. The chosen stage 1 was predicted at 4.550 MHz at slow_hot (ss, 85 C, 0.95 V) and measures 3.667 MHz there, so the row is met after extraction with 0.17 MHz, 4.8 %, to spare. A choice that kept the margin by less could fail the row after extraction (``tests/misses``, zcd_sim-3.2).
 
 The DAC's top code agrees within 2.4 %. It reads 2.4 % high at slow_cold and fast_slow, the corners that run the kit's slow PMOS (``ss`` and ``sf``). The branches' switches are PMOS, so their drop, which the model leaves out, most likely costs the branches most there. The run at commit 4cd39cb, whose slow_fast took ``sf``, read highest at the same two sections, 2.8 % at slow_cold and 2.7 % at slow_fast.
 
-The offset reads 9 to 10 % under signoff's 40 samples at every corner, within the 11 % standard error of a sigma from 40 samples. Those samples use the same 40 seeds at every corner, so their sigmas move together.
+The offset reads 12 to 14 % under signoff's 40 samples at every corner, a little more than the 11 % standard error of a sigma from 40 samples. Those samples use the same 40 seeds at every corner, so their sigmas move together.
 
-At fs, -40 C, 1.0 V, a table corner and not a sign-off one, stage 1's tail is predicted to keep its headroom rule by 3.2 mV, short of the sizer's 10 mV margin (The chosen sizes).
+At fs, -40 C, 1.0 V, a table corner and not a sign-off one, stage 1's tail is predicted 7.1 mV under its headroom rule (The chosen sizes).
 
 The sizes before the sizer
 --------------------------
@@ -382,11 +388,11 @@ The search
    * - load length
      - 0.35 to 4 um, the tables' six pfet lengths
 
-Stage 1 is drawn, so its ranges are those that ``layout/zcd_stage1.tcl`` draws clean in DRC and LVS: tails of 4 or 8 fingers, pair fingers of 5 or 7 um at 0.15 to 0.5 um, loads of 1 to 2 um (``drawn`` in ``lib/bitsiz/size.tcl``). Outside them the generator refuses (two or six load fingers a side, a 1 um pair finger, 0.35 um loads) or shorts nets (a 2 um pair, 4 um loads), as its runs on each shape showed. The generator was mended in this step for two shapes that the chosen stage 1 needs: a tail row longer than the load rows, whose VP riser then lies past the load rows' VP bar, and a ring side that falls short of its wall by less than the tap spacing. Stages 2 and 3 are not drawn yet, so their ranges are the tables', and their generator (``layout/zcd_stage.tcl``) has to draw what the sizer chose, or narrow the ranges as stage 1's are.
+Stage 1 is drawn, so its ranges are those that ``layout/zcd_stage1.tcl`` draws clean in DRC and LVS: tails of 4 or 8 fingers, pair fingers of 5 or 7 um at 0.15 to 0.5 um, loads of 1, 1.5, 2 or 4 um (``drawn`` in ``lib/bitsiz/size.tcl``). Outside them the generator refuses (two or six load fingers a side, a 1 um pair finger, 0.35 um loads) or shorts nets (a 2 um pair), as its runs on each shape showed. The generator of commit 0f57e48 folds loads that would make the load rows wider than the pair's ring into four rows; it was run clean on ten shapes, among them the chosen stage 1, the stage 1 drawn before, a 7 um pair with 4 um loads, and tails of eight fingers with eight 4 um load fingers. The generator was mended in this step for two shapes that the chosen stage 1 needs: a tail row longer than the load rows, whose VP riser then lies past the load rows' VP bar, and a ring side that falls short of its wall by less than the tap spacing. Stages 2 and 3 are not drawn yet, so their ranges are the tables', and their generator (``layout/zcd_stage.tcl``) has to draw what the sizer chose, or narrow the ranges as stage 1's are.
 
-The rest follows. Both tails are fingers of the bias diode's own unit (``stage_devices CHOICE UNIT``), so each mirrors the diode finger for finger. The CMFB tail is a quarter of the tail's fingers, rounded down and at least one finger (finding R21). Each load finger carries the CMFB diode's current, so a load has as many 1 um fingers as the tail has CMFB tails, which is how the load's W follows from its current density. The CMFB's sense and reference devices keep stage 1's 1 x 0.5 um. The latch and the DAC keep their own sizes. The search starts from the present chain, stage 1 as first drawn in the search's variables (``{tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 1.5}``), whose tail is now four fingers of the diode's unit.
+The rest follows. Both tails are fingers of the bias diode's own unit (``stage_devices CHOICE UNIT``), so each mirrors the diode finger for finger. The CMFB tail is a quarter of the tail's fingers, rounded down and at least one finger (finding R21). Each load finger carries the CMFB diode's current, so a load has as many 1 um fingers as the tail has CMFB tails, which is how the load's W follows from its current density. The CMFB's sense and reference devices keep stage 1's 1 x 0.5 um. The latch and the DAC keep their own sizes. The search starts from the present chain, stage 1 as first drawn in the search's variables, whose tail is now four fingers of the diode's unit, with its loads 4 um long, as the low-code row needs (``{tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 4}``). With the first drawing's 1.5 um loads the start failed the low-code row in all three stages, and the search, whose moves change one variable at a time, settled on a stage 1 of eight tail fingers with 2 um loads, which passes the row by the doubled share of each load finger at 5.76 uA, past the current limit; from the start with 4 um loads it finds the choice below.
 
-Candidates are ranked by what they miss, in four parts and then by area. The first part is the circuit's own constraints at the 15 table corners: gain, current, offset, headroom, area, and stage 1's own bandwidth row into its bench's 5 fF (``stage1_alone_bandwidth``, which the stage 1 cell must keep after the sizer changes it). The second is the chain's bandwidth, the third the dispersion, and the last the two crossings. Each part is the sum over its constraints of what the worst corner misses, counted in units of 1 dB, 0.1 MHz, 2 ns, 0.1 uA, 0.2 mV, 5 mV and 50 um2. A candidate that meets every constraint at every table corner has nothing in the first three parts, so among those the crossings and then the least area decide, as the plan asks. A candidate that cannot be evaluated, with a device off the tables' grid, a node that does not settle or a latch slope outside the fit, ranks after all others. tests/size.test holds the ranking with unequal candidates in both orders (size-3.1 to 3.7) and each part of the shortfall just inside and just past its bound (size-4.1 to 4.7).
+Candidates are ranked by what they miss, in four parts and then by area. The first part is the circuit's own constraints at the 15 table corners: gain, current, offset, headroom, the low-code rows, area, and stage 1's own bandwidth row into its bench's 5 fF (``stage1_alone_bandwidth``, which the stage 1 cell must keep after the sizer changes it). The second is the chain's bandwidth, the third the dispersion, and the last the two crossings. Each part is the sum over its constraints of what the worst corner misses, counted in units of 1 dB, 0.1 MHz, 2 ns, 0.1 uA, 0.2 mV, 5 mV, 0.01 of the low-code ratio and 50 um2. A candidate that meets every constraint at every table corner has nothing in the first three parts, so among those the crossings and then the least area decide, as the plan asks. A candidate that cannot be evaluated, with a device off the tables' grid, a node that does not settle or a latch slope outside the fit, ranks after all others. tests/size.test holds the ranking with unequal candidates in both orders (size-3.1 to 3.7) and each part of the shortfall just inside and just past its bound (size-4.1 to 4.7).
 
 The search is seeded and bounded by counts, never by time. Its own generator, a linear congruential one, draws the starts and the moves, so the same seed gives the same candidates whatever else uses ``rand()`` (size-5.1). It climbs from the present chain, in all three places, and from ``starts`` random chains (4), each by ``moves`` single-variable moves to a neighbouring value (60). A move is kept when it ranks better. Each move is first screened at the table corners that decide the present candidate's constraints, and screened at all 15 only when it wins there: a candidate's shortfall over some corners cannot exceed its shortfall over all, so a move that loses the quick screen loses (size_sim-4.1 holds this on the present chain, the committed choice and a neighbour of it). A screen leaves out the delays, which cost most of the time, and takes the dispersion at the corners that decide the present chain's bandwidth and gain once the rest is met; a screen that did not take it counts the dispersion as unmet (size_sim-4.2). The ``finalists`` best screened candidates (2) get the full evaluation, every figure at all 17 corners with the dispersion, and the tail-quarter fault's operating points at every corner, which must lie inside the tables (R17). Up to ``rounds`` more climbs (1) start from the best finalist with the corners where its dispersion is greatest added to the screen. A candidate met twice is evaluated once, and every stage's operating point is kept by its devices, corner and bias, so a move pays only for the stage it changes.
 
@@ -401,9 +407,9 @@ Reach
 
 The default request is out of reach of this stage circuit at the table corners. Three attempts, recorded here, show it.
 
-The first is the search itself, at its default counts (The chosen sizes). Its best candidate at commit 7c899fb keeps stage 1's own row, the gain, the current and the offset. It keeps the headroom rule in every stage, but stage 1's tail by 3.2 mV where the sizer asks for 10, and its area estimate of 2258.9 um2 lies 8.9 um2 past the sizer's margin. It misses every stage's bandwidth (stage 2 at 0.563 MHz at fs, -40 C, against 3.85 MHz) and so the dispersion (206.3 ns at fs, 27 C).
+The first is the search itself, at its default counts (The chosen sizes). Its best candidate at commit 9e0a071 keeps stage 1's own row, the gain, the current, the offset and the low-code rows. It misses the headroom rule by 7.1 mV in stage 1's tail at fs, -40 C, and its area estimate of 2510.2 um2 lies past the limit. It misses every stage's bandwidth (stage 1 at 0.459 MHz at ss, -40 C, against 3.85 MHz) and so the dispersion (114.4 ns at ss, 85 C). At commit 7c899fb, before the low-code row, its best candidate kept the headroom rule and an area 8.9 um2 past the sizer's margin, with stage 2 at 0.563 MHz and 206.3 ns of dispersion.
 
-The second asks whether any chain of the stage circuit does better than the search found. ``doc/sizing/reach.tcl`` evaluates every stage of a grid over the sizer's variables (tails of 2, 4, 6 and 8 fingers at 1 and 2 um, pairs of 1, 5 and 7 um fingers at 0.15, 0.18, 0.25, 0.5 and 1 um, 2, 4 and 6 fingers a side, loads of 0.5, 1, 1.5 and 2 um) at the 15 table corners, as the sizer's chain sees each one, and then every chain of three of them. Its stage step was run at commit 3761696 as ``tclsh doc/sizing/reach.tcl stages K 6 FOLDER`` for K from 0 to 5 side by side, with FOLDER outside the checkout (about 20 minutes on six cores shared with the sizer), and its chain step at commit 444a27f, which changed only that step, as ``tclsh doc/sizing/reach.tcl chains FOLDER``. These runs, and the third attempt's, were made on the first bias line (630 nA into two 1 x 1 um diode units, tails of 1 um wide fingers at 1 or 2 um), and ``reach.tcl``, whose grid at commit 98d3504 has no tail length and holds 720 stages in place of 1440, has not been run on the present one.
+The second asks whether any chain of the stage circuit does better than the search found. ``doc/sizing/reach.tcl`` evaluates every stage of a grid over the sizer's variables (tails of 2, 4, 6 and 8 fingers at 1 and 2 um, pairs of 1, 5 and 7 um fingers at 0.15, 0.18, 0.25, 0.5 and 1 um, 2, 4 and 6 fingers a side, loads of 0.5, 1, 1.5 and 2 um) at the 15 table corners, as the sizer's chain sees each one, and then every chain of three of them. Its stage step was run at commit 3761696 as ``tclsh doc/sizing/reach.tcl stages K 6 FOLDER`` for K from 0 to 5 side by side, with FOLDER outside the checkout (about 20 minutes on six cores shared with the sizer), and its chain step at commit 444a27f, which changed only that step, as ``tclsh doc/sizing/reach.tcl chains FOLDER``. These runs, and the third attempt's, were made on the first bias line (630 nA into two 1 x 1 um diode units, tails of 1 um wide fingers at 1 or 2 um), and ``reach.tcl``, whose grid at commit 98d3504 has no tail length and holds 720 stages in place of 1440, has not been run on the present one. Its loads stop at 2 um, so its grid holds no stage that passes the low-code row.
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +436,7 @@ The dispersion follows from the bandwidth. In the chosen design the chain's own 
 The chosen sizes
 ----------------
 
-``make size`` at commit 7c899fb ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 350 quick screens, 23 screens and 3 full evaluations in 162.3 s of search. ``designs/zcd/sizes.tcl`` at commit 7c899fb is its output. That run fitted the latch with the stage 1 committed before it in the fit's deck, and the next build, with the chosen stage 1 there, wrote the same sizes and a ``predicted.tcl`` whose dispersions moved by up to 0.06 ns. That file, committed at 415f11f, is the build's fixed point, which CI's rebuilt check compares, and every predicted figure below is read from it.
+``make designs`` at commit 9e0a071 ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 354 quick screens, 42 screens and 2 full evaluations in 94 to 127 s of search on eight cores shared with other runs. The sizes changed stage 1, so the latch fit's deck changed, and the next build wrote the same ``sizes.tcl`` and ``predicted.tcl`` again, byte for byte: ``designs/zcd/`` at commit 9e0a071 is the build's fixed point, which CI's rebuilt check compares, and every predicted figure below is read from it.
 
 .. list-table::
    :header-rows: 1
@@ -440,21 +446,21 @@ The chosen sizes
      - stage 2
      - stage 3
    * - pair (W x L um, fingers a side)
-     - 5 x 0.15, 6
-     - 5 x 0.5, 2
      - 5 x 0.15, 4
+     - 7 x 0.18, 4
+     - 5 x 0.15, 2
    * - tail
      - 1 x 2, 4
      - 1 x 2, 4
      - 1 x 2, 2
    * - loads
-     - 1 x 1, 4
-     - 1 x 1, 4
-     - 1 x 1, 2
+     - 1 x 4, 4
+     - 1 x 4, 4
+     - 1 x 4, 2
    * - CMFB diode load
-     - 1 x 1, 1
-     - 1 x 1, 1
-     - 1 x 1, 1
+     - 1 x 4, 1
+     - 1 x 4, 1
+     - 1 x 4, 1
    * - CMFB tail
      - 1 x 2, 1
      - 1 x 2, 1
@@ -464,9 +470,9 @@ The chosen sizes
      - 1 x 0.5, 1 and 2
      - 1 x 0.5, 1 and 2
 
-In the search's variables the choice is ``{tail_fingers 4 pair_w 5 pair_l 0.15 pair_fingers 6 load_l 1}`` for stage 1, ``{tail_fingers 4 pair_w 5 pair_l 0.5 pair_fingers 2 load_l 1}`` for stage 2 and ``{tail_fingers 2 pair_w 5 pair_l 0.15 pair_fingers 4 load_l 1}`` for stage 3. Stage 1 was redrawn from it at the same commit by ``layout/zcd_stage1.tcl``.
+In the search's variables the choice is ``{tail_fingers 4 pair_w 5 pair_l 0.15 pair_fingers 4 load_l 4}`` for stage 1, ``{tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 4}`` for stage 2 and ``{tail_fingers 2 pair_w 5 pair_l 0.15 pair_fingers 2 load_l 4}`` for stage 3. Stage 1 is drawn from it by the generator of commit 0f57e48.
 
-At commit 98d3504, on the DAC's old drawn area of 954.3 um2, the search chose pairs of four 7 um fingers a side in every stage (7 x 0.15, 7 x 0.25 and 7 x 0.18 um) on the same tails and loads, estimated at 2208.6 um2. The choice changed because the DAC's drawn area of 1094.0 um2 entered the area constraint, and with it that choice would be estimated at 2348.3 um2, 98.3 um2 past the sizer's margin. The present choice has 5 um pair fingers and only two a side in stage 2, so the three stages' footprints fall from 271.6 to 236.5 um2. Its smaller pairs in stages 2 and 3 also load the stage before less. Stage 3's input, which stage 2 drives, falls at tt, 27 C from 146 to 81 fF, and stage 2's bandwidth at fs, -40 C rises from 0.379 to 0.563 MHz. Stage 1's tail keeps less headroom at fs, -40 C, 3.2 mV over the rule against 6.9 mV. The choice before that (``make size`` at commit 3761696, on the first bias line) gave stage 2 a long, narrow pair of eight 1 x 1.5 um fingers a side and stage 3 a 5 x 0.25 um pair of two fingers on 1.5 um loads, and as predicted at commit 3b4a6e4 it missed the current margin by 0.211 uA and the headroom margin by 6.5 mV in stage 2's tail.
+Every stage's loads are 4 um long, the only length in the tables that passes the low-code row (Constraints). The choice before it (commit 7c899fb, fixed point 415f11f) had 1 um loads in every stage, a stage 1 pair of six 5 um fingers a side and a stage 2 pair of two 5 x 0.5 um fingers, and its loads stood at 4.6 times their code-1 share at fs, 85 C. The longer loads lower each stage's output conductance, which raises a stage's gain and lowers its bandwidth for the same capacitance. Stage 1 answers with fewer pair fingers, which keep its own row at 4.55 MHz predicted against 4.26 before and lower the offset, but leave its tail 7.1 mV under the headroom rule at fs, -40 C, where the earlier choice kept 3.2 mV over it. Stage 2's wider pair loads stage 1 with 154 to 198 fF at the table corners, and stage 1 is now the slowest stage in the chain.
 
 Each constraint at its worst table corner and at its worst crossing, with its margin:
 
@@ -481,54 +487,60 @@ Each constraint at its worst table corner and at its worst crossing, with its ma
      - value
    * - gain (63 dB)
      - ff 85 C 1.05 V
-     - 70.92 dB
-     - 7.92 dB
+     - 67.77 dB
+     - 4.77 dB
      - ff 85 C 0.95 V
-     - 68.01 dB
+     - 65.55 dB
    * - bandwidth (3.85 MHz)
-     - fs -40 C 1.0 V
-     - 0.563 MHz (stage 2)
-     - -3.29 MHz
+     - ss -40 C 0.95 V
+     - 0.459 MHz (stage 1)
+     - -3.39 MHz
      - fs 85 C 0.95 V
-     - 0.761 MHz (stage 2)
+     - 0.722 MHz (stage 1)
    * - stage 1's own row (3.85 MHz)
      - ss 85 C 0.95 V
-     - 4.255 MHz
-     - 0.40 MHz
+     - 4.550 MHz
+     - 0.70 MHz
      - fs 85 C 0.95 V
-     - 4.498 MHz
+     - 5.047 MHz
    * - dispersion (54 ns)
-     - fs 27 C 1.0 V
-     - 206.3 ns (chain 182.8, latch 23.5)
-     - -152.3 ns
-     - fs 85 C 0.95 V
-     - 153.9 ns (chain 115.8, latch 38.4)
+     - ss 85 C 0.95 V
+     - 114.4 ns (chain 84.3, latch 32.4)
+     - -60.4 ns
+     - ff 85 C 0.95 V
+     - 91.1 ns (chain 30.0, latch 61.1)
    * - current (4.5 uA)
      - fs 85 C 1.0 V
-     - 4.295 uA
-     - 0.205 uA
+     - 4.321 uA
+     - 0.180 uA
      - fs 85 C 0.95 V
-     - 4.271 uA
+     - 4.296 uA
    * - offset (7.2 mV)
-     - sf 85 C 1.0 V
-     - 5.753 mV
-     - 1.45 mV
+     - sf -40 C 1.0 V
+     - 4.717 mV
+     - 2.48 mV
      - ff 85 C 0.95 V
-     - 5.554 mV
+     - 4.665 mV
    * - headroom (10 mV)
      - fs -40 C 1.0 V
-     - 3.2 mV (stage 1 tail)
-     - -6.8 mV
+     - -7.1 mV (stage 1 tail)
+     - -17.1 mV
      - fs 85 C 0.95 V
-     - 59.0 mV (stage 2 tail)
+     - 66.4 mV (stage 1 tail)
+   * - low code, each stage (0.7)
+     - fs 85 C 1.0 V
+     - 0.475
+     - 0.225
+     - fs 85 C 0.95 V
+     - 0.473
    * - area (2250 um2)
      - none
-     - 2258.9 um2
-     - -8.9 um2
+     - 2510.2 um2
+     - -260.2 um2
      - none
-     -
+     - 
 
-Every stage's bandwidth and the dispersion fall far short. Stage 1's tail keeps four thermal voltages and 30 mV at fs, -40 C, but not the sizer's 10 mV margin on it, and no candidate of the search met that margin. The area estimate is inside the 2500 um2 row but 8.9 um2 past the sizer's margin. The gain, the current, the offset and stage 1's own row are met with their margins. The search ranks the circuit's own constraints ahead of the bandwidth (The search), and among them this choice misses only the headroom and area margins.
+Every stage's bandwidth and the dispersion fall far short, and the area estimate is 10.2 um2 past the 2500 um2 row. The gain, the current, the offset, the low-code rows and stage 1's own row are met with their margins. Stage 1's tail misses the headroom rule at fs, -40 C itself, not only its margin. The search ranks the circuit's own constraints ahead of the bandwidth (The search), and among them this choice misses the headroom and the area.
 
 The dispersion at each corner, split into the chain's own spread and the latch's, each over its own five delays, and the slowest slope the chain hands the latch:
 
@@ -542,109 +554,109 @@ The dispersion at each corner, split into the chain's own spread and the latch's
      - latch's slowest slope V/us
      - least stage bandwidth MHz
    * - tt -40 C 1.0 V
-     - 183.1
-     - 170.4
-     - 12.6
-     - 2.13
-     - 0.599
+     - 80.9
+     - 61.1
+     - 20.0
+     - 1.82
+     - 0.576
    * - tt 27 C 1.0 V
-     - 193.5
-     - 172.1
-     - 21.4
-     - 1.74
-     - 0.596
+     - 96.9
+     - 65.7
+     - 32.1
+     - 1.48
+     - 0.560
    * - tt 85 C 1.0 V
-     - 196.0
-     - 164.8
-     - 31.2
-     - 1.39
-     - 0.609
-   * - ss -40 C 0.95 V
-     - 179.0
-     - 171.7
-     - 7.3
-     - 2.24
-     - 0.597
-   * - ss 27 C 0.95 V
-     - 184.8
-     - 168.4
-     - 16.4
-     - 1.79
-     - 0.608
-   * - ss 85 C 0.95 V
-     - 186.3
-     - 158.1
-     - 28.3
-     - 1.41
-     - 0.630
-   * - ff -40 C 1.05 V
-     - 174.7
-     - 156.8
-     - 17.9
-     - 1.84
-     - 0.630
-   * - ff 27 C 1.05 V
-     - 185.4
-     - 159.0
-     - 26.4
-     - 1.50
-     - 0.622
-   * - ff 85 C 1.05 V
-     - 184.2
-     - 149.3
-     - 34.9
+     - 106.2
+     - 65.0
+     - 43.3
      - 1.19
-     - 0.644
-   * - sf -40 C 1.0 V
-     - 165.1
-     - 158.0
+     - 0.566
+   * - ss -40 C 0.95 V
+     - 97.5
+     - 91.8
      - 7.1
-     - 1.96
-     - 0.638
-   * - sf 27 C 1.0 V
-     - 176.0
-     - 159.9
-     - 16.1
-     - 1.61
-     - 0.632
-   * - sf 85 C 1.0 V
-     - 179.8
-     - 152.4
-     - 27.3
-     - 1.27
-     - 0.645
-   * - fs -40 C 1.0 V
-     - 201.4
-     - 184.0
-     - 17.4
-     - 2.29
-     - 0.563
-   * - fs 27 C 1.0 V
-     - 206.3
-     - 182.8
-     - 23.5
-     - 1.86
-     - 0.568
-   * - fs 85 C 1.0 V
-     - 182.6
-     - 151.3
-     - 31.5
-     - 1.51
-     - 0.649
-   * - ff 85 C 0.95 V (crossing)
-     - 147.1
-     - 102.4
+     - 2.50
+     - 0.459
+   * - ss 27 C 0.95 V
+     - 107.8
+     - 91.0
+     - 18.7
+     - 1.94
+     - 0.468
+   * - ss 85 C 0.95 V
+     - 114.4
+     - 84.3
+     - 32.4
+     - 1.49
+     - 0.491
+   * - ff -40 C 1.05 V
+     - 71.0
+     - 36.9
+     - 34.2
+     - 1.22
+     - 0.749
+   * - ff 27 C 1.05 V
+     - 84.9
+     - 41.2
      - 44.7
-     - 0.85
-     - 0.800
-   * - fs 85 C 0.95 V (crossing)
-     - 153.9
-     - 115.8
-     - 38.4
-     - 1.18
-     - 0.761
+     - 1.02
+     - 0.711
+   * - ff 85 C 1.05 V
+     - 94.3
+     - 41.3
+     - 53.8
+     - 0.83
+     - 0.717
+   * - sf -40 C 1.0 V
+     - 68.6
+     - 59.6
+     - 9.5
+     - 1.75
+     - 0.603
+   * - sf 27 C 1.0 V
+     - 83.4
+     - 63.4
+     - 20.5
+     - 1.41
+     - 0.585
+   * - sf 85 C 1.0 V
+     - 94.7
+     - 61.7
+     - 34.0
+     - 1.12
+     - 0.592
+   * - fs -40 C 1.0 V
+     - 91.3
+     - 64.0
+     - 29.7
+     - 1.87
+     - 0.547
+   * - fs 27 C 1.0 V
+     - 102.6
+     - 67.2
+     - 37.1
+     - 1.52
+     - 0.545
+   * - fs 85 C 1.0 V
+     - 96.9
+     - 54.2
+     - 44.3
+     - 1.21
+     - 0.627
+   * - ff 85 C 0.95 V
+     - 91.1
+     - 30.0
+     - 61.1
+     - 0.64
+     - 0.828
+   * - fs 85 C 0.95 V
+     - 90.2
+     - 40.5
+     - 51.5
+     - 0.95
+     - 0.722
 
-The chain's gain of 68 to 77 dB hands the latch 0.85 to 2.29 V/us at the slowest input slope, where the fit puts the latch's delay within 7 to 45 ns of its least. The chain's spread is that of stage 2, the slowest stage at every corner at 0.56 to 0.80 MHz, whose time constant is about 267 ns at tt, 27 C. Stage 2's input, 89 to 123 fF at its DC gain, loads stage 1, which runs at 1.44 to 2.12 MHz in the chain.
+The chain's gain of 66 to 77 dB hands the latch 0.64 to 2.50 V/us at the slowest input slope. The chain's spread is that of stage 1, the slowest stage at every corner at 0.46 to 0.83 MHz, and stage 2 runs at 1.07 to 1.78 MHz. The dispersion, 68.6 to 114.4 ns at the table corners, is about half the earlier choice's (up to 206.3 ns, at fs, 27 C).
 
 The current at the top code, as predicted at tt, 27 C and at the worst corner, fs, 85 C, 1.0 V:
 
@@ -655,14 +667,14 @@ The current at the top code, as predicted at tt, 27 C and at the worst corner, f
      - tt 27 C uA
      - fs 85 C uA
    * - stage 1, tail and CMFB tail
-     - 0.967 + 0.239
-     - 1.150 + 0.284
+     - 0.963 + 0.239
+     - 1.145 + 0.284
    * - stage 2, tail and CMFB tail
-     - 0.959 + 0.239
-     - 1.143 + 0.284
+     - 0.963 + 0.239
+     - 1.148 + 0.284
    * - stage 3, tail and CMFB tail
-     - 0.485 + 0.239
-     - 0.577 + 0.284
+     - 0.481 + 0.239
+     - 0.573 + 0.284
    * - DAC output
      - 0.258
      - 0.304
@@ -671,12 +683,12 @@ The current at the top code, as predicted at tt, 27 C and at the worst corner, f
      - 0.100
    * - latch, from its fit
      - 0.109
-     - 0.169
+     - 0.198
    * - total
-     - 3.594
-     - 4.295
+     - 3.590
+     - 4.321
 
-The DAC puts 304 nA into the bias line at fs, 85 C, 21 % over its 252 nA at the top code, and every tail and the latch's share follow it.
+The DAC puts 304 nA into the bias line at fs, 85 C, 21 % over its 252 nA at the top code, and every tail and the latch's share follow it. The latch's fit gives 0.164 uA there with 252 nA on its line, of which about 20 nA is its leakage replica's tail sink (``doc/latch.rst``).
 
 The area as estimated, stage footprints times stage 1's packing factor of 2.5466, the latch's and DAC's drawn areas from their committed LEFs, and 400 um2 for the top level:
 
@@ -687,31 +699,31 @@ The area as estimated, stage footprints times stage 1's packing factor of 2.5466
      - footprint um2
      - estimate um2
    * - zcd_stage1
-     - 98.6
-     - 251.0
+     - 124.9
+     - 318.1
    * - zcd_stage2
-     - 73.8
-     - 187.9
+     - 138.4
+     - 352.5
    * - zcd_stage3
-     - 64.1
-     - 163.3
+     - 71.5
+     - 182.2
    * - zcd_latch
-     - 69.6
-     - 162.7 (drawn)
+     - 89.9
+     - 163.3 (drawn)
    * - zcd_bias
      - 721.5
      - 1094.0 (drawn)
    * - top level
-     -
+     - 
      - 400
    * - total
-     -
-     - 2258.9
+     - 
+     - 2510.2
 
-Stage 1 as redrawn at commit 7c899fb is 16.62 by 16.35 um, 271.7 um2 (``designs/zcd/zcd_stage1.lef``), 8 % over its estimate. The packing factor is that of stage 1's first drawing, not of this one.
+Stage 1 as drawn from this choice is 18.38 by 18.19 um, 334.2 um2 (``designs/zcd/zcd_stage1.lef``), 5 % over its estimate. The packing factor is that of stage 1's first drawing, not of this one. The three stages' footprints rise from 236.5 to 334.8 um2, and the estimate from 2258.9 to 2510.2 um2: the 4 um loads add about 109 um2 of footprint, and the pairs take less.
 
-At the crossings, ff and fs at 85 C and 0.95 V, the choice misses the bandwidth and the dispersion by less than at the table corners and keeps the headroom margin. Stage 2 runs at 0.80 and 0.76 MHz, with 147.1 and 153.9 ns of dispersion, and the block draws 3.94 and 4.27 uA. The crossings stand in ``signoff/pending`` under ``bitsiz:crossings`` with the figures at fs.
+At the crossings, ff and fs at 85 C and 0.95 V, the choice misses the bandwidth and the dispersion by less than at the table corners and keeps the headroom margin. Stage 1 runs at 0.83 and 0.72 MHz, with 91.1 and 90.2 ns of dispersion, and the block draws 3.95 and 4.30 uA. The crossings stand in ``signoff/pending`` under ``bitsiz:crossings``.
 
-The tail-quarter fault cuts stage 2's tail from four fingers to one of the same 1 x 2 um unit, and ``predicted.tcl`` predicts it on that geometry at every corner (``faults stage2_tail``). Stage 2's tail falls to 0.22 to 0.29 uA and its bandwidth to 0.18 to 0.24 MHz (from 0.56 to 0.80). The gain falls by 0.19 to 0.92 dB, and the dispersion rises to 504 to 685 ns. Both would fail their rows, but so does the design itself, so the two fault entries, which come with the ac and delay benches, cannot be caught against these rows until the design meets them.
+The tail-quarter fault cuts stage 2's tail from four fingers to one of the same 1 x 2 um unit, and ``predicted.tcl`` predicts it on that geometry at every corner (``faults stage2_tail``). Stage 2's tail falls to 0.22 to 0.29 uA and its bandwidth to 0.30 to 0.49 MHz (from 1.07 to 1.78). The gain moves by at most 0.4 dB, and the dispersion rises to 210 to 393 ns. Both would fail their rows, but so does the design itself, so the two fault entries, which come with the ac and delay benches, cannot be caught against these rows until the design meets them.
 
-``signoff run signoff/zcd.toml`` at commit 7c899fb on eight cores checks stage 1 as redrawn, on the 252 nA bias line. The lock, rebuilt, extraction, LVS, DRC, LEF and faults checks pass. The spec check stays open on the rows whose benches and top-level layout are not built yet (``signoff/pending``). ``stage1_alone_bandwidth`` after extraction is 3.710 MHz at slow_hot to 6.18 MHz at fast_cold, against 3.5 MHz, and the predictor gives 4.255 MHz at ss, 85 C, 0.95 V, 15 % high there (Stage 1 as drawn). ``stage1_alone_offset`` is 5.75 to 6.31 mV over 40 samples, greatest at slow_hot, against 8 mV, and the predictor gives 5.43 mV at tt for the stage alone. Signoff gives the cell 277.93 um2 (``zcd_stage1.area_um2``). The same command at commit 98d3504 gave the stage 1 drawn then 3.925 to 9.37 MHz, 5.62 to 6.22 mV and 297.26 um2. On the first bias line, the run on the build whose views commit 3b4a6e4 holds gave that cell 4.38 to 9.61 MHz and 5.60 to 6.18 mV.
+``signoff run signoff/zcd.toml`` at commit 9e0a071 on eight cores checks stage 1 as drawn from this choice and the latch with its leakage replica, on the 252 nA bias line. The lock, rebuilt, extraction, LVS, DRC, LEF and faults checks pass, and so do every row of the drawn cells, the low-code rows among them. The spec check stays open on the rows whose benches and top-level layout are not built yet (``signoff/pending``). ``stage1_alone_bandwidth`` after extraction is 3.667 MHz at slow_hot to 6.375 MHz at fast_cold, against 3.5 MHz, and the predictor gives 4.550 MHz at ss, 85 C, 0.95 V, 24 % high there (Stage 1 as drawn). ``stage1_alone_offset`` is 5.34 to 5.45 mV over 40 samples, greatest at slow_cold, against 8 mV. Signoff gives the cell 336.54 um2 (``zcd_stage1.area_um2``). The same command at commit 7c899fb gave the stage 1 drawn then 3.710 to 6.180 MHz, 5.75 to 6.31 mV and 277.93 um2.

@@ -1,7 +1,7 @@
 Stage 1 of the ZCD preamplifier
 ===============================
 
-Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. The calculation below derived the sizes that stage 1 was first drawn with. The sizer has since written ``designs/zcd/sizes.tcl``, and stage 1 as committed has a pair of six 5 x 0.15 um fingers a side, a tail of four 1 x 2 um fingers and 1 x 1 um loads (``doc/sizing.rst``, section The chosen sizes). The later stages are scaled copies, so the same derivation applies to them with their own load.
+Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. The calculation below derived the sizes that stage 1 was first drawn with. The sizer has since written ``designs/zcd/sizes.tcl``, and stage 1 as committed has a pair of four 5 x 0.15 um fingers a side, a tail of four 1 x 2 um fingers and 1 x 4 um loads (``doc/sizing.rst``, section The chosen sizes). The later stages are scaled copies, so the same derivation applies to them with their own load.
 
 Circuit
 -------
@@ -47,6 +47,10 @@ M1, M2 and M9 are ``nfet_01v8_lvt``, M4 to M6 ``pfet_01v8_lvt``, and the mirrors
 The CMFB compares the mean of OUTP and OUTN with VCM. M7 and M8 share one side of a pair whose other side is M9, so the current of M9 falls as the output common mode rises. M6 turns that current into VP, the gate voltage of the loads, which are four times M6. A rise of the output common mode raises VP and lowers the load current, which pulls the outputs back. Balanced, each CMFB side carries an eighth of the main tail, and each load half of it. No load is diode-connected, because VDD minus VCM (0.30 V at ss, 0.95 V) is smaller than a PMOS VSG at the slow cold corner.
 
 The outputs see only the pair's and the loads' own output conductance. Both scale with the tail current in weak and moderate inversion, so the gain holds at every bias code and the bandwidth follows the current. No fixed conductance is placed on an output.
+
+That holds only while the loads pass less than their share of the tail with VP at VDD. At code 1 the tail carries a sixty-third of its top-code current, 8 nA a side, and the LVT loads leak at zero gate drive, most at 85 C with a fast PMOS. Loads 1 um long leak more than the side's current there, so the CMFB, which can only turn them off, loses the outputs: on the drawn bias DAC at fs, 85 C, 1.05 V, stage 1 as drawn before lost 30.2 dB of gain at code 1 and its outputs stood 374 mV above their top-code level (``low_code_stage``, ``signoff run signoff/zcd.toml --only spec`` at commit 45e43e6). The loads and the CMFB diode are therefore 4 um long, the longest in the tables, which brings their leakage to 0.475 of the side's current at code 1 at fs, 85 C (the sizer's ``low_code_ratio`` in ``designs/zcd/predicted.tcl``; 0.471 in a simulation of the drawn DAC, zcd_sim-6.1). The sizer holds that ratio under 0.7 in every stage (``doc/sizing.rst``, Constraints). After extraction, at codes 1 to 4 at fs and ff at 85 C, 0.95 and 1.05 V, the gain stays within 1.95 dB of the top code's and the output common mode within 30.9 mV of it (``low_code_stage1_gain`` and ``low_code_stage1_common_mode``, ``signoff run signoff/zcd.toml`` at commit 9e0a071).
+
+The long loads cost headroom at the slow PMOS corners. The CMFB diode needs more VSG, so VP falls towards the CMFB tail node, and at sf, -40 C the reference device M9 keeps about 35 mV of VDS on the schematic, out of saturation, though the output common mode moves by only 2 mV (``tests/misses``, zcd-6.1).
 
 Operating point
 ---------------
@@ -200,7 +204,7 @@ The layout's bandwidth is a little above the schematic's, because neighbouring p
 
 The offset of 40 samples has a spread of its own of about 11 % (one over the square root of 80), and the seven corners draw the same 40 seeds, so they lie low or high together. A run of 300 samples on the schematic, ``signoff sim signoff/zcd.toml stage_offset --schematic --samples 300`` at commit 19461ff, gives 4.37 mV at tt (4.27 to 4.50 mV over the seven corners), 8 % under the hand figure.
 
-The cell as committed now is the sizer's present stage 1, redrawn at commit 7c899fb with six 5 x 0.15 um pair fingers a side and a tail of four 1 x 2 um fingers on the 252 nA bias line. ``signoff run signoff/zcd.toml`` at commit 7c899fb on eight cores gives its ``stage1_alone`` rows below, on the extracted netlist and the same benches. The tail VDS is ``tail_vds_mv`` of the ``stage_ac`` log. In this run slow_fast runs the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow runs ``sf`` (design review R29). The run at commit 19461ff above ran them the other way round.
+The cell as committed now is the sizer's present stage 1, drawn by the generator of commit 0f57e48 with four 5 x 0.15 um pair fingers a side, a tail of four 1 x 2 um fingers on the 252 nA bias line, and 1 x 4 um loads. The loads are folded into four rows, each a dummy, one finger of each load and a dummy, in an A B B A order about the pair's axis, and the sense devices stand beside the pair's ring, level with the output buses. ``signoff run signoff/zcd.toml`` at commit 9e0a071 on eight cores gives its ``stage1_alone`` rows below, on the extracted netlist and the same benches. The tail VDS is ``tail_vds_mv`` of the ``stage_ac`` log. In this run slow_fast runs the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow runs ``sf`` (design review R29). The run at commit 19461ff above ran them the other way round.
 
 .. list-table::
    :header-rows: 1
@@ -210,32 +214,32 @@ The cell as committed now is the sizer's present stage 1, redrawn at commit 7c89
      - offset sigma, 40 samples (mV)
      - tail VDS (mV)
    * - tt
-     - 4.569
-     - 6.00
-     - 230.2
+     - 4.612
+     - 5.38
+     - 216.8
    * - slow_cold
-     - 4.448
-     - 5.90
-     - 120.6
+     - 4.388
+     - 5.45
+     - 110.5
    * - slow_hot
-     - 3.710
-     - 6.31
-     - 250.2
+     - 3.667
+     - 5.38
+     - 234.5
    * - fast_cold
-     - 6.180
-     - 5.75
-     - 205.2
+     - 6.375
+     - 5.39
+     - 194.4
    * - fast_hot
-     - 5.085
-     - 6.21
-     - 333.7
+     - 5.227
+     - 5.34
+     - 317.0
    * - slow_fast
-     - 4.060
-     - 5.86
-     - 183.3
+     - 4.192
+     - 5.38
+     - 169.7
    * - fast_slow
-     - 5.222
-     - 6.14
-     - 277.2
+     - 5.130
+     - 5.38
+     - 263.8
 
-Both rows are met at every corner. The least bandwidth is 3.710 MHz at slow_hot against 3.5 MHz, 6 % to spare, and the greatest offset sigma 6.31 mV at slow_hot against 8 mV. The LEF outline is 16.62 by 16.35 um (271.7 um2), and signoff gives the cell 277.93 um2 (``zcd_stage1.area_um2``). The extracted netlist carries 40.1 fF of wiring in all, of which 3.7 fF sits on OUTP and 3.8 fF on OUTN, each counting the 0.89 fF between them. The same command at commit 98d3504, on the stage 1 drawn from the sizer's choice of that commit (four 7 x 0.15 um pair fingers a side), gave 3.925 to 9.37 MHz and 5.62 to 6.22 mV. The predictor's figures beside the present run are in ``doc/sizing.rst``, section Stage 1 as drawn.
+Both rows are met at every corner. The least bandwidth is 3.667 MHz at slow_hot against 3.5 MHz, 4.8 % to spare, and the greatest offset sigma 5.45 mV at slow_cold against 8 mV. The LEF outline is 18.38 by 18.19 um (334.2 um2), and signoff gives the cell 336.54 um2 (``zcd_stage1.area_um2``). The extracted netlist carries 55.0 fF of wiring in all, of which 3.98 fF sits on OUTP and 4.14 fF on OUTN, each counting the 0.92 fF between them. Stage 1 drawn before with 1 x 1 um loads and six pair fingers a side (commit 7c899fb, the same command) gave 3.710 to 6.180 MHz, 3.710 at slow_hot, and 5.75 to 6.31 mV: the longer loads leave the bandwidth within 3.3 % of the earlier cell's at every corner, and the offset is lower with the smaller pair and the longer loads. The predictor's figures beside the present run are in ``doc/sizing.rst``, section Stage 1 as drawn.
