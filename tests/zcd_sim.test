@@ -196,6 +196,20 @@ test zcd_sim-6.1 {the low-code ratio within 10 % of a simulation on the drawn DA
     expr {abs($predicted / $measured - 1) < 0.1}
 } -result 1
 
+# the CMFB reference device's VDS, which the predictor prints but does not
+# look up in the tables, against the schematic at tt
+test zcd_sim-6.2 {the CMFB reference device's VDS within 5 % of the schematic at tt} -body {
+    set corner {process tt temp 27 vdd 1.0}
+    set deck [::bitsiz::ngspice::deck [text_of [file join $cases zcd cmfb_ref.sp]] -corner $corner \
+        -include [list [file join $netlists zcd_stage1.spice]]]
+    set measured [dict get [::bitsiz::ngspice::require [::bitsiz::ngspice::run [file join $scratch cmfb_ref] \
+        $deck] {ref_vds_mv} "cmfb_ref.sp"] ref_vds_mv]
+    set point [::bitsiz::zcd::stage_point $sizes zcd_stage1 $corner -reference $::bitsiz::zcd::bench_reference]
+    set predicted [expr {([dict get $point vp] - [dict get $point vctail]) * 1e3}]
+    puts [format "stage 1's CMFB reference VDS at tt: %.1f mV predicted, %.1f mV simulated" $predicted $measured]
+    expr {abs($predicted / $measured - 1) < 0.05}
+} -result 1
+
 # inputs
 test zcd_sim-4.1 {a missing fit fails and names the file} -body {
     fails_naming {::bitsiz::zcd::predict $sizes $request -fit [file join $scratch none.tcl]} \
