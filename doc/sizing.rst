@@ -97,7 +97,7 @@ Each output carries its stage's own drains (pair and load drains, and the gate o
      - 0.19
      - -1.32
 
-The predictor takes their mean, -0.45 fF a node (``layout_f``). Stage 1's predicted bandwidth is therefore fitted to these runs, not checked against them. Stage 1 as redrawn from the sizer's present choice measures 4.3 to 4.9 fF a node above the prediction in signoff's runs at commit 7c899fb (Stage 1 as drawn), a net adder of 3.8 to 4.4 fF a node on the definition above, so the first drawing's adder does not carry over to it. Stages 2 and 3 will be drawn by the same generator, but a pair of one finger a side shares no diffusion, so for such a pair the adder is likely nearer the wiring alone, about 3.4 fF. The block's ac bench will show it.
+The predictor takes their mean, -0.45 fF a node (``layout_f``). Stage 1's predicted bandwidth is therefore fitted to these runs, not checked against them. Stage 1 as drawn from the sizer's present choice, with its 4 um loads in four rows, measures 5.4 to 5.8 fF a node above the prediction in signoff's runs at commit 9e0a071 (Stage 1 as drawn), a net adder of 5.0 to 5.3 fF a node on the definition above, and the drawing before it, at commit 7c899fb, 4.3 to 4.9 fF, so the first drawing's adder does not carry over. Stages 2 and 3 will be drawn by the same generator, but a pair of one finger a side shares no diffusion, so for such a pair the adder is likely nearer the wiring alone, about 3.4 fF. The block's ac bench will show it.
 
 The next pair's input is Cgs + Cgb, and Cgd with the next stage's gain across it. That gain is not the DC gain at the frequencies that matter. A stage 2 whose own pole lies near stage 1's bandwidth presents less Miller capacitance than (1 + AV) Cgd, and a conductance beside it. So each side's load is taken as an admittance, j w (Cgs + Cgb) + j w Cgd (1 + AV / (1 + j f / f2)), with f2 the next stage's own bandwidth, and a stage's bandwidth is the frequency where its differential response falls by 3 dB. The chain is evaluated from stage 3 back to stage 1, so that each stage's load knows the next stage's gain and pole.
 
@@ -161,7 +161,7 @@ Stage 1 as first drawn (a 7 x 0.18 um pair of four fingers a side), with 630 nA 
 Area
 ----
 
-A device's footprint is its fingers times (W + 0.58 um) by (L + 0.58 um), the 0.58 um being the 0.29 um of diffusion on each side of a gate. A stage's area is its footprint times a packing factor, the drawn stages' area over the footprints of the sizes they were drawn from, so that common centroid, dummies and guard ring carry over to every stage. Stage 1 as first drawn (commit ac0d0fc) took 241.9 um2 against 95.0 um2 of footprint, a factor of 2.547. ``bitsiz predict`` calibrates the factor on the committed stage 1 and its sizes; ``bitsiz size`` keeps the first drawing's factor, 2.5466, so that its output never feeds back into its input. Stage 1 as redrawn at commit 7c899fb from the sizer's present choice takes 271.7 um2 in its LEF against 98.6 um2 of footprint, a factor of 2.76 (The chosen sizes). The latch and the DAC keep their own designs, so their drawn areas are taken from their committed LEFs in ``designs/zcd/``, on which the sizer's files depend in ``make``. At commit 7c899fb these are 162.7 um2 for the latch and 1094.0 um2 (44.93 by 24.35 um) for the DAC with its 25-unit reference. The top level's routing and ring are an allowance of 400 um2 until the top cell is drawn. Stages 2 and 3 of a smaller footprint carry relatively more ring and dummies than stage 1, so their estimate is likely low.
+A device's footprint is its fingers times (W + 0.58 um) by (L + 0.58 um), the 0.58 um being the 0.29 um of diffusion on each side of a gate. A stage's area is its footprint times a packing factor, the drawn stages' area over the footprints of the sizes they were drawn from, so that common centroid, dummies and guard ring carry over to every stage. Stage 1 as first drawn (commit ac0d0fc) took 241.9 um2 against 95.0 um2 of footprint, a factor of 2.547. ``bitsiz predict`` calibrates the factor on the committed stage 1 and its sizes; ``bitsiz size`` keeps the first drawing's factor, 2.5466, so that its output never feeds back into its input. Stage 1 as drawn from the sizer's present choice takes 334.2 um2 in its LEF against 124.9 um2 of footprint, a factor of 2.68 (The chosen sizes, commit 9e0a071). The latch and the DAC keep their own designs, so their drawn areas are taken from their committed LEFs in ``designs/zcd/``, on which the sizer's files depend in ``make``. At commit 9e0a071 these are 163.3 um2 for the latch with its leakage replica and 1094.0 um2 (44.93 by 24.35 um) for the DAC with its 25-unit reference. The top level's routing and ring are an allowance of 400 um2 until the top cell is drawn. Stages 2 and 3 of a smaller footprint carry relatively more ring and dummies than stage 1, so their estimate is likely low.
 
 Constraints
 -----------
