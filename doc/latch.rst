@@ -307,7 +307,7 @@ Measured after extraction
 
 Every fire and reset row is met at every corner. ``latch_current`` is met with 0.137 uA at worst (fast_hot) against 0.2 uA, and ``latch_reset_current`` with 105.4 nA at worst (fast_hot) against 200 nA. OUT stays under 7e-6 of the supply before the crossing and under 2e-5 in reset, and ends within 4e-6 of the rail after the crossing and after release. In reset with INP 0.25 V above INN the latch draws between 49 nA (slow_cold) and 105 nA (fast_hot). The slopes come from stage 1 as now drawn, whose gain cubed is 6 to 13 dB above that of the stage 1 behind the run of commit 98d3504, so the slow ends lie higher and the delays there are shorter than that run's (169.8 ns at 0.481 V/us at tt), and the two runs cannot be compared slope for slope. The fit compares the latch before and after the replica at the same slopes (Speed, and Fit).
 
-The low-code rows are met on the extracted cells in the same run: at codes 1 to 4, at fs and ff at 85 C, 0.95 and 1.05 V, OUT stays under 5.1e-5 of the supply for the 500 us with INP below INN, and then fires within 0.25 to 0.74 us (``fire_us``, read with the bench's 500 ns step cap), and in the 80 mismatch samples at fs, 85 C, 1.05 V it stays under 4.4e-5 and fires in every one. On the latch before the replica (``signoff run signoff/zcd.toml --only spec`` at commit 45e43e6, which added these benches to the cells of commit 524c8bb) OUT rose with INP below INN at codes 1 to 3 at every one of those corners and supplies but ff, 85 C, and in 52 of the 80 mismatch samples.
+The low-code rows are met on the extracted cells in the same run: at codes 1 to 4, at fs and ff at 85 C, 0.95 and 1.05 V, OUT stays under 5.1e-5 of the supply for the 500 us with INP below INN, and then fires within 0.25 to 0.74 us (``fire_us``, read with the bench's 500 ns step cap), and in the 80 mismatch samples at fs, 85 C, 1.05 V it stays under 4.4e-5 and fires in every one. The same bench at the seven sign-off corners, each at its own temperature and supply, holds OUT under 7.9e-6 of the supply and fires at codes 1 to 4 (``signoff sim`` on the cells of commit 47b3f81, with a configuration not committed that gives the row every corner). On the latch before the replica (``signoff run signoff/zcd.toml --only spec`` at commit 45e43e6, which added these benches to the cells of commit 524c8bb) OUT rose with INP below INN at codes 1 to 3 at every one of those corners and supplies but ff, 85 C, and in 52 of the 80 mismatch samples.
 
 In this run slow_fast runs the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow runs ``sf`` (``signoff/zcd.limits.toml``, finding R29 of ``doc/design_review.rst``). The run of commit 05b9996 on the first bias line ran them the other way round, so its figures for those two corners cannot be compared with these.
 
