@@ -1,7 +1,7 @@
 The ZCD's bias current DAC
 ==========================
 
-The bias DAC (``zcd_bias``) sets the current of every tail in the ZCD and of the latch. It follows the thesis's binary-weighted PMOS current DAC ("Design and Optimization of Low-power Level-crossing ADCs", section 4.3.2). IREF, 100 nA sunk from the block, flows through a PMOS diode of 25 units. Six branches of 1, 2, 4, 8, 16 and 32 such units mirror it, each switched by one bit of B0..B5, into an NMOS diode whose gate is the bias line BIAS. A unit carries IREF/25, 4 nA, so the top code puts 252 nA into the diode, and code 0 leaves every tail off. The NMOS diode is one finger of 1 x 2 um, the unit of every stage tail and CMFB tail, so a tail of N fingers mirrors the diode N times. The sizes in ``sizes/zcd_bias.tcl`` follow from the calculation below.
+The bias DAC (``zcd_bias``) sets the current of every tail in the ZCD and of the latch. It follows the thesis's binary-weighted PMOS current DAC ("Design and Optimization of Low-power Level-crossing ADCs", section 4.3.2). IREF, 100 nA sunk from the block, flows through a PMOS diode of 25 units. Six branches of 1, 2, 4, 8, 16 and 32 such units mirror it, each switched by one bit of B0..B5, into an NMOS diode whose gate is the bias line BIAS. A unit carries IREF/25, 4 nA, so the top code puts 252 nA into the diode. Code 0 leaves every tail off, and the latch must be reset before OUT is used again. The NMOS diode is one finger of 1 x 2 um, the unit of every stage tail and CMFB tail, so a tail of N fingers mirrors the diode N times. The sizes in ``sizes/zcd_bias.tcl`` follow from the calculation below.
 
 The first design had a reference of ten units and a diode of two 1 x 1 um units, and put 630 nA into it at the top code. That current is drawn from the supply beside the stages, and the block's current row could not afford it once stages 2 and 3 carry the current that their bandwidth needs. The full scale is now one tail finger's current, a quarter of a four-finger tail. IREF is the request's (``bias.iref_na``), so the reference side grew from 10 to 25 units to give the smaller unit.
 

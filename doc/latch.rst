@@ -20,7 +20,7 @@ Ports
      - stage 3's outputs, about VCM (0.65 V)
    * - RST
      - in
-     - reset, active high, 1.0 V logic
+     - reset, active high, 1.0 V logic; assert after power-up and after any time at bias code 0, before OUT is used
    * - OUT
      - out
      - high from the crossing until RST
@@ -109,7 +109,7 @@ Circuit
 
 Every device is LVT but the hold device M14. M1, M2 and the mirror form a five-transistor amplifier whose output X sits near VDD while INP is below INN. X drives the gate of the sense device M10, which feeds the set node Y against the limit stack, a current sink from the bias line. While INP is below INN, M10 is off and the limit stack holds Y low. When INP passes INN, X falls, M10 outruns the limit stack and Y rises. The NOR pair is a set-reset latch with reset winning: Y sets Q, RST clears it. Once Q is high, EN falls: the tail switch M8 opens, the limit stack loses its path to ground through M8, and the hold device M14 pulls Y to VDD, so the latch keeps its decision with no bias current. OUT is EN inverted, so the latch's own nodes do not carry the output load.
 
-While RST is high, Q is held low, so EN is high and the tail runs. The sense switch M9 is open, so M10 cannot pull Y up, and the clear device M15 holds Y low. With INP above INN during reset the supply current is the tail's alone: no device pulls against another. When RST falls with INP still above INN, M9 closes onto an X that is already low, and OUT rises without waiting for a new crossing (finding S2): after extraction 16.8 ns after RST falls at tt and 31.3 ns at slow_cold, the slowest corner (``release_ns`` of ``latch_reset``, in the run of commit 9e0a071 under Measured after extraction).
+While RST is high, Q is held low, so EN is high and the tail runs. The sense switch M9 is open, so M10 cannot pull Y up, and the clear device M15 holds Y low. With INP above INN during reset the supply current is the tail's alone: no device pulls against another. When RST falls with INP still above INN, M9 closes onto an X that is already low, and OUT rises without waiting for a new crossing (finding S2): after extraction 16.8 ns after RST falls at tt and 31.3 ns at slow_cold, the slowest corner (``release_ns`` of ``latch_reset``, in the run of commit 9e0a071 under Measured after extraction), with INP 0.25 V above INN driven from ideal sources (``latch_reset``); a resistive source such as stage 3's outputs, or a smaller overdrive, makes the release slower.
 
 At the low codes the latch's currents fall to the scale of its PMOS devices' leakage at 85 C with a fast PMOS. M28 is an LVT PMOS of the sense device's size whose gate sits at its source, so it passes only that leakage, into the diode M29. The mirrors of that diode take twice the leakage from Y through M30 and five times it, in a finger five times as wide, from the tail node through M31, both through the enable switch, so they stop with the tail when the latch fires. The sink on Y holds the set node against the sense device's own leakage, and the sink on the tail gives the input pair enough current to move X against the mirror's. Both follow the leakage over process and temperature and vanish at the cold corners, where the top code's behaviour is that of the latch without them. The hold device is a switch, and being ``pfet_01v8`` it leaks nothing.
 

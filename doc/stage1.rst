@@ -105,7 +105,7 @@ and 16.9 / (0.645 + 0.228) = 19.4, or 25.7 dB, at ss, -40 C. Three stages of thi
 Load and bandwidth
 ------------------
 
-Each output is loaded by the input capacitance of one side of stage 2's pair. Stage 2's pair is taken as a quarter of stage 1's (7 um in all, L of 0.18 um), since its offset is divided by stage 1's gain and it needs no large area. From stage 1's own pair at tt, Cgs plus Cgb is 16.5 fF, so a quarter is 4.1 fF. Cgd is 0.20 fF, so a quarter is 0.05 fF, and Miller multiplication by stage 2's gain (about 17) adds 0.9 fF. The load is therefore 5.0 fF a side, and the benches place 5 fF on each output.
+Each output is loaded by the input capacitance of one side of stage 2's pair. Stage 2's pair is taken as a quarter of stage 1's (7 um in all, L of 0.18 um), since its offset is divided by stage 1's gain and it needs no large area. From stage 1's own pair at tt, Cgs plus Cgb is 16.5 fF, so a quarter is 4.1 fF. Cgd is 0.20 fF, so a quarter is 0.05 fF, and Miller multiplication by stage 2's gain (about 17) adds 0.9 fF. The load is therefore 5.0 fF a side, and the benches place 5 fF on each output. That basis was derived for a stage 2 of a quarter of stage 1's pair. Loaded by stage 2 as committed, stage 1 misses the 3.5 MHz row (predicted 0.46 to 0.75 MHz, ``signoff/pending``).
 
 The stage's own capacitance at each output, C_self, comes from the unloaded run: its -3 dB frequency of 5.92 MHz with 0.862 uS of output conductance gives C_self = 0.862 uS / (2 pi x 5.92 MHz) = 23.2 fF. Most of it is the drain junction of the 28 um wide pair. With the load,
 
@@ -176,7 +176,7 @@ The figures below are signoff's, from ``signoff run signoff/zcd.toml`` at commit
      - 170.4
      - 3.64
 
-Both rows of the cell are met at every corner: the least bandwidth is 4.38 MHz at slow_hot against 3.5 MHz, and the greatest offset sigma 3.86 mV against 8 mV. The slow_cold tail VDS is 117.6 mV in signoff's corner and 114 mV in ``doc/stage1/ss_cold.sp``, which loads the plain ss models.
+Both of the cell's own rows, with 5 fF on each output, are met at every corner: the least bandwidth is 4.38 MHz at slow_hot against 3.5 MHz, and the greatest offset sigma 3.86 mV against 8 mV. The slow_cold tail VDS is 117.6 mV in signoff's corner and 114 mV in ``doc/stage1/ss_cold.sp``, which loads the plain ss models.
 
 Hand calculation against measurement, at tt:
 
@@ -242,4 +242,4 @@ The cell as committed now is the sizer's present stage 1, drawn by the generator
      - 5.38
      - 263.8
 
-Both rows are met at every corner. The least bandwidth is 3.667 MHz at slow_hot against 3.5 MHz, 4.8 % to spare, and the greatest offset sigma 5.45 mV at slow_cold against 8 mV. The LEF outline is 18.38 by 18.19 um (334.2 um2), and signoff gives the cell 336.54 um2 (``zcd_stage1.area_um2``). The extracted netlist carries 55.0 fF of wiring in all, of which 3.98 fF sits on OUTP and 4.14 fF on OUTN, each counting the 0.92 fF between them. Stage 1 drawn before with 1 x 1 um loads and six pair fingers a side (commit 7c899fb, the same command) gave 3.710 to 6.180 MHz, 3.710 at slow_hot, and 5.75 to 6.31 mV: the longer loads leave the bandwidth within 3.3 % of the earlier cell's at every corner, and the offset is lower with the smaller pair and the longer loads. The predictor's figures beside the present run are in ``doc/sizing.rst``, section Stage 1 as drawn.
+Both of the cell's own rows, with 5 fF on each output, are met at every corner. The least bandwidth is 3.667 MHz at slow_hot against 3.5 MHz, 4.8 % to spare, and the greatest offset sigma 5.45 mV at slow_cold against 8 mV. The LEF outline is 18.38 by 18.19 um (334.2 um2), and signoff gives the cell 336.54 um2 (``zcd_stage1.area_um2``). The extracted netlist carries 55.0 fF of wiring in all, of which 3.98 fF sits on OUTP and 4.14 fF on OUTN, each counting the 0.92 fF between them. Stage 1 drawn before with 1 x 1 um loads and six pair fingers a side (commit 7c899fb, the same command) gave 3.710 to 6.180 MHz, 3.710 at slow_hot, and 5.75 to 6.31 mV: the longer loads leave the bandwidth within 3.3 % of the earlier cell's at every corner, and the offset is lower with the smaller pair and the longer loads. The predictor's figures beside the present run are in ``doc/sizing.rst``, section Stage 1 as drawn.
