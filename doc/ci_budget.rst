@@ -148,7 +148,7 @@ The whole of CI was timed at commit fa4885c, on a fresh clone with the shared fo
 Run with the low-code benches
 -----------------------------
 
-The low-code repair adds two benches on the drawn DAC. ``low_code_latch`` runs a 523 us transient, with a step cap of 500 ns, at codes 1 to 4 at four corner and supply pairs and 80 mismatch samples, 96 processes of about 2.5 CPU-seconds each on the extracted cells (8.3 s with a 100 ns cap, which gave the same rows); ``low_code_stage`` runs two operating points and two AC sweeps at 16 points. The tests add zcd_sim-6.1 and 6.2, one operating point each, and the stand-in cases of ``tests/benches.test``. The latch fit now takes 145 s on two cores, and the sizer's search made 354 quick screens, 42 screens and 2 full evaluations in 91.7 s.
+The low-code repair adds two benches on the drawn DAC. ``low_code_latch`` runs a 523 us transient, with a step cap of 500 ns, at codes 1 to 4 at four corner and supply pairs and 80 mismatch samples, 96 processes of about 2.5 CPU-seconds each on the extracted cells (8.3 s with a 100 ns cap, which gave the same verdicts, in one ``signoff sim`` of 22 runs each way while the bench was written); ``low_code_stage`` runs two operating points and two AC sweeps at 16 points. The tests add zcd_sim-6.1 and 6.2, one operating point each, and the stand-in cases of ``tests/benches.test``. The latch fit now takes 145 s on two cores, and the sizer's search made 354 quick screens, 42 screens and 2 full evaluations in 91.7 s.
 
 The whole of CI was timed at commit 8a11497, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 1117 s wall (``ci time`` 1117 s) and 1834 CPU-seconds (1767 user and 67 system) on two cores, and exited 0. The tables took 108 s and signoff's zcd spec check 419 s (the lines that each prints), and the largest resident set was 2.6 GB. The machine ran other simulations on its other six cores beside it. Against the run of commit fa4885c the wall time fell by 616 s and the CPU time by 887 s: the tables, the fit and the search took 280 s less, and the zcd spec check 127 s less.
 

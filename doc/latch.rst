@@ -216,7 +216,7 @@ Every current of the latch follows the bias line, so at code 1 it is a sixty-thi
    * - tail sink M31
      - 20.4
 
-Without the replica's sinks the sense and hold devices put 5.9 nA into Y against the limit stack's 1.40 nA, so the latch fires with INP below INN, and X cannot move, because the mirror passes more than the whole tail. With them Y is held by 6.45 nA against the sense device's 2.93 nA, and the pair steers 21.9 nA against the mirror's 5.23 nA. The sink on Y was first one finger. It held the nominal latch, but with mismatch 4 of 160 samples of the extracted cell fired early at code 1 (``signoff sim signoff/zcd.toml low_code_latch --corner slow_fast --at temp=85 --at vdd=0.95,1.05 --at code=1,2,3,4`` at commit 345d4be), and 2 of 100 samples of the schematic at code 1, 1.05 V, so it has two, which held all 100. A longer sense device would leak less but could not outrun the limit stack at sf, -40 C. At fs, 85 C the tail sink adds about 20 nA to the tail at the top code too, which raises the mirror diode's VSG above the margin named above.
+Without the replica's sinks the sense and hold devices put 5.9 nA into Y against the limit stack's 1.40 nA, so the latch fires with INP below INN, and X cannot move, because the mirror passes more than the whole tail. With them Y is held by 6.45 nA against the sense device's 2.93 nA, and the pair steers 21.9 nA against the mirror's 5.23 nA. The sink on Y was first one finger. It held the nominal latch, but with mismatch 4 of 160 samples of the extracted cell fired early at code 1 (``signoff sim signoff/zcd.toml low_code_latch --corner slow_fast --at temp=85 --at vdd=0.95,1.05 --at code=1,2,3,4`` at commit 345d4be), and 2 of 100 samples of the schematic at code 1, 1.05 V, so it has two, which held all 100 (``signoff sim ... --schematic --samples 100`` of ``low_code_latch`` with a configuration not committed that gave the rows 100 samples). A longer sense device would leak less, but in trials on the schematic a sense device 5 um long with no sinks could not outrun the limit stack at sf, -40 C with 10 mV of input, and the fit failed there. At fs, 85 C the tail sink adds about 20 nA to the tail at the top code too, which raises the mirror diode's VSG above the margin named above.
 
 Current
 -------

@@ -208,7 +208,7 @@ Each constraint is a check of the prediction, with a margin inside the request's
      - at most ``area_um2``
      - 250 um2
 
-The low-code row follows finding R26. At code 1 the DAC puts one unit, IREF/25, into the bias diode, and a stage's tail mirrors it finger for finger, so each load finger's share is a sixty-third of its top-code current. The ratio is a load finger's current from the tables at VGS of zero, with its output at VCM, over that share. At 1 the loads pass the tail's whole current with VP at VDD, and the CMFB has lost the outputs. Loads 1 um long give 4.6 at fs, 85 C, 2 um 1.06 and 4 um 0.47, so only 4 um loads pass, in every stage. Each stage is a row of its own, so that a search sees each stage it mends, and the rank counts a hundredth of the ratio as a unit of shortfall, because no figure at the top code makes up for a detector that fails at the low codes. zcd_sim-6.1 holds the ratio of stage 1's loads to a simulation of the drawn DAC at code 1 at fs, 85 C (0.475 predicted, 0.471 simulated at commit 9e0a071). With 4 um loads the CMFB reference device's VDS falls to about 22 mV at sf, -40 C in the prediction; its table point is no longer looked up, because no figure used it and it lay under the tables' least VDS, and the predictor prints the VDS as ``cmfb_ref_vds_mv`` instead (zcd-6.1, a listed miss).
+The low-code row follows finding R26. At code 1 the DAC puts one unit, IREF/25, into the bias diode, and a stage's tail mirrors it finger for finger, so each load finger's share is a sixty-third of its top-code current. The ratio is a load finger's current from the tables at VGS of zero, with its output at VCM, over that share. At 1 the loads pass the tail's whole current with VP at VDD, and the CMFB has lost the outputs. Stage 1's loads 1 um long give 4.60 at fs, 85 C, 1.0 V, 1.5 um 2.70, 2 um 1.06 and 4 um 0.475 (``tclsh doc/sizing/low_code_lengths.tcl`` after ``make tables``, at the commit that adds it), so only 4 um loads pass, and since every load finger carries the same share in every stage, in every stage. Each stage is a row of its own, so that a search sees each stage it mends, and the rank counts a hundredth of the ratio as a unit of shortfall, because no figure at the top code makes up for a detector that fails at the low codes. zcd_sim-6.1 holds the ratio of stage 1's loads to a simulation of the drawn DAC at code 1 at fs, 85 C (0.475 predicted, 0.471 simulated at commit 9e0a071). With 4 um loads the CMFB reference device's VDS falls to about 22 mV at sf, -40 C in the prediction; its table point is no longer looked up, because no figure used it and it lay under the tables' least VDS, and the predictor prints the VDS as ``cmfb_ref_vds_mv`` instead (zcd-6.1, a listed miss).
 
 ``tests/zcd.test`` holds every check just inside and just past its limit with the margins at zero (zcd-1.1 to 1.7 and zcd-1.10), picks the worst of unequal corners in both orders (zcd-2.1 to 2.6 and zcd-2.8) and keeps a crossing apart (zcd-2.7).
 
@@ -390,7 +390,7 @@ The search
 
 Stage 1 is drawn, so its ranges are those that ``layout/zcd_stage1.tcl`` draws clean in DRC and LVS: tails of 4 or 8 fingers, pair fingers of 5 or 7 um at 0.15 to 0.5 um, loads of 1, 1.5, 2 or 4 um (``drawn`` in ``lib/bitsiz/size.tcl``). Outside them the generator refuses (two or six load fingers a side, a 1 um pair finger, 0.35 um loads) or shorts nets (a 2 um pair), as its runs on each shape showed. The generator of commit 0f57e48 folds loads that would make the load rows wider than the pair's ring into four rows; it was run clean on ten shapes, among them the chosen stage 1, the stage 1 drawn before, a 7 um pair with 4 um loads, and tails of eight fingers with eight 4 um load fingers. The generator was mended in this step for two shapes that the chosen stage 1 needs: a tail row longer than the load rows, whose VP riser then lies past the load rows' VP bar, and a ring side that falls short of its wall by less than the tap spacing. Stages 2 and 3 are not drawn yet, so their ranges are the tables', and their generator (``layout/zcd_stage.tcl``) has to draw what the sizer chose, or narrow the ranges as stage 1's are.
 
-The rest follows. Both tails are fingers of the bias diode's own unit (``stage_devices CHOICE UNIT``), so each mirrors the diode finger for finger. The CMFB tail is a quarter of the tail's fingers, rounded down and at least one finger (finding R21). Each load finger carries the CMFB diode's current, so a load has as many 1 um fingers as the tail has CMFB tails, which is how the load's W follows from its current density. The CMFB's sense and reference devices keep stage 1's 1 x 0.5 um. The latch and the DAC keep their own sizes. The search starts from the present chain, stage 1 as first drawn in the search's variables, whose tail is now four fingers of the diode's unit, with its loads 4 um long, as the low-code row needs (``{tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 4}``). With the first drawing's 1.5 um loads the start failed the low-code row in all three stages, and the search, whose moves change one variable at a time, settled on a stage 1 of eight tail fingers with 2 um loads, which passes the row by the doubled share of each load finger at 5.76 uA, past the current limit; from the start with 4 um loads it finds the choice below.
+The rest follows. Both tails are fingers of the bias diode's own unit (``stage_devices CHOICE UNIT``), so each mirrors the diode finger for finger. The CMFB tail is a quarter of the tail's fingers, rounded down and at least one finger (finding R21). Each load finger carries the CMFB diode's current, so a load has as many 1 um fingers as the tail has CMFB tails, which is how the load's W follows from its current density. The CMFB's sense and reference devices keep stage 1's 1 x 0.5 um. The latch and the DAC keep their own sizes. The search starts from the present chain, stage 1 as first drawn in the search's variables, whose tail is now four fingers of the diode's unit, with its loads 4 um long, as the low-code row needs (``{tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 4}``). With the first drawing's 1.5 um loads the start failed the low-code row in all three stages, and the search, whose moves change one variable at a time, settled on a stage 1 of eight tail fingers with 2 um loads (``make size`` on the tree of commit 3f04f88 with the low-code row added, not committed in that state), which passes the row by the doubled share of each load finger at 5.76 uA, past the current limit; from the start with 4 um loads it finds the choice below.
 
 Candidates are ranked by what they miss, in four parts and then by area. The first part is the circuit's own constraints at the 15 table corners: gain, current, offset, headroom, the low-code rows, area, and stage 1's own bandwidth row into its bench's 5 fF (``stage1_alone_bandwidth``, which the stage 1 cell must keep after the sizer changes it). The second is the chain's bandwidth, the third the dispersion, and the last the two crossings. Each part is the sum over its constraints of what the worst corner misses, counted in units of 1 dB, 0.1 MHz, 2 ns, 0.1 uA, 0.2 mV, 5 mV, 0.01 of the low-code ratio and 50 um2. A candidate that meets every constraint at every table corner has nothing in the first three parts, so among those the crossings and then the least area decide, as the plan asks. A candidate that cannot be evaluated, with a device off the tables' grid, a node that does not settle or a latch slope outside the fit, ranks after all others. tests/size.test holds the ranking with unequal candidates in both orders (size-3.1 to 3.7) and each part of the shortfall just inside and just past its bound (size-4.1 to 4.7).
 
