@@ -394,6 +394,53 @@ test benches-11.5 {low_code_latch without the latch prints no figure} -body {
     lmap name {early_frac fire_frac} {dict exists [lindex $result 1] $name}
 } -result {0 0}
 
+# The overdrive bench steps the input 10 ns after the start and reads the
+# output common mode's swing over the last 5 us of 20. The stand-in's gain is
+# 1 with a pole near 60 MHz, so a 1 MHz ring reaches the outputs whole.
+set ringing [file join $cases standin_stage_ringing.spice]
+set ring {standin_gm 10u standin_rout 100k standin_cself 20f standin_onset 0.02 standin_ring 0
+    standin_ring_f 1meg standin_ring_stop 1 standin_dring 0}
+
+test benches-12.1 {overdrive reads no swing from a still stage, and its outputs in the input's sense} -body {
+    set result [run_bench overdrive [list $dac $ringing] [dict merge $units $ring {overdrive 0.05}]]
+    list [expr {[figure $result swing_mv] < 0.001}] [near [figure $result outp_v] 0.675 0.0005] \
+        [near [figure $result outn_v] 0.625 0.0005]
+} -result {1 1 1}
+
+# 0.6 and 0.45 mV peak put the peak-to-peak swing just past and just under the 1 mV row
+test benches-12.2 {overdrive reads a common-mode ring just past and just under 1 mV peak to peak} -body {
+    set past [run_bench overdrive [list $dac $ringing] [dict merge $units $ring {overdrive 0.05 standin_ring 0.6m}]]
+    set under [run_bench overdrive [list $dac $ringing] [dict merge $units $ring {overdrive 0.05 standin_ring 0.45m}]]
+    list [near [figure $past swing_mv] 1.2 0.02] [near [figure $under swing_mv] 0.9 0.02]
+} -result {1 1}
+
+test benches-12.3 {overdrive reads only the last 5 us} -body {
+    set early [run_bench overdrive [list $dac $ringing] [dict merge $units $ring \
+        {overdrive 0.05 standin_ring 10m standin_ring_stop 14u}]]
+    set late [run_bench overdrive [list $dac $ringing] [dict merge $units $ring \
+        {overdrive 0.05 standin_ring 10m standin_ring_stop 19u}]]
+    list [expr {[figure $early swing_mv] < 0.001}] [near [figure $late swing_mv] 20 0.5]
+} -result {1 1}
+
+test benches-12.4 {overdrive reads no swing from outputs that ring against each other} -body {
+    set result [run_bench overdrive [list $dac $ringing] [dict merge $units $ring {overdrive 0.05 standin_dring 50m}]]
+    expr {[figure $result swing_mv] < 0.001}
+} -result 1
+
+# a stand-in that rings only past 0.1 V of input difference
+test benches-12.5 {overdrive sets the held difference in both senses} -body {
+    lmap od {0.05 0.3 -0.3} {
+        set result [run_bench overdrive [list $dac $ringing] [dict merge $units $ring \
+            [list overdrive $od standin_onset 0.1 standin_ring 1m]]]
+        near [figure $result swing_mv] 2 0.05
+    }
+} -result {0 1 1}
+
+test benches-12.6 {overdrive without the stage prints no figure} -body {
+    set result [run_bench overdrive [list $dac] [dict merge $units {overdrive 0.05}]]
+    dict exists [lindex $result 1] swing_mv
+} -result 0
+
 # The stage and latch benches stand an ideal source and one diode in for the
 # bias DAC at its top code, so they must follow the DAC as drawn.
 proc text_of {path} {
