@@ -23,6 +23,9 @@ proc ::bitsiz::layout::zcd_stage1::check {devices} {
     if {[dict get $devices M6 fingers] != 1} {
         error "the diode M6 must have one finger"
     }
+    if {[dict get $devices C1 model] ne "cap_mim_m3_2" || [dict get $devices C1 fingers] != 1} {
+        error "the compensation C1 must be one cap_mim_m3_2"
+    }
 }
 
 proc ::bitsiz::layout::zcd_stage1::span {slots} {
@@ -447,6 +450,26 @@ proc ::bitsiz::layout::zcd_stage1::draw {devices} {
     strip_via [columns $diode_row VDD] $middle
     set finger [lindex $diode_row end]
     contact_via [expr {[dict get $finger x] + [dict get $finger geo reach]}] $middle
+
+    # the CMFB's compensation over the tail and the pair, in metal 4 and 5:
+    # its bottom plate on CTAIL through the left sense device's riser, its
+    # top plate on VP through VP's riser at the right
+    set comp [dict get $devices C1]
+    set left [lindex $ctail 0]
+    set x0 [expr {$left + $rule(via3) / 2 + $rule(mim_via3) + $rule(mim_m4)}]
+    set y0 $rule(mim_m4)
+    set x1 [expr {$x0 + [grid [dict get $comp w_um]]}]
+    set y1 [expr {$y0 + [grid [dict get $comp l_um]]}]
+    if {$x1 + $rule(mim_m4_space) + $rule(via4) / 2 > $vp_x || $y1 + $rule(mim_m4) > $ring_top} {
+        error "a compensation of [dict get $comp w_um] by [dict get $comp l_um] um does not fit over the pair"
+    }
+    lassign [mim $x0 $y0 [dict get $comp w_um] [dict get $comp l_um]] plate strap
+    set middle [expr {($y0 + $y1) / 2}]
+    lassign [stack_m4 $left $middle] - pad_y0 - pad_y1
+    paint_rect m4 [expr {$left - $rule(stack_m4) / 2}] $pad_y0 [lindex $plate 0] $pad_y1
+    stack_m5 $vp_x $middle
+    lassign $strap - strap_y0 strap_x1 strap_y1
+    paint_rect m5 $strap_x1 $strap_y0 [expr {$vp_x + $rule(m5_min) / 2}] $strap_y1
 
     set ports [dict create]
     dict for {net bus} $buses {

@@ -543,7 +543,7 @@ test benches-9.5 {every bench on the drawn DAC sinks the request's IREF} -body {
         }
     }
     list $read $wrong
-} -result {{low_code_latch low_code_stage} {}}
+} -result {{low_code_latch low_code_stage overdrive} {}}
 
 file delete -force $scratch
 cleanupTests

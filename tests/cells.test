@@ -80,7 +80,23 @@ test cells-3.1 {devices carry the netlist and the sizes} -body {
     set first [lindex $devices 0]
     list [llength $devices] [dict get $first name] [dict get $first d] [dict get $first g] \
         [dict get $first s] [dict get $first w_um] [dict get $first fingers]
-} -result {10 M1 OUTN INP TAIL 5 4}
+} -result {11 M1 OUTN INP TAIL 5 4}
+
+test cells-3.3 {a capacitor carries its two plates and its size} -body {
+    set comp [lindex [bitsiz::cells::devices zcd_stage1 $good] end]
+    list [dict get $comp name] [dict get $comp top] [dict get $comp bottom] [dict exists $comp d] \
+        [dict get $comp w_um] [dict get $comp l_um] [bitsiz::cells::capacitor $comp]
+} -result {C1 VP CTAIL 0 9.4 7.9 1}
+
+test cells-3.4 {a MIM plate at 1.38 um passes, and just under it fails in either side} -body {
+    list [lindex [outcome [with cmfb_comp w_um 1.38]] 0] [outcome [with cmfb_comp w_um 1.37]] \
+        [outcome [with cmfb_comp l_um 1.37]]
+} -result {0 {1 {zcd_stage1 cmfb_comp: a plate of 1.37 by 7.9 um is under the 1.38 um that holds a contact}} {1 {zcd_stage1 cmfb_comp: a plate of 9.4 by 1.37 um is under the 1.38 um that holds a contact}}}
+
+test cells-3.5 {a MIM capacitor takes the kit's area density on sides grown by its edge bias} -body {
+    set comp [lindex [bitsiz::cells::devices zcd_stage1 $good] end]
+    format %.2f [expr {[bitsiz::cells::mim_f $comp] * 1e15}]
+} -result 153.76
 
 test cells-3.2 {the bias DAC has 88 units of one size and switches that grow with the branch} -body {
     set sizes [bitsiz::cells::read_sizes [file join [file dirname $here] designs zcd sizes.tcl]]

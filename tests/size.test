@@ -213,7 +213,7 @@ test size-4.8 {every constraint of the predictor has a request key for a refusal
             crossing 0 value 1 bound 2 margin 0 unit u sense min what x slack -1]]]
         regexp -inline {^no candidate meets \S+ \(([^)]+)\)} [::bitsiz::size::refusal $evaluation]
     }
-} -result {{{no candidate meets gain (gain_db.min)} gain_db.min} {{no candidate meets bandwidth (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets stage1_alone (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets dispersion (dispersion_ns)} dispersion_ns} {{no candidate meets current (current_ua)} current_ua} {{no candidate meets offset (offset_sigma_mv)} offset_sigma_mv} {{no candidate meets headroom (vcm_v and supply_v.low)} {vcm_v and supply_v.low}} {{no candidate meets low_code (bias.bits)} bias.bits} {{no candidate meets area (area_um2)} area_um2}}
+} -result {{{no candidate meets gain (gain_db.min)} gain_db.min} {{no candidate meets bandwidth (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets stage1_alone (stage_bandwidth_mhz)} stage_bandwidth_mhz} {{no candidate meets dispersion (dispersion_ns)} dispersion_ns} {{no candidate meets current (current_ua)} current_ua} {{no candidate meets offset (offset_sigma_mv)} offset_sigma_mv} {{no candidate meets headroom (vcm_v and supply_v.low)} {vcm_v and supply_v.low}} {{no candidate meets low_code (bias.bits)} bias.bits} {{no candidate meets cm_margin (the stage's own CMFB)} {the stage's own CMFB}} {{no candidate meets area (area_um2)} area_um2}}
 
 test size-4.7 {every row met decides nothing} -body {
     ::bitsiz::size::deciding_row [list [row current 0.1] [row bandwidth -1.0 1]]

@@ -88,8 +88,10 @@ test xschem-1.4 {schematic places kit symbols by reference with the sizes} -body
     list [regexp -all -line {^C \{sky130_fd_pr/nfet_01v8_lvt\.sym\}} $text] \
         [regexp -all -line {^C \{sky130_fd_pr/pfet_01v8_lvt\.sym\}} $text] \
         [regexp -all -line {^C \{devices/lab_pin\.sym\}} $text] \
-        [regexp {\{name=M1\nL=0.18\nW=5\nnf=1\nmult=4\n} $text]
-} -result {7 3 40 1}
+        [regexp {\{name=M1\nL=0.18\nW=5\nnf=1\nmult=4\n} $text] \
+        [regexp -all -line {^C \{sky130_fd_pr/cap_mim_m3_2\.sym\}} $text] \
+        [regexp {\{name=C1\nL=7.9\nW=9.4\nMF=1\nmodel=cap_mim_m3_2\n} $text]
+} -result {7 3 42 1 1 1}
 
 test xschem-1.5 {symbol has one pin per port in port order} -body {
     set folder [empty_folder views-5]
@@ -137,7 +139,7 @@ test xschem-3.1 {netlist with an empty HOME matches the expected devices} -body 
         [expr {[subckt_line $netlist] eq [subckt_line $expected]}] \
         [dict size [spice_devices $netlist]] \
         [expr {[spice_devices $netlist] eq [spice_devices $expected]}]
-} -result {zcd_stage1.spice 1 10 1}
+} -result {zcd_stage1.spice 1 11 1}
 
 test xschem-3.2 {a symbol xschem cannot find is an error} -body {
     bitsiz::xschem::netlist [file join $cases missing_symbol.sch] [file join $scratch netlist-2]

@@ -83,6 +83,26 @@ test zcd-1.10 {a stage's low-code ratio just inside its limit is accepted, just 
     }
 } -result {accepted refused}
 
+test zcd-1.11 {stage 1's common-mode margin into its bench's load just inside its bound is accepted, just past it refused} -body {
+    lmap margin [list [expr {$::bitsiz::zcd::cm_margin_deg + 0.001}] [expr {$::bitsiz::zcd::cm_margin_deg - 0.001}]] {
+        verdict [with_figure {stage1_alone_cm_margin_deg} $margin] cm_margin
+    }
+} -result {accepted refused}
+
+test zcd-1.12 {the common-mode row names the stage of least margin, either order} -body {
+    lmap order {{31 32} {32 31}} {
+        lassign $order second third
+        set prediction [with_figure {stages zcd_stage2 cm_margin_deg} $second]
+        dict for {label figures} [dict get $prediction corners] {
+            if {![dict get $figures crossing]} {
+                dict set prediction corners $label stages zcd_stage3 cm_margin_deg $third
+            }
+        }
+        set row [row_of [::bitsiz::zcd::checks $prediction $request $zero cm_margin] cm_margin]
+        list [dict get $row what] [dict get $row value]
+    }
+} -result {{zcd_stage2 31} {zcd_stage3 31}}
+
 test zcd-1.8 {the margin moves the bound inward} -body {
     set margins $zero
     dict set margins gain_db 3
@@ -167,6 +187,82 @@ test zcd-2.10 {a prediction without table corners fails} -body {
     dict set prediction corners [dict filter [dict get $base corners] key {ff*}]
     fails_naming {::bitsiz::zcd::checks $prediction $request $zero} "no table corner"
 } -result fails
+
+# The common-mode loop. With no capacitance between its nodes it is three
+# poles in a row: T0 / ((1 + s/p1)(1 + s/p2)(1 + s/p3)), with T0 the
+# product of gm_load, g_ref and the drive over the three conductances.
+proc cm_poles {p1 p2 p3 t0} {
+    set g_o 1e-7
+    set g_p 1e-6
+    set g_t 1e-6
+    set g_ref 1e-6
+    set drive 2e-6
+    set gm_load [expr {$t0 * $g_o * $g_p * ($g_t + $g_ref) / ($g_ref * $drive)}]
+    set two_pi [expr {2 * acos(-1)}]
+    dict create g_o $g_o c_o [expr {$g_o / ($two_pi * $p1)}] c_op 0.0 c_ot 0.0 gm_load $gm_load \
+        g_p $g_p c_p [expr {$g_p / ($two_pi * $p2)}] g_ref $g_ref gds_ref 0.0 g_t $g_t \
+        c_t [expr {($g_t + $g_ref) / ($two_pi * $p3)}] c_comp 0.0 drive $drive
+}
+
+# the same loop's margin by bisection on the magnitude, as a second method
+proc poles_margin {p1 p2 p3 t0} {
+    set low 1.0
+    set high 1e9
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {$t0 / sqrt((1 + ($f / $p1) ** 2) * (1 + ($f / $p2) ** 2) * (1 + ($f / $p3) ** 2))}]
+        if {$magnitude > 1} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    expr {180 - (atan($f / $p1) + atan($f / $p2) + atan($f / $p3)) * 180 / acos(-1)}
+}
+
+test zcd-8.1 {the loop's margin matches three known poles within 0.3 degrees, and its gain at 1 kHz} -body {
+    lmap case {{1e4 1e6 1e9 100} {1e4 3e5 2e7 300} {2e5 4e6 5e6 30}} {
+        lassign $case p1 p2 p3 t0
+        set predicted [::bitsiz::zcd::cm_loop [cm_poles {*}$case]]
+        set low [expr {$t0 / sqrt((1 + (1e3 / $p1) ** 2) * (1 + (1e3 / $p2) ** 2) * (1 + (1e3 / $p3) ** 2))}]
+        list [expr {abs([dict get $predicted margin_deg] - [poles_margin {*}$case]) < 0.3}] \
+            [expr {abs([dict get $predicted dc_gain] / $low - 1) < 1e-6}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test zcd-8.2 {a capacitor from VP to the CMFB tail node adds margin} -body {
+    set network [cm_poles 1e4 3e5 2e7 300]
+    set without [dict get [::bitsiz::zcd::cm_loop $network] margin_deg]
+    dict set network c_comp [expr {10 * [dict get $network c_p]}]
+    dict set network gds_ref 1e-9
+    expr {[dict get [::bitsiz::zcd::cm_loop $network] margin_deg] > $without + 10}
+} -result 1
+
+test zcd-8.3 {a loop whose gain never reaches 1 has 180 degrees} -body {
+    dict get [::bitsiz::zcd::cm_loop [cm_poles 1e4 1e6 1e9 0.5]] margin_deg
+} -result 180.0
+
+test zcd-8.4 {a loop that feeds back in the wrong sense fails} -body {
+    set network [cm_poles 1e4 1e6 1e9 100]
+    dict set network gm_load [expr {-[dict get $network gm_load]}]
+    fails_naming {::bitsiz::zcd::cm_loop $network} "wrong sense"
+} -result fails
+
+test zcd-8.5 {a loop still above unity gain at 1 GHz fails} -body {
+    fails_naming {::bitsiz::zcd::cm_loop [cm_poles 1e8 1e12 1e12 100]} "still above 1"
+} -result fails
+
+test zcd-8.6 {a garbled or negative capacitance fails, and so does a garbled device figure} -body {
+    set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+    set point [dict create devices [dict create pair {gm 1 gds 1 gmb 1 cgg 1 cgs 1 cgd 1 cdd 1}]]
+    foreach role {tail load cmfb_load cmfb_sense cmfb_tail} {
+        dict set point devices $role {gm 1e-6 gds 1e-8 gmb 1e-7 cgg 1e-15 cgs 5e-16 cgd 1e-16 cdd 1e-15}
+    }
+    list [fails_naming {::bitsiz::zcd::cm_network $sizes zcd_stage1 $point 5f 1e-13} "not a number"] \
+        [fails_naming {::bitsiz::zcd::cm_network $sizes zcd_stage1 $point 5e-15 -1e-13} "not a number"] \
+        [fails_naming {::bitsiz::zcd::cm_network $sizes zcd_stage1 \
+            [dict set point devices load gds 1,5e-8] 5e-15 1e-13} "load: gds"]
+} -result {fails fails fails}
 
 # bandwidth of a stage from its loads
 test zcd-3.1 {a plain capacitive load gives gout over 2 pi C} -body {
@@ -264,7 +360,7 @@ test zcd-5.2 {the designed cells are filled in from their own files} -body {
     set sizes [::bitsiz::cells::read_sizes [file join $cases sizes stages.tcl]]
     list [dict exists $sizes zcd_latch pair] [dict exists $sizes zcd_bias diode] \
         [llength [::bitsiz::cells::devices zcd_stage3 $sizes]]
-} -result {1 1 10}
+} -result {1 1 11}
 
 test zcd-5.3 {an own sizes file holding another cell fails} -body {
     set folder [file join $scratch own]

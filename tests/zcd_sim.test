@@ -211,6 +211,115 @@ test zcd_sim-6.2 {the CMFB reference device's VDS within 5 % of the schematic at
 } -result 1
 
 # inputs
+# R27: the common-mode loop's margin as the predictor takes it from the
+# tables, beside an ngspice loop-gain run of the schematic with the sense
+# gates broken out, on the benches' ideal bias line with 5 fF a side
+proc broken_stage {} {
+    set text [string map [list "\n+ " " "] [text_of [file join $::netlists zcd_stage1.spice]]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt zcd_stage1 } $line]} {
+            set line "[string map [list zcd_stage1 zcd_stage1_broken] $line] SP SN"
+        } elseif {[regexp {^XM7 VDD OUTP CTAIL } $line]} {
+            set line [string map {"XM7 VDD OUTP" "XM7 VDD SP"} $line]
+        } elseif {[regexp {^XM8 VDD OUTN CTAIL } $line]} {
+            set line [string map {"XM8 VDD OUTN" "XM8 VDD SN"} $line]
+        }
+        lappend lines $line
+    }
+    set text [join $lines \n]
+    if {[regexp -all { SP CTAIL | SN CTAIL } $text] != 2} {
+        error "the sense devices of [file join $::netlists zcd_stage1.spice] were not found"
+    }
+    written broken.spice $text
+}
+
+test zcd_sim-7.1 {stage 1's common-mode loop: gain within 1 dB, crossover within 15 % and margin within 10 degrees of ngspice at tt and slow_hot} -body {
+    set bench [text_of [file join $cases zcd cm_loop.sp]]
+    set stage [broken_stage]
+    set jobs {}
+    foreach corner {tt slow_hot} {
+        lappend jobs [list [file join $scratch cm_loop $corner] \
+            [::bitsiz::ngspice::deck $bench -corner [dict get $corners $corner] -include [list $stage]]]
+    }
+    set verdicts {}
+    foreach corner {tt slow_hot} result [::bitsiz::ngspice::run_all $jobs 2] {
+        set measured [::bitsiz::ngspice::require $result {dc_db crossover_hz margin_deg} "cm_loop at $corner"]
+        set point [::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners $corner] \
+            -reference $::bitsiz::zcd::bench_reference -vcm 0.65 -load_f 0]
+        set predicted [::bitsiz::zcd::cm_loop [::bitsiz::zcd::cm_network $sizes zcd_stage1 $point 5e-15 \
+            [::bitsiz::zcd::comp_f $sizes zcd_stage1]]]
+        set dc [expr {20 * log10([dict get $predicted dc_gain])}]
+        puts [format "%s: loop gain %.2f dB predicted, %.2f dB measured; crossover %.2f and %.2f MHz;\
+            margin %.1f and %.1f degrees" $corner $dc [dict get $measured dc_db] \
+            [expr {[dict get $predicted crossover_hz] / 1e6}] [expr {[dict get $measured crossover_hz] / 1e6}] \
+            [dict get $predicted margin_deg] [dict get $measured margin_deg]]
+        lappend verdicts [expr {abs($dc - [dict get $measured dc_db]) < 1
+            && abs([dict get $predicted crossover_hz] / [dict get $measured crossover_hz] - 1) < 0.15
+            && abs([dict get $predicted margin_deg] - [dict get $measured margin_deg]) < 10}]
+    }
+    set verdicts
+} -result {1 1}
+
+test zcd_sim-7.2 {the MIM compensation's value as the kit's model gives it in ngspice, within 0.5 %} -body {
+    set comp [::bitsiz::cells::device_size zcd_stage1 cmfb_comp $sizes]
+    set deck [::bitsiz::ngspice::deck [join [list "the compensation alone" \
+        "Vplate top 0 dc 0 ac 1" \
+        "XC1 top 0 sky130_fd_pr__cap_mim_m3_2 W=[dict get $comp w_um] L=[dict get $comp l_um] MF=1 m=1" \
+        ".control" "ac lin 1 1meg 1meg" "let c_ff = -imag(i(Vplate)) / (2 * pi * 1e6) * 1e15" \
+        "print c_ff" ".endc" ".end"] \n]]
+    set result [::bitsiz::ngspice::run [file join $scratch mim] $deck]
+    set measured [dict get [::bitsiz::ngspice::require $result c_ff "the MIM run"] c_ff]
+    set predicted [expr {[::bitsiz::zcd::comp_f $sizes zcd_stage1] * 1e15}]
+    puts [format "compensation: %.2f fF predicted, %.2f fF in ngspice" $predicted $measured]
+    expr {abs($predicted / $measured - 1) < 0.005}
+} -result 1
+
+test zcd_sim-7.3 {a loop-gain run without the stage prints no margin} -body {
+    set bench [text_of [file join $cases zcd cm_loop.sp]]
+    set result [::bitsiz::ngspice::run [file join $scratch cm_loop_none] \
+        [::bitsiz::ngspice::deck $bench -corner [dict get $corners tt]]]
+    dict exists [dict get $result figures] margin_deg
+} -result 0
+
+# The issue's failing case 3: stage 1 loaded by a stage of the committed
+# stage 2's size, itself followed by stage 3, each stage's common-mode loop
+# kicked at balance, and stage 1 held past balance in the chain
+test zcd_sim-7.4 {the committed stages hold still in a chain after a common-mode kick, and stage 1 past balance, at tt, fast_hot and slow_fast} -body {
+    set bench [text_of [file join $cases zcd chain_kick.sp]]
+    set stages [list [file join $netlists zcd_stage1.spice] [renamed_stage zcd_stage2 $sizes zcd_stage2] \
+        [renamed_stage zcd_stage3 $sizes zcd_stage3] [file join $netlists zcd_bias.spice]]
+    set runs {
+        tt {process tt temp 27 vdd 1.0}
+        fast_hot {process ff temp 85 vdd 1.05}
+        slow_fast {process fs temp 27 vdd 1.0}
+    }
+    set jobs {}
+    foreach {name corner} $runs {
+        foreach {case params} {kick {od 0 kick 10n} held {od 0.05 kick 0}} {
+            lappend jobs [list [file join $scratch chain $name-$case] \
+                [::bitsiz::ngspice::deck $bench -corner $corner -params $params -include $stages]]
+        }
+    }
+    set verdicts {}
+    set k 0
+    foreach result [::bitsiz::ngspice::run_all $jobs 2] {
+        set name [lindex $runs [expr {2 * ($k / 2)}]]
+        set case [lindex {kick held} [expr {$k % 2}]]
+        set swings [::bitsiz::ngspice::require $result {swing1_mv swing2_mv swing3_mv} "chain_kick $name $case"]
+        puts [format "%s, %s: common-mode swing over the last 5 us %.4f, %.4f and %.4f mV" $name $case \
+            [dict get $swings swing1_mv] [dict get $swings swing2_mv] [dict get $swings swing3_mv]]
+        if {$case eq "kick"} {
+            lappend verdicts [expr {max([dict get $swings swing1_mv], [dict get $swings swing2_mv],
+                [dict get $swings swing3_mv]) < 1}]
+        } else {
+            lappend verdicts [expr {[dict get $swings swing1_mv] < 1}]
+        }
+        incr k
+    }
+    set verdicts
+} -result {1 1 1 1 1 1}
+
 test zcd_sim-4.1 {a missing fit fails and names the file} -body {
     fails_naming {::bitsiz::zcd::predict $sizes $request -fit [file join $scratch none.tcl]} \
         [file join $scratch none.tcl]

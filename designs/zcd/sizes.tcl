@@ -7,6 +7,7 @@ zcd_stage1 {
     cmfb_sense   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
     cmfb_ref     {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
+    cmfb_comp    {model cap_mim_m3_2 w_um 9.4 l_um 7.9 fingers 1}
 }
 zcd_stage2 {
     pair         {model nfet_01v8_lvt w_um 7 l_um 0.18 fingers 4}
@@ -16,6 +17,7 @@ zcd_stage2 {
     cmfb_sense   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
     cmfb_ref     {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
+    cmfb_comp    {model cap_mim_m3_2 w_um 9.4 l_um 7.9 fingers 1}
 }
 zcd_stage3 {
     pair         {model nfet_01v8_lvt w_um 5 l_um 0.15 fingers 2}
@@ -25,6 +27,7 @@ zcd_stage3 {
     cmfb_sense   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
     cmfb_ref     {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
     cmfb_tail    {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
+    cmfb_comp    {model cap_mim_m3_2 w_um 9.4 l_um 7.9 fingers 1}
 }
 zcd_latch {
     pair         {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}

@@ -132,3 +132,12 @@ C {devices/lab_pin.sym} 1460 130 0 1 {name=l37 sig_type=std_logic lab=CTAIL}
 C {devices/lab_pin.sym} 1420 160 0 0 {name=l38 sig_type=std_logic lab=BIAS}
 C {devices/lab_pin.sym} 1460 190 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 160 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 0 400 0 0 {name=C1
+L=7.9
+W=9.4
+MF=1
+model=cap_mim_m3_2
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 0 370 0 1 {name=l41 sig_type=std_logic lab=VP}
+C {devices/lab_pin.sym} 0 430 0 1 {name=l42 sig_type=std_logic lab=CTAIL}

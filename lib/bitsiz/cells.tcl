@@ -5,6 +5,11 @@ namespace eval ::bitsiz::cells {
     # because the kit's models are binned by width
     variable finger_widths {1 5 7}
 
+    # capacitors, which a netlist row names by its two plates; a MIM's plate
+    # under 1.38 um holds no contact to its top plate
+    variable capacitors {cap_mim_m3_2}
+    variable plate_min_um 1.38
+
     variable ports {
         zcd_stage1 {
             VDD inout VSS inout INP input INN input
@@ -27,7 +32,8 @@ namespace eval ::bitsiz::cells {
     # cells whose sizes come from their own design pages and stay apart from the sizer's
     variable designed {zcd_latch zcd_bias}
 
-    # instance, role, drain, gate, source, bulk
+    # instance, role, drain, gate, source, bulk; a capacitor's row holds its
+    # top plate, its bottom plate and two dashes
     variable netlists {
         zcd_stage1 {
             M1  pair       OUTN INP  TAIL  VSS
@@ -40,6 +46,7 @@ namespace eval ::bitsiz::cells {
             M8  cmfb_sense VDD  OUTN CTAIL VSS
             M9  cmfb_ref   VP   VCM  CTAIL VSS
             M10 cmfb_tail  CTAIL BIAS VSS  VSS
+            C1  cmfb_comp  VP   CTAIL -    -
         }
         zcd_latch {
             M1  pair         X    INP  T    VSS
@@ -168,7 +175,9 @@ proc ::bitsiz::cells::ports {cell} {
 # Check one device entry of a sizes dict and return it with numbers normalised.
 proc ::bitsiz::cells::device_size {cell role sizes} {
     variable models
+    variable capacitors
     variable finger_widths
+    variable plate_min_um
     if {![dict exists $sizes $cell $role]} {
         error "$cell: sizes have no device '$role'"
     }
@@ -182,8 +191,8 @@ proc ::bitsiz::cells::device_size {cell role sizes} {
         }
     }
     set model [dict get $entry model]
-    if {$model ni $models} {
-        error "$cell $role: model '$model' is not one of $models"
+    if {$model ni $models && $model ni $capacitors} {
+        error "$cell $role: model '$model' is not one of [concat $models $capacitors]"
     }
     foreach key {w_um l_um} {
         set value [dict get $entry $key]
@@ -198,6 +207,12 @@ proc ::bitsiz::cells::device_size {cell role sizes} {
 
     set w [dict get $entry w_um]
     set l [dict get $entry l_um]
+    if {$model in $capacitors} {
+        if {min($w, $l) < $plate_min_um} {
+            error "$cell $role: a plate of $w by $l um is under the $plate_min_um um that holds a contact"
+        }
+        return [dict create model $model w_um $w l_um $l fingers $fingers]
+    }
     if {[lsearch -real $finger_widths $w] < 0} {
         error "$cell $role: w_um $w is not one of the finger widths $finger_widths"
     }
@@ -210,10 +225,12 @@ proc ::bitsiz::cells::device_size {cell role sizes} {
     return [dict create model $model w_um $w l_um $l fingers $fingers]
 }
 
-# Devices of a cell as a list of dicts: name role model d g s b w_um l_um fingers.
+# Devices of a cell as a list of dicts: name role model d g s b w_um l_um
+# fingers, or for a capacitor name role model top bottom w_um l_um fingers.
 proc ::bitsiz::cells::devices {cell sizes} {
     variable netlists
     variable copies
+    variable capacitors
     set circuit [expr {[dict exists $copies $cell] ? [dict get $copies $cell] : $cell}]
     if {![dict exists $netlists $circuit]} {
         error "unknown cell $cell"
@@ -221,7 +238,24 @@ proc ::bitsiz::cells::devices {cell sizes} {
     set devices {}
     foreach {name role d g s b} [dict get $netlists $circuit] {
         set size [device_size $cell $role $sizes]
-        lappend devices [dict merge [dict create name $name role $role d $d g $g s $s b $b] $size]
+        if {[dict get $size model] in $capacitors} {
+            lappend devices [dict merge [dict create name $name role $role top $d bottom $g] $size]
+        } else {
+            lappend devices [dict merge [dict create name $name role $role d $d g $g s $s b $b] $size]
+        }
     }
     return $devices
+}
+
+# whether a device of devices is a capacitor
+proc ::bitsiz::cells::capacitor {device} {
+    variable capacitors
+    expr {[dict get $device model] in $capacitors}
+}
+
+# A MIM capacitor's value in F, as the kit's model takes it: its area
+# density times each side grown by the kit's edge bias (sw_cap_mim_ca and
+# sw_cap_mim_dw in parameters_cap_nom.spice).
+proc ::bitsiz::cells::mim_f {device} {
+    expr {[dict get $device fingers] * 2e-15 * ([dict get $device w_um] + 0.15) * ([dict get $device l_um] + 0.15)}
 }

@@ -30,6 +30,9 @@ apply {{} {
         via2 0.28  stack_m1 0.32  stack_m2 0.37  stack_m3 0.33  spine 0.3
         well_pdiff 0.18  well_ndiff 0.34  well_tap 0.18  measure_margin 0.1
         output_contact 0.17  tail_contact 1.0  bus_spread 1.5
+        via3 0.32  stack_m4 0.5  stack_m3_min 0.5  via4 1.18  m5_min 1.6
+        mim_m4 0.14  mim_contact 0.01  mim_m5 0.12  mim_m4_space 1.34  mim_via3 0.08
+        mim_contact_space 0.42
     } {
         set rule($name) [grid $microns]
     }
@@ -129,6 +132,48 @@ proc ::bitsiz::layout::riser {x y0 y1} {
     variable rule
     set half [expr {$rule(track) / 2}]
     paint_rect m2 [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+}
+
+# a met2 run up to met4: via2, a met3 pad of the least area, via3 and a
+# met4 pad
+proc ::bitsiz::layout::stack_m4 {x y} {
+    variable rule
+    centered via2 $x $y $rule(via2)
+    centered m3 $x $y $rule(stack_m3_min)
+    centered via3 $x $y $rule(via3)
+    return [centered m4 $x $y $rule(stack_m4)]
+}
+
+# the same, on up to a met5 pad through via4
+proc ::bitsiz::layout::stack_m5 {x y} {
+    variable rule
+    stack_m4 $x $y
+    centered via4 $x $y $rule(via4)
+    return [centered m5 $x $y $rule(m5_min)]
+}
+
+# A MIM capacitor between metal 4 and metal 5, its capm2 plate w by l um
+# with its lower left corner at x, y: the metal 4 bottom plate round it, a
+# row of contacts along its middle and a metal 5 strap over them. Returns
+# the bottom plate's and the strap's rectangles.
+proc ::bitsiz::layout::mim {x y w l} {
+    variable rule
+    set x1 [expr {$x + [grid $w]}]
+    set y1 [expr {$y + [grid $l]}]
+    paint_rect mimcap2 $x $y $x1 $y1
+    set plate [paint_rect m4 [expr {$x - $rule(mim_m4)}] [expr {$y - $rule(mim_m4)}] \
+        [expr {$x1 + $rule(mim_m4)}] [expr {$y1 + $rule(mim_m4)}]]
+    set middle [expr {($y + $y1) / 2}]
+    set pitch [expr {$rule(via4) + $rule(mim_contact_space)}]
+    set count [expr {max(1, ($x1 - $x - 2 * $rule(mim_contact) + $rule(mim_contact_space)) / $pitch)}]
+    set first [expr {($x + $x1) / 2 - (($count - 1) * $pitch) / 2}]
+    for {set k 0} {$k < $count} {incr k} {
+        centered mim2cc [expr {$first + $k * $pitch}] $middle $rule(via4)
+    }
+    set half [expr {max($rule(via4) / 2 + $rule(mim_m5), $rule(m5_min) / 2)}]
+    set strap [paint_rect m5 [expr {$first - $rule(via4) / 2 - $rule(mim_m5)}] [expr {$middle - $half}] \
+        [expr {$first + ($count - 1) * $pitch + $rule(via4) / 2 + $rule(mim_m5)}] [expr {$middle + $half}]]
+    return [list $plate $strap]
 }
 
 # li contact up to a met2 track: mcon, met1 pad and via1 in one stack.

@@ -16,10 +16,13 @@ namespace eval ::bitsiz::size {
     # and its loads as long as the low-code constraint needs
     variable present {tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 4}
 
-    # the CMFB's sense and reference devices are kept at stage 1's sizes
+    # the CMFB's sense and reference devices are kept at stage 1's sizes,
+    # and so is its compensation, a MIM capacitor of about 153 fF from VP to
+    # the CMFB tail node, drawn over stage 1's pair (doc/stage1.rst)
     variable cmfb {
         cmfb_sense {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
         cmfb_ref   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
+        cmfb_comp  {model cap_mim_m3_2 w_um 9.4 l_um 7.9 fingers 1}
     }
 
     # the amount of each constraint that counts as one unit of shortfall.
@@ -27,7 +30,7 @@ namespace eval ::bitsiz::size {
     # which no figure at the top code makes up for, so a hundredth of that
     # ratio is a unit.
     variable scales {gain 1 bandwidth 0.1 stage1_alone 0.1 dispersion 2 current 0.1 offset 0.2 headroom 5
-        low_code 0.01 area 50}
+        low_code 0.01 cm_margin 1 area 50}
 
     variable variables {tail_fingers pair_w pair_l pair_fingers load_l}
 
@@ -99,7 +102,8 @@ proc ::bitsiz::size::stage_devices {choice unit} {
         cmfb_sense [dict get $cmfb cmfb_sense] \
         cmfb_ref [dict get $cmfb cmfb_ref] \
         cmfb_tail [dict create model [dict get $unit model] w_um [dict get $unit w_um] \
-            l_um [dict get $unit l_um] fingers $cmfb_fingers]
+            l_um [dict get $unit l_um] fingers $cmfb_fingers] \
+        cmfb_comp [dict get $cmfb cmfb_comp]
 }
 
 # a candidate is a dict of stage choices; its sizes hold the designed cells too
@@ -254,7 +258,7 @@ proc ::bitsiz::size::evaluate {candidate context {full 0} {only ""}} {
     set margins [dict get $context margins]
     set corners [dict get $context corners]
     set result [dict create candidate $candidate full $full]
-    set cheap {gain bandwidth stage1_alone current offset headroom low_code area}
+    set cheap {gain bandwidth stage1_alone current offset headroom low_code cm_margin area}
     set judged $full
     if {[catch {
         set sizes [sizes_of $candidate [dict get $context designed]]
@@ -432,7 +436,7 @@ namespace eval ::bitsiz::size {
     variable keys {
         gain gain_db.min bandwidth stage_bandwidth_mhz stage1_alone stage_bandwidth_mhz
         dispersion dispersion_ns current current_ua offset offset_sigma_mv area area_um2
-        headroom "vcm_v and supply_v.low" low_code bias.bits
+        headroom "vcm_v and supply_v.low" low_code bias.bits cm_margin "the stage's own CMFB"
     }
 }
 

@@ -10,6 +10,7 @@ namespace eval ::bitsiz::xschem {
     variable pins {
         nfet {d {20 -30} g {-20 0} s {20 30} b {20 0}}
         pfet {d {20 30} g {-20 0} s {20 -30} b {20 0}}
+        cap_ {top {0 -30} bottom {0 30}}
     }
 
     variable port_symbols {input ipin output opin inout iopin}
@@ -54,9 +55,9 @@ proc ::bitsiz::xschem::schematic {cell devices ports kit} {
         append text "C {devices/$symbol.sym} -240 $y 0 0 {name=p$row lab=$port}\n"
     }
 
-    # devices, pfets in the upper row
-    set columns {nfet 0 pfet 0}
-    set rows {nfet 160 pfet -160}
+    # devices, pfets in the upper row, capacitors in a row under the nfets
+    set columns {nfet 0 pfet 0 cap_ 0}
+    set rows {nfet 160 pfet -160 cap_ 400}
     set labels 0
     foreach device $devices {
         set model [dict get $device model]
@@ -71,13 +72,17 @@ proc ::bitsiz::xschem::schematic {cell devices ports kit} {
         append text "C {$library/$model.sym} $x $y 0 0 {name=[dict get $device name]\n"
         append text "L=[number [dict get $device l_um]]\n"
         append text "W=[number [dict get $device w_um]]\n"
-        append text "nf=1\n"
-        append text "mult=[dict get $device fingers]\n"
+        if {$type eq "cap_"} {
+            append text "MF=[dict get $device fingers]\n"
+        } else {
+            append text "nf=1\n"
+            append text "mult=[dict get $device fingers]\n"
+        }
         append text "model=$model\n"
         append text "spiceprefix=X\n"
         append text "}\n"
 
-        foreach pin {d g s b} {
+        foreach pin [dict keys [dict get $pins $type]] {
             lassign [dict get $pins $type $pin] dx dy
             set flip [expr {$pin eq "g" ? 0 : 1}]
             incr labels

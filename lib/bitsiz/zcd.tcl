@@ -140,6 +140,168 @@ proc ::bitsiz::zcd::stage_point {sizes cell corner args} {
         load_headroom [expr {$vdd - ${-vcm} - $need}] devices $points
 }
 
+# a stage's CMFB compensation in F, none where its sizes hold none
+proc ::bitsiz::zcd::comp_f {sizes cell} {
+    if {![dict exists $sizes $cell cmfb_comp]} {
+        return 0.0
+    }
+    ::bitsiz::cells::mim_f [::bitsiz::cells::device_size $cell cmfb_comp $sizes]
+}
+
+# The common-mode loop of a stage's CMFB at balance, broken at the sense
+# devices' transconductance: the output node (both outputs together), VP
+# and the CMFB tail node, each with the conductances and capacitances of
+# its devices from the stage's operating point, the loads' Cgd from the
+# outputs to VP, the sense devices' Cgs from the outputs to the CMFB tail
+# node, and the compensation capacitor from VP to that node. c_load is the
+# common-mode load on each output and comp_f the compensation. The pair
+# reaches the outputs only through its tail, so it adds next to no
+# conductance there. Returns the elements, in S and F.
+proc ::bitsiz::zcd::cm_network {sizes cell point c_load comp_f} {
+    foreach role {pair tail load cmfb_load cmfb_sense cmfb_ref cmfb_tail} {
+        dict set fingers $role [dict get [::bitsiz::cells::device_size $cell $role $sizes] fingers]
+    }
+    # the reference side runs at the sense devices' current density
+    set devices [dict get $point devices]
+    dict set devices cmfb_ref [dict get $devices cmfb_sense]
+    foreach role [dict keys $fingers] {
+        foreach name {gm gds gmb cgg cgs cgd cdd} {
+            set value [dict get $devices $role $name]
+            if {![string is double -strict $value]} {
+                error "$cell $role: $name '$value' is not a number"
+            }
+            set ${role}_$name [expr {[dict get $fingers $role] * $value}]
+        }
+    }
+    foreach value [list $c_load $comp_f] what {"load" "compensation"} {
+        if {![string is double -strict $value] || $value < 0} {
+            error "$cell: the $what capacitance '$value' is not a number of farads"
+        }
+    }
+
+    # the pair on its tail: the tail's conductance, divided by the pair's source gain
+    set pair_cm [expr {$tail_gds * 2 * $pair_gds / (2 * ($pair_gm + $pair_gmb + $pair_gds) + $tail_gds)}]
+    dict create \
+        g_o [expr {2 * $load_gds + $pair_cm}] \
+        c_o [expr {2 * ($pair_cdd + $load_cdd - $load_cgd + $c_load + $cmfb_sense_cgg - $cmfb_sense_cgs)}] \
+        c_op [expr {2 * $load_cgd}] \
+        c_ot [expr {2 * $cmfb_sense_cgs}] \
+        gm_load [expr {2 * $load_gm}] \
+        g_p [expr {$cmfb_load_gm + $cmfb_load_gds + $cmfb_ref_gds}] \
+        c_p [expr {2 * ($load_cgg - $load_cgd) + $cmfb_load_cgg + $cmfb_load_cdd - 2 * $cmfb_load_cgd
+            + $cmfb_ref_cdd}] \
+        g_ref [expr {$cmfb_ref_gm + $cmfb_ref_gmb + $cmfb_ref_gds}] \
+        gds_ref $cmfb_ref_gds \
+        g_t [expr {$cmfb_tail_gds + 2 * ($cmfb_sense_gm + $cmfb_sense_gmb + $cmfb_sense_gds)}] \
+        c_t [expr {$cmfb_tail_cdd + $cmfb_ref_cgs + $cmfb_ref_cdd - $cmfb_ref_cgd
+            + 2 * ($cmfb_sense_cdd - $cmfb_sense_cgd)}] \
+        c_comp $comp_f \
+        drive [expr {2 * $cmfb_sense_gm}]
+}
+
+# The loop gain at f as a pair of real and imaginary parts: the output
+# node's voltage for a unit drive of the sense gates, less its sign.
+proc ::bitsiz::zcd::cm_gain {network f} {
+    dict with network {}
+    set w [expr {2 * acos(-1) * $f}]
+    set a [list \
+        [list [list $g_o [expr {$w * ($c_o + $c_op + $c_ot)}]] \
+            [list $gm_load [expr {-$w * $c_op}]] \
+            [list 0.0 [expr {-$w * $c_ot}]]] \
+        [list [list 0.0 [expr {-$w * $c_op}]] \
+            [list $g_p [expr {$w * ($c_p + $c_op + $c_comp)}]] \
+            [list [expr {-$g_ref}] [expr {-$w * $c_comp}]]] \
+        [list [list 0.0 [expr {-$w * $c_ot}]] \
+            [list [expr {-$gds_ref}] [expr {-$w * $c_comp}]] \
+            [list [expr {$g_t + $g_ref}] [expr {$w * ($c_t + $c_ot + $c_comp)}]]]]
+    set b [list {0.0 0.0} {0.0 0.0} [list $drive 0.0]]
+    lassign [lindex [solve3 $a $b 1] 0] re im
+    list [expr {-$re}] [expr {-$im}]
+}
+
+# The loop's gain at 1 kHz, the sweep's start, where a stage's loop is
+# still flat (dc_gain), the frequency where the gain falls through 1 and
+# the phase margin there, from a sweep of 1 kHz to 1 GHz; a margin of 180
+# degrees where the gain never reaches 1, and an error where it is still
+# above 1 at 1 GHz or feeds back in the wrong sense at 1 kHz.
+proc ::bitsiz::zcd::cm_loop {network} {
+    set start 1e3
+    set stop 1e9
+    set steps 180
+    set previous ""
+    set offset 0.0
+    for {set k 0} {$k <= $steps} {incr k} {
+        set f [expr {$start * ($stop / $start) ** (double($k) / $steps)}]
+        lassign [cm_gain $network $f] re im
+        set magnitude [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180 / acos(-1) + $offset}]
+        if {$previous eq ""} {
+            set dc $magnitude
+            if {$re <= 0} {
+                error "the common-mode loop feeds back in the wrong sense at 1 kHz"
+            }
+        } else {
+            lassign $previous f0 m0 p0
+            if {$phase - $p0 > 180} {
+                set offset [expr {$offset - 360}]
+                set phase [expr {$phase - 360}]
+            } elseif {$phase - $p0 < -180} {
+                set offset [expr {$offset + 360}]
+                set phase [expr {$phase + 360}]
+            }
+            if {$m0 >= 1 && $magnitude < 1} {
+                set t [expr {log($m0) / (log($m0) - log($magnitude))}]
+                set at [expr {$p0 + $t * ($phase - $p0)}]
+                return [dict create dc_gain $dc crossover_hz [expr {$f0 * ($f / $f0) ** $t}] \
+                    margin_deg [expr {180 + $at}]]
+            }
+        }
+        set previous [list $f $magnitude $phase]
+    }
+    if {$dc < 1} {
+        return [dict create dc_gain $dc crossover_hz 0.0 margin_deg 180.0]
+    }
+    error "the common-mode loop's gain is still above 1 at [format %.3g $stop] Hz"
+}
+
+# Three complex linear equations by Cramer's rule, or only the first
+# `count` unknowns; entries are pairs of real and imaginary parts.
+proc ::bitsiz::zcd::solve3 {a b {count 3}} {
+    set d [det3 $a]
+    lassign $d dr di
+    set scale [expr {$dr * $dr + $di * $di}]
+    if {$scale == 0} {
+        error "the common-mode loop's equations are singular"
+    }
+    set result {}
+    for {set col 0} {$col < $count} {incr col} {
+        set m $a
+        for {set row 0} {$row < 3} {incr row} {
+            lset m $row $col [lindex $b $row]
+        }
+        lassign [det3 $m] nr ni
+        lappend result [list [expr {($nr * $dr + $ni * $di) / $scale}] [expr {($ni * $dr - $nr * $di) / $scale}]]
+    }
+    return $result
+}
+
+proc ::bitsiz::zcd::cmul {x y} {
+    lassign $x a b
+    lassign $y c d
+    list [expr {$a * $c - $b * $d}] [expr {$a * $d + $b * $c}]
+}
+
+proc ::bitsiz::zcd::det3 {m} {
+    set total {0.0 0.0}
+    foreach {i j k sign} {0 1 2 1 1 2 0 1 2 0 1 1 0 2 1 -1 1 0 2 -1 2 1 0 -1} {
+        set term [cmul [cmul [lindex $m 0 $i] [lindex $m 1 $j]] [lindex $m 2 $k]]
+        lassign $total tr ti
+        lassign $term xr xi
+        set total [list [expr {$tr + $sign * $xr}] [expr {$ti + $sign * $xi}]]
+    }
+    return $total
+}
+
 # A load's current at zero gate drive, with its output at VCM, over its
 # share of the tail at code 1, where the tail mirrors the bias diode finger
 # for finger. At 1 the loads pass the tail's whole current with VP at VDD,
@@ -223,7 +385,15 @@ namespace eval ::bitsiz::zcd {
         area_um2 250
         headroom_mv 10
         low_code 0.3
+        cm_margin_deg 5
     }
+
+    # The least phase margin of a stage's common-mode loop at balance, as
+    # cm_loop predicts it. The predictor reads 7 to 8 degrees above an
+    # ngspice loop-gain run of stage 1 (zcd_sim-7.1), and stage 1 rang
+    # when driven past balance with 16.5 degrees in ngspice and held still
+    # with 22.4 (doc/stage1.rst, Common-mode loop).
+    variable cm_margin_deg 30
 
     # footprint of a finger is (W + margin) by (L + margin), and the top
     # level's routing and ring are an allowance until it is drawn
@@ -473,7 +643,8 @@ proc ::bitsiz::zcd::predict_at {sizes corner request inputs {with_spread 1}} {
     set dac [cached_dac $sizes $corner $iref]
     set reference [dict get $dac current]
     set code1 [expr {$reference / [dict get $dac units]}]
-    set points [chain_points $sizes $corner $reference $vcm [::bitsiz::latch::input $fit $corner]]
+    set last_input [::bitsiz::latch::input $fit $corner]
+    set points [chain_points $sizes $corner $reference $vcm $last_input]
 
     # chain and latch over the slope range
     set chain {}
@@ -515,11 +686,30 @@ proc ::bitsiz::zcd::predict_at {sizes corner request inputs {with_spread 1}} {
     set alone [cached_point $sizes zcd_stage1 $corner $bench_reference $vcm]
     set alone_f [expr {[dict get $request load_ff] * 1e-15 + $layout_f}]
     set alone_bw [expr {[dict get $alone gout] / (2 * acos(-1) * ([dict get $alone drains] + $alone_f))}]
+    set alone_cm [cm_loop [cm_network $sizes zcd_stage1 $alone $alone_f [comp_f $sizes zcd_stage1]]]
+
+    # each stage's common-mode loop with the next pair's common-mode input
+    # on each output, its Cgd and Cgb, since its sources follow; the last
+    # stage's with the lesser of the latch's two inputs
+    set cm_loops [dict create]
+    set cells [dict keys $points]
+    foreach cell $cells next [lrange $cells 1 end] {
+        if {$next eq ""} {
+            set c_load [expr {min([dict get $last_input inp_f], [dict get $last_input inn_f])}]
+        } else {
+            set pair [dict get $points $next devices pair]
+            set c_load [expr {[dict get $sizes $next pair fingers] * ([dict get $pair cgg] - [dict get $pair cgs])}]
+        }
+        set c_load [expr {$c_load + $layout_f}]
+        dict set cm_loops $cell [cm_loop [cm_network $sizes $cell [dict get $points $cell] $c_load \
+            [comp_f $sizes $cell]]]
+    }
 
     set figures [dict create process [dict get $corner process] temp [dict get $corner temp] \
         vdd [dict get $corner vdd] crossing [crossing $corner] spread $with_spread \
         dac_na [expr {$reference * 1e9}] vbias_v [dict get $dac vbias] \
-        stage1_alone_bw_mhz [expr {$alone_bw / 1e6}]]
+        stage1_alone_bw_mhz [expr {$alone_bw / 1e6}] \
+        stage1_alone_cm_margin_deg [dict get $alone_cm margin_deg]]
     set k 0
     dict for {cell point} $points {
         dict set figures stages $cell [dict create \
@@ -538,7 +728,10 @@ proc ::bitsiz::zcd::predict_at {sizes corner request inputs {with_spread 1}} {
             drains_ff [expr {[dict get $point drains] * 1e15}] \
             load_ff [lmap load [dict get $point loads] {expr {[dict get $load c] * 1e15}}] \
             input_ff [expr {[dict get $point input] * 1e15}] \
-            offset_mv [expr {[lindex $stage_offsets $k] * 1e3}]]
+            offset_mv [expr {[lindex $stage_offsets $k] * 1e3}] \
+            cm_gain_db [expr {20 * log10([dict get $cm_loops $cell dc_gain])}] \
+            cm_crossover_mhz [expr {[dict get $cm_loops $cell crossover_hz] / 1e6}] \
+            cm_margin_deg [dict get $cm_loops $cell margin_deg]]
         incr k
     }
     dict set figures gain_db [expr {20 * log10($gain)}]
@@ -583,8 +776,25 @@ proc ::bitsiz::zcd::footprint {sizes cell} {
     variable footprint_margin_um
     set area 0.0
     foreach device [::bitsiz::cells::devices $cell $sizes] {
+        if {[::bitsiz::cells::capacitor $device]} {
+            continue
+        }
         set area [expr {$area + [dict get $device fingers] * ([dict get $device w_um] + $footprint_margin_um)
             * ([dict get $device l_um] + $footprint_margin_um)}]
+    }
+    return $area
+}
+
+# The area under a cell's MIM capacitors, each with its bottom plate's
+# 0.14 um enclosure. They lie over the devices, in metal 4 and 5, so a
+# stage is at least this large and takes no more for them.
+proc ::bitsiz::zcd::plates {sizes cell} {
+    set area 0.0
+    foreach device [::bitsiz::cells::devices $cell $sizes] {
+        if {[::bitsiz::cells::capacitor $device]} {
+            set area [expr {$area + [dict get $device fingers] * ([dict get $device w_um] + 0.28)
+                * ([dict get $device l_um] + 0.28)}]
+        }
     }
     return $area
 }
@@ -627,7 +837,7 @@ proc ::bitsiz::zcd::area {sizes args} {
     set total $top_level_um2
     dict for {cell row} $rows {
         if {$cell in $stages} {
-            set estimate [expr {$packing * [dict get $row footprint_um2]}]
+            set estimate [expr {max($packing * [dict get $row footprint_um2], [plates $sizes $cell])}]
         } elseif {[dict get $row drawn_um2] ne ""} {
             set estimate [dict get $row drawn_um2]
         } else {
@@ -658,7 +868,9 @@ proc ::bitsiz::zcd::predict {sizes request args} {
 # corners is the one with least slack, the first of equals, and the worst
 # of the crossings is reported apart.
 proc ::bitsiz::zcd::constraints {request margins} {
-    foreach key {gain_db bandwidth_mhz dispersion_ns current_ua offset_mv area_um2 headroom_mv low_code} {
+    variable cm_margin_deg
+    foreach key {gain_db bandwidth_mhz dispersion_ns current_ua offset_mv area_um2 headroom_mv low_code
+            cm_margin_deg} {
         if {![dict exists $margins $key] || ![string is double -strict [dict get $margins $key]]
                 || [dict get $margins $key] < 0} {
             error "margin $key is missing or not a number of at least 0"
@@ -673,6 +885,7 @@ proc ::bitsiz::zcd::constraints {request margins} {
         [list offset max [dict get $request offset_sigma_mv] [dict get $margins offset_mv] mV] \
         [list headroom min 0 [dict get $margins headroom_mv] mV] \
         [list low_code max 1 [dict get $margins low_code] ratio] \
+        [list cm_margin min $cm_margin_deg [dict get $margins cm_margin_deg] deg] \
         [list area max [dict get $request area_um2] [dict get $margins area_um2] um2]
 }
 
@@ -709,6 +922,13 @@ proc ::bitsiz::zcd::judged {name figures {stage ""}} {
         }
         low_code {
             return [list [dict get $figures stages $stage low_code_ratio] "$stage loads"]
+        }
+        cm_margin {
+            set pairs [list [list [dict get $figures stage1_alone_cm_margin_deg] "zcd_stage1 into its bench's load"]]
+            dict for {cell stage} [dict get $figures stages] {
+                lappend pairs [list [dict get $stage cm_margin_deg] $cell]
+            }
+            return [::bitsiz::gmid::least $pairs]
         }
         headroom {
             set pairs {}
