@@ -142,3 +142,8 @@ The plan of the tool and the ZCD was read in three reviews. The first gave findi
      - medium
      - Latch leakage replica, regular-threshold hold device; 4 um loads by a sizer row.
      - ``low_code_*`` rows.
+   * - R31
+     - Past balance, stage 1's common-mode loop rang at 6 to 8 MHz.
+     - high
+     - 154 fF MIM from VP to the CMFB tail node; a sizer margin row at 30 degrees, short of R27's 45.
+     - ``overdrive_*`` rows; zcd_sim-7.1, 7.4.

@@ -156,12 +156,12 @@ Each stage's input-referred offset is the pair's mismatch and the load's, referr
 
 at its own gm/ID, with rho the correlation of the two shares in the kit's models. The stages' offsets add in power, each divided by the gain before it, and the latch's pair by the whole chain's gain.
 
-Stage 1 as first drawn (a 7 x 0.18 um pair of four fingers a side), with 630 nA on its bias line, is predicted at 4.43 to 4.65 mV over the seven sign-off corners, of which its pair gives 3.53 mV (7.93 mV um over the square root of 5.04 um2) and its loads most of the rest. Signoff's 40-sample Monte Carlo after extraction at commit 4cd39cb gives 3.62 to 3.86 mV (``stage1_alone_offset``). A sigma from 40 samples has a standard error of 11 %, so the measurement lies 1.5 to 1.6 standard errors under the prediction. The 40 samples are the same seeds at every corner, so the corners share one draw and move together. A larger draw settles it: 200 copies of stage 1's schematic netlist in one deck, each with its own mismatch draw (``tclsh doc/sizing/offset_copies.tcl 200 1 build/runs/offset/deck.sp``, then ``ngspice -b deck.sp`` in that folder with the kit's spinit as ``.spiceinit``, 10 CPU-minutes on the netlist of commit 8fc0704), give 4.545 mV with a standard error of 0.228 mV at tt, against 4.535 mV predicted for the schematic. Stage 1 as redrawn from the sizer's present choice is predicted 9 to 10 % under signoff's 40 samples at commit 7c899fb (Stage 1 as drawn).
+Stage 1 as first drawn (a 7 x 0.18 um pair of four fingers a side), with 630 nA on its bias line, is predicted at 4.43 to 4.65 mV over the seven sign-off corners, of which its pair gives 3.53 mV (7.93 mV um over the square root of 5.04 um2) and its loads most of the rest. Signoff's 40-sample Monte Carlo after extraction at commit 4cd39cb gives 3.62 to 3.86 mV (``stage1_alone_offset``). A sigma from 40 samples has a standard error of 11 %, so the measurement lies 1.5 to 1.6 standard errors under the prediction. The 40 samples are the same seeds at every corner, so the corners share one draw and move together. A larger draw settles it: 200 copies of stage 1's schematic netlist in one deck, each with its own mismatch draw (``tclsh doc/sizing/offset_copies.tcl 200 1 build/runs/offset/deck.sp``, then ``ngspice -b deck.sp`` in that folder with the kit's spinit as ``.spiceinit``, 10 CPU-minutes on the netlist of commit 8fc0704), give 4.545 mV with a standard error of 0.228 mV at tt, against 4.535 mV predicted for the schematic. Stage 1 as drawn from the sizer's present choice is predicted within 1.5 % of signoff's 40 samples at commit e50a428, and 12 to 14 % under those of commit 9e0a071, before its compensation capacitor brought a mismatch draw of its own into the netlist, so that the samples are other draws (Stage 1 as drawn).
 
 Area
 ----
 
-A device's footprint is its fingers times (W + 0.58 um) by (L + 0.58 um), the 0.58 um being the 0.29 um of diffusion on each side of a gate. A stage's area is its footprint times a packing factor, the drawn stages' area over the footprints of the sizes they were drawn from, so that common centroid, dummies and guard ring carry over to every stage. Stage 1 as first drawn (commit ac0d0fc) took 241.9 um2 against 95.0 um2 of footprint, a factor of 2.547. ``bitsiz predict`` calibrates the factor on the committed stage 1 and its sizes; ``bitsiz size`` keeps the first drawing's factor, 2.5466, so that its output never feeds back into its input. Stage 1 as drawn from the sizer's present choice takes 334.2 um2 in its LEF against 124.9 um2 of footprint, a factor of 2.68 (The chosen sizes, commit 9e0a071). The latch and the DAC keep their own designs, so their drawn areas are taken from their committed LEFs in ``designs/zcd/``, on which the sizer's files depend in ``make``. At commit 9e0a071 these are 163.3 um2 for the latch with its leakage replica and 1094.0 um2 (44.93 by 24.35 um) for the DAC with its 25-unit reference. The top level's routing and ring are an allowance of 400 um2 until the top cell is drawn. Stages 2 and 3 of a smaller footprint carry relatively more ring and dummies than stage 1, so their estimate is likely low.
+A device's footprint is its fingers times (W + 0.58 um) by (L + 0.58 um), the 0.58 um being the 0.29 um of diffusion on each side of a gate. A stage's area is its footprint times a packing factor, the drawn stages' area over the footprints of the sizes they were drawn from, so that common centroid, dummies and guard ring carry over to every stage. Stage 1 as first drawn (commit ac0d0fc) took 241.9 um2 against 95.0 um2 of footprint, a factor of 2.547. ``bitsiz predict`` calibrates the factor on the committed stage 1 and its sizes; ``bitsiz size`` keeps the first drawing's factor, 2.5466, so that its output never feeds back into its input. Stage 1 as drawn from the sizer's present choice takes 334.2 um2 in its LEF against 124.9 um2 of footprint, a factor of 2.68 (The chosen sizes, commit 9e0a071). The latch and the DAC keep their own designs, so their drawn areas are taken from their committed LEFs in ``designs/zcd/``, on which the sizer's files depend in ``make``. At commit 9e0a071 these are 163.3 um2 for the latch with its leakage replica and 1094.0 um2 (44.93 by 24.35 um) for the DAC with its 25-unit reference. The top level's routing and ring are an allowance of 400 um2 until the top cell is drawn. A stage's MIM compensation lies over its devices in metal 4 and 5, so it adds no footprint; a stage is taken as at least as large as its capacitor's bottom plate, which for the present sizes is smaller than every stage's estimate. Stages 2 and 3 of a smaller footprint carry relatively more ring and dummies than stage 1, so their estimate is likely low.
 
 Constraints
 -----------
@@ -203,6 +203,10 @@ Each constraint is a check of the prediction, with a margin inside the request's
      - the loads' current at zero gate drive over their share of the tail at code 1
      - at most 1
      - 0.3
+   * - cm_margin
+     - the least phase margin of a common-mode loop: each stage's in the chain, and stage 1's into its bench's load
+     - at least 30 degrees
+     - 5 degrees
    * - area
      - the estimate
      - at most ``area_um2``
@@ -210,7 +214,9 @@ Each constraint is a check of the prediction, with a margin inside the request's
 
 The low-code row follows finding R26. At code 1 the DAC puts one unit, IREF/25, into the bias diode, and a stage's tail mirrors it finger for finger, so each load finger's share is a sixty-third of its top-code current. The ratio is a load finger's current from the tables at VGS of zero, with its output at VCM, over that share. At 1 the loads pass the tail's whole current with VP at VDD, and the CMFB has lost the outputs. Stage 1's loads 1 um long give 4.60 at fs, 85 C, 1.0 V, 1.5 um 2.70, 2 um 1.06 and 4 um 0.475 (``tclsh doc/sizing/low_code_lengths.tcl`` after ``make tables``, at the commit that adds it), so only 4 um loads pass, and since every load finger carries the same share in every stage, in every stage. Each stage is a row of its own, so that a search sees each stage it mends, and the rank counts a hundredth of the ratio as a unit of shortfall, because no figure at the top code makes up for a detector that fails at the low codes. zcd_sim-6.1 holds the ratio of stage 1's loads to a simulation of the drawn DAC at code 1 at fs, 85 C (0.475 predicted, 0.471 simulated at commit 9e0a071). With 4 um loads the CMFB reference device's VDS falls to about 22 mV at sf, -40 C in the prediction; its table point is no longer looked up, because no figure used it and it lay under the tables' least VDS, and the predictor prints the VDS as ``cmfb_ref_vds_mv`` instead (zcd-6.1, a listed miss).
 
-``tests/zcd.test`` holds every check just inside and just past its limit with the margins at zero (zcd-1.1 to 1.7 and zcd-1.10), picks the worst of unequal corners in both orders (zcd-2.1 to 2.6 and zcd-2.8) and keeps a crossing apart (zcd-2.7).
+The common-mode row follows finding R27 and the request that stage 1 hold still when driven past balance (``doc/stage1.rst``, Common-mode loop). Each stage's CMFB loop at balance is solved as three nodes, the outputs together, VP and the CMFB tail node, with the conductances and capacitances of its devices from the operating point, the loads' Cgd from the outputs to VP, the sense devices' Cgs from the outputs to the CMFB tail node, and the compensation capacitor from VP to that node (``cm_network`` in ``lib/bitsiz/zcd.tcl``). The loop is broken at the sense devices' transconductance and swept from 1 kHz to 1 GHz, and the margin is read where its gain falls through 1 (``cm_loop``). Each output carries the next stage's pair as a common-mode load, its Cgd and Cgb, since its sources follow the common mode, and stage 3 the lesser of the latch's two inputs; stage 1 into its bench's load carries 5 fF with the layout's adder. At tt and slow_hot the prediction for stage 1 on the benches' bias line reads the loop gain within 0.7 dB and the crossover within 1 % of an ngspice loop-gain run of the schematic, and the margin 6.4 and 6.5 degrees high: 38.8 and 41.6 degrees against 32.4 and 35.1 (zcd_sim-7.1, ``tclsh tests/all.tcl -files zcd_sim.test`` at commit e50a428). The model leaves out what lags past its three nodes, such as the loads' transcapacitance from gate to drain. The bound of 30 degrees stands that far above the margins seen in ngspice: stage 1 rang past balance with 16.5 degrees there and held still with 22.4 (``doc/stage1.rst``, Common-mode loop). It is short of the 45 degrees that R27 asked for, which no sizing of this circuit reached within the low-code row and the headroom at ss, -40 C (design review R31). zcd-8.1 holds the solver to three known poles within 0.3 degrees.
+
+``tests/zcd.test`` holds every check just inside and just past its limit with the margins at zero (zcd-1.1 to 1.7, zcd-1.10 and zcd-1.11), picks the worst of unequal corners in both orders (zcd-2.1 to 2.6, zcd-2.8 and zcd-1.12) and keeps a crossing apart (zcd-2.7).
 
 Commands
 --------
@@ -220,7 +226,7 @@ Commands
 Stage 1 as drawn
 ----------------
 
-``bitsiz compare`` predicts stage 1 alone as its own benches run it, 252 nA on the bias line into the DAC's diode finger and 5 fF a side with the layout's net adder, and prints it beside signoff's runs on the extracted cell. The DAC's top code is predicted at IREF beside ``bias_code``, and the measured output node is the predicted output conductance over 2 pi times the measured bandwidth. Each cell reads predicted / measured (ratio). The ratio of the gain is taken on the linear gain. The runs are those of ``signoff run signoff/zcd.toml`` at commit 9e0a071 on eight cores, read with ``bitsiz compare`` at the same commit, on stage 1 as drawn from the sizer's present choice (The chosen sizes). In these runs slow_fast takes the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow ``sf`` (design review R29).
+``bitsiz compare`` predicts stage 1 alone as its own benches run it, 252 nA on the bias line into the DAC's diode finger and 5 fF a side with the layout's net adder, and prints it beside signoff's runs on the extracted cell. The DAC's top code is predicted at IREF beside ``bias_code``, and the measured output node is the predicted output conductance over 2 pi times the measured bandwidth. Each cell reads predicted / measured (ratio). The ratio of the gain is taken on the linear gain. The runs are those of ``signoff run signoff/zcd.toml`` at commit e50a428 on eight cores, read with ``bitsiz compare`` at the same commit, on stage 1 as drawn from the sizer's present choice with its CMFB compensation (The chosen sizes). In these runs slow_fast takes the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow ``sf`` (design review R29).
 
 .. list-table::
    :header-rows: 1
@@ -242,21 +248,21 @@ Stage 1 as drawn
      - 23.44 / 23.46 (0.998)
      - 23.2 / 23.2 (1.001)
    * - bandwidth (MHz)
-     - 5.741 / 4.612 (1.245)
-     - 5.462 / 4.388 (1.245)
-     - 4.55 / 3.667 (1.241)
-     - 8.036 / 6.375 (1.261)
-     - 6.555 / 5.227 (1.254)
-     - 5.157 / 4.192 (1.230)
-     - 6.482 / 5.13 (1.263)
+     - 5.741 / 4.551 (1.262)
+     - 5.462 / 4.332 (1.261)
+     - 4.55 / 3.621 (1.257)
+     - 8.036 / 6.286 (1.278)
+     - 6.555 / 5.155 (1.272)
+     - 5.157 / 4.14 (1.246)
+     - 6.482 / 5.058 (1.281)
    * - output node (fF)
-     - 22.34 / 27.81 (0.803)
-     - 23.34 / 29.05 (0.803)
-     - 23.85 / 29.6 (0.806)
-     - 20.79 / 26.21 (0.793)
-     - 21.12 / 26.48 (0.797)
-     - 23.94 / 29.45 (0.813)
-     - 20.61 / 26.03 (0.792)
+     - 22.34 / 28.18 (0.793)
+     - 23.34 / 29.43 (0.793)
+     - 23.85 / 29.97 (0.796)
+     - 20.79 / 26.58 (0.782)
+     - 21.12 / 26.85 (0.786)
+     - 23.94 / 29.82 (0.803)
+     - 20.61 / 26.4 (0.780)
    * - VSW (mV)
      - 512.1 / 513.8 (0.997)
      - 601.5 / 617.9 (0.973)
@@ -282,13 +288,13 @@ Stage 1 as drawn
      - 170 / 169.7 (1.002)
      - 264.6 / 263.8 (1.003)
    * - offset sigma (mV)
-     - 4.676 / 5.379 (0.869)
-     - 4.695 / 5.447 (0.862)
-     - 4.692 / 5.38 (0.872)
-     - 4.663 / 5.39 (0.865)
-     - 4.669 / 5.337 (0.875)
-     - 4.646 / 5.383 (0.863)
-     - 4.703 / 5.381 (0.874)
+     - 4.676 / 4.711 (0.993)
+     - 4.695 / 4.768 (0.985)
+     - 4.692 / 4.741 (0.990)
+     - 4.663 / 4.693 (0.994)
+     - 4.669 / 4.684 (0.997)
+     - 4.646 / 4.689 (0.991)
+     - 4.703 / 4.738 (0.993)
    * - DAC top code (nA)
      - 258.1 / 256.7 (1.006)
      - 244.3 / 238.5 (1.024)
@@ -298,9 +304,9 @@ Stage 1 as drawn
      - 264.8 / 264.6 (1.001)
      - 254 / 247.9 (1.024)
 
-The gain agrees within 0.1 dB and the tail VDS within 0.5 % at every corner. VSW agrees within 2.9 %, and Vlin reads 2 to 5 % low. The bandwidth reads 23 to 26 % high at every corner, and the measured output node is 5.4 to 5.8 fF a node above the predicted one. The layout's net adder of -0.45 fF was fitted on the first stage 1 drawing (Loads), and this cell folds its 4 um loads into four rows, where each load finger has a drain of its own, and sets its sense devices beside the pair's ring. The stage 1 drawn before, at commit 7c899fb, with 1 um loads in two rows, read 14 to 16 % high in the same comparison, and its output node 4.3 to 4.9 fF above the prediction.
+The gain agrees within 0.1 dB and the tail VDS within 0.5 % at every corner. VSW agrees within 2.9 %, and Vlin reads 2 to 5 % low. The bandwidth reads 25 to 28 % high at every corner, and the measured output node is 5.7 to 6.1 fF a node above the predicted one. The layout's net adder of -0.45 fF was fitted on the first stage 1 drawing (Loads), and this cell folds its 4 um loads into four rows, where each load finger has a drain of its own, sets its sense devices beside the pair's ring, and lays the compensation's plates over the pair, which add about 0.5 fF to each output. The same cell without the compensation, at commit 9e0a071, read 23 to 26 % high and its output node 5.4 to 5.8 fF above the prediction; the stage 1 drawn before that, at commit 7c899fb, with 1 um loads in two rows, 14 to 16 % high and 4.3 to 4.9 fF. The offset sigma now reads within 1.5 % of signoff's 40 samples. These are other draws than at commit 9e0a071, since the capacitor brings a mismatch draw of its own into the netlist; those gave 5.34 to 5.45 mV, the prediction 12 to 14 % under them.
 
-The sizer holds ``stage1_alone_bandwidth`` with a margin of 0.35 MHz, 10 % of the 3.5 MHz row, which is smaller than the predictor's present bandwidth error of 23 to 26 %. The chosen stage 1 was predicted at 4.550 MHz at slow_hot (ss, 85 C, 0.95 V) and measures 3.667 MHz there, so the row is met after extraction with 0.17 MHz, 4.8 %, to spare. A choice that kept the margin by less could fail the row after extraction (``tests/misses``, zcd_sim-3.2).
+The sizer holds ``stage1_alone_bandwidth`` with a margin of 0.35 MHz, 10 % of the 3.5 MHz row, which is smaller than the predictor's present bandwidth error of 25 to 28 %. The chosen stage 1 was predicted at 4.550 MHz at slow_hot (ss, 85 C, 0.95 V) and measures 3.621 MHz there, so the row is met after extraction with 0.12 MHz, 3.4 %, to spare. A choice that kept the margin by less could fail the row after extraction (``tests/misses``, zcd_sim-3.2).
 
 The DAC's top code agrees within 2.4 %. It reads 2.4 % high at slow_cold and fast_slow, the corners that run the kit's slow PMOS (``ss`` and ``sf``). The branches' switches are PMOS, so their drop, which the model leaves out, most likely costs the branches most there. The run at commit 4cd39cb, whose slow_fast took ``sf``, read highest at the same two sections, 2.8 % at slow_cold and 2.7 % at slow_fast.
 
@@ -436,7 +442,7 @@ The dispersion follows from the bandwidth. In the chosen design the chain's own 
 The chosen sizes
 ----------------
 
-``make designs`` at commit 9e0a071 ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 354 quick screens, 42 screens and 2 full evaluations in 94 to 127 s of search on eight cores shared with other runs. The sizes changed stage 1, so the latch fit's deck changed, and the next build wrote the same ``sizes.tcl`` and ``predicted.tcl`` again, byte for byte: ``designs/zcd/`` at commit 9e0a071 is the build's fixed point, which CI's rebuilt check compares, and every predicted figure below is read from it.
+``make designs`` at commit e50a428 ran ``bitsiz size --best 1`` with seed 1 and the counts above (4 starts, 60 moves, 2 finalists, 1 round). It made 354 quick screens, 42 screens and 2 full evaluations; a second run of ``tclsh bin/bitsiz size --best 1`` on the build of that commit took 157.3 s of search on eight cores shared with other runs and wrote the same ``sizes.tcl`` and ``predicted.tcl`` again, byte for byte. ``designs/zcd/`` at commit e50a428 is the build's fixed point, which CI's rebuilt check compares, and every predicted figure below is read from it.
 
 .. list-table::
    :header-rows: 1
@@ -469,8 +475,12 @@ The chosen sizes
      - 1 x 0.5, 1 and 2
      - 1 x 0.5, 1 and 2
      - 1 x 0.5, 1 and 2
+   * - CMFB compensation, MIM from VP to the CMFB tail node
+     - 9.4 x 7.9, 153.8 fF
+     - 9.4 x 7.9, 153.8 fF
+     - 9.4 x 7.9, 153.8 fF
 
-In the search's variables the choice is ``{tail_fingers 4 pair_w 5 pair_l 0.15 pair_fingers 4 load_l 4}`` for stage 1, ``{tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 4}`` for stage 2 and ``{tail_fingers 2 pair_w 5 pair_l 0.15 pair_fingers 2 load_l 4}`` for stage 3. Stage 1 is drawn from it by the generator of commit 0f57e48.
+In the search's variables the choice is ``{tail_fingers 4 pair_w 5 pair_l 0.15 pair_fingers 4 load_l 4}`` for stage 1, ``{tail_fingers 4 pair_w 7 pair_l 0.18 pair_fingers 4 load_l 4}`` for stage 2 and ``{tail_fingers 2 pair_w 5 pair_l 0.15 pair_fingers 2 load_l 4}`` for stage 3. Stage 1 is drawn from it by the generator of commit e50a428. The compensation is not a search variable: like the sense and reference devices it is kept at stage 1's size in every stage, the size that fits over stage 1's pair, and the common-mode row checks each stage with it. The choice of commit 9e0a071, the same sizes without the capacitor, had 3 to 10 degrees of margin in ngspice on stage 1's schematic and rang when driven past balance.
 
 Every stage's loads are 4 um long, the only length in the tables that passes the low-code row (Constraints). The choice before it (commit 7c899fb, fixed point 415f11f) had 1 um loads in every stage, a stage 1 pair of six 5 um fingers a side and a stage 2 pair of two 5 x 0.5 um fingers, and its loads stood at 4.6 times their code-1 share at fs, 85 C. The longer loads lower each stage's output conductance, which raises a stage's gain and lowers its bandwidth for the same capacitance. Stage 1 answers with fewer pair fingers, which keep its own row at 4.55 MHz predicted against 4.26 before and lower the offset, but leave its tail 7.1 mV under the headroom rule at fs, -40 C, where the earlier choice kept 3.2 mV over it. Stage 2's wider pair loads stage 1 with 154 to 198 fF at the table corners, and stage 1 is now the slowest stage in the chain.
 
@@ -505,10 +515,10 @@ Each constraint at its worst table corner and at its worst crossing, with its ma
      - 5.047 MHz
    * - dispersion (54 ns)
      - ss 85 C 0.95 V
-     - 114.4 ns (chain 84.3, latch 32.4)
-     - -60.4 ns
+     - 114.25 ns (chain 84.3, latch 32.1)
+     - -60.3 ns
      - ff 85 C 0.95 V
-     - 91.1 ns (chain 30.0, latch 61.1)
+     - 91.0 ns (chain 30.0, latch 61.0)
    * - current (4.5 uA)
      - fs 85 C 1.0 V
      - 4.321 uA
@@ -533,6 +543,12 @@ Each constraint at its worst table corner and at its worst crossing, with its ma
      - 0.225
      - fs 85 C 0.95 V
      - 0.473
+   * - common-mode margin (35 degrees)
+     - ff -40 C 1.05 V
+     - 37.3 degrees (stage 1 into its bench's load)
+     - 2.3 degrees
+     - ff 85 C 0.95 V
+     - 41.7 degrees (stage 1 into its bench's load)
    * - area (2250 um2)
      - none
      - 2510.2 um2
@@ -540,7 +556,7 @@ Each constraint at its worst table corner and at its worst crossing, with its ma
      - none
      - 
 
-Every stage's bandwidth and the dispersion fall far short, and the area estimate is 10.2 um2 past the 2500 um2 row. The gain, the current, the offset, the low-code rows and stage 1's own row are met with their margins. Stage 1's tail misses the headroom rule at fs, -40 C itself, not only its margin. The search ranks the circuit's own constraints ahead of the bandwidth (The search), and among them this choice misses the headroom and the area.
+Every stage's bandwidth and the dispersion fall far short, and the area estimate is 10.2 um2 past the 2500 um2 row. The gain, the current, the offset, the low-code rows, the common-mode margin and stage 1's own row are met with their margins. In the chain, where each output carries the next pair, the stages' loops are predicted at 38.5 to 45.7 degrees, and stage 1 into its bench's 5 fF at 37.3 to 42.6. Stage 1's tail misses the headroom rule at fs, -40 C itself, not only its margin. The search ranks the circuit's own constraints ahead of the bandwidth (The search), and among them this choice misses the headroom and the area.
 
 The dispersion at each corner, split into the chain's own spread and the latch's, each over its own five delays, and the slowest slope the chain hands the latch:
 
@@ -554,109 +570,109 @@ The dispersion at each corner, split into the chain's own spread and the latch's
      - latch's slowest slope V/us
      - least stage bandwidth MHz
    * - tt -40 C 1.0 V
-     - 80.9
+     - 80.5
      - 61.1
-     - 20.0
+     - 20.2
      - 1.82
      - 0.576
    * - tt 27 C 1.0 V
-     - 96.9
+     - 96.7
      - 65.7
-     - 32.1
+     - 31.8
      - 1.48
      - 0.560
    * - tt 85 C 1.0 V
      - 106.2
      - 65.0
-     - 43.3
+     - 43.2
      - 1.19
      - 0.566
    * - ss -40 C 0.95 V
-     - 97.5
+     - 97.8
      - 91.8
-     - 7.1
+     - 7.6
      - 2.50
      - 0.459
    * - ss 27 C 0.95 V
-     - 107.8
+     - 107.5
      - 91.0
      - 18.7
      - 1.94
      - 0.468
    * - ss 85 C 0.95 V
-     - 114.4
+     - 114.2
      - 84.3
-     - 32.4
+     - 32.1
      - 1.49
      - 0.491
    * - ff -40 C 1.05 V
-     - 71.0
+     - 70.5
      - 36.9
-     - 34.2
+     - 33.9
      - 1.22
      - 0.749
    * - ff 27 C 1.05 V
-     - 84.9
+     - 84.4
      - 41.2
-     - 44.7
+     - 44.2
      - 1.02
      - 0.711
    * - ff 85 C 1.05 V
      - 94.3
      - 41.3
-     - 53.8
+     - 53.7
      - 0.83
      - 0.717
    * - sf -40 C 1.0 V
-     - 68.6
+     - 68.7
      - 59.6
      - 9.5
      - 1.75
      - 0.603
    * - sf 27 C 1.0 V
-     - 83.4
+     - 84.0
      - 63.4
-     - 20.5
+     - 21.0
      - 1.41
      - 0.585
    * - sf 85 C 1.0 V
-     - 94.7
+     - 94.8
      - 61.7
-     - 34.0
+     - 34.2
      - 1.12
      - 0.592
    * - fs -40 C 1.0 V
-     - 91.3
+     - 91.8
      - 64.0
-     - 29.7
+     - 29.8
      - 1.87
      - 0.547
    * - fs 27 C 1.0 V
-     - 102.6
+     - 103.1
      - 67.2
-     - 37.1
+     - 37.2
      - 1.52
      - 0.545
    * - fs 85 C 1.0 V
-     - 96.9
+     - 96.8
      - 54.2
      - 44.3
      - 1.21
      - 0.627
    * - ff 85 C 0.95 V
-     - 91.1
+     - 91.0
      - 30.0
-     - 61.1
+     - 61.0
      - 0.64
      - 0.828
    * - fs 85 C 0.95 V
-     - 90.2
+     - 90.5
      - 40.5
-     - 51.5
+     - 51.7
      - 0.95
      - 0.722
 
-The chain's gain of 66 to 77 dB hands the latch 0.64 to 2.50 V/us at the slowest input slope. The chain's spread is that of stage 1, the slowest stage at every corner at 0.46 to 0.83 MHz, and stage 2 runs at 1.07 to 1.78 MHz. The dispersion, 68.6 to 114.4 ns at the table corners, is about half the earlier choice's (up to 206.3 ns, at fs, 27 C).
+The chain's gain of 66 to 77 dB hands the latch 0.64 to 2.50 V/us at the slowest input slope. The chain's spread is that of stage 1, the slowest stage at every corner at 0.46 to 0.83 MHz, and stage 2 runs at 1.07 to 1.78 MHz. The dispersion, 68.7 to 114.2 ns at the table corners, is about half the earlier choice's (up to 206.3 ns, at fs, 27 C).
 
 The current at the top code, as predicted at tt, 27 C and at the worst corner, fs, 85 C, 1.0 V:
 
@@ -726,4 +742,4 @@ At the crossings, ff and fs at 85 C and 0.95 V, the choice misses the bandwidth 
 
 The tail-quarter fault cuts stage 2's tail from four fingers to one of the same 1 x 2 um unit, and ``predicted.tcl`` predicts it on that geometry at every corner (``faults stage2_tail``). Stage 2's tail falls to 0.22 to 0.29 uA and its bandwidth to 0.30 to 0.49 MHz (from 1.07 to 1.78). The gain moves by at most 0.4 dB, and the dispersion rises to 210 to 393 ns. Both would fail their rows, but so does the design itself, so the two fault entries, which come with the ac and delay benches, cannot be caught against these rows until the design meets them.
 
-``signoff run signoff/zcd.toml`` at commit 9e0a071 on eight cores checks stage 1 as drawn from this choice and the latch with its leakage replica, on the 252 nA bias line. The lock, rebuilt, extraction, LVS, DRC, LEF and faults checks pass, and so do every row of the drawn cells, the low-code rows among them. The spec check stays open on the rows whose benches and top-level layout are not built yet (``signoff/pending``). ``stage1_alone_bandwidth`` after extraction is 3.667 MHz at slow_hot to 6.375 MHz at fast_cold, against 3.5 MHz, and the predictor gives 4.550 MHz at ss, 85 C, 0.95 V, 24 % high there (Stage 1 as drawn). ``stage1_alone_offset`` is 5.34 to 5.45 mV over 40 samples, greatest at slow_cold, against 8 mV. Signoff gives the cell 336.54 um2 (``zcd_stage1.area_um2``). The same command at commit 7c899fb gave the stage 1 drawn then 3.710 to 6.180 MHz, 5.75 to 6.31 mV and 277.93 um2.
+``signoff run signoff/zcd.toml`` at commit e50a428 on eight cores checks stage 1 as drawn from this choice, with its compensation, and the latch with its leakage replica, on the 252 nA bias line. The lock, rebuilt, extraction, LVS, DRC, LEF and faults checks pass, and so do every row of the drawn cells, the low-code rows among them. The spec check stays open on the rows whose benches and top-level layout are not built yet (``signoff/pending``). ``stage1_alone_bandwidth`` after extraction is 3.621 MHz at slow_hot to 6.286 MHz at fast_cold, against 3.5 MHz, and the predictor gives 4.550 MHz at ss, 85 C, 0.95 V, 26 % high there (Stage 1 as drawn). ``stage1_alone_offset`` is 4.68 to 4.77 mV over 40 samples, greatest at slow_cold, against 8 mV. ``overdrive_stage1`` and ``overdrive_stage1_hot`` read 0 mV at all 44 points. The same command at commit 9e0a071, before the compensation, gave 3.667 to 6.375 MHz and 5.34 to 5.45 mV, and at commit f78bbd4 the overdrive rows up to 213.9 mV. Signoff gives the cell 336.54 um2 (``zcd_stage1.area_um2``). The same command at commit 7c899fb gave the stage 1 drawn then 3.710 to 6.180 MHz, 5.75 to 6.31 mV and 277.93 um2.

@@ -1,7 +1,7 @@
 Stage 1 of the ZCD preamplifier
 ===============================
 
-Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM. The calculation below derived the sizes that stage 1 was first drawn with. The sizer has since written ``designs/zcd/sizes.tcl``, and stage 1 as committed has a pair of four 5 x 0.15 um fingers a side, a tail of four 1 x 2 um fingers and 1 x 4 um loads (``doc/sizing.rst``, section The chosen sizes). The later stages are scaled copies, so the same derivation applies to them with their own load.
+Stage 1 (``zcd_stage1``) is an NMOS LVT differential pair with an NMOS tail mirrored from the bias line, PMOS LVT current-source loads, and a local common-mode feedback (CMFB) that holds both outputs at VCM at balance. Driven past balance, the CMFB holds the higher output near VCM while the lower one falls towards the tail node, and its loop stays still there too (Common-mode loop). The calculation below derived the sizes that stage 1 was first drawn with. The sizer has since written ``designs/zcd/sizes.tcl``, and stage 1 as committed has a pair of four 5 x 0.15 um fingers a side, a tail of four 1 x 2 um fingers, 1 x 4 um loads and a 9.4 x 7.9 um MIM capacitor of 153.8 fF that compensates the CMFB loop (``doc/sizing.rst``, section The chosen sizes). The later stages are scaled copies, so the same derivation applies to them with their own load.
 
 Circuit
 -------
@@ -41,8 +41,12 @@ Circuit
      - CMFB tail
      - CTAIL, BIAS, VSS, VSS
      - 1 x 1, 1
+   * - C1
+     - CMFB compensation, added with the 4 um loads
+     - VP (top plate), CTAIL (bottom plate)
+     - 9.4 x 7.9 MIM, 1
 
-M1, M2 and M9 are ``nfet_01v8_lvt``, M4 to M6 ``pfet_01v8_lvt``, and the mirrors ``nfet_01v8_lvt``. The bias line is the gate of the bias DAC's NMOS diode, one 1 x 2 um ``nfet_01v8_lvt`` finger. That finger is the unit of every stage tail and CMFB tail, so a tail mirrors the diode finger for finger. The DAC's reference side is 25 units, so at the top code it sinks 63 units of IREF/25, 4 nA each, 252 nA, into the diode (commit 98d3504). Stage 1's tail is four units and its CMFB tail one, a quarter of the main tail. The derivation below was made on the earlier bias line, 630 nA (63 units of 10 nA) into a diode of two 1 x 1 um units, with the 1 x 1 um tail fingers of the table above.
+M1, M2 and M9 are ``nfet_01v8_lvt``, M4 to M6 ``pfet_01v8_lvt``, and the mirrors ``nfet_01v8_lvt``. C1 is the kit's ``cap_mim_m3_2``, between metal 4 and metal 5. The bias line is the gate of the bias DAC's NMOS diode, one 1 x 2 um ``nfet_01v8_lvt`` finger. That finger is the unit of every stage tail and CMFB tail, so a tail mirrors the diode finger for finger. The DAC's reference side is 25 units, so at the top code it sinks 63 units of IREF/25, 4 nA each, 252 nA, into the diode (commit 98d3504). Stage 1's tail is four units and its CMFB tail one, a quarter of the main tail. The derivation below was made on the earlier bias line, 630 nA (63 units of 10 nA) into a diode of two 1 x 1 um units, with the 1 x 1 um tail fingers of the table above.
 
 The CMFB compares the mean of OUTP and OUTN with VCM. M7 and M8 share one side of a pair whose other side is M9, so the current of M9 falls as the output common mode rises. M6 turns that current into VP, the gate voltage of the loads, which are four times M6. A rise of the output common mode raises VP and lowers the load current, which pulls the outputs back. Balanced, each CMFB side carries an eighth of the main tail, and each load half of it. No load is diode-connected, because VDD minus VCM (0.30 V at ss, 0.95 V) is smaller than a PMOS VSG at the slow cold corner.
 
@@ -51,6 +55,31 @@ The outputs see only the pair's and the loads' own output conductance. Both scal
 That holds only while the loads pass less than their share of the tail with VP at VDD. At code 1 the tail carries a sixty-third of its top-code current, 8 nA a side, and the LVT loads leak at zero gate drive, most at 85 C with a fast PMOS. Loads 1 um long leak more than the side's current there, so the CMFB, which can only turn them off, loses the outputs: on the drawn bias DAC at fs, 85 C, 1.05 V, stage 1 as drawn before lost 30.2 dB of gain at code 1 and its outputs stood 374 mV above their top-code level (``low_code_stage``, ``signoff run signoff/zcd.toml --only spec`` at commit 45e43e6). The loads and the CMFB diode are therefore 4 um long, the longest in the tables, which brings their leakage to 0.475 of the side's current at code 1 at fs, 85 C (the sizer's ``low_code_ratio`` in ``designs/zcd/predicted.tcl``; 0.471 in a simulation of the drawn DAC, zcd_sim-6.1). The sizer holds that ratio under 0.7 in every stage (``doc/sizing.rst``, Constraints). After extraction, at codes 1 to 4 at fs and ff at 85 C, 0.95 and 1.05 V, the gain stays within 1.95 dB of the top code's and the output common mode within 30.9 mV of it (``low_code_stage1_gain`` and ``low_code_stage1_common_mode``, ``signoff run signoff/zcd.toml`` at commit 9e0a071). At the seven sign-off corners, each at its own temperature and supply, the gain stays within 1.95 dB and the common mode within 11 mV at codes 1 to 4 (``signoff sim`` on the cells of commit 47b3f81, with a configuration not committed that gives the rows every corner).
 
 The long loads cost headroom at the slow PMOS corners. The CMFB diode needs more VSG, so VP falls towards the CMFB tail node, and at sf, -40 C, 1.0 V the reference device M9 keeps 35.0 mV of VDS on the schematic, out of saturation, and the output common mode sits at 0.628 V (``cd doc/stage1 && ngspice -b cmfb_sf_cold.sp`` after ``make views``, at commit 9e0a071). The same deck on stage 1 as drawn before, with 1 um loads (the build of commit 524c8bb), gives 0.631 V, so the common mode moves by 2 mV (``tests/misses``, zcd-6.1).
+
+Common-mode loop
+----------------
+
+The CMFB is a loop of three nodes: the outputs, VP and the CMFB tail node. An output common-mode rise lifts the CMFB tail node through the sense devices, the reference device M9 passes less current, M6 lets VP rise, and the loads pass less. At balance its gain is 33 to 43 dB, set by the loads' own output conductance, because the pair reaches the outputs only through its tail. The loads 4 um long that the low codes need (Circuit) put about four times the gate capacitance of 1 um loads on VP, and their Cgd across to the outputs splits the loop's poles, so VP's pole falls to about 1.5 MHz under a loop that crosses unity gain near 7 MHz. Without compensation the extracted cell of commit f78bbd4 keeps 7.0 to 12.9 degrees of phase margin at balance over the seven sign-off corners and fs and ff at 85 C (``tclsh doc/stage1/cm_loop.tcl`` on that commit's extracted netlist). Driven past balance, the lower output's pair device runs into triode, so a change of VP moves the current of both loads into the higher output, the lower load's through the pair's tail; the loop then drives that one node with both loads, and it rang at 6 to 8 MHz: up to 213.9 mV of common-mode swing at slow_fast, 85 C, 1.05 V, 50 mV past balance (``overdrive_stage1_hot``, ``signoff sim signoff/zcd.toml overdrive`` at commit f78bbd4).
+
+C1 puts a zero beside VP's pole: the CMFB tail node moves with VP in this loop, so a capacitor between them feeds VP ahead of M9. It is a MIM capacitor of 9.4 x 7.9 um, 153.8 fF in the kit's model (zcd_sim-7.2), drawn in metal 4 and 5 over the tail and the pair, so the cell keeps its outline. Its bottom plate, metal 4, is on the CMFB tail node, whose own pole lies above 100 MHz and takes the plate's parasitic capacitance, and its top plate on VP. On schematic copies of the stage, 30 fF still rang past balance at 43 mV, 50 fF and more held still, and the margin was greatest near 150 fF; smaller loads at the same W/L, a doubled CMFB current, unequal CMFB sides and degenerated loads were tried first and either rang or broke the low-code rows or the headroom at ss, -40 C (commit e50a428's message).
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - phase margin at balance (degrees)
+     - least at
+   * - extracted, without C1 (commit f78bbd4)
+     - 7.0 to 12.9
+     - fast_cold
+   * - schematic, with C1
+     - 30.4 to 37.6
+     - fast_hot
+   * - extracted, with C1 (commit e50a428)
+     - 32.2 to 38.3
+     - fast_hot
+
+The runs are ``tclsh doc/stage1/cm_loop.tcl NETLIST`` at commit e50a428, on the benches' ideal bias line with 5 fF on each output, at the seven sign-off corners and at fs and ff at 85 C, 0.95 and 1.05 V (fs at 1.05 V and ff at 0.95 V beside the sign-off corners' fast_hot). After extraction the loop gain is 32.7 to 42.6 dB and it crosses unity gain at 5.5 to 8.4 MHz. The predictor's margin for the same stage reads 6.4 to 6.5 degrees above ngspice's on the schematic (zcd_sim-7.1), and the sizer holds every stage at 30 degrees or more as it predicts them, with a margin of 5 (``doc/sizing.rst``, Constraints). Past balance the extracted stage holds still: ``overdrive_stage1`` and ``overdrive_stage1_hot`` read 0 mV of swing at 50 and 300 mV past balance in either sense at every corner they run (``signoff run signoff/zcd.toml`` at commit e50a428). So does a chain of stage 1's schematic with copies sized as stages 2 and 3 and the latch's input capacitance, after a 10 nA, 50 ns common-mode kick into stage 1's outputs and with stage 1 held 50 mV past balance, at tt, fast_hot and slow_fast (zcd_sim-7.4); without C1 the same kick leaves 42 to 251 mV swinging in that chain. Held past balance in the chain, stages 2 and 3 still drift by up to 7.5 mV over the last 5 us of 20 as their outputs settle, without ringing.
 
 Operating point
 ---------------
@@ -204,7 +233,7 @@ The layout's bandwidth is a little above the schematic's, because neighbouring p
 
 The offset of 40 samples has a spread of its own of about 11 % (one over the square root of 80), and the seven corners draw the same 40 seeds, so they lie low or high together. A run of 300 samples on the schematic, ``signoff sim signoff/zcd.toml stage_offset --schematic --samples 300`` at commit 19461ff, gives 4.37 mV at tt (4.27 to 4.50 mV over the seven corners), 8 % under the hand figure.
 
-The cell as committed now is the sizer's present stage 1, drawn by the generator of commit 0f57e48 with four 5 x 0.15 um pair fingers a side, a tail of four 1 x 2 um fingers on the 252 nA bias line, and 1 x 4 um loads. The loads are folded into four rows, each a dummy, one finger of each load and a dummy, in an A B B A order about the pair's axis, and the sense devices stand beside the pair's ring, level with the output buses. ``signoff run signoff/zcd.toml`` at commit 9e0a071 on eight cores gives its ``stage1_alone`` rows below, on the extracted netlist and the same benches. The tail VDS is ``tail_vds_mv`` of the ``stage_ac`` log. In this run slow_fast runs the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow runs ``sf`` (design review R29). The run at commit 19461ff above ran them the other way round.
+The cell as committed now is the sizer's present stage 1, drawn by the generator of commit e50a428 with four 5 x 0.15 um pair fingers a side, a tail of four 1 x 2 um fingers on the 252 nA bias line, 1 x 4 um loads and C1. The loads are folded into four rows, each a dummy, one finger of each load and a dummy, in an A B B A order about the pair's axis, and the sense devices stand beside the pair's ring, level with the output buses. C1's plates lie over the tail and the pair; its bottom plate reaches CTAIL through the left sense device's riser and its top plate VP through VP's riser at the right. ``signoff run signoff/zcd.toml`` at commit e50a428 on eight cores gives its ``stage1_alone`` rows below, on the extracted netlist and the same benches. The tail VDS is ``tail_vds_mv`` of the ``stage_ac`` log. In this run slow_fast runs the kit's ``fs`` section (slow NMOS, fast PMOS) and fast_slow runs ``sf`` (design review R29). The run at commit 19461ff above ran them the other way round.
 
 .. list-table::
    :header-rows: 1
@@ -214,32 +243,32 @@ The cell as committed now is the sizer's present stage 1, drawn by the generator
      - offset sigma, 40 samples (mV)
      - tail VDS (mV)
    * - tt
-     - 4.612
-     - 5.38
+     - 4.551
+     - 4.71
      - 216.8
    * - slow_cold
-     - 4.388
-     - 5.45
+     - 4.332
+     - 4.77
      - 110.5
    * - slow_hot
-     - 3.667
-     - 5.38
+     - 3.621
+     - 4.74
      - 234.5
    * - fast_cold
-     - 6.375
-     - 5.39
+     - 6.286
+     - 4.69
      - 194.4
    * - fast_hot
-     - 5.227
-     - 5.34
+     - 5.155
+     - 4.68
      - 317.0
    * - slow_fast
-     - 4.192
-     - 5.38
+     - 4.140
+     - 4.69
      - 169.7
    * - fast_slow
-     - 5.130
-     - 5.38
+     - 5.058
+     - 4.74
      - 263.8
 
-Both of the cell's own rows, with 5 fF on each output, are met at every corner. The least bandwidth is 3.667 MHz at slow_hot against 3.5 MHz, 4.8 % to spare, and the greatest offset sigma 5.45 mV at slow_cold against 8 mV. The LEF outline is 18.38 by 18.19 um (334.2 um2), and signoff gives the cell 336.54 um2 (``zcd_stage1.area_um2``). The extracted netlist carries 55.0 fF of wiring in all, of which 3.98 fF sits on OUTP and 4.14 fF on OUTN, each counting the 0.92 fF between them. Stage 1 drawn before with 1 x 1 um loads and six pair fingers a side (commit 7c899fb, the same command) gave 3.710 to 6.180 MHz, 3.710 at slow_hot, and 5.75 to 6.31 mV: the longer loads leave the bandwidth within 3.3 % of the earlier cell's at every corner, and the offset is lower with the smaller pair and the longer loads. The predictor's figures beside the present run are in ``doc/sizing.rst``, section Stage 1 as drawn.
+Both of the cell's own rows, with 5 fF on each output, are met at every corner. The least bandwidth is 3.621 MHz at slow_hot against 3.5 MHz, 3.4 % to spare, and the greatest offset sigma 4.77 mV at slow_cold against 8 mV. The LEF outline is 18.38 by 18.19 um (334.2 um2), and signoff gives the cell 336.54 um2 (``zcd_stage1.area_um2``). The extracted netlist carries 62.7 fF of wiring in all, of which 4.49 fF sits on OUTP and 4.38 fF on OUTN, each counting the 0.92 fF between them. The same cell without C1 (commit 9e0a071, the same command) carried 3.98 and 4.14 fF there and gave 3.667 to 6.375 MHz, 3.667 at slow_hot, and 5.34 to 5.45 mV: C1's plates and straps add about 0.5 fF to each output, mostly to the CMFB tail node and VP, and cost 1.3 % of bandwidth at slow_hot. Its 40 offset samples are not the same draws as before, since C1 brings a mismatch draw of its own into the netlist; the prediction did not move (4.65 to 4.70 mV), and the two runs differ by about the spread of two sets of 40 samples, each about 11 %. Stage 1 drawn before with 1 x 1 um loads and six pair fingers a side (commit 7c899fb, the same command) gave 3.710 to 6.180 MHz, 3.710 at slow_hot, and 5.75 to 6.31 mV: the 4 um loads of commit 9e0a071 left the bandwidth within 3.3 % of that cell's at every corner, and the offset lower with the smaller pair and the longer loads. The predictor's figures beside the present run are in ``doc/sizing.rst``, section Stage 1 as drawn.

@@ -2,7 +2,7 @@
 
 Bitsiz is a Tcl sizing tool for low-power comparators on SKY130. It reads a comparator specification held in a Tcl dict (`specs/*.tcl`), sizes the devices, and writes the views a chip team needs: xschem schematics and symbols, SPICE netlists, Magic layouts with GDS and LEF, and a datasheet of ngspice measurements on the extracted layout beside the model's predictions. The first block is the zero-crossing detector (ZCD) of a level-crossing ADC, after "Design and Optimization of Low-power Level-crossing ADCs" (sections 3.1 and 4.3). The second is a StrongARM comparator.
 
-The present release draws stage 1 of the ZCD preamplifier (`zcd_stage1`) from sizes derived in `doc/stage1.rst`, the ZCD's unidirectional latch (`zcd_latch`, `doc/latch.rst`) and its bias current DAC (`zcd_bias`, `doc/bias.rst`), which puts 252 nA at the top code into one finger of the unit that every tail mirrors, runs stage 1 and the latch on that DAC at bias codes 1 to 4, where the LVT PMOS leakage at 85 C is closest to their currents, holds the delay model of the thesis's section 3.1.1 against stage 1 in ngspice (`doc/delay_model.rst`), and builds gm/ID tables and mismatch coefficients of the two LVT devices (`doc/tables.rst`). It reads and checks a request (`bitsiz check`, `doc/request.rst`), fits the latch's delay, current and input capacitance at every evaluation corner, predicts every figure of the whole ZCD at every evaluation corner from a sizes file (`bitsiz predict`), and chooses the three stages by a seeded search over that prediction (`bitsiz size`, `doc/sizing.rst`). The default request is out of reach of the stage circuit: no candidate keeps every stage's bandwidth at the table corners within the current limit, so `make` writes the candidate of least shortfall and the block's rows stay open. Stages 2 and 3, the top level and the block-level benches are open items in `signoff/pending`.
+The present release draws stage 1 of the ZCD preamplifier (`zcd_stage1`) from sizes derived in `doc/stage1.rst`, the ZCD's unidirectional latch (`zcd_latch`, `doc/latch.rst`) and its bias current DAC (`zcd_bias`, `doc/bias.rst`), which puts 252 nA at the top code into one finger of the unit that every tail mirrors, runs stage 1 and the latch on that DAC at bias codes 1 to 4, where the LVT PMOS leakage at 85 C is closest to their currents, holds stage 1 50 and 300 mV past balance to show that its common-mode loop stays still, holds the delay model of the thesis's section 3.1.1 against stage 1 in ngspice (`doc/delay_model.rst`), and builds gm/ID tables and mismatch coefficients of the two LVT devices (`doc/tables.rst`). It reads and checks a request (`bitsiz check`, `doc/request.rst`), fits the latch's delay, current and input capacitance at every evaluation corner, predicts every figure of the whole ZCD at every evaluation corner from a sizes file (`bitsiz predict`), and chooses the three stages by a seeded search over that prediction (`bitsiz size`, `doc/sizing.rst`). The default request is out of reach of the stage circuit: no candidate keeps every stage's bandwidth at the table corners within the current limit, so `make` writes the candidate of least shortfall and the block's rows stay open. Stages 2 and 3, the top level and the block-level benches are open items in `signoff/pending`.
 
 ## Tools
 
