@@ -61,7 +61,7 @@ Common-mode loop
 
 The CMFB is a loop of three nodes: the outputs, VP and the CMFB tail node. An output common-mode rise lifts the CMFB tail node through the sense devices, the reference device M9 passes less current, M6 lets VP rise, and the loads pass less. At balance its gain is 33 to 43 dB, set by the loads' own output conductance, because the pair reaches the outputs only through its tail. The loads 4 um long that the low codes need (Circuit) put about four times the gate capacitance of 1 um loads on VP, and their Cgd across to the outputs splits the loop's poles, so VP's pole falls to about 1.5 MHz under a loop that crosses unity gain near 7 MHz. Without compensation the extracted cell of commit f78bbd4 keeps 7.0 to 12.9 degrees of phase margin at balance over the seven sign-off corners and fs and ff at 85 C (``tclsh doc/stage1/cm_loop.tcl`` on that commit's extracted netlist). Driven past balance, the lower output's pair device runs into triode, so a change of VP moves the current of both loads into the higher output, the lower load's through the pair's tail; the loop then drives that one node with both loads, and it rang at 6 to 8 MHz: up to 213.9 mV of common-mode swing at slow_fast, 85 C, 1.05 V, 50 mV past balance (``overdrive_stage1_hot``, ``signoff sim signoff/zcd.toml overdrive`` at commit f78bbd4).
 
-C1 puts a zero beside VP's pole: the CMFB tail node moves with VP in this loop, so a capacitor between them feeds VP ahead of M9. It is a MIM capacitor of 9.4 x 7.9 um, 153.8 fF in the kit's model (zcd_sim-7.2), drawn in metal 4 and 5 over the tail and the pair, so the cell keeps its outline. Its bottom plate, metal 4, is on the CMFB tail node, whose own pole lies above 100 MHz and takes the plate's parasitic capacitance, and its top plate on VP. On schematic copies of the stage, 30 fF still rang past balance at 43 mV, 50 fF and more held still, and the margin was greatest near 150 fF; smaller loads at the same W/L, a doubled CMFB current, unequal CMFB sides and degenerated loads were tried first and either rang or broke the low-code rows or the headroom at ss, -40 C (commit e50a428's message).
+C1 puts a zero beside VP's pole: the CMFB tail node moves with VP in this loop, so a capacitor between them feeds VP ahead of M9. It is a MIM capacitor of 9.4 x 7.9 um, 153.8 fF in the kit's model (zcd_sim-7.2), drawn in metal 4 and 5 over the tail and the pair, so the cell keeps its outline. Its bottom plate, metal 4, is on the CMFB tail node, whose own pole lies above 100 MHz and takes the plate's parasitic capacitance, and its top plate on VP. Smaller loads at the same W/L, a doubled CMFB current, unequal CMFB sides, degenerated loads and smaller capacitors were tried first on schematic copies of the stage, with scripts that are not committed; each rang or broke the low-code rows or the headroom at ss, -40 C, and commit e50a428's message records them.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ C1 puts a zero beside VP's pole: the CMFB tail node moves with VP in this loop, 
      - 32.2 to 38.3
      - fast_hot
 
-The runs are ``tclsh doc/stage1/cm_loop.tcl NETLIST`` at commit e50a428, on the benches' ideal bias line with 5 fF on each output, at the seven sign-off corners and at fs and ff at 85 C, 0.95 and 1.05 V (fs at 1.05 V and ff at 0.95 V beside the sign-off corners' fast_hot). After extraction the loop gain is 32.7 to 42.6 dB and it crosses unity gain at 5.5 to 8.4 MHz. The predictor's margin for the same stage reads 6.4 to 6.5 degrees above ngspice's on the schematic (zcd_sim-7.1), and the sizer holds every stage at 30 degrees or more as it predicts them, with a margin of 5 (``doc/sizing.rst``, Constraints). Past balance the extracted stage holds still: ``overdrive_stage1`` and ``overdrive_stage1_hot`` read 0 mV of swing at 50 and 300 mV past balance in either sense at every corner they run (``signoff run signoff/zcd.toml`` at commit e50a428). So does a chain of stage 1's schematic with copies sized as stages 2 and 3 and the latch's input capacitance, after a 10 nA, 50 ns common-mode kick into stage 1's outputs and with stage 1 held 50 mV past balance, at tt, fast_hot and slow_fast (zcd_sim-7.4); without C1 the same kick leaves 42 to 251 mV swinging in that chain. Held past balance in the chain, stages 2 and 3 still drift by up to 7.5 mV over the last 5 us of 20 as their outputs settle, without ringing.
+The runs are ``tclsh doc/stage1/cm_loop.tcl NETLIST`` at commit e50a428, on the benches' ideal bias line with 5 fF on each output, at the seven sign-off corners and at fs and ff at 85 C, 0.95 and 1.05 V (fs at 1.05 V and ff at 0.95 V beside the sign-off corners' fast_hot). After extraction the loop gain is 32.7 to 42.6 dB and it crosses unity gain at 5.5 to 8.4 MHz. The predictor's margin for the same stage reads 6.4 to 6.5 degrees above ngspice's on the schematic (zcd_sim-7.1), and the sizer holds every stage at 30 degrees or more as it predicts them, with a margin of 5 (``doc/sizing.rst``, Constraints). Past balance the extracted stage holds still: ``overdrive_stage1`` and ``overdrive_stage1_hot`` read 0 mV of swing at 50 and 300 mV past balance in either sense at every corner they run (``signoff run signoff/zcd.toml`` at commit e50a428). So does a chain of stage 1's schematic with copies sized as stages 2 and 3 and the latch's input capacitance, after a 10 nA, 50 ns common-mode kick into stage 1's outputs and with stage 1 held 50 mV past balance, at tt, fast_hot and slow_fast (zcd_sim-7.4). Held past balance in the chain, stages 2 and 3 still drift by up to 7.5 mV over the last 5 us of 20 as their outputs settle, which zcd_sim-7.4 prints and does not judge.
 
 Operating point
 ---------------

@@ -264,6 +264,12 @@ test zcd-8.6 {a garbled or negative capacitance fails, and so does a garbled dev
             [dict set point devices load gds 1,5e-8] 5e-15 1e-13} "load: gds"]
 } -result {fails fails fails}
 
+test zcd-8.7 {a stage without its compensation fails and names it} -body {
+    set sizes [::bitsiz::cells::read_sizes [file join $root designs zcd sizes.tcl]]
+    dict unset sizes zcd_stage2 cmfb_comp
+    fails_naming {::bitsiz::zcd::comp_f $sizes zcd_stage2} "zcd_stage2: sizes have no device 'cmfb_comp'"
+} -result fails
+
 # bandwidth of a stage from its loads
 test zcd-3.1 {a plain capacitive load gives gout over 2 pi C} -body {
     set load {c 10e-15 cgd 0 gain 0 pole 0}

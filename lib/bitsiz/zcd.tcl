@@ -140,11 +140,8 @@ proc ::bitsiz::zcd::stage_point {sizes cell corner args} {
         load_headroom [expr {$vdd - ${-vcm} - $need}] devices $points
 }
 
-# a stage's CMFB compensation in F, none where its sizes hold none
+# a stage's CMFB compensation in F
 proc ::bitsiz::zcd::comp_f {sizes cell} {
-    if {![dict exists $sizes $cell cmfb_comp]} {
-        return 0.0
-    }
     ::bitsiz::cells::mim_f [::bitsiz::cells::device_size $cell cmfb_comp $sizes]
 }
 
@@ -389,10 +386,10 @@ namespace eval ::bitsiz::zcd {
     }
 
     # The least phase margin of a stage's common-mode loop at balance, as
-    # cm_loop predicts it. The predictor reads 7 to 8 degrees above an
-    # ngspice loop-gain run of stage 1 (zcd_sim-7.1), and stage 1 rang
-    # when driven past balance with 16.5 degrees in ngspice and held still
-    # with 22.4 (doc/stage1.rst, Common-mode loop).
+    # cm_loop predicts it. The predictor reads about 6.5 degrees above an
+    # ngspice loop-gain run of stage 1 (zcd_sim-7.1); extracted, stage 1
+    # rang past balance with at most 12.9 degrees in ngspice and holds
+    # still with at least 32.2 (doc/stage1.rst, Common-mode loop).
     variable cm_margin_deg 30
 
     # footprint of a finger is (W + margin) by (L + margin), and the top

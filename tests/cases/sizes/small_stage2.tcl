@@ -7,4 +7,5 @@ zcd_stage2 {
     cmfb_sense {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 1}
     cmfb_ref   {model nfet_01v8_lvt w_um 1 l_um 0.5 fingers 2}
     cmfb_tail  {model nfet_01v8_lvt w_um 1 l_um 2 fingers 1}
+    cmfb_comp  {model cap_mim_m3_2 w_um 9.4 l_um 7.9 fingers 1}
 }
