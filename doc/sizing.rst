@@ -212,7 +212,7 @@ Each constraint is a check of the prediction, with a margin inside the request's
      - at most ``area_um2``
      - 250 um2
 
-The low-code row follows finding R26. At code 1 the DAC puts one unit, IREF/25, into the bias diode, and a stage's tail mirrors it finger for finger, so each load finger's share is a sixty-third of its top-code current. The ratio is a load finger's current from the tables at VGS of zero, with its output at VCM, over that share. At 1 the loads pass the tail's whole current with VP at VDD, and the CMFB has lost the outputs. Stage 1's loads 1 um long give 4.60 at fs, 85 C, 1.0 V, 1.5 um 2.70, 2 um 1.06 and 4 um 0.475 (``tclsh doc/sizing/low_code_lengths.tcl`` after ``make tables``, at the commit that adds it), so only 4 um loads pass, and since every load finger carries the same share in every stage, in every stage. Each stage is a row of its own, so that a search sees each stage it mends, and the rank counts a hundredth of the ratio as a unit of shortfall, because no figure at the top code makes up for a detector that fails at the low codes. zcd_sim-6.1 holds the ratio of stage 1's loads to a simulation of the drawn DAC at code 1 at fs, 85 C (0.475 predicted, 0.471 simulated at commit 9e0a071). With 4 um loads the CMFB reference device's VDS falls to about 22 mV at sf, -40 C in the prediction; its table point is no longer looked up, because no figure used it and it lay under the tables' least VDS, and the predictor prints the VDS as ``cmfb_ref_vds_mv`` instead (zcd-6.1, a listed miss).
+The low-code row follows finding R26. At code 1 the DAC puts one unit, IREF/25, into the bias diode, and a stage's tail mirrors it finger for finger, so each load finger's share is a sixty-third of its top-code current. The ratio is a load finger's current from the tables at VGS of zero, with its output at VCM, over that share. At 1 the loads pass the tail's whole current with VP at VDD, and the CMFB has lost the outputs. Stage 1's loads 1 um long give 4.60 at fs, 85 C, 1.0 V, 1.5 um 2.70, 2 um 1.06 and 4 um 0.475 (``tclsh doc/sizing/low_code_lengths.tcl`` after ``make tables``, at the commit that adds it), so only 4 um loads pass, and since every load finger carries the same share in every stage, in every stage. Each stage is a row of its own, so that a search sees each stage it mends, and the rank counts a hundredth of the ratio as a unit of shortfall, because no figure at the top code makes up for a detector that fails at the low codes. zcd_sim-6.1 holds the ratio of stage 1's loads to a simulation of the drawn DAC at code 1 at fs, 85 C (0.475 predicted, 0.471 simulated at commit 9e0a071). With 4 um loads the CMFB reference device's VDS falls to about 22 mV at sf, -40 C in the prediction; its table point is no longer looked up, because no figure used it and it lay under the tables' least VDS, and the predictor prints the VDS as ``cmfb_ref_vds_mv`` instead (zcd-6.6, a listed miss).
 
 The common-mode row follows finding R27 and the request that stage 1 hold still when driven past balance (``doc/stage1.rst``, Common-mode loop). Each stage's CMFB loop at balance is solved as three nodes, the outputs together, VP and the CMFB tail node, with the conductances and capacitances of its devices from the operating point, the loads' Cgd from the outputs to VP, the sense devices' Cgs from the outputs to the CMFB tail node, and the compensation capacitor from VP to that node (``cm_network`` in ``lib/bitsiz/zcd.tcl``). The loop is broken at the sense devices' transconductance and swept from 1 kHz to 1 GHz, and the margin is read where its gain falls through 1 (``cm_loop``). Each output carries the next stage's pair as a common-mode load, its Cgd and Cgb, since its sources follow the common mode, and stage 3 the lesser of the latch's two inputs; stage 1 into its bench's load carries 5 fF with the layout's adder. At tt and slow_hot the prediction for stage 1 on the benches' bias line reads the loop gain within 0.7 dB and the crossover within 1 % of an ngspice loop-gain run of the schematic, and the margin 6.4 and 6.5 degrees high: 38.8 and 41.6 degrees against 32.4 and 35.1 (zcd_sim-7.1, ``tclsh tests/all.tcl -files zcd_sim.test`` at commit e50a428). The model leaves out what lags past its three nodes, such as the loads' transcapacitance from gate to drain. The bound of 30 degrees, about 24 in ngspice, stands between the extracted stage 1 without its compensation, which had at most 12.9 degrees and rang past balance, and the compensated one, which has at least 32.2 and holds still (``doc/stage1.rst``, Common-mode loop). It is short of the 45 degrees that R27 asked for, which no sizing of this circuit reached within the low-code row and the headroom at ss, -40 C (design review R31). zcd-8.1 holds the solver to three known poles within 0.3 degrees.
 

@@ -54,7 +54,7 @@ The outputs see only the pair's and the loads' own output conductance. Both scal
 
 That holds only while the loads pass less than their share of the tail with VP at VDD. At code 1 the tail carries a sixty-third of its top-code current, 8 nA a side, and the LVT loads leak at zero gate drive, most at 85 C with a fast PMOS. Loads 1 um long leak more than the side's current there, so the CMFB, which can only turn them off, loses the outputs: on the drawn bias DAC at fs, 85 C, 1.05 V, stage 1 as drawn before lost 30.2 dB of gain at code 1 and its outputs stood 374 mV above their top-code level (``low_code_stage``, ``signoff run signoff/zcd.toml --only spec`` at commit 45e43e6). The loads and the CMFB diode are therefore 4 um long, the longest in the tables, which brings their leakage to 0.475 of the side's current at code 1 at fs, 85 C (the sizer's ``low_code_ratio`` in ``designs/zcd/predicted.tcl``; 0.471 in a simulation of the drawn DAC, zcd_sim-6.1). The sizer holds that ratio under 0.7 in every stage (``doc/sizing.rst``, Constraints). After extraction, at codes 1 to 4 at fs and ff at 85 C, 0.95 and 1.05 V, the gain stays within 1.95 dB of the top code's and the output common mode within 30.9 mV of it (``low_code_stage1_gain`` and ``low_code_stage1_common_mode``, ``signoff run signoff/zcd.toml`` at commit 9e0a071). At the seven sign-off corners, each at its own temperature and supply, the gain stays within 1.95 dB and the common mode within 11 mV at codes 1 to 4 (``signoff sim`` on the cells of commit 47b3f81, with a configuration not committed that gives the rows every corner).
 
-The long loads cost headroom at the slow PMOS corners. The CMFB diode needs more VSG, so VP falls towards the CMFB tail node, and at sf, -40 C, 1.0 V the reference device M9 keeps 35.0 mV of VDS on the schematic, out of saturation, and the output common mode sits at 0.628 V (``cd doc/stage1 && ngspice -b cmfb_sf_cold.sp`` after ``make views``, at commit 9e0a071). The same deck on stage 1 as drawn before, with 1 um loads (the build of commit 524c8bb), gives 0.631 V, so the common mode moves by 2 mV (``tests/misses``, zcd-6.1).
+The long loads cost headroom at the slow PMOS corners. The CMFB diode needs more VSG, so VP falls towards the CMFB tail node, and at sf, -40 C, 1.0 V the reference device M9 keeps 35.0 mV of VDS on the schematic, out of saturation, and the output common mode sits at 0.628 V (``cd doc/stage1 && ngspice -b cmfb_sf_cold.sp`` after ``make views``, at commit 9e0a071). The same deck on stage 1 as drawn before, with 1 um loads (the build of commit 524c8bb), gives 0.631 V, so the common mode moves by 2 mV (``tests/misses``, zcd-6.6).
 
 Common-mode loop
 ----------------

@@ -62,11 +62,15 @@ foreach path $paths {
 
     # failure reports of listed misses are kept quiet
     set results {}
+    set duplicates {}
     set current ""
     foreach line [split $output \n] {
         if {$current ne ""} {
             lappend report $line
             if {$line eq "==== $current FAILED"} {
+                if {[dict exists $results $current]} {
+                    lappend duplicates $current
+                }
                 dict set results $current failed
                 if {![dict exists $misses "$file $current"]} {
                     puts [join $report \n]
@@ -77,6 +81,9 @@ foreach path $paths {
             set current $case
             set report [list $line]
         } elseif {[regexp {^\+\+\+\+ (\S+) (PASSED|SKIPPED)} $line -> case result]} {
+            if {[dict exists $results $case]} {
+                lappend duplicates $case
+            }
             dict set results $case [string tolower $result]
         } elseif {$line ne "" && ![regexp {^\S+:\s+Total\s+\d} $line]} {
             puts $line
@@ -101,6 +108,12 @@ foreach path $paths {
             continue
         }
         dict incr counts $result
+    }
+
+    # a name that two cases share hides one of their results
+    foreach case [lsort -unique $duplicates] {
+        puts "$file: more than one case is named $case, counted as failed"
+        dict incr counts failed
     }
 
     # a file that stops early has no tcltest summary line

@@ -73,6 +73,15 @@ test runner-1.8 {-files runs only the matching files, and their misses alone} -b
     list $status [closing $output] [regexp {broken.test|sample.test} $output]
 } -result {1 {1 passed, 1 failed} 0}
 
+# a failure followed by a pass under the same name would otherwise leave only the pass
+test runner-1.10 {two cases of one name fail the run, in either order of their results} -body {
+    lassign [run twice {twice.test} misses.empty] status output
+    list $status [regexp -line {^twice.test: more than one case is named twice-1, counted as failed$} $output] \
+        [regexp -line {^twice.test: more than one case is named twice-3, counted as failed$} $output] \
+        [regexp -line {^twice.test: more than one case is named twice-4, counted as failed$} $output] \
+        [regexp -line {^twice.test: more than one case is named twice-2} $output]
+} -result {1 1 1 1 0}
+
 test runner-1.9 {-files that matches nothing fails the run} -body {
     lassign [run none {sample.test} misses.empty -files delay.test] status output
     list $status [closing $output] [regexp -line {^no test file matches delay.test} $output]

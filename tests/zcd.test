@@ -174,7 +174,7 @@ test zcd-2.7 {a crossing corner is reported apart and does not refuse the design
     list [dict get $row corner] [expr {[dict get $row slack] < 0}] [::bitsiz::zcd::accepted $rows]
 } -result {{ff 85 C 0.95 V} 1 1}
 
-test zcd-2.8 {a garbled figure fails} -body {
+test zcd-2.11 {a garbled figure fails} -body {
     fails_naming {::bitsiz::zcd::checks [with_figure {current_ua} 3,5] $request $zero} "is not a number"
 } -result fails
 
@@ -448,7 +448,7 @@ test zcd-6.5 {a comparison without a corner's offset fails and names the corner}
 # The loads' 4 um length, which the low codes need, raises the CMFB diode's
 # VSG, and VP then comes within a few millivolts of the CMFB tail node at
 # the slow PMOS corners. This reads the committed prediction.
-test zcd-6.1 {every CMFB reference device of the committed choice keeps four thermal voltages of VDS} -body {
+test zcd-6.6 {every CMFB reference device of the committed choice keeps four thermal voltages of VDS} -body {
     set prediction [::bitsiz::data::read_dict [file join $root designs zcd predicted.tcl]]
     set short {}
     dict for {label figures} [dict get $prediction corners] {
