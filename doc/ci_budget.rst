@@ -152,6 +152,13 @@ The low-code repair adds two benches on the drawn DAC. ``low_code_latch`` runs a
 
 The whole of CI was timed at commit 8a11497, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 1117 s wall (``ci time`` 1117 s) and 1834 CPU-seconds (1767 user and 67 system) on two cores, and exited 0. The tables took 108 s and signoff's zcd spec check 419 s (the lines that each prints), and the largest resident set was 2.6 GB. The machine ran other simulations on its other six cores beside it. Against the run of commit fa4885c the wall time fell by 616 s and the CPU time by 887 s: the tables, the fit and the search took 280 s less, and the zcd spec check 127 s less.
 
+Run with the overdrive bench
+----------------------------
+
+The overdrive repair adds one bench, ``overdrive``, a 20 us transient with a step cap of 2 ns on the extracted stage 1 and the drawn DAC, at 50 and 300 mV past balance in either sense: 28 runs at the seven sign-off corners and 16 at fs and ff at 85 C, 0.95 and 1.05 V, 44 processes. One ``signoff sim signoff/zcd.toml overdrive -j 8`` at commit f78bbd4 took 73 s wall and 526 CPU-seconds on eight cores, about 12 CPU-seconds a process. The predictor's common-mode loop adds about 5 ms a stage and corner to each evaluation, and ``tests/zcd_sim.test`` runs the loop-gain deck at two corners and the three-stage chain at six.
+
+The whole of CI was timed at commit 20436a0, on a fresh clone with the shared folder beside it, ``HOME`` empty and ``CI=true``, as ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``. It took 1146 s wall (``ci time`` 1146 s) and 1875 CPU-seconds (1844 user and 32 system) on two cores, and exited 0, where commit 8a11497 took 1117 s and 1834 CPU-seconds. The tables took 87 s, the latch fit 96 s, the sizer's search 159.2 s and signoff's zcd spec check 516 s (the lines that each prints), against 419 s for the spec check at commit 8a11497. The tree shared the machine's other six cores with tests and builds of this work.
+
 Scaled to the whole block
 -------------------------
 
