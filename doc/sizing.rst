@@ -556,7 +556,7 @@ Each constraint at its worst table corner and at its worst crossing, with its ma
      - none
      - 
 
-Every stage's bandwidth and the dispersion fall far short, and the area estimate is 10.2 um2 past the 2500 um2 row. The gain, the current, the offset, the low-code rows, the common-mode margin and stage 1's own row are met with their margins. In the chain, where each output carries the next pair, the stages' loops are predicted at 38.5 to 45.7 degrees, and stage 1 into its bench's 5 fF at 37.3 to 42.6. Stage 1's tail misses the headroom rule at fs, -40 C itself, not only its margin. The search ranks the circuit's own constraints ahead of the bandwidth (The search), and among them this choice misses the headroom and the area.
+Every stage's bandwidth and the dispersion fall far short, and the area estimate is 10.2 um2 past the 2500 um2 row. The gain, the current, the offset, the low-code rows, the common-mode margin and stage 1's own row are met with their margins. In the chain, where each output carries the next pair, the stages' loops are predicted at 38.5 to 45.7 degrees over the table corners and the crossings, and stage 1 into its bench's 5 fF at 37.3 to 42.6 (``designs/zcd/predicted.tcl``). Stage 1's tail misses the headroom rule at fs, -40 C itself, not only its margin. The search ranks the circuit's own constraints ahead of the bandwidth (The search), and among them this choice misses the headroom and the area.
 
 The dispersion at each corner, split into the chain's own spread and the latch's, each over its own five delays, and the slowest slope the chain hands the latch:
 
