@@ -59,7 +59,7 @@ The long loads cost headroom at the slow PMOS corners. The CMFB diode needs more
 Common-mode loop
 ----------------
 
-The CMFB is a loop of three nodes: the outputs, VP and the CMFB tail node. An output common-mode rise lifts the CMFB tail node through the sense devices, the reference device M9 passes less current, M6 lets VP rise, and the loads pass less. At balance its gain is 33 to 43 dB, set by the loads' own output conductance, because the pair reaches the outputs only through its tail. The loads 4 um long that the low codes need (Circuit) put about four times the gate capacitance of 1 um loads on VP, and their Cgd across to the outputs splits the loop's poles: in the predictor's network at tt (``cm_network`` in ``lib/bitsiz/zcd.tcl``) M6's conductance over the capacitance on VP puts VP's pole near 1.5 MHz, under a loop that crosses unity gain near 7 MHz. Without compensation the extracted cell of commit f78bbd4 keeps 7.0 to 12.9 degrees of phase margin at balance over the seven sign-off corners and fs and ff at 85 C (``tclsh doc/stage1/cm_loop.tcl`` on that commit's extracted netlist). Driven past balance, the lower output falls close to the tail node, where its pair device leaves saturation, so a change of VP moves the current of both loads into the higher output, the lower load's through the pair's tail; the loop then drives that one node with both loads, and it rang, at 6 to 8 MHz as the request reports: up to 213.9 mV of common-mode swing at slow_fast, 85 C, 1.05 V, 50 mV past balance (``overdrive_stage1_hot``, ``signoff sim signoff/zcd.toml overdrive`` at commit f78bbd4).
+The CMFB is a loop of three nodes: the outputs, VP and the CMFB tail node. An output common-mode rise lifts the CMFB tail node through the sense devices, the reference device M9 passes less current, M6 lets VP rise, and the loads pass less. At balance its gain is 33 to 43 dB, set by the loads' own output conductance, because the pair reaches the outputs only through its tail. The loads 4 um long that the low codes need (Circuit) put about four times the gate capacitance of 1 um loads on VP, and their Cgd across to the outputs splits the loop's poles: in the predictor's network (``cm_network`` in ``lib/bitsiz/zcd.tcl``) M6's conductance over the capacitance on VP puts VP's pole at 1.47 MHz at tt and 1.36 MHz at slow_hot (printed by zcd_sim-7.1), under a loop that crosses unity gain at 5.25 to 7.85 MHz without compensation (``tclsh doc/stage1/cm_loop.tcl`` on the extracted netlist of commit f78bbd4, as below). Without compensation the extracted cell of commit f78bbd4 keeps 7.0 to 12.9 degrees of phase margin at balance over the seven sign-off corners and fs and ff at 85 C (``tclsh doc/stage1/cm_loop.tcl`` on that commit's extracted netlist). Driven past balance, the lower output falls close to the tail node, where its pair device leaves saturation, so a change of VP moves the current of both loads into the higher output, the lower load's through the pair's tail; the loop then drives that one node with both loads, and it rang, at 6 to 8 MHz as the request reports: up to 213.9 mV of common-mode swing at slow_fast, 85 C, 1.05 V, 50 mV past balance (``overdrive_stage1_hot``, ``signoff sim signoff/zcd.toml overdrive`` at commit f78bbd4).
 
 C1 puts a zero beside VP's pole: the CMFB tail node moves with VP in this loop, so a capacitor between them feeds VP ahead of M9. It is a MIM capacitor of 9.4 x 7.9 um, 153.8 fF in the kit's model (zcd_sim-7.2), drawn in metal 4 and 5 over the tail and the pair, so the cell keeps its outline. Its bottom plate, metal 4, is on the CMFB tail node, whose own pole lies above 100 MHz and takes the plate's parasitic capacitance, and its top plate on VP. Smaller loads at the same W/L, a doubled CMFB current, unequal CMFB sides, degenerated loads and smaller capacitors were tried first on schematic copies of the stage, with scripts that are not committed; each rang or broke the low-code rows or the headroom at ss, -40 C, and commit e50a428's message records them.
 

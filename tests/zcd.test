@@ -270,6 +270,34 @@ test zcd-8.7 {a stage without its compensation fails and names it} -body {
     fails_naming {::bitsiz::zcd::comp_f $sizes zcd_stage2} "zcd_stage2: sizes have no device 'cmfb_comp'"
 } -result fails
 
+# the sense gates broken out, in the schematic's and in the extraction's spelling
+set sense_schematic {.subckt zcd_stage1 VDD VSS INP INN OUTP OUTN VCM BIAS
+XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5
+XM7 VDD OUTP CTAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1
++ mult=1 m=1
+XM8 VDD OUTN CTAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 mult=1 m=1
+XM9 VP VCM CTAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 mult=2 m=2
+.ends}
+set sense_extracted {.subckt zcd_stage1 VDD VSS INP INN OUTP OUTN VCM BIAS
+X17 VDD OUTN ctail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+X20 ctail OUTP VDD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+X21 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4
+.ends}
+
+test zcd-9.1 {the sense gates go to SP and SN in both spellings, and nothing else moves} -body {
+    list [lrange [split [::bitsiz::zcd::broken_sense $sense_schematic] \n] 0 4] \
+        [lrange [split [::bitsiz::zcd::broken_sense $sense_extracted] \n] 0 3]
+} -result {{{.subckt zcd_stage1_broken VDD VSS INP INN OUTP OUTN VCM BIAS SP SN} {XM1 OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5} {XM7 VDD SP CTAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 mult=1 m=1} {XM8 VDD SN CTAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 mult=1 m=1} {XM9 VP VCM CTAIL VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 mult=2 m=2}} {{.subckt zcd_stage1_broken VDD VSS INP INN OUTP OUTN VCM BIAS SP SN} {X17 VDD SN ctail VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5} {X20 ctail SP VDD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5} {X21 OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4}}}
+
+test zcd-9.2 {a netlist with one sense device, two on one output, or no stage 1 fails} -body {
+    set one [string map {"XM8 VDD OUTN CTAIL" "XM8 VDD OUTN TAIL"} $sense_schematic]
+    set same [string map {"XM8 VDD OUTN CTAIL" "XM8 VDD OUTP CTAIL"} $sense_schematic]
+    set none [string map {"zcd_stage1 " "zcd_stage2 "} $sense_schematic]
+    list [fails_naming {::bitsiz::zcd::broken_sense $one} "go to SP, not one to each output"] \
+        [fails_naming {::bitsiz::zcd::broken_sense $same} "go to SP SP, not one to each output"] \
+        [fails_naming {::bitsiz::zcd::broken_sense $none} "holds 0 subcircuits zcd_stage1"]
+} -result {fails fails fails}
+
 # bandwidth of a stage from its loads
 test zcd-3.1 {a plain capacitive load gives gout over 2 pi C} -body {
     set load {c 10e-15 cgd 0 gain 0 pole 0}

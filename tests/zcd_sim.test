@@ -215,23 +215,7 @@ test zcd_sim-6.2 {the CMFB reference device's VDS within 5 % of the schematic at
 # tables, beside an ngspice loop-gain run of the schematic with the sense
 # gates broken out, on the benches' ideal bias line with 5 fF a side
 proc broken_stage {} {
-    set text [string map [list "\n+ " " "] [text_of [file join $::netlists zcd_stage1.spice]]]
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\.subckt zcd_stage1 } $line]} {
-            set line "[string map [list zcd_stage1 zcd_stage1_broken] $line] SP SN"
-        } elseif {[regexp {^XM7 VDD OUTP CTAIL } $line]} {
-            set line [string map {"XM7 VDD OUTP" "XM7 VDD SP"} $line]
-        } elseif {[regexp {^XM8 VDD OUTN CTAIL } $line]} {
-            set line [string map {"XM8 VDD OUTN" "XM8 VDD SN"} $line]
-        }
-        lappend lines $line
-    }
-    set text [join $lines \n]
-    if {[regexp -all { SP CTAIL | SN CTAIL } $text] != 2} {
-        error "the sense devices of [file join $::netlists zcd_stage1.spice] were not found"
-    }
-    written broken.spice $text
+    written broken.spice [::bitsiz::zcd::broken_sense [text_of [file join $::netlists zcd_stage1.spice]]]
 }
 
 test zcd_sim-7.1 {stage 1's common-mode loop: gain within 1 dB, crossover within 15 % and margin within 10 degrees of ngspice at tt and slow_hot} -body {
@@ -247,8 +231,11 @@ test zcd_sim-7.1 {stage 1's common-mode loop: gain within 1 dB, crossover within
         set measured [::bitsiz::ngspice::require $result {dc_db crossover_hz margin_deg} "cm_loop at $corner"]
         set point [::bitsiz::zcd::stage_point $sizes zcd_stage1 [dict get $corners $corner] \
             -reference $::bitsiz::zcd::bench_reference -vcm 0.65 -load_f 0]
-        set predicted [::bitsiz::zcd::cm_loop [::bitsiz::zcd::cm_network $sizes zcd_stage1 $point 5e-15 \
-            [::bitsiz::zcd::comp_f $sizes zcd_stage1]]]
+        set network [::bitsiz::zcd::cm_network $sizes zcd_stage1 $point 5e-15 \
+            [::bitsiz::zcd::comp_f $sizes zcd_stage1]]
+        set predicted [::bitsiz::zcd::cm_loop $network]
+        puts [format "%s: VP's pole in the network, M6's conductance over VP's capacitance, %.2f MHz" $corner \
+            [expr {[dict get $network g_p] / (2 * acos(-1) * [dict get $network c_p]) / 1e6}]]
         set dc [expr {20 * log10([dict get $predicted dc_gain])}]
         puts [format "%s: loop gain %.2f dB predicted, %.2f dB measured; crossover %.2f and %.2f MHz;\
             margin %.1f and %.1f degrees" $corner $dc [dict get $measured dc_db] \

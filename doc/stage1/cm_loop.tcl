@@ -6,9 +6,8 @@
 #
 # NETLIST is stage 1's schematic netlist (build/netlist/zcd_stage1.spice
 # after make views) or signoff's extracted one
-# (build/signoff/zcd/netlists/zcd_stage1.spice after signoff run). Each
-# sense device, the nfet whose gate is an output and whose ends are VDD and
-# the CMFB tail node, gets its gate on a port of its own.
+# (build/signoff/zcd/netlists/zcd_stage1.spice after signoff run), its sense
+# gates broken out by ::bitsiz::zcd::broken_sense.
 lappend auto_path [file join [file dirname [info script]] .. .. lib]
 package require bitsiz
 
@@ -24,29 +23,15 @@ proc text_of {path} {
     return $text
 }
 
-set lines {}
-set split 0
-foreach line [split [string map [list "\n+ " " "] [text_of [lindex $argv 0]]] \n] {
-    if {[regexp -nocase {^\.subckt zcd_stage1 } $line]} {
-        set line "[regsub {zcd_stage1} $line zcd_stage1_broken] SP SN"
-    } elseif {[regexp -nocase {^(X\S+) (\S+) (OUTP|OUTN) (\S+) (\S+) (\S*nfet\S*)(.*)$} $line \
-            - name first gate second bulk model rest]
-            && [lsort [string tolower [list $first $second]]] eq {ctail vdd}} {
-        set port [expr {[string toupper $gate] eq "OUTP" ? "SP" : "SN"}]
-        set line "$name $first $port $second $bulk $model$rest"
-        incr split
-    }
-    lappend lines $line
-}
-if {$split != 2} {
-    puts stderr "found $split sense devices in [lindex $argv 0], not 2"
+if {[catch {::bitsiz::zcd::broken_sense [text_of [lindex $argv 0]]} broken]} {
+    puts stderr "[lindex $argv 0]: $broken"
     exit 1
 }
 set folder [file join $root build runs cm_loop]
 file mkdir $folder
 set stage [file join $folder broken.spice]
 set channel [open $stage w]
-puts $channel [join $lines \n]
+puts $channel $broken
 close $channel
 
 set bench [text_of [file join $root tests cases zcd cm_loop.sp]]

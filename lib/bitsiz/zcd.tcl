@@ -261,6 +261,38 @@ proc ::bitsiz::zcd::cm_loop {network} {
     error "the common-mode loop's gain is still above 1 at [format %.3g $stop] Hz"
 }
 
+# Stage 1's netlist, schematic or extracted, as a subcircuit
+# zcd_stage1_broken whose two sense devices, the nfets with a gate on an
+# output and their ends on VDD and the CMFB tail node, have their gates on
+# ports SP and SN of their own, so that a bench can drive them apart from
+# the outputs (tests/cases/zcd/cm_loop.sp). An error where the subcircuit or
+# the two devices are not found.
+proc ::bitsiz::zcd::broken_sense {text} {
+    set lines {}
+    set split {}
+    set found 0
+    foreach line [split [string map [list "\n+ " " "] $text] \n] {
+        if {[regexp -nocase {^\.subckt zcd_stage1 } $line]} {
+            set line "[regsub {zcd_stage1} $line zcd_stage1_broken] SP SN"
+            incr found
+        } elseif {[regexp -nocase {^(X\S+) (\S+) (OUTP|OUTN) (\S+) (\S+) (\S*nfet\S*)(.*)$} $line \
+                - name first gate second bulk model rest]
+                && [lsort [string tolower [list $first $second]]] eq {ctail vdd}} {
+            set port [expr {[string toupper $gate] eq "OUTP" ? "SP" : "SN"}]
+            set line "$name $first $port $second $bulk $model$rest"
+            lappend split $port
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "the netlist holds $found subcircuits zcd_stage1, not 1"
+    }
+    if {[lsort $split] ne {SN SP}} {
+        error "the netlist's sense devices go to [list {*}[lsort $split]], not one to each output"
+    }
+    join $lines \n
+}
+
 # Three complex linear equations by Cramer's rule, or only the first
 # `count` unknowns; entries are pairs of real and imaginary parts.
 proc ::bitsiz::zcd::solve3 {a b {count 3}} {
